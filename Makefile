@@ -1,0 +1,30 @@
+# Housekeeping bias
+SHELL := /bin/bash
+ROOT := $(abspath .)
+BUILD := build
+CONFIG := signoff/housekeeping_bias.toml
+JOBS ?= $(shell nproc)
+
+CORNER ?= tt
+TEMP ?=
+VDD ?=
+
+.PHONY: all sch sizing sim layout lvs pex model testmode test clean
+
+all: sch sizing
+
+include sizing/sizing.mk
+include xschem/xschem.mk
+include rtl/rtl.mk
+include benches/benches.mk
+
+layout lvs pex:
+	@echo "make $@: the Magic layouts are not built yet (listed in signoff/pending)"; exit 1
+
+model testmode:
+	@echo "make $@: the real-number model and the test procedure writer are not built yet (listed in signoff/pending)"; exit 1
+
+test: sizing-test rtl-test sch
+
+clean:
+	rm -rf $(BUILD)
