@@ -1,0 +1,33 @@
+* Housekeeping bias, top level
+
+.subckt housekeeping_bias avdd avss pd tpd tsel0 tsel1 tsel2 tsel3 tsel4 tsel5
++ isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 atest
+
+* REFERENCE AND START-UP
+* M2's gates are a port of beta_ref, so that the loop bench can break the loop there.
+xref avdd avss nref nref pref ncas pcas beta_ref
+xstart avdd avss pdi nref pref pcas startup
+
+* CASCODE BIAS
+xcas avdd avss nref pref ncas pcas cascode_bias
+
+* DISTRIBUTION
+xsrc avdd pref pcas src0 src1 nbias source_bank
+xsnk avss nbias ncas snk0 snk1 snk2 snk3 sink_bank
+
+* TEST MUX AND POWER-DOWN
+xmux avdd avss tsel0 tsel1 tsel2 tsel3 tsel4 tsel5 snk0 snk1 snk2 snk3 src0 src1
++ isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 atest test_mux
+xpd avdd avss pd tpd pdi pdib nref pref ncas pcas nbias power_down
+
+* WIRE LOADS
+* Estimated from the floorplan at about 0.1 fF/um of metal 2 above the
+* substrate. They are wire parasitics, not capacitors, so no kit device applies.
+cwnref nref avss 15f
+cwpref pref avss 30f
+cwncas ncas avss 30f
+cwpcas pcas avss 30f
+cwnbias nbias avss 20f
+cwpdi pdi avss 20f
+cwatest atest avss 40f
+.ends housekeeping_bias
