@@ -1,0 +1,46 @@
+housekeeping bias: sink 0 against sink 1
+.include $ROOT/spice/housekeeping_bias.spice
+.include $ROOT/benches/include/harness.spice
+.param vdd=1.8 dvdd=1.8
+.option method=gear
+
+* SUPPLIES
+vsupply supply 0 pwl(0 0 10u {vdd})
+rsupply supply avdd 10
+vdigital dvdd 0 pwl(0 0 10u {dvdd})
+
+* CONTROLS
+vlow low 0 0
+xdpd low pd dvdd drive
+xdtpd low tpd dvdd drive
+xdsel0 low tsel0 dvdd drive
+xdsel1 low tsel1 dvdd drive
+xdsel2 low tsel2 dvdd drive
+xdsel3 low tsel3 dvdd drive
+xdsel4 low tsel4 dvdd drive
+xdsel5 low tsel5 dvdd drive
+
+* LOADS
+vdrain0 drain0 0 1.8
+vdrain1 drain1 0 1.8
+vdrain2 drain2 0 1.8
+vdrain3 drain3 0 1.8
+vdrainp0 drainp0 0 0
+vdrainp1 drainp1 0 0
+vgaten gaten 0 0.95
+vgatep gatep 0 0
+vtester tester 0 0.6
+rtester tester atest 1k
+
+xbias avdd pd tpd tsel0 tsel1 tsel2 tsel3 tsel4 tsel5 drain0 drain1 drain2 drain3
++ drainp0 drainp1 gaten gatep atest loaded_bias
+
+.tran 20n 80u
+.control
+run
+meas tran isnk0 avg i(vdrain0) from=60u to=80u
+meas tran isnk1 avg i(vdrain1) from=60u to=80u
+let pair = (isnk0 - isnk1) / ((isnk0 + isnk1) / 2) * 100
+echo "sink_pair_pct = $&pair"
+.endc
+.end

@@ -1,0 +1,91 @@
+housekeeping bias: supply current in power-down
+.include $ROOT/spice/housekeeping_bias.spice
+.include $ROOT/benches/include/harness.spice
+.param vdd=1.8 dvdd=1.8
+.option method=gear
+
+* SUPPLIES
+vsupply supply 0 pwl(0 0 10u {vdd})
+rsupply supply avdd 10
+vdigital dvdd 0 pwl(0 0 10u {dvdd})
+
+* CONTROLS
+vlow low 0 0
+vhigh high 0 pwl(0 0 10u {dvdd})
+xdpd high pd dvdd drive
+xdtpd low tpd dvdd drive
+xdsel0 low tsel0 dvdd drive
+xdsel1 low tsel1 dvdd drive
+xdsel2 low tsel2 dvdd drive
+xdsel3 low tsel3 dvdd drive
+xdsel4 low tsel4 dvdd drive
+xdsel5 low tsel5 dvdd drive
+
+* LOADS
+vdrain0 drain0 0 1.8
+vdrain1 drain1 0 1.8
+vdrain2 drain2 0 1.8
+vdrain3 drain3 0 1.8
+vdrainp0 drainp0 0 0
+vdrainp1 drainp1 0 0
+vgaten gaten 0 0.95
+vgatep gatep 0 0
+vtester tester 0 0.6
+rtester tester atest 1k
+
+xbias avdd pd tpd tsel0 tsel1 tsel2 tsel3 tsel4 tsel5 drain0 drain1 drain2 drain3
++ drainp0 drainp1 gaten gatep atest loaded_bias
+
+* BRANCH BUDGET
+* One more copy of each cell with avdd on its own source, every gate line
+* held where the clamps hold it, so that each cell's share can be read apart.
+vbref bref 0 {vdd}
+vbstart bstart 0 {vdd}
+vbcas bcas 0 {vdd}
+vbsrc bsrc 0 {vdd}
+vbmux bmux 0 {vdd}
+vbpd bpd 0 {vdd}
+vline_high line_high 0 {vdd}
+xbref bref 0 0 0 bref 0 bref beta_ref
+xbstart bstart 0 bstart 0 bstart bstart startup
+xbcas bcas 0 0 bcas 0 bcas cascode_bias
+xbsrc bsrc bsrc bsrc bsrc_out0 bsrc_out1 0 source_bank
+rbsrc0 bsrc_out0 0 1meg
+rbsrc1 bsrc_out1 0 1meg
+xbmux bmux 0 0 0 0 0 0 0 0 0 0 0 0 0 mux_pin0 mux_pin1 mux_pin2 mux_pin3 mux_pin4 mux_pin5 mux_test test_mux
+rbmux0 mux_pin0 0 1meg
+rbmux1 mux_pin1 0 1meg
+rbmux2 mux_pin2 0 1meg
+rbmux3 mux_pin3 0 1meg
+rbmux4 mux_pin4 0 1meg
+rbmux5 mux_pin5 0 1meg
+rbmuxt mux_test 0 1meg
+xbpd bpd 0 line_high 0 bpd_pdi bpd_pdib 0 line_high 0 line_high 0 power_down
+
+.tran 20n 100u
+
+.control
+run
+meas tran isupply avg i(vsupply) from=80u to=100u
+meas tran iref avg i(vbref) from=80u to=100u
+meas tran istart avg i(vbstart) from=80u to=100u
+meas tran icas avg i(vbcas) from=80u to=100u
+meas tran isrc avg i(vbsrc) from=80u to=100u
+meas tran imux avg i(vbmux) from=80u to=100u
+meas tran ipd avg i(vbpd) from=80u to=100u
+let supply = -1e9 * isupply
+let ref = -1e9 * iref
+let start = -1e9 * istart
+let cas = -1e9 * icas
+let src = -1e9 * isrc
+let mux = -1e9 * imux
+let pd = -1e9 * ipd
+echo "i_supply_na = $&supply"
+echo "i_beta_ref_na = $&ref"
+echo "i_startup_na = $&start"
+echo "i_cascode_bias_na = $&cas"
+echo "i_source_bank_na = $&src"
+echo "i_test_mux_na = $&mux"
+echo "i_power_down_na = $&pd"
+.endc
+.end

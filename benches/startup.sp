@@ -1,0 +1,67 @@
+housekeeping bias: start-up from a supply ramp of {ramp}
+.include $ROOT/spice/housekeeping_bias.spice
+.include $ROOT/benches/include/harness.spice
+.param vdd=1.8 dvdd=1.8 ramp=1e-3
+.option method=gear
+
+* SUPPLIES
+* Both supplies ramp from 0 V together. The time step follows the ramp, and
+* the ramp's end is a breakpoint of the PWL source.
+vsupply supply 0 pwl(0 0 {ramp} {vdd})
+rsupply supply avdd 10
+vdigital dvdd 0 pwl(0 0 {ramp} {dvdd})
+
+* CONTROLS
+vlow low 0 0
+xdpd low pd dvdd drive
+xdtpd low tpd dvdd drive
+xdsel0 low tsel0 dvdd drive
+xdsel1 low tsel1 dvdd drive
+xdsel2 low tsel2 dvdd drive
+xdsel3 low tsel3 dvdd drive
+xdsel4 low tsel4 dvdd drive
+xdsel5 low tsel5 dvdd drive
+
+* LOADS
+vdrain0 drain0 0 1.8
+vdrain1 drain1 0 1.8
+vdrain2 drain2 0 1.8
+vdrain3 drain3 0 1.8
+vdrainp0 drainp0 0 0
+vdrainp1 drainp1 0 0
+vgaten gaten 0 0.95
+vgatep gatep 0 0
+vtester tester 0 0.6
+rtester tester atest 1k
+
+xbias avdd pd tpd tsel0 tsel1 tsel2 tsel3 tsel4 tsel5 drain0 drain1 drain2 drain3
++ drainp0 drainp1 gaten gatep atest loaded_bias
+
+.tran {ramp/1000} {ramp+60u} 0 {ramp/200}
+
+.csparam ramp={ramp}
+
+.control
+run
+let from = ramp + 40u
+let to = ramp + 60u
+meas tran isnk0 avg i(vdrain0) from=$&from to=$&to
+meas tran isnk1 avg i(vdrain1) from=$&from to=$&to
+meas tran isnk2 avg i(vdrain2) from=$&from to=$&to
+meas tran isnk3 avg i(vdrain3) from=$&from to=$&to
+meas tran isrc0 avg i(vdrainp0) from=$&from to=$&to
+meas tran isrc1 avg i(vdrainp1) from=$&from to=$&to
+let snk0 = -1e6 * isnk0
+let snk1 = -1e6 * isnk1
+let snk2 = -1e6 * isnk2
+let snk3 = -1e6 * isnk3
+let src0 = 1e6 * isrc0
+let src1 = 1e6 * isrc1
+echo "i_out_ua = $&snk0"
+echo "i_out_ua = $&snk1"
+echo "i_out_ua = $&snk2"
+echo "i_out_ua = $&snk3"
+echo "i_out_ua = $&src0"
+echo "i_out_ua = $&src1"
+.endc
+.end

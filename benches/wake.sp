@@ -1,0 +1,69 @@
+housekeeping bias: wake-up from power-down to every output in its 2% band
+.include $ROOT/spice/housekeeping_bias.spice
+.include $ROOT/benches/include/harness.spice
+.param vdd=1.8 dvdd=1.8
+.option method=gear
+
+* SUPPLIES
+vsupply supply 0 pwl(0 0 10u {vdd})
+rsupply supply avdd 10
+vdigital dvdd 0 pwl(0 0 10u {dvdd})
+
+* CONTROLS
+* Settle with pd low, power down at 60 us, wake at 80 us. The band is taken
+* around the currents before power-down, so a wake to a wrong current fails.
+vlow low 0 0
+vpd pd_pattern 0 pwl(0 0 60u 0 60.002u {dvdd} 80u {dvdd} 80.002u 0)
+xdpd pd_pattern pd dvdd drive
+xdtpd low tpd dvdd drive
+xdsel0 low tsel0 dvdd drive
+xdsel1 low tsel1 dvdd drive
+xdsel2 low tsel2 dvdd drive
+xdsel3 low tsel3 dvdd drive
+xdsel4 low tsel4 dvdd drive
+xdsel5 low tsel5 dvdd drive
+
+* LOADS
+vdrain0 drain0 0 1.8
+vdrain1 drain1 0 1.8
+vdrain2 drain2 0 1.8
+vdrain3 drain3 0 1.8
+vdrainp0 drainp0 0 0
+vdrainp1 drainp1 0 0
+vgaten gaten 0 0.95
+vgatep gatep 0 0
+vtester tester 0 0.6
+rtester tester atest 1k
+
+xbias avdd pd tpd tsel0 tsel1 tsel2 tsel3 tsel4 tsel5 drain0 drain1 drain2 drain3
++ drainp0 drainp1 gaten gatep atest loaded_bias
+
+.tran 5n 120u
+
+.control
+run
+let half = dvdd / 2
+meas tran t_pd when v(pd)=half fall=last
+let out0 = -i(vdrain0)
+let out1 = -i(vdrain1)
+let out2 = -i(vdrain2)
+let out3 = -i(vdrain3)
+let out4 = i(vdrainp0)
+let out5 = i(vdrainp1)
+let k = 0
+while k < 6
+  let before = 0
+  meas tran before avg out{$&k} from=50u to=60u
+  let band = abs(out{$&k} / before - 1)
+  meas tran band_end max band from=115u to=120u
+  meas tran t_in when band=0.02 cross=last
+  if band_end < 0.02
+    let t_wake = (t_in - t_pd) * 1e6
+  else
+    let t_wake = 1000
+  end
+  echo "t_wake_us = $&t_wake"
+  let k = k + 1
+end
+.endc
+.end
