@@ -1,0 +1,173 @@
+`timescale 1ns / 1ps
+
+module tb_sequencer;
+
+  localparam real PERIOD_NS   = 100.0;  // tester strobe, 50 % duty
+  localparam real RECOVERY_NS = 20.0;   // test_en rise to strobe edge, as guaranteed by the tester
+  localparam real LATE_NS     = 5.0;    // test_en rise just after a strobe edge, the removal bound
+
+  logic       strobe = 1'b0;
+  logic       test_en;
+  logic [5:0] tsel;
+  logic       tpd;
+  logic       done;
+
+  int failures;
+  int checks;
+
+  // DEVICES UNDER TEST
+  // Every device on these nets gets its own checker, and its counts are
+  // added in finish(). A model of the whole IP goes in beside the RTL.
+  test_sequencer rtl (
+    .strobe  (strobe),
+    .test_en (test_en),
+    .tsel    (tsel),
+    .tpd     (tpd),
+    .done    (done)
+  );
+
+  sequencer_checker #(.NAME("rtl")) rtl_check (
+    .strobe  (strobe),
+    .test_en (test_en),
+    .tsel    (tsel),
+    .tpd     (tpd),
+    .done    (done)
+  );
+
+  // STIMULUS TASKS
+  task automatic section(input string title);
+    $display("%0t: %s", $realtime, title);
+  endtask
+
+  // One strobe period, starting at the rising edge.
+  task automatic pulse();
+    strobe = 1'b1;
+    #(PERIOD_NS / 2);
+    strobe = 1'b0;
+    #(PERIOD_NS / 2);
+  endtask
+
+  // Raise test_en with the given lead before the next rising edge, starting
+  // from the end of a period.
+  task automatic enable(input real lead_ns);
+    #(PERIOD_NS - lead_ns);
+    test_en = 1'b1;
+    #(lead_ns);
+  endtask
+
+  // Drop test_en in the low phase and leave one idle period.
+  task automatic disable_low();
+    #(PERIOD_NS / 4);
+    test_en = 1'b0;
+    #(PERIOD_NS * 3 / 4);
+  endtask
+
+  // One strobe period with test_en dropped while strobe is high.
+  task automatic pulse_with_disable();
+    strobe = 1'b1;
+    #(PERIOD_NS / 4);
+    test_en = 1'b0;
+    #(PERIOD_NS / 4);
+    strobe = 1'b0;
+    #(PERIOD_NS / 2);
+  endtask
+
+  task automatic expect_outputs(input logic [7:0] want, input string what);
+    checks++;
+    if ({done, tpd, tsel} !== want) begin
+      failures++;
+      $display("FAIL t=%0t, %s: done=%b tpd=%b tsel=%b, expected %b",
+               $realtime, what, done, tpd, tsel, want);
+    end
+  endtask
+
+  task automatic finish();
+    checks   += rtl_check.checks;
+    failures += rtl_check.failures;
+    if (rtl_check.checks == 0) begin
+      failures++;
+      $display("FAIL: the rtl checker made no check");
+    end
+    $display("checks = %0d", checks);
+    $display("failures = %0d", failures);
+    if (failures > 0)
+      $fatal(1, "sequencer bench failed");
+    $finish;
+  endtask
+
+  // SEQUENCE
+  initial begin
+    $timeformat(-9, 1, " ns", 12);
+    // Drive the first clear as a nonblocking assignment, so the flops and
+    // the reference counter, already waiting on their event controls, see
+    // the X-to-0 edge at time zero.
+    test_en <= 1'b0;
+    #(PERIOD_NS);
+
+    section("full sequence");
+    enable(PERIOD_NS / 2);
+    expect_outputs(8'b0000_0000, "idle");
+    for (int step = 1; step <= 10; step++)
+      pulse();
+    expect_outputs(8'b1000_0000, "done after ten strobes");
+    disable_low();
+    expect_outputs(8'b0000_0000, "cleared");
+
+    section("test_en falls in every state, strobe low");
+    for (int state = 0; state <= 8; state++) begin
+      enable(PERIOD_NS / 2);
+      repeat (state)
+        pulse();
+      disable_low();
+      enable(PERIOD_NS / 2);
+      pulse();
+      expect_outputs(8'b0000_0001, "isnk0 after the clear");
+      disable_low();
+    end
+
+    section("test_en falls in every state, strobe high");
+    for (int state = 1; state <= 9; state++) begin
+      enable(PERIOD_NS / 2);
+      repeat (state - 1)
+        pulse();
+      pulse_with_disable();
+      expect_outputs(8'b0000_0000, "cleared during strobe high");
+      enable(PERIOD_NS / 2);
+      pulse();
+      expect_outputs(8'b0000_0001, "isnk0 after the clear");
+      disable_low();
+    end
+
+    section("strobes while test_en is low");
+    repeat (5)
+      pulse();
+    expect_outputs(8'b0000_0000, "reset strobes");
+    enable(PERIOD_NS / 2);
+    pulse();
+    expect_outputs(8'b0000_0001, "isnk0 after reset strobes");
+    disable_low();
+
+    section("test_en rises one recovery time before a strobe edge");
+    enable(RECOVERY_NS);
+    pulse();
+    expect_outputs(8'b0000_0001, "isnk0 on the first edge");
+    pulse();
+    expect_outputs(8'b0000_0010, "isnk1 on the second edge");
+    disable_low();
+
+    section("test_en rises just after a strobe edge");
+    strobe = 1'b1;
+    #(LATE_NS);
+    test_en = 1'b1;
+    #(PERIOD_NS / 2 - LATE_NS);
+    strobe = 1'b0;
+    #(PERIOD_NS / 2);
+    expect_outputs(8'b0000_0000, "late edge not counted");
+    pulse();
+    expect_outputs(8'b0000_0001, "isnk0 on the next edge");
+    disable_low();
+
+    finish();
+  end
+
+endmodule
