@@ -24,7 +24,7 @@ layout lvs pex:
 model testmode:
 	@echo "make $@: the real-number model and the test procedure writer are not built yet (listed in signoff/pending)"; exit 1
 
-test: sizing-test rtl-test sch
+test: sch sizing-test rtl-test rtl-cosim-smoke
 
 clean:
 	rm -rf $(BUILD)

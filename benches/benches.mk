@@ -1,1 +1,38 @@
-# placeholder
+# BENCHES AT ONE CORNER
+# make sim CORNER=ss TEMP=-20 VDD=1.62 runs every bench at one process corner,
+# temperature and supply. Values outside the specification's ranges stop here.
+SIM_BENCHES := operating powerdown wake startup loop headroom mismatch testpin supply gm
+SIM_CORNER_tt := tt
+SIM_CORNER_ss := slow
+SIM_CORNER_ff := fast
+SIM_TEMP_tt := 27
+SIM_TEMP_ss := -20
+SIM_TEMP_ff := 85
+SIM_VDD_tt := 1.8
+SIM_VDD_ss := 1.62
+SIM_VDD_ff := 1.98
+
+.PHONY: sim check
+
+sim: sch rtl-cosim
+	@case "$(CORNER)" in tt|ss|ff) ;; \
+	  *) echo "make sim: unknown corner '$(CORNER)' (tt, ss or ff)"; exit 2;; esac
+	@temp="$(or $(TEMP),$(SIM_TEMP_$(CORNER)))"; vdd="$(or $(VDD),$(SIM_VDD_$(CORNER)))"; \
+	awk -v t="$$temp" -v v="$$vdd" 'BEGIN { \
+	  if (t !~ /^-?[0-9]+(\.[0-9]+)?$$/ || v !~ /^[0-9]+(\.[0-9]+)?$$/) { print "make sim: TEMP and VDD must be numbers"; exit 2 } \
+	  if (t < -20 || t > 85) { print "make sim: TEMP " t " C is outside -20 to 85 C"; exit 2 } \
+	  if (v < 1.62 || v > 1.98) { print "make sim: VDD " v " V is outside 1.62 to 1.98 V"; exit 2 } }' || exit 2; \
+	echo "make sim: $(SIM_BENCHES) at $(CORNER), $$temp C, $$vdd V"; \
+	signoff sim $(CONFIG) $(SIM_BENCHES) --corner $(SIM_CORNER_$(CORNER)) \
+	  --at temp=$$temp --at vdd=$$vdd --at dvdd=$$vdd --at ramp=1e-3 --samples 0 -j $(JOBS)
+
+# CONTINUOUS INTEGRATION
+# Builds every view from source, runs the project's own tests, then signs off
+# every configuration in signoff/ and prints the open items.
+check: sch sizing rtl rtl-cosim
+	$(MAKE) --no-print-directory test
+	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config -j $(JOBS) || status=1; \
+	done; \
+	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status

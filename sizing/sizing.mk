@@ -1,1 +1,12 @@
-# placeholder
+SIZING_OUT := $(BUILD)/sizing
+
+.PHONY: sizing sizing-sweep sizing-test
+
+sizing: sizing-sweep
+	tclsh sizing/size.tcl -tables $(SIZING_OUT)/tables -out $(SIZING_OUT)
+
+sizing-sweep:
+	tclsh sizing/sweep.tcl -out $(SIZING_OUT) -jobs 2
+
+sizing-test:
+	tclsh tests/sizing/run.tcl

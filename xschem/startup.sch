@@ -36,12 +36,12 @@ C {lab_pin.sym} 420 -260 0 0 {name=l15 lab=s}
 C {lab_pin.sym} 420 -290 0 0 {name=l16 lab=avdd}
 T {4 x W 0.42 L 10 in series: about 0.1 uA residue, stacked for power-down leakage} 460 -450 0 0 0.2 0.2 {}
 T {Sense and clamp} 300 -220 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -150 0 0 {name=MSN W=20 L=2 model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -150 0 0 {name=MSN W=9.005 L=4 model=nfet_01v8}
 C {lab_pin.sym} 420 -180 0 0 {name=l17 lab=s}
 C {lab_pin.sym} 380 -150 0 0 {name=l18 lab=nref}
 C {lab_pin.sym} 420 -120 0 0 {name=l19 lab=avss}
 C {lab_pin.sym} 420 -150 0 0 {name=l20 lab=avss}
-T {ref_m1 copy: W 20 L 2, sinks about 1 uA at the operating point} 300 -90 0 0 0.2 0.2 {}
+T {ref_m1 copy: W 9.005 L 4, sinks about 1 uA at the operating point} 300 -90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 -150 0 0 {name=MSC W=0.42 L=1 model=nfet_01v8}
 C {lab_pin.sym} 720 -180 0 0 {name=l21 lab=s}
 C {lab_pin.sym} 680 -150 0 0 {name=l22 lab=pdi}

@@ -1,0 +1,65 @@
+# Sizing
+
+We size every transistor of the bias generator on its inversion coefficient (IC), using the charge-based EKV model of Enz and Vittoz. ngspice sweeps the kit's devices, and a Tcl script fits n and the specific current per square (Ispec_sq) to each sweep, then turns the IC of each role into W and L. The roles and their targets are listed in `devices.tcl`, so a designer can change them without touching the code.
+
+## Running
+
+| command | what it does |
+| --- | --- |
+| `make sizing` | runs the decks in `decks/` (two ngspice processes, one thread each), writes the tables to `build/sizing/tables/`, then sizes the roles and writes `build/sizing/devices.tsv` |
+| `make sizing-test` | checks the script against analytic EKV tables in `tests/cases/`, without ngspice |
+| `tclsh sizing/size.tcl -fit TABLE` | fits one transistor table and prints n and Ispec_sq per curve |
+
+`PDK_ROOT` must point at the kit. The decks carry `$PDK_ROOT` literally and `sweep.tcl` expands it in the copies it writes to `build/sizing/run/`, next to a `.spiceinit` of its own.
+
+## Sweeps
+
+| deck | section | temperature | content |
+| --- | --- | --- | --- |
+| `mos_tt`, `mos_ss`, `mos_ff` | tt, ss, ff | 27, -20, 85 C | nfet_01v8 and pfet_01v8, W 5 um, six lengths, VGS 0 to 1.8 V in 5 mV steps at \|VDS\| 0.9 V, bulk at source |
+| `res_tt`, `res_ll`, `res_hh` | tt, ll, hh | -20 to 85 C | res_high_po_0p69 and _0p35, six lengths, 0.1 V across |
+| `mm_nfet`, `mm_pfet` | tt_mm | 27 C | 100 diode-connected pairs at each of three sizes, read at two low and two high currents |
+
+The transistor decks reach L = 16 um because the sink main lands between 8 and 16 um. They lower gmin, because the default adds 0.9 pA across each junction and bends gm/ID well inside weak inversion. gm, gds and Cgg come from the BSIM4 instance inside each subcircuit (`@m.xn_4.msky130_fd_pr__nfet_01v8[gm]`).
+
+Resistor corners use the ll and hh sections at the corner temperature, since resistor models do not depend on the transistor corner. The locked corners themselves are read from `signoff/housekeeping_bias.limits.toml`.
+
+## Fit
+
+For each device type, length and transistor corner:
+
+- n solves gm/ID = 1/(n UT (q + 1)) at the peak of gm/ID. Once Ispec is known, the peak is taken at IC of 0.001 and above, because the pfet model keeps rising in a tail of a few picoamperes that no bias here reaches.
+- Ispec is the least-squares fit of ln(gm/ID) against the EKV curve over IC 0.01 to 30. The two steps alternate until they settle.
+
+The nfet follows EKV to within about 7 % rms. The pfet does not: its gm/ID falls early in weak inversion and flattens near 17 /V in moderate inversion, so its residual is up to twice that of the nfet and its fitted n varies more between corners.
+
+## Mismatch
+
+The Pelgrom coefficients are per device, sigma(VT) = A_VT/sqrt(WL), so a pair differs by sqrt(2) times that. Each pair gives dVT and dbeta/beta from its VGS difference at the two current levels, with ID/gm taken from the VGS step between the two close currents of each level. The kit draws mismatch on VT only, so A_beta comes out close to zero and is the residue of the extraction, not a property of the process.
+
+## Roles
+
+| rule | sizing |
+| --- | --- |
+| `fixed` | W/L = ID/(IC Ispec_sq) at tt for the given IC and L |
+| `units` | a number of units of another role in parallel |
+| `beta_multiplier` | R from I R = 2 UT [ln(exp(sqrt(IC1)) - 1) - ln(exp(sqrt(IC1/K)) - 1)] at tt, then the current of every corner by bisection |
+| `sink` | scans IC, takes the area for the pair mismatch target, keeps the ICs that meet headroom at the headroom corners and the gate-load budget at the wake corners, and picks the least area |
+| `cascode_bias` | solves the bias diode's IC so that the cascoded drain sits a few UT above VDsat of the main device at tt, then prints VX and VDsat at every corner |
+
+Every role carries the reference current of the corner. W and L are rounded to the 0.005 um grid, and the resistor length to 0.01 um.
+
+The cascode relation assumes that the bias diode and the cascode share VT0 and n. The diodes are 8 um long to keep W above the minimum while the cascodes are 0.5 um long, so the cascode voltages must be confirmed in the bench.
+
+## Tables
+
+Every table is tab separated, with `#` comment lines and a header line.
+
+| table | columns |
+| --- | --- |
+| `mos_*.tsv` | type section temp_C W_um L_um vgs_V id_A gm_S gds_S cgg_F |
+| `res_*.tsv` | device section temp_C W_um L_um R_ohm |
+| `mm_*.tsv` | type W_um L_um pair id_A vgs_a_V vgs_b_V |
+| `devices.tsv` | role type W_um L_um IC gm_over_id vdsat_mV area_um2 cgg_fF |
+
+For pfets, VGS and ID are magnitudes. A missing, empty or malformed table stops the script with the file and line in the message and a non-zero exit.
