@@ -29,7 +29,7 @@ vdrain2 drain2 0 1.8
 vdrain3 drain3 0 1.8
 vdrainp0 drainp0 0 0
 vdrainp1 drainp1 0 0
-vgaten gaten 0 pwl(0 1.6 50u 1.6 450u 0.45)
+vgaten gaten 0 pwl(0 1.8 50u 1.8 450u 0.45)
 vgatep gatep 0 0
 vtester tester 0 0.6
 rtester tester atest 1k
@@ -44,8 +44,8 @@ run
 let k = 0
 while k < 4
   let current = -i(vdrain{$&k})
-  meas tran t_high when v(xbias.isnk{$&k})=0.9 fall=1
-  meas tran t_low when v(xbias.isnk{$&k})=0.25 fall=1
+  meas tran t_high when v(xbias.isnk{$&k})=0.9 td=50u fall=1
+  meas tran t_low when v(xbias.isnk{$&k})=0.25 td=50u fall=1
   meas tran i_high find current at=t_high
   meas tran i_top max current from=t_high to=t_low
   meas tran i_bottom min current from=t_high to=t_low

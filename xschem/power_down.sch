@@ -4,94 +4,24 @@ K {}
 V {}
 S {}
 E {}
-N 120 -450 120 -470 {lab=avdd}
-N 120 -390 120 -370 {lab=nor_mid}
-N 80 -420 60 -420 {lab=pd}
-N 120 -420 220 -420 {lab=avdd}
-N 120 -190 120 -210 {lab=nor_mid}
-N 120 -130 120 -110 {lab=pdib}
-N 80 -160 60 -160 {lab=tpd}
-N 120 -160 220 -160 {lab=avdd}
-N 440 -190 440 -210 {lab=pdib}
-N 440 -130 440 -110 {lab=avss}
-N 400 -160 380 -160 {lab=pd}
-N 440 -160 540 -160 {lab=avss}
-N 760 -190 760 -210 {lab=pdib}
-N 760 -130 760 -110 {lab=avss}
-N 720 -160 700 -160 {lab=tpd}
-N 760 -160 860 -160 {lab=avss}
-N 1080 -450 1080 -470 {lab=avdd}
-N 1080 -390 1080 -370 {lab=pdi}
-N 1040 -420 1020 -420 {lab=pdib}
-N 1080 -420 1180 -420 {lab=avdd}
-N 1080 -190 1080 -210 {lab=pdi}
-N 1080 -130 1080 -110 {lab=avss}
-N 1040 -160 1020 -160 {lab=pdib}
-N 1080 -160 1180 -160 {lab=avss}
-N 120 410 120 390 {lab=nref}
-N 120 470 120 490 {lab=avss}
-N 80 440 60 440 {lab=pdi}
-N 120 440 220 440 {lab=avss}
-N 440 410 440 390 {lab=ncas}
-N 440 470 440 490 {lab=avss}
-N 400 440 380 440 {lab=pdi}
-N 440 440 540 440 {lab=avss}
-N 760 410 760 390 {lab=nbias}
-N 760 470 760 490 {lab=avss}
-N 720 440 700 440 {lab=pdi}
-N 760 440 860 440 {lab=avss}
-N 120 190 120 170 {lab=avdd}
-N 120 250 120 270 {lab=pref}
-N 80 220 60 220 {lab=pdib}
-N 120 220 220 220 {lab=avdd}
-N 440 190 440 170 {lab=avdd}
-N 440 250 440 270 {lab=pcas}
-N 400 220 380 220 {lab=pdib}
-N 440 220 540 220 {lab=avdd}
 T {PORTS} -560 -580 0 0 0.4 0.4 {}
-T {POWER-DOWN LOGIC ON AVDD} -40 -620 0 0 0.4 0.4 {}
-T {pdib = NOR(pd, tpd), pdi = NOT(pdib). pd and tpd arrive at dvdd levels,
-so the long pull-ups stay off with their gate up to 0.36 V below avdd.} -40 -580 0 0 0.25 0.25 {}
-T {W 0.42 L 2
-series pull-up, gate at dvdd high} 40 -350 0 0 0.25 0.25 {layer=4}
-T {W 0.42 L 2
-series pull-up, gate at dvdd high} 40 -90 0 0 0.25 0.25 {layer=4}
-T {W 0.42 L 1
-pull-down, holds avdd when active} 360 -90 0 0 0.25 0.25 {layer=4}
-T {W 0.42 L 1
-pull-down, holds avdd when active} 680 -90 0 0 0.25 0.25 {layer=4}
-T {W 0.42 L 1
-inverter, rail-to-rail input} 1000 -350 0 0 0.25 0.25 {layer=4}
-T {W 0.42 L 1
-holds avdd in power-down} 1000 -90 0 0 0.25 0.25 {layer=4}
-T {GATE-LINE CLAMPS} -40 40 0 0 0.4 0.4 {}
-T {On in power-down. Each pulls a few pF to its rail well inside 1 us,
-and leaks tens of pA at most when off.} -40 80 0 0 0.25 0.25 {}
-T {W 1 L 0.5
-clamp to avss, L 0.5 for leakage} 40 510 0 0 0.25 0.25 {layer=4}
-T {W 1 L 0.5
-clamp to avss, L 0.5 for leakage} 360 510 0 0 0.25 0.25 {layer=4}
-T {W 1 L 0.5
-clamp to avss, L 0.5 for leakage} 680 510 0 0 0.25 0.25 {layer=4}
-T {W 2 L 0.5
-clamp to avdd, L 0.5 for leakage} 40 290 0 0 0.25 0.25 {layer=4}
-T {W 2 L 0.5
-clamp to avdd, L 0.5 for leakage} 360 290 0 0 0.25 0.25 {layer=4}
 C {iopin.sym} -500 -500 0 0 {name=p1 lab=avdd sim_pinnumber=1}
 C {iopin.sym} -500 -460 0 0 {name=p2 lab=avss sim_pinnumber=2}
 C {ipin.sym} -500 -420 0 0 {name=p3 lab=pd sim_pinnumber=3}
 C {ipin.sym} -500 -380 0 0 {name=p4 lab=tpd sim_pinnumber=4}
-C {opin.sym} -440 -340 0 0 {name=p5 lab=pdi sim_pinnumber=5}
-C {opin.sym} -440 -300 0 0 {name=p6 lab=pdib sim_pinnumber=6}
+C {opin.sym} -500 -340 0 0 {name=p5 lab=pdi sim_pinnumber=5}
+C {opin.sym} -500 -300 0 0 {name=p6 lab=pdib sim_pinnumber=6}
 C {iopin.sym} -500 -260 0 0 {name=p7 lab=nref sim_pinnumber=7}
 C {iopin.sym} -500 -220 0 0 {name=p8 lab=pref sim_pinnumber=8}
 C {iopin.sym} -500 -180 0 0 {name=p9 lab=ncas sim_pinnumber=9}
 C {iopin.sym} -500 -140 0 0 {name=p10 lab=pcas sim_pinnumber=10}
 C {iopin.sym} -500 -100 0 0 {name=p11 lab=nbias sim_pinnumber=11}
-C {lab_pin.sym} 120 -470 0 1 {name=l12 lab=avdd}
-C {lab_pin.sym} 120 -370 0 1 {name=l13 lab=nor_mid}
-C {lab_pin.sym} 60 -420 0 0 {name=l14 lab=pd}
-C {lab_pin.sym} 220 -420 0 1 {name=l15 lab=avdd}
+T {POWER-DOWN LOGIC ON AVDD} -40 -620 0 0 0.4 0.4 {}
+T {pdib = NOR(pd, tpd), pdi = NOT(pdib). pd and tpd arrive at dvdd levels,
+so the long pull-ups stay off with their gate up to 0.36 V below avdd.} -40 -580 0 0 0.25 0.25 {}
+T {W 0.42 L 2
+series pull-up, gate at dvdd high
+in power-down, L 2 for leakage} 40 -350 0 0 0.25 0.25 {layer=4}
 C {sky130_fd_pr/pfet_01v8.sym} 100 -420 0 0 {name=Mnor_up_pd
 W=0.42
 L=2
@@ -106,10 +36,17 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 120 -210 0 1 {name=l16 lab=nor_mid}
-C {lab_pin.sym} 120 -110 0 1 {name=l17 lab=pdib}
-C {lab_pin.sym} 60 -160 0 0 {name=l18 lab=tpd}
-C {lab_pin.sym} 220 -160 0 1 {name=l19 lab=avdd}
+N 120 -450 120 -470 {lab=avdd}
+C {lab_pin.sym} 120 -470 0 1 {name=l12 lab=avdd}
+N 80 -420 60 -420 {lab=pd}
+C {lab_pin.sym} 60 -420 0 0 {name=l13 lab=pd}
+N 120 -420 220 -420 {lab=avdd}
+C {lab_pin.sym} 220 -420 0 1 {name=l14 lab=avdd}
+N 120 -390 120 -370 {lab=nor_mid}
+C {lab_pin.sym} 120 -370 0 1 {name=l15 lab=nor_mid}
+T {W 0.42 L 2
+series pull-up, gate at dvdd high
+in power-down, L 2 for leakage} 40 -90 0 0 0.25 0.25 {layer=4}
 C {sky130_fd_pr/pfet_01v8.sym} 100 -160 0 0 {name=Mnor_up_tpd
 W=0.42
 L=2
@@ -124,10 +61,16 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 440 -210 0 1 {name=l20 lab=pdib}
-C {lab_pin.sym} 440 -110 0 1 {name=l21 lab=avss}
-C {lab_pin.sym} 380 -160 0 0 {name=l22 lab=pd}
-C {lab_pin.sym} 540 -160 0 1 {name=l23 lab=avss}
+N 120 -190 120 -210 {lab=nor_mid}
+C {lab_pin.sym} 120 -210 0 1 {name=l16 lab=nor_mid}
+N 80 -160 60 -160 {lab=tpd}
+C {lab_pin.sym} 60 -160 0 0 {name=l17 lab=tpd}
+N 120 -160 220 -160 {lab=avdd}
+C {lab_pin.sym} 220 -160 0 1 {name=l18 lab=avdd}
+N 120 -130 120 -110 {lab=pdib}
+C {lab_pin.sym} 120 -110 0 1 {name=l19 lab=pdib}
+T {W 0.42 L 1
+pull-down, holds avdd while pd is low} 360 -90 0 0 0.25 0.25 {layer=4}
 C {sky130_fd_pr/nfet_01v8.sym} 420 -160 0 0 {name=Mnor_down_pd
 W=0.42
 L=1
@@ -142,10 +85,16 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 760 -210 0 1 {name=l24 lab=pdib}
-C {lab_pin.sym} 760 -110 0 1 {name=l25 lab=avss}
-C {lab_pin.sym} 700 -160 0 0 {name=l26 lab=tpd}
-C {lab_pin.sym} 860 -160 0 1 {name=l27 lab=avss}
+N 440 -190 440 -210 {lab=pdib}
+C {lab_pin.sym} 440 -210 0 1 {name=l20 lab=pdib}
+N 400 -160 380 -160 {lab=pd}
+C {lab_pin.sym} 380 -160 0 0 {name=l21 lab=pd}
+N 440 -160 540 -160 {lab=avss}
+C {lab_pin.sym} 540 -160 0 1 {name=l22 lab=avss}
+N 440 -130 440 -110 {lab=avss}
+C {lab_pin.sym} 440 -110 0 1 {name=l23 lab=avss}
+T {W 0.42 L 1
+pull-down, holds avdd while pd is low} 680 -90 0 0 0.25 0.25 {layer=4}
 C {sky130_fd_pr/nfet_01v8.sym} 740 -160 0 0 {name=Mnor_down_tpd
 W=0.42
 L=1
@@ -160,10 +109,16 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1080 -470 0 1 {name=l28 lab=avdd}
-C {lab_pin.sym} 1080 -370 0 1 {name=l29 lab=pdi}
-C {lab_pin.sym} 1020 -420 0 0 {name=l30 lab=pdib}
-C {lab_pin.sym} 1180 -420 0 1 {name=l31 lab=avdd}
+N 760 -190 760 -210 {lab=pdib}
+C {lab_pin.sym} 760 -210 0 1 {name=l24 lab=pdib}
+N 720 -160 700 -160 {lab=tpd}
+C {lab_pin.sym} 700 -160 0 0 {name=l25 lab=tpd}
+N 760 -160 860 -160 {lab=avss}
+C {lab_pin.sym} 860 -160 0 1 {name=l26 lab=avss}
+N 760 -130 760 -110 {lab=avss}
+C {lab_pin.sym} 760 -110 0 1 {name=l27 lab=avss}
+T {W 0.42 L 1
+holds avdd while pd is low} 1000 -350 0 0 0.25 0.25 {layer=4}
 C {sky130_fd_pr/pfet_01v8.sym} 1060 -420 0 0 {name=Minv_up
 W=0.42
 L=1
@@ -178,10 +133,16 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1080 -210 0 1 {name=l32 lab=pdi}
-C {lab_pin.sym} 1080 -110 0 1 {name=l33 lab=avss}
-C {lab_pin.sym} 1020 -160 0 0 {name=l34 lab=pdib}
-C {lab_pin.sym} 1180 -160 0 1 {name=l35 lab=avss}
+N 1080 -450 1080 -470 {lab=avdd}
+C {lab_pin.sym} 1080 -470 0 1 {name=l28 lab=avdd}
+N 1040 -420 1020 -420 {lab=pdib}
+C {lab_pin.sym} 1020 -420 0 0 {name=l29 lab=pdib}
+N 1080 -420 1180 -420 {lab=avdd}
+C {lab_pin.sym} 1180 -420 0 1 {name=l30 lab=avdd}
+N 1080 -390 1080 -370 {lab=pdi}
+C {lab_pin.sym} 1080 -370 0 1 {name=l31 lab=pdi}
+T {W 0.42 L 1
+holds avdd in power-down} 1000 -90 0 0 0.25 0.25 {layer=4}
 C {sky130_fd_pr/nfet_01v8.sym} 1060 -160 0 0 {name=Minv_down
 W=0.42
 L=1
@@ -196,10 +157,19 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 120 390 0 1 {name=l36 lab=nref}
-C {lab_pin.sym} 120 490 0 1 {name=l37 lab=avss}
-C {lab_pin.sym} 60 440 0 0 {name=l38 lab=pdi}
-C {lab_pin.sym} 220 440 0 1 {name=l39 lab=avss}
+N 1080 -190 1080 -210 {lab=pdi}
+C {lab_pin.sym} 1080 -210 0 1 {name=l32 lab=pdi}
+N 1040 -160 1020 -160 {lab=pdib}
+C {lab_pin.sym} 1020 -160 0 0 {name=l33 lab=pdib}
+N 1080 -160 1180 -160 {lab=avss}
+C {lab_pin.sym} 1180 -160 0 1 {name=l34 lab=avss}
+N 1080 -130 1080 -110 {lab=avss}
+C {lab_pin.sym} 1080 -110 0 1 {name=l35 lab=avss}
+T {GATE-LINE CLAMPS} -40 40 0 0 0.4 0.4 {}
+T {On in power-down. Each pulls a few pF to its rail well inside 1 us,
+and leaks a few pA when off.} -40 80 0 0 0.25 0.25 {}
+T {W 1 L 0.5
+clamp to avss, L 0.5 for leakage} 40 510 0 0 0.25 0.25 {layer=4}
 C {sky130_fd_pr/nfet_01v8.sym} 100 440 0 0 {name=Mclamp_nref
 W=1
 L=0.5
@@ -214,10 +184,16 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 440 390 0 1 {name=l40 lab=ncas}
-C {lab_pin.sym} 440 490 0 1 {name=l41 lab=avss}
-C {lab_pin.sym} 380 440 0 0 {name=l42 lab=pdi}
-C {lab_pin.sym} 540 440 0 1 {name=l43 lab=avss}
+N 120 410 120 390 {lab=nref}
+C {lab_pin.sym} 120 390 0 1 {name=l36 lab=nref}
+N 80 440 60 440 {lab=pdi}
+C {lab_pin.sym} 60 440 0 0 {name=l37 lab=pdi}
+N 120 440 220 440 {lab=avss}
+C {lab_pin.sym} 220 440 0 1 {name=l38 lab=avss}
+N 120 470 120 490 {lab=avss}
+C {lab_pin.sym} 120 490 0 1 {name=l39 lab=avss}
+T {W 1 L 0.5
+clamp to avss, L 0.5 for leakage} 360 510 0 0 0.25 0.25 {layer=4}
 C {sky130_fd_pr/nfet_01v8.sym} 420 440 0 0 {name=Mclamp_ncas
 W=1
 L=0.5
@@ -232,10 +208,16 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 760 390 0 1 {name=l44 lab=nbias}
-C {lab_pin.sym} 760 490 0 1 {name=l45 lab=avss}
-C {lab_pin.sym} 700 440 0 0 {name=l46 lab=pdi}
-C {lab_pin.sym} 860 440 0 1 {name=l47 lab=avss}
+N 440 410 440 390 {lab=ncas}
+C {lab_pin.sym} 440 390 0 1 {name=l40 lab=ncas}
+N 400 440 380 440 {lab=pdi}
+C {lab_pin.sym} 380 440 0 0 {name=l41 lab=pdi}
+N 440 440 540 440 {lab=avss}
+C {lab_pin.sym} 540 440 0 1 {name=l42 lab=avss}
+N 440 470 440 490 {lab=avss}
+C {lab_pin.sym} 440 490 0 1 {name=l43 lab=avss}
+T {W 1 L 0.5
+clamp to avss, L 0.5 for leakage} 680 510 0 0 0.25 0.25 {layer=4}
 C {sky130_fd_pr/nfet_01v8.sym} 740 440 0 0 {name=Mclamp_nbias
 W=1
 L=0.5
@@ -250,10 +232,17 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 120 170 0 1 {name=l48 lab=avdd}
-C {lab_pin.sym} 120 270 0 1 {name=l49 lab=pref}
-C {lab_pin.sym} 60 220 0 0 {name=l50 lab=pdib}
-C {lab_pin.sym} 220 220 0 1 {name=l51 lab=avdd}
+N 760 410 760 390 {lab=nbias}
+C {lab_pin.sym} 760 390 0 1 {name=l44 lab=nbias}
+N 720 440 700 440 {lab=pdi}
+C {lab_pin.sym} 700 440 0 0 {name=l45 lab=pdi}
+N 760 440 860 440 {lab=avss}
+C {lab_pin.sym} 860 440 0 1 {name=l46 lab=avss}
+N 760 470 760 490 {lab=avss}
+C {lab_pin.sym} 760 490 0 1 {name=l47 lab=avss}
+T {W 2 L 0.5
+clamp to avdd, W 2 to hold a few mV
+against a 1 uA feed, L 0.5 for leakage} 40 290 0 0 0.25 0.25 {layer=4}
 C {sky130_fd_pr/pfet_01v8.sym} 100 220 0 0 {name=Mclamp_pref
 W=2
 L=0.5
@@ -268,10 +257,17 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 440 170 0 1 {name=l52 lab=avdd}
-C {lab_pin.sym} 440 270 0 1 {name=l53 lab=pcas}
-C {lab_pin.sym} 380 220 0 0 {name=l54 lab=pdib}
-C {lab_pin.sym} 540 220 0 1 {name=l55 lab=avdd}
+N 120 190 120 170 {lab=avdd}
+C {lab_pin.sym} 120 170 0 1 {name=l48 lab=avdd}
+N 80 220 60 220 {lab=pdib}
+C {lab_pin.sym} 60 220 0 0 {name=l49 lab=pdib}
+N 120 220 220 220 {lab=avdd}
+C {lab_pin.sym} 220 220 0 1 {name=l50 lab=avdd}
+N 120 250 120 270 {lab=pref}
+C {lab_pin.sym} 120 270 0 1 {name=l51 lab=pref}
+T {W 2 L 0.5
+clamp to avdd, W 2 to hold a few mV
+against a 1 uA feed, L 0.5 for leakage} 360 290 0 0 0.25 0.25 {layer=4}
 C {sky130_fd_pr/pfet_01v8.sym} 420 220 0 0 {name=Mclamp_pcas
 W=2
 L=0.5
@@ -286,3 +282,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
+N 440 190 440 170 {lab=avdd}
+C {lab_pin.sym} 440 170 0 1 {name=l52 lab=avdd}
+N 400 220 380 220 {lab=pdib}
+C {lab_pin.sym} 380 220 0 0 {name=l53 lab=pdib}
+N 440 220 540 220 {lab=avdd}
+C {lab_pin.sym} 540 220 0 1 {name=l54 lab=avdd}
+N 440 250 440 270 {lab=pcas}
+C {lab_pin.sym} 440 270 0 1 {name=l55 lab=pcas}

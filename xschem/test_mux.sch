@@ -4,238 +4,7 @@ K {}
 V {}
 S {}
 E {}
-N 120 -550 120 -570 {lab=avdd}
-N 120 -490 120 -470 {lab=tselb0}
-N 80 -520 60 -520 {lab=tsel0}
-N 120 -520 220 -520 {lab=avdd}
-N 440 -550 440 -570 {lab=tselb0}
-N 440 -490 440 -470 {lab=avss}
-N 400 -520 380 -520 {lab=tsel0}
-N 440 -520 540 -520 {lab=avss}
-N 820 -550 820 -570 {lab=snk0}
-N 820 -490 820 -470 {lab=isnk0}
-N 780 -520 760 -520 {lab=tselb0}
-N 820 -520 920 -520 {lab=avss}
-N 1140 -550 1140 -570 {lab=isnk0}
-N 1140 -490 1140 -470 {lab=snk0}
-N 1100 -520 1080 -520 {lab=tsel0}
-N 1140 -520 1240 -520 {lab=avdd}
-N 1520 -550 1520 -570 {lab=snk0}
-N 1520 -490 1520 -470 {lab=atest}
-N 1480 -520 1460 -520 {lab=tsel0}
-N 1520 -520 1620 -520 {lab=avss}
-N 1840 -550 1840 -570 {lab=atest}
-N 1840 -490 1840 -470 {lab=snk0}
-N 1800 -520 1780 -520 {lab=tselb0}
-N 1840 -520 1940 -520 {lab=avdd}
-N 120 -250 120 -270 {lab=avdd}
-N 120 -190 120 -170 {lab=tselb1}
-N 80 -220 60 -220 {lab=tsel1}
-N 120 -220 220 -220 {lab=avdd}
-N 440 -250 440 -270 {lab=tselb1}
-N 440 -190 440 -170 {lab=avss}
-N 400 -220 380 -220 {lab=tsel1}
-N 440 -220 540 -220 {lab=avss}
-N 820 -250 820 -270 {lab=snk1}
-N 820 -190 820 -170 {lab=isnk1}
-N 780 -220 760 -220 {lab=tselb1}
-N 820 -220 920 -220 {lab=avss}
-N 1140 -250 1140 -270 {lab=isnk1}
-N 1140 -190 1140 -170 {lab=snk1}
-N 1100 -220 1080 -220 {lab=tsel1}
-N 1140 -220 1240 -220 {lab=avdd}
-N 1520 -250 1520 -270 {lab=snk1}
-N 1520 -190 1520 -170 {lab=atest}
-N 1480 -220 1460 -220 {lab=tsel1}
-N 1520 -220 1620 -220 {lab=avss}
-N 1840 -250 1840 -270 {lab=atest}
-N 1840 -190 1840 -170 {lab=snk1}
-N 1800 -220 1780 -220 {lab=tselb1}
-N 1840 -220 1940 -220 {lab=avdd}
-N 120 50 120 30 {lab=avdd}
-N 120 110 120 130 {lab=tselb2}
-N 80 80 60 80 {lab=tsel2}
-N 120 80 220 80 {lab=avdd}
-N 440 50 440 30 {lab=tselb2}
-N 440 110 440 130 {lab=avss}
-N 400 80 380 80 {lab=tsel2}
-N 440 80 540 80 {lab=avss}
-N 820 50 820 30 {lab=snk2}
-N 820 110 820 130 {lab=isnk2}
-N 780 80 760 80 {lab=tselb2}
-N 820 80 920 80 {lab=avss}
-N 1140 50 1140 30 {lab=isnk2}
-N 1140 110 1140 130 {lab=snk2}
-N 1100 80 1080 80 {lab=tsel2}
-N 1140 80 1240 80 {lab=avdd}
-N 1520 50 1520 30 {lab=snk2}
-N 1520 110 1520 130 {lab=atest}
-N 1480 80 1460 80 {lab=tsel2}
-N 1520 80 1620 80 {lab=avss}
-N 1840 50 1840 30 {lab=atest}
-N 1840 110 1840 130 {lab=snk2}
-N 1800 80 1780 80 {lab=tselb2}
-N 1840 80 1940 80 {lab=avdd}
-N 120 350 120 330 {lab=avdd}
-N 120 410 120 430 {lab=tselb3}
-N 80 380 60 380 {lab=tsel3}
-N 120 380 220 380 {lab=avdd}
-N 440 350 440 330 {lab=tselb3}
-N 440 410 440 430 {lab=avss}
-N 400 380 380 380 {lab=tsel3}
-N 440 380 540 380 {lab=avss}
-N 820 350 820 330 {lab=snk3}
-N 820 410 820 430 {lab=isnk3}
-N 780 380 760 380 {lab=tselb3}
-N 820 380 920 380 {lab=avss}
-N 1140 350 1140 330 {lab=isnk3}
-N 1140 410 1140 430 {lab=snk3}
-N 1100 380 1080 380 {lab=tsel3}
-N 1140 380 1240 380 {lab=avdd}
-N 1520 350 1520 330 {lab=snk3}
-N 1520 410 1520 430 {lab=atest}
-N 1480 380 1460 380 {lab=tsel3}
-N 1520 380 1620 380 {lab=avss}
-N 1840 350 1840 330 {lab=atest}
-N 1840 410 1840 430 {lab=snk3}
-N 1800 380 1780 380 {lab=tselb3}
-N 1840 380 1940 380 {lab=avdd}
-N 120 650 120 630 {lab=avdd}
-N 120 710 120 730 {lab=tselb4}
-N 80 680 60 680 {lab=tsel4}
-N 120 680 220 680 {lab=avdd}
-N 440 650 440 630 {lab=tselb4}
-N 440 710 440 730 {lab=avss}
-N 400 680 380 680 {lab=tsel4}
-N 440 680 540 680 {lab=avss}
-N 820 650 820 630 {lab=src0}
-N 820 710 820 730 {lab=isrc0}
-N 780 680 760 680 {lab=tselb4}
-N 820 680 920 680 {lab=avss}
-N 1140 650 1140 630 {lab=isrc0}
-N 1140 710 1140 730 {lab=src0}
-N 1100 680 1080 680 {lab=tsel4}
-N 1140 680 1240 680 {lab=avdd}
-N 1520 650 1520 630 {lab=src0}
-N 1520 710 1520 730 {lab=atest}
-N 1480 680 1460 680 {lab=tsel4}
-N 1520 680 1620 680 {lab=avss}
-N 1840 650 1840 630 {lab=atest}
-N 1840 710 1840 730 {lab=src0}
-N 1800 680 1780 680 {lab=tselb4}
-N 1840 680 1940 680 {lab=avdd}
-N 120 950 120 930 {lab=avdd}
-N 120 1010 120 1030 {lab=tselb5}
-N 80 980 60 980 {lab=tsel5}
-N 120 980 220 980 {lab=avdd}
-N 440 950 440 930 {lab=tselb5}
-N 440 1010 440 1030 {lab=avss}
-N 400 980 380 980 {lab=tsel5}
-N 440 980 540 980 {lab=avss}
-N 820 950 820 930 {lab=src1}
-N 820 1010 820 1030 {lab=isrc1}
-N 780 980 760 980 {lab=tselb5}
-N 820 980 920 980 {lab=avss}
-N 1140 950 1140 930 {lab=isrc1}
-N 1140 1010 1140 1030 {lab=src1}
-N 1100 980 1080 980 {lab=tsel5}
-N 1140 980 1240 980 {lab=avdd}
-N 1520 950 1520 930 {lab=src1}
-N 1520 1010 1520 1030 {lab=atest}
-N 1480 980 1460 980 {lab=tsel5}
-N 1520 980 1620 980 {lab=avss}
-N 1840 950 1840 930 {lab=atest}
-N 1840 1010 1840 1030 {lab=src1}
-N 1800 980 1780 980 {lab=tselb5}
-N 1840 980 1940 980 {lab=avdd}
 T {PORTS} -580 -640 0 0 0.4 0.4 {}
-T {LOCAL INVERTERS ON AVDD} 40 -700 0 0 0.4 0.4 {}
-T {GATES TO OUTPUT PINS} 740 -700 0 0 0.4 0.4 {}
-T {GATES TO ATEST} 1440 -700 0 0 0.4 0.4 {}
-T {tsel arrives at dvdd levels, so the pull-up
-is long to stay off up to 0.36 V below avdd.} 40 -660 0 0 0.25 0.25 {}
-T {On while tsel is low. Low-threshold devices keep the
-drop at 1 uA to a few mV over the whole compliance range.} 740 -660 0 0 0.25 0.25 {}
-T {On while tsel is high. Five off gates leak
-under 1 nA into atest at ff, 85 C.} 1440 -660 0 0 0.25 0.25 {}
-T {SNK0} -200 -540 0 0 0.4 0.4 {}
-T {W 0.42 L 1
-gate at dvdd high} 40 -450 0 0 0.25 0.25 {layer=4}
-T {W 0.42 L 1
-holds avdd while selected} 360 -450 0 0 0.25 0.25 {layer=4}
-T {W 4 L 0.5
-pin gate, n side} 740 -450 0 0 0.25 0.25 {layer=4}
-T {W 8 L 0.5
-pin gate, p side} 1060 -450 0 0 0.25 0.25 {layer=4}
-T {W 4 L 0.5
-test gate, n side} 1440 -450 0 0 0.25 0.25 {layer=4}
-T {W 8 L 0.5
-test gate, p side} 1760 -450 0 0 0.25 0.25 {layer=4}
-T {SNK1} -200 -240 0 0 0.4 0.4 {}
-T {W 0.42 L 1
-gate at dvdd high} 40 -150 0 0 0.25 0.25 {layer=4}
-T {W 0.42 L 1
-holds avdd while selected} 360 -150 0 0 0.25 0.25 {layer=4}
-T {W 4 L 0.5
-pin gate, n side} 740 -150 0 0 0.25 0.25 {layer=4}
-T {W 8 L 0.5
-pin gate, p side} 1060 -150 0 0 0.25 0.25 {layer=4}
-T {W 4 L 0.5
-test gate, n side} 1440 -150 0 0 0.25 0.25 {layer=4}
-T {W 8 L 0.5
-test gate, p side} 1760 -150 0 0 0.25 0.25 {layer=4}
-T {SNK2} -200 60 0 0 0.4 0.4 {}
-T {W 0.42 L 1
-gate at dvdd high} 40 150 0 0 0.25 0.25 {layer=4}
-T {W 0.42 L 1
-holds avdd while selected} 360 150 0 0 0.25 0.25 {layer=4}
-T {W 4 L 0.5
-pin gate, n side} 740 150 0 0 0.25 0.25 {layer=4}
-T {W 8 L 0.5
-pin gate, p side} 1060 150 0 0 0.25 0.25 {layer=4}
-T {W 4 L 0.5
-test gate, n side} 1440 150 0 0 0.25 0.25 {layer=4}
-T {W 8 L 0.5
-test gate, p side} 1760 150 0 0 0.25 0.25 {layer=4}
-T {SNK3} -200 360 0 0 0.4 0.4 {}
-T {W 0.42 L 1
-gate at dvdd high} 40 450 0 0 0.25 0.25 {layer=4}
-T {W 0.42 L 1
-holds avdd while selected} 360 450 0 0 0.25 0.25 {layer=4}
-T {W 4 L 0.5
-pin gate, n side} 740 450 0 0 0.25 0.25 {layer=4}
-T {W 8 L 0.5
-pin gate, p side} 1060 450 0 0 0.25 0.25 {layer=4}
-T {W 4 L 0.5
-test gate, n side} 1440 450 0 0 0.25 0.25 {layer=4}
-T {W 8 L 0.5
-test gate, p side} 1760 450 0 0 0.25 0.25 {layer=4}
-T {SRC0} -200 660 0 0 0.4 0.4 {}
-T {W 0.42 L 1
-gate at dvdd high} 40 750 0 0 0.25 0.25 {layer=4}
-T {W 0.42 L 1
-holds avdd while selected} 360 750 0 0 0.25 0.25 {layer=4}
-T {W 4 L 0.5
-pin gate, n side} 740 750 0 0 0.25 0.25 {layer=4}
-T {W 8 L 0.5
-pin gate, p side} 1060 750 0 0 0.25 0.25 {layer=4}
-T {W 4 L 0.5
-test gate, n side} 1440 750 0 0 0.25 0.25 {layer=4}
-T {W 8 L 0.5
-test gate, p side} 1760 750 0 0 0.25 0.25 {layer=4}
-T {SRC1} -200 960 0 0 0.4 0.4 {}
-T {W 0.42 L 1
-gate at dvdd high} 40 1050 0 0 0.25 0.25 {layer=4}
-T {W 0.42 L 1
-holds avdd while selected} 360 1050 0 0 0.25 0.25 {layer=4}
-T {W 4 L 0.5
-pin gate, n side} 740 1050 0 0 0.25 0.25 {layer=4}
-T {W 8 L 0.5
-pin gate, p side} 1060 1050 0 0 0.25 0.25 {layer=4}
-T {W 4 L 0.5
-test gate, n side} 1440 1050 0 0 0.25 0.25 {layer=4}
-T {W 8 L 0.5
-test gate, p side} 1760 1050 0 0 0.25 0.25 {layer=4}
 C {iopin.sym} -520 -560 0 0 {name=p1 lab=avdd sim_pinnumber=1}
 C {iopin.sym} -520 -520 0 0 {name=p2 lab=avss sim_pinnumber=2}
 C {ipin.sym} -520 -480 0 0 {name=p3 lab=tsel0 sim_pinnumber=3}
@@ -257,10 +26,19 @@ C {iopin.sym} -520 120 0 0 {name=p18 lab=isnk3 sim_pinnumber=18}
 C {iopin.sym} -520 160 0 0 {name=p19 lab=isrc0 sim_pinnumber=19}
 C {iopin.sym} -520 200 0 0 {name=p20 lab=isrc1 sim_pinnumber=20}
 C {iopin.sym} -520 240 0 0 {name=p21 lab=atest sim_pinnumber=21}
-C {lab_pin.sym} 120 -570 0 1 {name=l22 lab=avdd}
-C {lab_pin.sym} 120 -470 0 1 {name=l23 lab=tselb0}
-C {lab_pin.sym} 60 -520 0 0 {name=l24 lab=tsel0}
-C {lab_pin.sym} 220 -520 0 1 {name=l25 lab=avdd}
+T {LOCAL INVERTERS ON AVDD} 40 -720 0 0 0.4 0.4 {}
+T {GATES TO OUTPUT PINS} 1380 -720 0 0 0.4 0.4 {}
+T {GATES TO ATEST} 2080 -720 0 0 0.4 0.4 {}
+T {tsel arrives at dvdd levels and drives only the first inverter, whose long pull-up stays off
+with its gate up to 0.36 V below avdd. The second inverter restores tsel to avdd levels
+(tsela), because a low-threshold pfet gate left at dvdd would leak nA from the pin.} 40 -680 0 0 0.25 0.25 {}
+T {On while tsel is low. Low-threshold devices keep the drop
+at 1 uA to a few mV over the whole compliance range.} 1380 -680 0 0 0.25 0.25 {}
+T {On while tsel is high. The five off gates leak
+well under 1 nA into atest at ff, 85 C.} 2080 -680 0 0 0.25 0.25 {}
+T {SNK0} -220 -540 0 0 0.4 0.4 {}
+T {W 0.42 L 1
+gate at dvdd high while selected} 40 -450 0 0 0.25 0.25 {layer=4}
 C {sky130_fd_pr/pfet_01v8.sym} 100 -520 0 0 {name=Minv_up0
 W=0.42
 L=1
@@ -275,10 +53,16 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 440 -570 0 1 {name=l26 lab=tselb0}
-C {lab_pin.sym} 440 -470 0 1 {name=l27 lab=avss}
-C {lab_pin.sym} 380 -520 0 0 {name=l28 lab=tsel0}
-C {lab_pin.sym} 540 -520 0 1 {name=l29 lab=avss}
+N 120 -550 120 -570 {lab=avdd}
+C {lab_pin.sym} 120 -570 0 1 {name=l22 lab=avdd}
+N 80 -520 60 -520 {lab=tsel0}
+C {lab_pin.sym} 60 -520 0 0 {name=l23 lab=tsel0}
+N 120 -520 220 -520 {lab=avdd}
+C {lab_pin.sym} 220 -520 0 1 {name=l24 lab=avdd}
+N 120 -490 120 -470 {lab=tselb0}
+C {lab_pin.sym} 120 -470 0 1 {name=l25 lab=tselb0}
+T {W 0.42 L 1
+holds avdd while idle} 360 -450 0 0 0.25 0.25 {layer=4}
 C {sky130_fd_pr/nfet_01v8.sym} 420 -520 0 0 {name=Minv_down0
 W=0.42
 L=1
@@ -293,11 +77,65 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 820 -570 0 1 {name=l30 lab=snk0}
-C {lab_pin.sym} 820 -470 0 1 {name=l31 lab=isnk0}
-C {lab_pin.sym} 760 -520 0 0 {name=l32 lab=tselb0}
-C {lab_pin.sym} 920 -520 0 1 {name=l33 lab=avss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -520 0 0 {name=Mpin_n0
+N 440 -550 440 -570 {lab=tselb0}
+C {lab_pin.sym} 440 -570 0 1 {name=l26 lab=tselb0}
+N 400 -520 380 -520 {lab=tsel0}
+C {lab_pin.sym} 380 -520 0 0 {name=l27 lab=tsel0}
+N 440 -520 540 -520 {lab=avss}
+C {lab_pin.sym} 540 -520 0 1 {name=l28 lab=avss}
+N 440 -490 440 -470 {lab=avss}
+C {lab_pin.sym} 440 -470 0 1 {name=l29 lab=avss}
+T {W 0.42 L 1
+holds avdd while idle} 680 -450 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/pfet_01v8.sym} 740 -520 0 0 {name=Mbuf_up0
+W=0.42
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 760 -550 760 -570 {lab=avdd}
+C {lab_pin.sym} 760 -570 0 1 {name=l30 lab=avdd}
+N 720 -520 700 -520 {lab=tselb0}
+C {lab_pin.sym} 700 -520 0 0 {name=l31 lab=tselb0}
+N 760 -520 860 -520 {lab=avdd}
+C {lab_pin.sym} 860 -520 0 1 {name=l32 lab=avdd}
+N 760 -490 760 -470 {lab=tsela0}
+C {lab_pin.sym} 760 -470 0 1 {name=l33 lab=tsela0}
+T {W 0.42 L 1
+holds avdd while selected} 1000 -450 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/nfet_01v8.sym} 1060 -520 0 0 {name=Mbuf_down0
+W=0.42
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 1080 -550 1080 -570 {lab=tsela0}
+C {lab_pin.sym} 1080 -570 0 1 {name=l34 lab=tsela0}
+N 1040 -520 1020 -520 {lab=tselb0}
+C {lab_pin.sym} 1020 -520 0 0 {name=l35 lab=tselb0}
+N 1080 -520 1180 -520 {lab=avss}
+C {lab_pin.sym} 1180 -520 0 1 {name=l36 lab=avss}
+N 1080 -490 1080 -470 {lab=avss}
+C {lab_pin.sym} 1080 -470 0 1 {name=l37 lab=avss}
+T {W 4 L 0.5
+pin gate, n side, low threshold} 1380 -450 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 -520 0 0 {name=Mpin_n0
 W=4
 L=0.5
 nf=1
@@ -311,11 +149,17 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1140 -570 0 1 {name=l34 lab=isnk0}
-C {lab_pin.sym} 1140 -470 0 1 {name=l35 lab=snk0}
-C {lab_pin.sym} 1080 -520 0 0 {name=l36 lab=tsel0}
-C {lab_pin.sym} 1240 -520 0 1 {name=l37 lab=avdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 -520 0 0 {name=Mpin_p0
+N 1460 -550 1460 -570 {lab=snk0}
+C {lab_pin.sym} 1460 -570 0 1 {name=l38 lab=snk0}
+N 1420 -520 1400 -520 {lab=tselb0}
+C {lab_pin.sym} 1400 -520 0 0 {name=l39 lab=tselb0}
+N 1460 -520 1560 -520 {lab=avss}
+C {lab_pin.sym} 1560 -520 0 1 {name=l40 lab=avss}
+N 1460 -490 1460 -470 {lab=isnk0}
+C {lab_pin.sym} 1460 -470 0 1 {name=l41 lab=isnk0}
+T {W 8 L 0.5
+pin gate, p side, low threshold} 1700 -450 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1760 -520 0 0 {name=Mpin_p0
 W=8
 L=0.5
 nf=1
@@ -329,11 +173,17 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1520 -570 0 1 {name=l38 lab=snk0}
-C {lab_pin.sym} 1520 -470 0 1 {name=l39 lab=atest}
-C {lab_pin.sym} 1460 -520 0 0 {name=l40 lab=tsel0}
-C {lab_pin.sym} 1620 -520 0 1 {name=l41 lab=avss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 -520 0 0 {name=Mtest_n0
+N 1780 -550 1780 -570 {lab=isnk0}
+C {lab_pin.sym} 1780 -570 0 1 {name=l42 lab=isnk0}
+N 1740 -520 1720 -520 {lab=tsela0}
+C {lab_pin.sym} 1720 -520 0 0 {name=l43 lab=tsela0}
+N 1780 -520 1880 -520 {lab=avdd}
+C {lab_pin.sym} 1880 -520 0 1 {name=l44 lab=avdd}
+N 1780 -490 1780 -470 {lab=snk0}
+C {lab_pin.sym} 1780 -470 0 1 {name=l45 lab=snk0}
+T {W 4 L 0.5
+test gate, n side, low threshold} 2080 -450 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2140 -520 0 0 {name=Mtest_n0
 W=4
 L=0.5
 nf=1
@@ -347,11 +197,17 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1840 -570 0 1 {name=l42 lab=atest}
-C {lab_pin.sym} 1840 -470 0 1 {name=l43 lab=snk0}
-C {lab_pin.sym} 1780 -520 0 0 {name=l44 lab=tselb0}
-C {lab_pin.sym} 1940 -520 0 1 {name=l45 lab=avdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1820 -520 0 0 {name=Mtest_p0
+N 2160 -550 2160 -570 {lab=snk0}
+C {lab_pin.sym} 2160 -570 0 1 {name=l46 lab=snk0}
+N 2120 -520 2100 -520 {lab=tsela0}
+C {lab_pin.sym} 2100 -520 0 0 {name=l47 lab=tsela0}
+N 2160 -520 2260 -520 {lab=avss}
+C {lab_pin.sym} 2260 -520 0 1 {name=l48 lab=avss}
+N 2160 -490 2160 -470 {lab=atest}
+C {lab_pin.sym} 2160 -470 0 1 {name=l49 lab=atest}
+T {W 8 L 0.5
+test gate, p side, low threshold} 2400 -450 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2460 -520 0 0 {name=Mtest_p0
 W=8
 L=0.5
 nf=1
@@ -365,10 +221,17 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 120 -270 0 1 {name=l46 lab=avdd}
-C {lab_pin.sym} 120 -170 0 1 {name=l47 lab=tselb1}
-C {lab_pin.sym} 60 -220 0 0 {name=l48 lab=tsel1}
-C {lab_pin.sym} 220 -220 0 1 {name=l49 lab=avdd}
+N 2480 -550 2480 -570 {lab=atest}
+C {lab_pin.sym} 2480 -570 0 1 {name=l50 lab=atest}
+N 2440 -520 2420 -520 {lab=tselb0}
+C {lab_pin.sym} 2420 -520 0 0 {name=l51 lab=tselb0}
+N 2480 -520 2580 -520 {lab=avdd}
+C {lab_pin.sym} 2580 -520 0 1 {name=l52 lab=avdd}
+N 2480 -490 2480 -470 {lab=snk0}
+C {lab_pin.sym} 2480 -470 0 1 {name=l53 lab=snk0}
+T {SNK1} -220 -240 0 0 0.4 0.4 {}
+T {W 0.42 L 1
+gate at dvdd high while selected} 40 -150 0 0 0.25 0.25 {layer=4}
 C {sky130_fd_pr/pfet_01v8.sym} 100 -220 0 0 {name=Minv_up1
 W=0.42
 L=1
@@ -383,10 +246,16 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 440 -270 0 1 {name=l50 lab=tselb1}
-C {lab_pin.sym} 440 -170 0 1 {name=l51 lab=avss}
-C {lab_pin.sym} 380 -220 0 0 {name=l52 lab=tsel1}
-C {lab_pin.sym} 540 -220 0 1 {name=l53 lab=avss}
+N 120 -250 120 -270 {lab=avdd}
+C {lab_pin.sym} 120 -270 0 1 {name=l54 lab=avdd}
+N 80 -220 60 -220 {lab=tsel1}
+C {lab_pin.sym} 60 -220 0 0 {name=l55 lab=tsel1}
+N 120 -220 220 -220 {lab=avdd}
+C {lab_pin.sym} 220 -220 0 1 {name=l56 lab=avdd}
+N 120 -190 120 -170 {lab=tselb1}
+C {lab_pin.sym} 120 -170 0 1 {name=l57 lab=tselb1}
+T {W 0.42 L 1
+holds avdd while idle} 360 -150 0 0 0.25 0.25 {layer=4}
 C {sky130_fd_pr/nfet_01v8.sym} 420 -220 0 0 {name=Minv_down1
 W=0.42
 L=1
@@ -401,11 +270,65 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 820 -270 0 1 {name=l54 lab=snk1}
-C {lab_pin.sym} 820 -170 0 1 {name=l55 lab=isnk1}
-C {lab_pin.sym} 760 -220 0 0 {name=l56 lab=tselb1}
-C {lab_pin.sym} 920 -220 0 1 {name=l57 lab=avss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -220 0 0 {name=Mpin_n1
+N 440 -250 440 -270 {lab=tselb1}
+C {lab_pin.sym} 440 -270 0 1 {name=l58 lab=tselb1}
+N 400 -220 380 -220 {lab=tsel1}
+C {lab_pin.sym} 380 -220 0 0 {name=l59 lab=tsel1}
+N 440 -220 540 -220 {lab=avss}
+C {lab_pin.sym} 540 -220 0 1 {name=l60 lab=avss}
+N 440 -190 440 -170 {lab=avss}
+C {lab_pin.sym} 440 -170 0 1 {name=l61 lab=avss}
+T {W 0.42 L 1
+holds avdd while idle} 680 -150 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/pfet_01v8.sym} 740 -220 0 0 {name=Mbuf_up1
+W=0.42
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 760 -250 760 -270 {lab=avdd}
+C {lab_pin.sym} 760 -270 0 1 {name=l62 lab=avdd}
+N 720 -220 700 -220 {lab=tselb1}
+C {lab_pin.sym} 700 -220 0 0 {name=l63 lab=tselb1}
+N 760 -220 860 -220 {lab=avdd}
+C {lab_pin.sym} 860 -220 0 1 {name=l64 lab=avdd}
+N 760 -190 760 -170 {lab=tsela1}
+C {lab_pin.sym} 760 -170 0 1 {name=l65 lab=tsela1}
+T {W 0.42 L 1
+holds avdd while selected} 1000 -150 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/nfet_01v8.sym} 1060 -220 0 0 {name=Mbuf_down1
+W=0.42
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 1080 -250 1080 -270 {lab=tsela1}
+C {lab_pin.sym} 1080 -270 0 1 {name=l66 lab=tsela1}
+N 1040 -220 1020 -220 {lab=tselb1}
+C {lab_pin.sym} 1020 -220 0 0 {name=l67 lab=tselb1}
+N 1080 -220 1180 -220 {lab=avss}
+C {lab_pin.sym} 1180 -220 0 1 {name=l68 lab=avss}
+N 1080 -190 1080 -170 {lab=avss}
+C {lab_pin.sym} 1080 -170 0 1 {name=l69 lab=avss}
+T {W 4 L 0.5
+pin gate, n side, low threshold} 1380 -150 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 -220 0 0 {name=Mpin_n1
 W=4
 L=0.5
 nf=1
@@ -419,11 +342,17 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1140 -270 0 1 {name=l58 lab=isnk1}
-C {lab_pin.sym} 1140 -170 0 1 {name=l59 lab=snk1}
-C {lab_pin.sym} 1080 -220 0 0 {name=l60 lab=tsel1}
-C {lab_pin.sym} 1240 -220 0 1 {name=l61 lab=avdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 -220 0 0 {name=Mpin_p1
+N 1460 -250 1460 -270 {lab=snk1}
+C {lab_pin.sym} 1460 -270 0 1 {name=l70 lab=snk1}
+N 1420 -220 1400 -220 {lab=tselb1}
+C {lab_pin.sym} 1400 -220 0 0 {name=l71 lab=tselb1}
+N 1460 -220 1560 -220 {lab=avss}
+C {lab_pin.sym} 1560 -220 0 1 {name=l72 lab=avss}
+N 1460 -190 1460 -170 {lab=isnk1}
+C {lab_pin.sym} 1460 -170 0 1 {name=l73 lab=isnk1}
+T {W 8 L 0.5
+pin gate, p side, low threshold} 1700 -150 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1760 -220 0 0 {name=Mpin_p1
 W=8
 L=0.5
 nf=1
@@ -437,11 +366,17 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1520 -270 0 1 {name=l62 lab=snk1}
-C {lab_pin.sym} 1520 -170 0 1 {name=l63 lab=atest}
-C {lab_pin.sym} 1460 -220 0 0 {name=l64 lab=tsel1}
-C {lab_pin.sym} 1620 -220 0 1 {name=l65 lab=avss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 -220 0 0 {name=Mtest_n1
+N 1780 -250 1780 -270 {lab=isnk1}
+C {lab_pin.sym} 1780 -270 0 1 {name=l74 lab=isnk1}
+N 1740 -220 1720 -220 {lab=tsela1}
+C {lab_pin.sym} 1720 -220 0 0 {name=l75 lab=tsela1}
+N 1780 -220 1880 -220 {lab=avdd}
+C {lab_pin.sym} 1880 -220 0 1 {name=l76 lab=avdd}
+N 1780 -190 1780 -170 {lab=snk1}
+C {lab_pin.sym} 1780 -170 0 1 {name=l77 lab=snk1}
+T {W 4 L 0.5
+test gate, n side, low threshold} 2080 -150 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2140 -220 0 0 {name=Mtest_n1
 W=4
 L=0.5
 nf=1
@@ -455,11 +390,17 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1840 -270 0 1 {name=l66 lab=atest}
-C {lab_pin.sym} 1840 -170 0 1 {name=l67 lab=snk1}
-C {lab_pin.sym} 1780 -220 0 0 {name=l68 lab=tselb1}
-C {lab_pin.sym} 1940 -220 0 1 {name=l69 lab=avdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1820 -220 0 0 {name=Mtest_p1
+N 2160 -250 2160 -270 {lab=snk1}
+C {lab_pin.sym} 2160 -270 0 1 {name=l78 lab=snk1}
+N 2120 -220 2100 -220 {lab=tsela1}
+C {lab_pin.sym} 2100 -220 0 0 {name=l79 lab=tsela1}
+N 2160 -220 2260 -220 {lab=avss}
+C {lab_pin.sym} 2260 -220 0 1 {name=l80 lab=avss}
+N 2160 -190 2160 -170 {lab=atest}
+C {lab_pin.sym} 2160 -170 0 1 {name=l81 lab=atest}
+T {W 8 L 0.5
+test gate, p side, low threshold} 2400 -150 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2460 -220 0 0 {name=Mtest_p1
 W=8
 L=0.5
 nf=1
@@ -473,10 +414,17 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 120 30 0 1 {name=l70 lab=avdd}
-C {lab_pin.sym} 120 130 0 1 {name=l71 lab=tselb2}
-C {lab_pin.sym} 60 80 0 0 {name=l72 lab=tsel2}
-C {lab_pin.sym} 220 80 0 1 {name=l73 lab=avdd}
+N 2480 -250 2480 -270 {lab=atest}
+C {lab_pin.sym} 2480 -270 0 1 {name=l82 lab=atest}
+N 2440 -220 2420 -220 {lab=tselb1}
+C {lab_pin.sym} 2420 -220 0 0 {name=l83 lab=tselb1}
+N 2480 -220 2580 -220 {lab=avdd}
+C {lab_pin.sym} 2580 -220 0 1 {name=l84 lab=avdd}
+N 2480 -190 2480 -170 {lab=snk1}
+C {lab_pin.sym} 2480 -170 0 1 {name=l85 lab=snk1}
+T {SNK2} -220 60 0 0 0.4 0.4 {}
+T {W 0.42 L 1
+gate at dvdd high while selected} 40 150 0 0 0.25 0.25 {layer=4}
 C {sky130_fd_pr/pfet_01v8.sym} 100 80 0 0 {name=Minv_up2
 W=0.42
 L=1
@@ -491,10 +439,16 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 440 30 0 1 {name=l74 lab=tselb2}
-C {lab_pin.sym} 440 130 0 1 {name=l75 lab=avss}
-C {lab_pin.sym} 380 80 0 0 {name=l76 lab=tsel2}
-C {lab_pin.sym} 540 80 0 1 {name=l77 lab=avss}
+N 120 50 120 30 {lab=avdd}
+C {lab_pin.sym} 120 30 0 1 {name=l86 lab=avdd}
+N 80 80 60 80 {lab=tsel2}
+C {lab_pin.sym} 60 80 0 0 {name=l87 lab=tsel2}
+N 120 80 220 80 {lab=avdd}
+C {lab_pin.sym} 220 80 0 1 {name=l88 lab=avdd}
+N 120 110 120 130 {lab=tselb2}
+C {lab_pin.sym} 120 130 0 1 {name=l89 lab=tselb2}
+T {W 0.42 L 1
+holds avdd while idle} 360 150 0 0 0.25 0.25 {layer=4}
 C {sky130_fd_pr/nfet_01v8.sym} 420 80 0 0 {name=Minv_down2
 W=0.42
 L=1
@@ -509,11 +463,65 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 820 30 0 1 {name=l78 lab=snk2}
-C {lab_pin.sym} 820 130 0 1 {name=l79 lab=isnk2}
-C {lab_pin.sym} 760 80 0 0 {name=l80 lab=tselb2}
-C {lab_pin.sym} 920 80 0 1 {name=l81 lab=avss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 80 0 0 {name=Mpin_n2
+N 440 50 440 30 {lab=tselb2}
+C {lab_pin.sym} 440 30 0 1 {name=l90 lab=tselb2}
+N 400 80 380 80 {lab=tsel2}
+C {lab_pin.sym} 380 80 0 0 {name=l91 lab=tsel2}
+N 440 80 540 80 {lab=avss}
+C {lab_pin.sym} 540 80 0 1 {name=l92 lab=avss}
+N 440 110 440 130 {lab=avss}
+C {lab_pin.sym} 440 130 0 1 {name=l93 lab=avss}
+T {W 0.42 L 1
+holds avdd while idle} 680 150 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/pfet_01v8.sym} 740 80 0 0 {name=Mbuf_up2
+W=0.42
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 760 50 760 30 {lab=avdd}
+C {lab_pin.sym} 760 30 0 1 {name=l94 lab=avdd}
+N 720 80 700 80 {lab=tselb2}
+C {lab_pin.sym} 700 80 0 0 {name=l95 lab=tselb2}
+N 760 80 860 80 {lab=avdd}
+C {lab_pin.sym} 860 80 0 1 {name=l96 lab=avdd}
+N 760 110 760 130 {lab=tsela2}
+C {lab_pin.sym} 760 130 0 1 {name=l97 lab=tsela2}
+T {W 0.42 L 1
+holds avdd while selected} 1000 150 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/nfet_01v8.sym} 1060 80 0 0 {name=Mbuf_down2
+W=0.42
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 1080 50 1080 30 {lab=tsela2}
+C {lab_pin.sym} 1080 30 0 1 {name=l98 lab=tsela2}
+N 1040 80 1020 80 {lab=tselb2}
+C {lab_pin.sym} 1020 80 0 0 {name=l99 lab=tselb2}
+N 1080 80 1180 80 {lab=avss}
+C {lab_pin.sym} 1180 80 0 1 {name=l100 lab=avss}
+N 1080 110 1080 130 {lab=avss}
+C {lab_pin.sym} 1080 130 0 1 {name=l101 lab=avss}
+T {W 4 L 0.5
+pin gate, n side, low threshold} 1380 150 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 80 0 0 {name=Mpin_n2
 W=4
 L=0.5
 nf=1
@@ -527,11 +535,17 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1140 30 0 1 {name=l82 lab=isnk2}
-C {lab_pin.sym} 1140 130 0 1 {name=l83 lab=snk2}
-C {lab_pin.sym} 1080 80 0 0 {name=l84 lab=tsel2}
-C {lab_pin.sym} 1240 80 0 1 {name=l85 lab=avdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 80 0 0 {name=Mpin_p2
+N 1460 50 1460 30 {lab=snk2}
+C {lab_pin.sym} 1460 30 0 1 {name=l102 lab=snk2}
+N 1420 80 1400 80 {lab=tselb2}
+C {lab_pin.sym} 1400 80 0 0 {name=l103 lab=tselb2}
+N 1460 80 1560 80 {lab=avss}
+C {lab_pin.sym} 1560 80 0 1 {name=l104 lab=avss}
+N 1460 110 1460 130 {lab=isnk2}
+C {lab_pin.sym} 1460 130 0 1 {name=l105 lab=isnk2}
+T {W 8 L 0.5
+pin gate, p side, low threshold} 1700 150 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1760 80 0 0 {name=Mpin_p2
 W=8
 L=0.5
 nf=1
@@ -545,11 +559,17 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1520 30 0 1 {name=l86 lab=snk2}
-C {lab_pin.sym} 1520 130 0 1 {name=l87 lab=atest}
-C {lab_pin.sym} 1460 80 0 0 {name=l88 lab=tsel2}
-C {lab_pin.sym} 1620 80 0 1 {name=l89 lab=avss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 80 0 0 {name=Mtest_n2
+N 1780 50 1780 30 {lab=isnk2}
+C {lab_pin.sym} 1780 30 0 1 {name=l106 lab=isnk2}
+N 1740 80 1720 80 {lab=tsela2}
+C {lab_pin.sym} 1720 80 0 0 {name=l107 lab=tsela2}
+N 1780 80 1880 80 {lab=avdd}
+C {lab_pin.sym} 1880 80 0 1 {name=l108 lab=avdd}
+N 1780 110 1780 130 {lab=snk2}
+C {lab_pin.sym} 1780 130 0 1 {name=l109 lab=snk2}
+T {W 4 L 0.5
+test gate, n side, low threshold} 2080 150 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2140 80 0 0 {name=Mtest_n2
 W=4
 L=0.5
 nf=1
@@ -563,11 +583,17 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1840 30 0 1 {name=l90 lab=atest}
-C {lab_pin.sym} 1840 130 0 1 {name=l91 lab=snk2}
-C {lab_pin.sym} 1780 80 0 0 {name=l92 lab=tselb2}
-C {lab_pin.sym} 1940 80 0 1 {name=l93 lab=avdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1820 80 0 0 {name=Mtest_p2
+N 2160 50 2160 30 {lab=snk2}
+C {lab_pin.sym} 2160 30 0 1 {name=l110 lab=snk2}
+N 2120 80 2100 80 {lab=tsela2}
+C {lab_pin.sym} 2100 80 0 0 {name=l111 lab=tsela2}
+N 2160 80 2260 80 {lab=avss}
+C {lab_pin.sym} 2260 80 0 1 {name=l112 lab=avss}
+N 2160 110 2160 130 {lab=atest}
+C {lab_pin.sym} 2160 130 0 1 {name=l113 lab=atest}
+T {W 8 L 0.5
+test gate, p side, low threshold} 2400 150 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2460 80 0 0 {name=Mtest_p2
 W=8
 L=0.5
 nf=1
@@ -581,10 +607,17 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 120 330 0 1 {name=l94 lab=avdd}
-C {lab_pin.sym} 120 430 0 1 {name=l95 lab=tselb3}
-C {lab_pin.sym} 60 380 0 0 {name=l96 lab=tsel3}
-C {lab_pin.sym} 220 380 0 1 {name=l97 lab=avdd}
+N 2480 50 2480 30 {lab=atest}
+C {lab_pin.sym} 2480 30 0 1 {name=l114 lab=atest}
+N 2440 80 2420 80 {lab=tselb2}
+C {lab_pin.sym} 2420 80 0 0 {name=l115 lab=tselb2}
+N 2480 80 2580 80 {lab=avdd}
+C {lab_pin.sym} 2580 80 0 1 {name=l116 lab=avdd}
+N 2480 110 2480 130 {lab=snk2}
+C {lab_pin.sym} 2480 130 0 1 {name=l117 lab=snk2}
+T {SNK3} -220 360 0 0 0.4 0.4 {}
+T {W 0.42 L 1
+gate at dvdd high while selected} 40 450 0 0 0.25 0.25 {layer=4}
 C {sky130_fd_pr/pfet_01v8.sym} 100 380 0 0 {name=Minv_up3
 W=0.42
 L=1
@@ -599,10 +632,16 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 440 330 0 1 {name=l98 lab=tselb3}
-C {lab_pin.sym} 440 430 0 1 {name=l99 lab=avss}
-C {lab_pin.sym} 380 380 0 0 {name=l100 lab=tsel3}
-C {lab_pin.sym} 540 380 0 1 {name=l101 lab=avss}
+N 120 350 120 330 {lab=avdd}
+C {lab_pin.sym} 120 330 0 1 {name=l118 lab=avdd}
+N 80 380 60 380 {lab=tsel3}
+C {lab_pin.sym} 60 380 0 0 {name=l119 lab=tsel3}
+N 120 380 220 380 {lab=avdd}
+C {lab_pin.sym} 220 380 0 1 {name=l120 lab=avdd}
+N 120 410 120 430 {lab=tselb3}
+C {lab_pin.sym} 120 430 0 1 {name=l121 lab=tselb3}
+T {W 0.42 L 1
+holds avdd while idle} 360 450 0 0 0.25 0.25 {layer=4}
 C {sky130_fd_pr/nfet_01v8.sym} 420 380 0 0 {name=Minv_down3
 W=0.42
 L=1
@@ -617,11 +656,65 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 820 330 0 1 {name=l102 lab=snk3}
-C {lab_pin.sym} 820 430 0 1 {name=l103 lab=isnk3}
-C {lab_pin.sym} 760 380 0 0 {name=l104 lab=tselb3}
-C {lab_pin.sym} 920 380 0 1 {name=l105 lab=avss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 380 0 0 {name=Mpin_n3
+N 440 350 440 330 {lab=tselb3}
+C {lab_pin.sym} 440 330 0 1 {name=l122 lab=tselb3}
+N 400 380 380 380 {lab=tsel3}
+C {lab_pin.sym} 380 380 0 0 {name=l123 lab=tsel3}
+N 440 380 540 380 {lab=avss}
+C {lab_pin.sym} 540 380 0 1 {name=l124 lab=avss}
+N 440 410 440 430 {lab=avss}
+C {lab_pin.sym} 440 430 0 1 {name=l125 lab=avss}
+T {W 0.42 L 1
+holds avdd while idle} 680 450 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/pfet_01v8.sym} 740 380 0 0 {name=Mbuf_up3
+W=0.42
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 760 350 760 330 {lab=avdd}
+C {lab_pin.sym} 760 330 0 1 {name=l126 lab=avdd}
+N 720 380 700 380 {lab=tselb3}
+C {lab_pin.sym} 700 380 0 0 {name=l127 lab=tselb3}
+N 760 380 860 380 {lab=avdd}
+C {lab_pin.sym} 860 380 0 1 {name=l128 lab=avdd}
+N 760 410 760 430 {lab=tsela3}
+C {lab_pin.sym} 760 430 0 1 {name=l129 lab=tsela3}
+T {W 0.42 L 1
+holds avdd while selected} 1000 450 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/nfet_01v8.sym} 1060 380 0 0 {name=Mbuf_down3
+W=0.42
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 1080 350 1080 330 {lab=tsela3}
+C {lab_pin.sym} 1080 330 0 1 {name=l130 lab=tsela3}
+N 1040 380 1020 380 {lab=tselb3}
+C {lab_pin.sym} 1020 380 0 0 {name=l131 lab=tselb3}
+N 1080 380 1180 380 {lab=avss}
+C {lab_pin.sym} 1180 380 0 1 {name=l132 lab=avss}
+N 1080 410 1080 430 {lab=avss}
+C {lab_pin.sym} 1080 430 0 1 {name=l133 lab=avss}
+T {W 4 L 0.5
+pin gate, n side, low threshold} 1380 450 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 380 0 0 {name=Mpin_n3
 W=4
 L=0.5
 nf=1
@@ -635,11 +728,17 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1140 330 0 1 {name=l106 lab=isnk3}
-C {lab_pin.sym} 1140 430 0 1 {name=l107 lab=snk3}
-C {lab_pin.sym} 1080 380 0 0 {name=l108 lab=tsel3}
-C {lab_pin.sym} 1240 380 0 1 {name=l109 lab=avdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 380 0 0 {name=Mpin_p3
+N 1460 350 1460 330 {lab=snk3}
+C {lab_pin.sym} 1460 330 0 1 {name=l134 lab=snk3}
+N 1420 380 1400 380 {lab=tselb3}
+C {lab_pin.sym} 1400 380 0 0 {name=l135 lab=tselb3}
+N 1460 380 1560 380 {lab=avss}
+C {lab_pin.sym} 1560 380 0 1 {name=l136 lab=avss}
+N 1460 410 1460 430 {lab=isnk3}
+C {lab_pin.sym} 1460 430 0 1 {name=l137 lab=isnk3}
+T {W 8 L 0.5
+pin gate, p side, low threshold} 1700 450 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1760 380 0 0 {name=Mpin_p3
 W=8
 L=0.5
 nf=1
@@ -653,11 +752,17 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1520 330 0 1 {name=l110 lab=snk3}
-C {lab_pin.sym} 1520 430 0 1 {name=l111 lab=atest}
-C {lab_pin.sym} 1460 380 0 0 {name=l112 lab=tsel3}
-C {lab_pin.sym} 1620 380 0 1 {name=l113 lab=avss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 380 0 0 {name=Mtest_n3
+N 1780 350 1780 330 {lab=isnk3}
+C {lab_pin.sym} 1780 330 0 1 {name=l138 lab=isnk3}
+N 1740 380 1720 380 {lab=tsela3}
+C {lab_pin.sym} 1720 380 0 0 {name=l139 lab=tsela3}
+N 1780 380 1880 380 {lab=avdd}
+C {lab_pin.sym} 1880 380 0 1 {name=l140 lab=avdd}
+N 1780 410 1780 430 {lab=snk3}
+C {lab_pin.sym} 1780 430 0 1 {name=l141 lab=snk3}
+T {W 4 L 0.5
+test gate, n side, low threshold} 2080 450 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2140 380 0 0 {name=Mtest_n3
 W=4
 L=0.5
 nf=1
@@ -671,11 +776,17 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1840 330 0 1 {name=l114 lab=atest}
-C {lab_pin.sym} 1840 430 0 1 {name=l115 lab=snk3}
-C {lab_pin.sym} 1780 380 0 0 {name=l116 lab=tselb3}
-C {lab_pin.sym} 1940 380 0 1 {name=l117 lab=avdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1820 380 0 0 {name=Mtest_p3
+N 2160 350 2160 330 {lab=snk3}
+C {lab_pin.sym} 2160 330 0 1 {name=l142 lab=snk3}
+N 2120 380 2100 380 {lab=tsela3}
+C {lab_pin.sym} 2100 380 0 0 {name=l143 lab=tsela3}
+N 2160 380 2260 380 {lab=avss}
+C {lab_pin.sym} 2260 380 0 1 {name=l144 lab=avss}
+N 2160 410 2160 430 {lab=atest}
+C {lab_pin.sym} 2160 430 0 1 {name=l145 lab=atest}
+T {W 8 L 0.5
+test gate, p side, low threshold} 2400 450 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2460 380 0 0 {name=Mtest_p3
 W=8
 L=0.5
 nf=1
@@ -689,10 +800,17 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 120 630 0 1 {name=l118 lab=avdd}
-C {lab_pin.sym} 120 730 0 1 {name=l119 lab=tselb4}
-C {lab_pin.sym} 60 680 0 0 {name=l120 lab=tsel4}
-C {lab_pin.sym} 220 680 0 1 {name=l121 lab=avdd}
+N 2480 350 2480 330 {lab=atest}
+C {lab_pin.sym} 2480 330 0 1 {name=l146 lab=atest}
+N 2440 380 2420 380 {lab=tselb3}
+C {lab_pin.sym} 2420 380 0 0 {name=l147 lab=tselb3}
+N 2480 380 2580 380 {lab=avdd}
+C {lab_pin.sym} 2580 380 0 1 {name=l148 lab=avdd}
+N 2480 410 2480 430 {lab=snk3}
+C {lab_pin.sym} 2480 430 0 1 {name=l149 lab=snk3}
+T {SRC0} -220 660 0 0 0.4 0.4 {}
+T {W 0.42 L 1
+gate at dvdd high while selected} 40 750 0 0 0.25 0.25 {layer=4}
 C {sky130_fd_pr/pfet_01v8.sym} 100 680 0 0 {name=Minv_up4
 W=0.42
 L=1
@@ -707,10 +825,16 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 440 630 0 1 {name=l122 lab=tselb4}
-C {lab_pin.sym} 440 730 0 1 {name=l123 lab=avss}
-C {lab_pin.sym} 380 680 0 0 {name=l124 lab=tsel4}
-C {lab_pin.sym} 540 680 0 1 {name=l125 lab=avss}
+N 120 650 120 630 {lab=avdd}
+C {lab_pin.sym} 120 630 0 1 {name=l150 lab=avdd}
+N 80 680 60 680 {lab=tsel4}
+C {lab_pin.sym} 60 680 0 0 {name=l151 lab=tsel4}
+N 120 680 220 680 {lab=avdd}
+C {lab_pin.sym} 220 680 0 1 {name=l152 lab=avdd}
+N 120 710 120 730 {lab=tselb4}
+C {lab_pin.sym} 120 730 0 1 {name=l153 lab=tselb4}
+T {W 0.42 L 1
+holds avdd while idle} 360 750 0 0 0.25 0.25 {layer=4}
 C {sky130_fd_pr/nfet_01v8.sym} 420 680 0 0 {name=Minv_down4
 W=0.42
 L=1
@@ -725,11 +849,65 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 820 630 0 1 {name=l126 lab=src0}
-C {lab_pin.sym} 820 730 0 1 {name=l127 lab=isrc0}
-C {lab_pin.sym} 760 680 0 0 {name=l128 lab=tselb4}
-C {lab_pin.sym} 920 680 0 1 {name=l129 lab=avss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 680 0 0 {name=Mpin_n4
+N 440 650 440 630 {lab=tselb4}
+C {lab_pin.sym} 440 630 0 1 {name=l154 lab=tselb4}
+N 400 680 380 680 {lab=tsel4}
+C {lab_pin.sym} 380 680 0 0 {name=l155 lab=tsel4}
+N 440 680 540 680 {lab=avss}
+C {lab_pin.sym} 540 680 0 1 {name=l156 lab=avss}
+N 440 710 440 730 {lab=avss}
+C {lab_pin.sym} 440 730 0 1 {name=l157 lab=avss}
+T {W 0.42 L 1
+holds avdd while idle} 680 750 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/pfet_01v8.sym} 740 680 0 0 {name=Mbuf_up4
+W=0.42
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 760 650 760 630 {lab=avdd}
+C {lab_pin.sym} 760 630 0 1 {name=l158 lab=avdd}
+N 720 680 700 680 {lab=tselb4}
+C {lab_pin.sym} 700 680 0 0 {name=l159 lab=tselb4}
+N 760 680 860 680 {lab=avdd}
+C {lab_pin.sym} 860 680 0 1 {name=l160 lab=avdd}
+N 760 710 760 730 {lab=tsela4}
+C {lab_pin.sym} 760 730 0 1 {name=l161 lab=tsela4}
+T {W 0.42 L 1
+holds avdd while selected} 1000 750 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/nfet_01v8.sym} 1060 680 0 0 {name=Mbuf_down4
+W=0.42
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 1080 650 1080 630 {lab=tsela4}
+C {lab_pin.sym} 1080 630 0 1 {name=l162 lab=tsela4}
+N 1040 680 1020 680 {lab=tselb4}
+C {lab_pin.sym} 1020 680 0 0 {name=l163 lab=tselb4}
+N 1080 680 1180 680 {lab=avss}
+C {lab_pin.sym} 1180 680 0 1 {name=l164 lab=avss}
+N 1080 710 1080 730 {lab=avss}
+C {lab_pin.sym} 1080 730 0 1 {name=l165 lab=avss}
+T {W 4 L 0.5
+pin gate, n side, low threshold} 1380 750 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 680 0 0 {name=Mpin_n4
 W=4
 L=0.5
 nf=1
@@ -743,11 +921,17 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1140 630 0 1 {name=l130 lab=isrc0}
-C {lab_pin.sym} 1140 730 0 1 {name=l131 lab=src0}
-C {lab_pin.sym} 1080 680 0 0 {name=l132 lab=tsel4}
-C {lab_pin.sym} 1240 680 0 1 {name=l133 lab=avdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 680 0 0 {name=Mpin_p4
+N 1460 650 1460 630 {lab=src0}
+C {lab_pin.sym} 1460 630 0 1 {name=l166 lab=src0}
+N 1420 680 1400 680 {lab=tselb4}
+C {lab_pin.sym} 1400 680 0 0 {name=l167 lab=tselb4}
+N 1460 680 1560 680 {lab=avss}
+C {lab_pin.sym} 1560 680 0 1 {name=l168 lab=avss}
+N 1460 710 1460 730 {lab=isrc0}
+C {lab_pin.sym} 1460 730 0 1 {name=l169 lab=isrc0}
+T {W 8 L 0.5
+pin gate, p side, low threshold} 1700 750 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1760 680 0 0 {name=Mpin_p4
 W=8
 L=0.5
 nf=1
@@ -761,11 +945,17 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1520 630 0 1 {name=l134 lab=src0}
-C {lab_pin.sym} 1520 730 0 1 {name=l135 lab=atest}
-C {lab_pin.sym} 1460 680 0 0 {name=l136 lab=tsel4}
-C {lab_pin.sym} 1620 680 0 1 {name=l137 lab=avss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 680 0 0 {name=Mtest_n4
+N 1780 650 1780 630 {lab=isrc0}
+C {lab_pin.sym} 1780 630 0 1 {name=l170 lab=isrc0}
+N 1740 680 1720 680 {lab=tsela4}
+C {lab_pin.sym} 1720 680 0 0 {name=l171 lab=tsela4}
+N 1780 680 1880 680 {lab=avdd}
+C {lab_pin.sym} 1880 680 0 1 {name=l172 lab=avdd}
+N 1780 710 1780 730 {lab=src0}
+C {lab_pin.sym} 1780 730 0 1 {name=l173 lab=src0}
+T {W 4 L 0.5
+test gate, n side, low threshold} 2080 750 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2140 680 0 0 {name=Mtest_n4
 W=4
 L=0.5
 nf=1
@@ -779,11 +969,17 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1840 630 0 1 {name=l138 lab=atest}
-C {lab_pin.sym} 1840 730 0 1 {name=l139 lab=src0}
-C {lab_pin.sym} 1780 680 0 0 {name=l140 lab=tselb4}
-C {lab_pin.sym} 1940 680 0 1 {name=l141 lab=avdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1820 680 0 0 {name=Mtest_p4
+N 2160 650 2160 630 {lab=src0}
+C {lab_pin.sym} 2160 630 0 1 {name=l174 lab=src0}
+N 2120 680 2100 680 {lab=tsela4}
+C {lab_pin.sym} 2100 680 0 0 {name=l175 lab=tsela4}
+N 2160 680 2260 680 {lab=avss}
+C {lab_pin.sym} 2260 680 0 1 {name=l176 lab=avss}
+N 2160 710 2160 730 {lab=atest}
+C {lab_pin.sym} 2160 730 0 1 {name=l177 lab=atest}
+T {W 8 L 0.5
+test gate, p side, low threshold} 2400 750 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2460 680 0 0 {name=Mtest_p4
 W=8
 L=0.5
 nf=1
@@ -797,10 +993,17 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 120 930 0 1 {name=l142 lab=avdd}
-C {lab_pin.sym} 120 1030 0 1 {name=l143 lab=tselb5}
-C {lab_pin.sym} 60 980 0 0 {name=l144 lab=tsel5}
-C {lab_pin.sym} 220 980 0 1 {name=l145 lab=avdd}
+N 2480 650 2480 630 {lab=atest}
+C {lab_pin.sym} 2480 630 0 1 {name=l178 lab=atest}
+N 2440 680 2420 680 {lab=tselb4}
+C {lab_pin.sym} 2420 680 0 0 {name=l179 lab=tselb4}
+N 2480 680 2580 680 {lab=avdd}
+C {lab_pin.sym} 2580 680 0 1 {name=l180 lab=avdd}
+N 2480 710 2480 730 {lab=src0}
+C {lab_pin.sym} 2480 730 0 1 {name=l181 lab=src0}
+T {SRC1} -220 960 0 0 0.4 0.4 {}
+T {W 0.42 L 1
+gate at dvdd high while selected} 40 1050 0 0 0.25 0.25 {layer=4}
 C {sky130_fd_pr/pfet_01v8.sym} 100 980 0 0 {name=Minv_up5
 W=0.42
 L=1
@@ -815,10 +1018,16 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 440 930 0 1 {name=l146 lab=tselb5}
-C {lab_pin.sym} 440 1030 0 1 {name=l147 lab=avss}
-C {lab_pin.sym} 380 980 0 0 {name=l148 lab=tsel5}
-C {lab_pin.sym} 540 980 0 1 {name=l149 lab=avss}
+N 120 950 120 930 {lab=avdd}
+C {lab_pin.sym} 120 930 0 1 {name=l182 lab=avdd}
+N 80 980 60 980 {lab=tsel5}
+C {lab_pin.sym} 60 980 0 0 {name=l183 lab=tsel5}
+N 120 980 220 980 {lab=avdd}
+C {lab_pin.sym} 220 980 0 1 {name=l184 lab=avdd}
+N 120 1010 120 1030 {lab=tselb5}
+C {lab_pin.sym} 120 1030 0 1 {name=l185 lab=tselb5}
+T {W 0.42 L 1
+holds avdd while idle} 360 1050 0 0 0.25 0.25 {layer=4}
 C {sky130_fd_pr/nfet_01v8.sym} 420 980 0 0 {name=Minv_down5
 W=0.42
 L=1
@@ -833,11 +1042,65 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 820 930 0 1 {name=l150 lab=src1}
-C {lab_pin.sym} 820 1030 0 1 {name=l151 lab=isrc1}
-C {lab_pin.sym} 760 980 0 0 {name=l152 lab=tselb5}
-C {lab_pin.sym} 920 980 0 1 {name=l153 lab=avss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 980 0 0 {name=Mpin_n5
+N 440 950 440 930 {lab=tselb5}
+C {lab_pin.sym} 440 930 0 1 {name=l186 lab=tselb5}
+N 400 980 380 980 {lab=tsel5}
+C {lab_pin.sym} 380 980 0 0 {name=l187 lab=tsel5}
+N 440 980 540 980 {lab=avss}
+C {lab_pin.sym} 540 980 0 1 {name=l188 lab=avss}
+N 440 1010 440 1030 {lab=avss}
+C {lab_pin.sym} 440 1030 0 1 {name=l189 lab=avss}
+T {W 0.42 L 1
+holds avdd while idle} 680 1050 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/pfet_01v8.sym} 740 980 0 0 {name=Mbuf_up5
+W=0.42
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 760 950 760 930 {lab=avdd}
+C {lab_pin.sym} 760 930 0 1 {name=l190 lab=avdd}
+N 720 980 700 980 {lab=tselb5}
+C {lab_pin.sym} 700 980 0 0 {name=l191 lab=tselb5}
+N 760 980 860 980 {lab=avdd}
+C {lab_pin.sym} 860 980 0 1 {name=l192 lab=avdd}
+N 760 1010 760 1030 {lab=tsela5}
+C {lab_pin.sym} 760 1030 0 1 {name=l193 lab=tsela5}
+T {W 0.42 L 1
+holds avdd while selected} 1000 1050 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/nfet_01v8.sym} 1060 980 0 0 {name=Mbuf_down5
+W=0.42
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 1080 950 1080 930 {lab=tsela5}
+C {lab_pin.sym} 1080 930 0 1 {name=l194 lab=tsela5}
+N 1040 980 1020 980 {lab=tselb5}
+C {lab_pin.sym} 1020 980 0 0 {name=l195 lab=tselb5}
+N 1080 980 1180 980 {lab=avss}
+C {lab_pin.sym} 1180 980 0 1 {name=l196 lab=avss}
+N 1080 1010 1080 1030 {lab=avss}
+C {lab_pin.sym} 1080 1030 0 1 {name=l197 lab=avss}
+T {W 4 L 0.5
+pin gate, n side, low threshold} 1380 1050 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 980 0 0 {name=Mpin_n5
 W=4
 L=0.5
 nf=1
@@ -851,11 +1114,17 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1140 930 0 1 {name=l154 lab=isrc1}
-C {lab_pin.sym} 1140 1030 0 1 {name=l155 lab=src1}
-C {lab_pin.sym} 1080 980 0 0 {name=l156 lab=tsel5}
-C {lab_pin.sym} 1240 980 0 1 {name=l157 lab=avdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 980 0 0 {name=Mpin_p5
+N 1460 950 1460 930 {lab=src1}
+C {lab_pin.sym} 1460 930 0 1 {name=l198 lab=src1}
+N 1420 980 1400 980 {lab=tselb5}
+C {lab_pin.sym} 1400 980 0 0 {name=l199 lab=tselb5}
+N 1460 980 1560 980 {lab=avss}
+C {lab_pin.sym} 1560 980 0 1 {name=l200 lab=avss}
+N 1460 1010 1460 1030 {lab=isrc1}
+C {lab_pin.sym} 1460 1030 0 1 {name=l201 lab=isrc1}
+T {W 8 L 0.5
+pin gate, p side, low threshold} 1700 1050 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1760 980 0 0 {name=Mpin_p5
 W=8
 L=0.5
 nf=1
@@ -869,11 +1138,17 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1520 930 0 1 {name=l158 lab=src1}
-C {lab_pin.sym} 1520 1030 0 1 {name=l159 lab=atest}
-C {lab_pin.sym} 1460 980 0 0 {name=l160 lab=tsel5}
-C {lab_pin.sym} 1620 980 0 1 {name=l161 lab=avss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 980 0 0 {name=Mtest_n5
+N 1780 950 1780 930 {lab=isrc1}
+C {lab_pin.sym} 1780 930 0 1 {name=l202 lab=isrc1}
+N 1740 980 1720 980 {lab=tsela5}
+C {lab_pin.sym} 1720 980 0 0 {name=l203 lab=tsela5}
+N 1780 980 1880 980 {lab=avdd}
+C {lab_pin.sym} 1880 980 0 1 {name=l204 lab=avdd}
+N 1780 1010 1780 1030 {lab=src1}
+C {lab_pin.sym} 1780 1030 0 1 {name=l205 lab=src1}
+T {W 4 L 0.5
+test gate, n side, low threshold} 2080 1050 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2140 980 0 0 {name=Mtest_n5
 W=4
 L=0.5
 nf=1
@@ -887,11 +1162,17 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1840 930 0 1 {name=l162 lab=atest}
-C {lab_pin.sym} 1840 1030 0 1 {name=l163 lab=src1}
-C {lab_pin.sym} 1780 980 0 0 {name=l164 lab=tselb5}
-C {lab_pin.sym} 1940 980 0 1 {name=l165 lab=avdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1820 980 0 0 {name=Mtest_p5
+N 2160 950 2160 930 {lab=src1}
+C {lab_pin.sym} 2160 930 0 1 {name=l206 lab=src1}
+N 2120 980 2100 980 {lab=tsela5}
+C {lab_pin.sym} 2100 980 0 0 {name=l207 lab=tsela5}
+N 2160 980 2260 980 {lab=avss}
+C {lab_pin.sym} 2260 980 0 1 {name=l208 lab=avss}
+N 2160 1010 2160 1030 {lab=atest}
+C {lab_pin.sym} 2160 1030 0 1 {name=l209 lab=atest}
+T {W 8 L 0.5
+test gate, p side, low threshold} 2400 1050 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2460 980 0 0 {name=Mtest_p5
 W=8
 L=0.5
 nf=1
@@ -905,3 +1186,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
+N 2480 950 2480 930 {lab=atest}
+C {lab_pin.sym} 2480 930 0 1 {name=l210 lab=atest}
+N 2440 980 2420 980 {lab=tselb5}
+C {lab_pin.sym} 2420 980 0 0 {name=l211 lab=tselb5}
+N 2480 980 2580 980 {lab=avdd}
+C {lab_pin.sym} 2580 980 0 1 {name=l212 lab=avdd}
+N 2480 1010 2480 1030 {lab=src1}
+C {lab_pin.sym} 2480 1030 0 1 {name=l213 lab=src1}
