@@ -1,7 +1,11 @@
 # BENCHES AT ONE CORNER
 # make sim CORNER=ss TEMP=-20 VDD=1.62 runs every bench at one process corner,
 # temperature and supply. Values outside the specification's ranges stop here.
-SIM_BENCHES := operating powerdown wake startup loop headroom mismatch testpin supply gm
+# Every row is judged at this corner, even one that the specification holds
+# at another corner only, so a miss here is a figure to read, not a sign-off.
+SIM_BENCHES := operating powerdown wake startup loop headroom mismatch testpin gm
+# The supply bench sweeps avdd over the whole range itself, so it takes no VDD.
+SIM_SWEPT := supply
 SIM_CORNER_tt := tt
 SIM_CORNER_ss := slow
 SIM_CORNER_ff := fast
@@ -22,9 +26,15 @@ sim: sch rtl-cosim
 	  if (t !~ /^-?[0-9]+(\.[0-9]+)?$$/ || v !~ /^[0-9]+(\.[0-9]+)?$$/) { print "make sim: TEMP and VDD must be numbers"; exit 2 } \
 	  if (t < -20 || t > 85) { print "make sim: TEMP " t " C is outside -20 to 85 C"; exit 2 } \
 	  if (v < 1.62 || v > 1.98) { print "make sim: VDD " v " V is outside 1.62 to 1.98 V"; exit 2 } }' || exit 2; \
-	echo "make sim: $(SIM_BENCHES) at $(CORNER), $$temp C, $$vdd V"; \
+	echo "make sim: $(SIM_BENCHES) $(SIM_SWEPT) at $(CORNER), $$temp C, $$vdd V"; \
 	signoff sim $(CONFIG) $(SIM_BENCHES) --corner $(SIM_CORNER_$(CORNER)) \
-	  --at temp=$$temp --at vdd=$$vdd --at dvdd=$$vdd --at ramp=1e-3 --samples 0 -j $(JOBS)
+	  --at temp=$$temp --at vdd=$$vdd --at dvdd=$$vdd --samples 0 -j $(JOBS) \
+	  --out $(BUILD)/sim/$(CORNER); status=$$?; \
+	signoff sim $(CONFIG) $(SIM_SWEPT) --corner $(SIM_CORNER_$(CORNER)) \
+	  --at temp=$$temp --at dvdd=$$vdd --samples 0 -j $(JOBS) --out $(BUILD)/sim/$(CORNER)_swept \
+	  || status=$$?; \
+	test $$status -eq 0 || echo "make sim: some rows above were missed or not measured at this corner"; \
+	exit $$status
 
 # CONTINUOUS INTEGRATION
 # Builds every view from source, runs the project's own tests, then signs off

@@ -6,6 +6,12 @@ housekeeping bias: return ratio of the reference loop, broken at M2's gates
 * SUPPLIES
 vsupply supply 0 {vdd}
 rsupply supply avdd 10
+vdigital dvdd 0 {dvdd}
+
+* CONTROLS
+vlow low 0 0
+xdpd low pd dvdd drive
+xdtpd low tpd dvdd drive
 
 * REFERENCE WITH THE LOOP BROKEN
 * The cells are wired as in the top level, except that M2's gates (ngate) are
@@ -21,7 +27,7 @@ xstart avdd 0 pdi nref pref pcas startup
 xcas avdd 0 nref pref ncas pcas cascode_bias
 xsrc avdd pref pcas isrc0 isrc1 nbias source_bank
 xsnk 0 nbias ncas isnk0 isnk1 isnk2 isnk3 sink_bank
-xpd avdd 0 0 0 pdi pdib nref pref ncas pcas nbias power_down
+xpd avdd 0 pd tpd pdi pdib nref pref ncas pcas nbias power_down
 
 * LOADS
 vdrain drain 0 1.8

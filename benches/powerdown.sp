@@ -1,6 +1,7 @@
 housekeeping bias: supply current in power-down
 .include $ROOT/spice/housekeeping_bias.spice
 .include $ROOT/benches/include/harness.spice
+.include $ROOT/build/rtl/test_sequencer_routed.spice
 .param vdd=1.8 dvdd=1.8
 .option method=gear
 
@@ -13,13 +14,15 @@ vdigital dvdd 0 pwl(0 0 10u {dvdd})
 vlow low 0 0
 vhigh high 0 pwl(0 0 10u {dvdd})
 xdpd high pd dvdd drive
-xdtpd low tpd dvdd drive
-xdsel0 low tsel0 dvdd drive
-xdsel1 low tsel1 dvdd drive
-xdsel2 low tsel2 dvdd drive
-xdsel3 low tsel3 dvdd drive
-xdsel4 low tsel4 dvdd drive
-xdsel5 low tsel5 dvdd drive
+
+* SEQUENCER
+* The routed sequencer in kit cells, on its own dvdd source so that its
+* leakage is read apart. The tester holds test_en and strobe low.
+vsequencer sequencer_dvdd 0 pwl(0 0 10u {dvdd})
+rtest_en low test_en 1k
+rstrobe low strobe 1k
+xsequencer done strobe test_en tpd tsel0 tsel1 tsel2 tsel3 tsel4 tsel5 0 sequencer_dvdd
++ test_sequencer
 
 * LOADS
 vdrain0 drain0 0 1.8
@@ -67,13 +70,16 @@ xbpd bpd 0 line_high 0 bpd_pdi bpd_pdib 0 line_high 0 line_high 0 power_down
 .control
 run
 meas tran isupply avg i(vsupply) from=80u to=100u
+meas tran isequencer avg i(vsequencer) from=80u to=100u
 meas tran iref avg i(vbref) from=80u to=100u
 meas tran istart avg i(vbstart) from=80u to=100u
 meas tran icas avg i(vbcas) from=80u to=100u
 meas tran isrc avg i(vbsrc) from=80u to=100u
 meas tran imux avg i(vbmux) from=80u to=100u
 meas tran ipd avg i(vbpd) from=80u to=100u
-let supply = -1e9 * isupply
+let analog = -1e9 * isupply
+let sequencer = -1e9 * isequencer
+let supply = analog + sequencer
 let ref = -1e9 * iref
 let start = -1e9 * istart
 let cas = -1e9 * icas
@@ -81,6 +87,8 @@ let src = -1e9 * isrc
 let mux = -1e9 * imux
 let pd = -1e9 * ipd
 echo "i_supply_na = $&supply"
+echo "i_analog_na = $&analog"
+echo "i_sequencer_na = $&sequencer"
 echo "i_beta_ref_na = $&ref"
 echo "i_startup_na = $&start"
 echo "i_cascode_bias_na = $&cas"

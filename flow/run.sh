@@ -3,7 +3,7 @@
 set -euo pipefail
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
-work=$root/build/flow
+work=${FLOW_WORK:-$root/build/flow}
 design=sky130hd/test_sequencer/base
 
 : "${FLOW_HOME:?FLOW_HOME must point at the flow scripts}"
@@ -17,7 +17,9 @@ mkdir -p "$work"
 cd "$work"
 
 start=$(date +%s)
-if ! make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" NUM_CORES=2 > make.log 2>&1; then
+# The transistor netlist (CDL) follows the routed design, for the power-down bench.
+if ! make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" NUM_CORES=2 \
+    all "results/$design/6_final.cdl" > make.log 2>&1; then
   tail -n 30 make.log
   echo "flow failed, see $work/make.log"
   exit 1

@@ -11,7 +11,7 @@ RTL_TESTS := \
   tb_reset_strobe_high=$(RTL_BUILD)/tb_reset_strobe_high.vvp \
   tb_sequencer=$(RTL_BUILD)/tb_sequencer.vvp
 
-.PHONY: rtl rtl-test rtl-cosim rtl-cosim-smoke rtl-flow
+.PHONY: rtl rtl-test rtl-bench rtl-cosim rtl-cosim-smoke rtl-flow rtl-netlist
 
 # COMPILE
 rtl: $(RTL_BUILD)/test_sequencer.vvp
@@ -34,6 +34,10 @@ $(RTL_BUILD)/tb_sequencer.vvp: $(RTL_SOURCES) $(RTL_BENCH) | $(RTL_BUILD)
 
 rtl-test: $(foreach test,$(RTL_TESTS),$(lastword $(subst =, ,$(test))))
 	tests/rtl/run_tests.sh $(RTL_BUILD) $(RTL_TESTS)
+
+# The sign-off bench: the same runs, whose failure count is the figure.
+rtl-bench: $(foreach test,$(RTL_TESTS),$(lastword $(subst =, ,$(test))))
+	tests/rtl/run_tests.sh --figure $(RTL_BUILD) $(RTL_TESTS)
 
 # CO-SIMULATION
 rtl-cosim: $(RTL_BUILD)/test_sequencer_cosim.vvp
@@ -58,3 +62,17 @@ rtl-cosim-smoke: $(RTL_BUILD)/test_sequencer_cosim.vvp
 # PLACE AND ROUTE
 rtl-flow:
 	flow/run.sh
+
+# ROUTED NETLIST
+# The routed sequencer as kit cells, for benches that need its transistors.
+# Bus brackets, escapes and dollar signs of the CDL are not legal in ngspice
+# names, so they become underscores.
+RTL_ROUTED := $(RTL_BUILD)/test_sequencer_routed.spice
+rtl-netlist: $(RTL_ROUTED)
+
+$(RTL_ROUTED): $(RTL_SOURCES) flow/config.mk flow/constraint.sdc flow/run.sh | $(RTL_BUILD)
+	flow/run.sh
+	sed -e 's/\\\[/_/g; s/\\\]/_/g; s/\[/_/g; s/\]/_/g; s/\$$/_/g' \
+	  $(BUILD)/flow/results/sky130hd/test_sequencer/base/6_final.cdl > $@.tmp
+	grep -q '^\.SUBCKT test_sequencer ' $@.tmp || { echo "rtl-netlist: no test_sequencer in the CDL"; rm -f $@.tmp; exit 1; }
+	mv $@.tmp $@

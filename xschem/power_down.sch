@@ -4,6 +4,8 @@ K {}
 V {}
 S {}
 E {}
+T {Typed by xschem/power_down.tcl. Do not edit by hand.
+Change the script and run: tclsh xschem/power_down.tcl xschem/power_down.sch} -560 -720 0 0 0.3 0.3 {}
 T {PORTS} -560 -580 0 0 0.4 0.4 {}
 C {iopin.sym} -500 -500 0 0 {name=p1 lab=avdd sim_pinnumber=1}
 C {iopin.sym} -500 -460 0 0 {name=p2 lab=avss sim_pinnumber=2}

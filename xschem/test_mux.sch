@@ -4,6 +4,8 @@ K {}
 V {}
 S {}
 E {}
+T {Typed by xschem/test_mux.tcl. Do not edit by hand.
+Change the script and run: tclsh xschem/test_mux.tcl xschem/test_mux.sch} -580 -800 0 0 0.3 0.3 {}
 T {PORTS} -580 -640 0 0 0.4 0.4 {}
 C {iopin.sym} -520 -560 0 0 {name=p1 lab=avdd sim_pinnumber=1}
 C {iopin.sym} -520 -520 0 0 {name=p2 lab=avss sim_pinnumber=2}

@@ -15,7 +15,7 @@ pin_numbering_check = awk '/^C \{(devices\/)?(ipin|opin|iopin)\.sym\}/ { pin = 1
   pin && /sim_pinnumber=/ { numbered++; pin = 0 } pin && /\}$$/ { pin = 0 } \
   END { exit !(numbered == 0 || numbered == pins) }' $(1)
 
-sch: $(SCH_NETLISTS)
+sch: sch-generated $(SCH_NETLISTS)
 	@test -n "$(SCH_CELLS)" || { echo "make sch: no schematics in xschem/"; exit 1; }
 	@for cell in $(SCH_CELLS); do \
 	  netlist=$(BUILD)/sch/$$cell.spice; \
@@ -23,6 +23,25 @@ sch: $(SCH_NETLISTS)
 	  $(call sch_check,$$cell,$$netlist) || { echo "make sch: $$netlist has no subcircuit $$cell or a missing symbol"; exit 1; }; \
 	done
 	@echo "make sch: $(words $(SCH_CELLS)) netlists in $(BUILD)/sch"
+
+# GENERATED SCHEMATICS
+# Every xschem/CELL.tcl types xschem/CELL.sch. The committed schematic must be
+# exactly what its script writes, so an edit made in the editor fails here.
+SCH_GENERATED := $(sort $(basename $(notdir $(wildcard xschem/*.tcl))))
+
+.PHONY: sch-generated
+sch-generated:
+	@test -n "$(SCH_GENERATED)" || { echo "make sch-generated: no schematic scripts in xschem/"; exit 1; }
+	@command -v tclsh > /dev/null || { echo "make sch-generated: tclsh not found"; exit 1; }
+	@mkdir -p $(BUILD)/sch/generated
+	@for cell in $(SCH_GENERATED); do \
+	  generated=$(BUILD)/sch/generated/$$cell.sch; \
+	  rm -f $$generated; \
+	  tclsh xschem/$$cell.tcl $$generated || { echo "make sch-generated: xschem/$$cell.tcl failed"; exit 1; }; \
+	  cmp -s xschem/$$cell.sch $$generated || { diff xschem/$$cell.sch $$generated | head -20; \
+	    echo "make sch-generated: xschem/$$cell.sch is not what xschem/$$cell.tcl writes"; exit 1; }; \
+	done
+	@echo "make sch-generated: $(words $(SCH_GENERATED)) schematics match their scripts"
 
 # Every run gets $HOME/.xschem before it starts, because parallel runs that
 # each try to create it can exit 1 without writing a netlist.

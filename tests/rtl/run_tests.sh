@@ -2,11 +2,20 @@
 # Runs each compiled bench given as NAME=VVP and prints the closing count.
 set -u
 
+# With --figure the exit status says only whether every bench ran and printed
+# its count, so that failures reach sign-off as a figure rather than a crash.
+figure=0
+if [[ ${1:-} == --figure ]]; then
+  figure=1
+  shift
+fi
+
 log_dir=$1
 shift
 
 passed=0
 failed=0
+unrun=0
 total_failures=0
 
 for test in "$@"; do
@@ -23,6 +32,7 @@ for test in "$@"; do
   if [[ -z $count ]]; then
     echo "$name: no failures line (exit $status), see $log"
     failed=$((failed + 1))
+    unrun=$((unrun + 1))
     total_failures=$((total_failures + 1))
   elif [[ $status -ne 0 || $count -ne 0 ]]; then
     echo "$name: failures = $count (exit $status), see $log"
@@ -36,4 +46,8 @@ done
 
 echo "failures = $total_failures"
 echo "$passed passed, $failed failed"
-[[ $failed -eq 0 && $passed -gt 0 ]]
+if [[ $figure -eq 1 ]]; then
+  [[ $unrun -eq 0 && $(( passed + failed )) -gt 0 ]]
+else
+  [[ $failed -eq 0 && $passed -gt 0 ]]
+fi
