@@ -9,7 +9,7 @@ CORNER ?= tt
 TEMP ?=
 VDD ?=
 
-.PHONY: all sch sizing sim layout lvs pex model testmode test clean
+.PHONY: all sch sizing sim layout lvs pex model testmode test cells-test clean
 
 all: sch sizing
 
@@ -24,7 +24,10 @@ layout lvs pex:
 model testmode:
 	@echo "make $@: the real-number model and the test procedure writer are not built yet (listed in signoff/pending)"; exit 1
 
-test: sch sizing-test rtl-test rtl-cosim-smoke
+test: sch sizing-test rtl-test rtl-cosim-smoke cells-test
+
+cells-test: sch
+	tests/cells/run.sh
 
 clean:
 	rm -rf $(BUILD)

@@ -18,7 +18,7 @@ SIM_VDD_ff := 1.98
 
 .PHONY: sim check
 
-sim: sch rtl-cosim
+sim: sch rtl-cosim rtl-netlist
 	@case "$(CORNER)" in tt|ss|ff) ;; \
 	  *) echo "make sim: unknown corner '$(CORNER)' (tt, ss or ff)"; exit 2;; esac
 	@temp="$(or $(TEMP),$(SIM_TEMP_$(CORNER)))"; vdd="$(or $(VDD),$(SIM_VDD_$(CORNER)))"; \
@@ -39,10 +39,23 @@ sim: sch rtl-cosim
 # CONTINUOUS INTEGRATION
 # Builds every view from source, runs the project's own tests, then signs off
 # every configuration in signoff/ and prints the open items.
-check: sch sizing rtl rtl-cosim
+check: sch sizing sizing-trace rtl rtl-cosim rtl-netlist
 	$(MAKE) --no-print-directory test
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config -j $(JOBS) || status=1; \
 	done; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+# CROSSINGS
+# The shortest benches once at the crossings of the ranges, outside CI.
+CROSSING_CORNERS := slow fast_low_supply fast_res_high typical_res_low typical_res_high slow_res_low
+.PHONY: crossings
+crossings: sch rtl-cosim rtl-netlist
+	@status=0; for corner in $(CROSSING_CORNERS); do \
+	  signoff sim $(CONFIG) operating wake loop headroom --corner $$corner -j $(JOBS) \
+	    --out $(BUILD)/crossings/$$corner || status=1; \
+	done; \
+	signoff sim $(CONFIG) startup_late_dvdd --corner tt,slow,fast -j $(JOBS) \
+	  --out $(BUILD)/crossings/late_dvdd || status=1; \
+	exit $$status

@@ -483,9 +483,12 @@ proc size::size_beta_multiplier {role spec} {
 
     # The whole circuit's current at tt differs from this EKV estimate by a
     # measured ratio (centre), so R is scaled by it to centre the outputs.
+    # The currents by corner below stay the EKV estimate, at R / centre.
+    set centre 1.0
     if {[dict exists $spec centre]} {
-        set r [expr {$r * [dict get $spec centre]}]
+        set centre [dict get $spec centre]
     }
+    set r [expr {$r * $centre}]
     set line [resistor_line $device tt]
     set l [snap [extract::resistor_length $line $r] $::design::resistor_grid]
     set w [dict get $line w]
@@ -495,7 +498,7 @@ proc size::size_beta_multiplier {role spec} {
         set model [device_model [dict get $m1 type] $name [dict get $m1 l]]
         set ispec1 [expr {[dict get $model ispec_sq] * [dict get $m1 w] / [dict get $m1 l]}]
         set r_corner [extract::resistance [resistor_line $device $name] $l]
-        dict set current $name [solve_current $r_corner $ispec1 $k [dict get $model ut]]
+        dict set current $name [solve_current [expr {$r_corner / $centre}] $ispec1 $k [dict get $model ut]]
         dict set results $role corner $name r $r_corner
     }
 }

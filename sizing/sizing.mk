@@ -10,3 +10,8 @@ sizing-sweep:
 
 sizing-test:
 	tclsh tests/sizing/run.tcl
+
+# Every gm/ID-sized device of the schematics against the table just made.
+.PHONY: sizing-trace
+sizing-trace: sizing
+	tclsh sizing/trace.tcl $(SIZING_OUT)/devices.tsv xschem

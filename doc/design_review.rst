@@ -1,0 +1,106 @@
+Design review
+=============
+
+The plan was reviewed before design by reviewers who had no part in it and
+worked from the requirements and the plan alone. A second review of the plan
+added cases C1 to C4. The table keeps each finding, the fix or the reason for
+none, and the test or run that covers it. Figures named here come from the
+schematic benches listed in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - The PMOS copy feeding the sink bank had no cascode, so the sinks ran
+       3 to 6 % above the sources and moved with avdd.
+     - serious
+     - The feed is a third identical cascoded unit in ``source_bank``. M2
+       and the PMOS mirror output of ``beta_ref`` are cascoded.
+     - ``operating`` prints all six currents and each PMOS copy's
+       source-drain voltage (0.320 and 0.322 V at tt); ``supply`` at tt,
+       slow and fast.
+   * - R2
+     - A reset that is not asynchronous leaves random sequencer states when
+       ``strobe`` never toggles in the field.
+     - serious
+     - One flip-flop per state, cleared asynchronously while ``test_en`` is
+       low, ``tsel`` and ``tpd`` gated by ``test_en``.
+     - Icarus reset test with ``strobe`` held low and held high from time
+       zero (``make rtl-test``); ``startup_late_dvdd`` with the routed
+       sequencer in transistors; fault ``synchronous_clear``.
+   * - R3
+     - The headroom row named no resistor corner, and low-resistance poly at
+       the slow corner gives the most current.
+     - serious
+     - The locked corner ``slow_res_low``. The sizing script sizes the sinks
+       for the current there (1.009 uA by its EKV estimate).
+     - ``headroom`` at ``slow`` and ``slow_res_low``.
+   * - R4
+     - The start-up row's 120 runs had no time budget.
+     - serious
+     - Time step and maximum step scale with ``{ramp}``, whose end is a PWL
+       breakpoint; every bench has a ``minutes`` cap.
+     - Bench times from the sign-off log in the README.
+   * - R5
+     - The power-down test step selected no output, so a missing clamp passed.
+     - minor
+     - The step keeps ``isnk0`` selected with ``tpd`` high.
+     - ``testpin`` prints ``atest_pd_na``; the sequencer bench expects the step.
+   * - R6
+     - A reset released near a strobe edge could lose or double the state;
+       strobes after ``done`` were undefined.
+     - minor
+     - ``done`` holds until ``test_en`` falls. The release synchroniser of the
+       plan was removed by C2, so the tester keeps ``test_en`` 20 ns ahead of
+       a strobe edge, and the flow times that recovery and a 5 ns removal.
+     - Sequencer bench cases around the edge, in every state and after
+       ``done``; ``flow`` setup and hold slack.
+   * - R7
+     - The power-down budget missed the devices that hold the full supply.
+     - minor
+     - Every such device is long or stacked.
+     - ``powerdown`` at fast prints each cell's share beside ``i_supply_na``.
+   * - R8
+     - Sink mismatch was said to bind at the slow corner.
+     - rejected
+     - The locked row draws its samples at typical, as the specification
+       names.
+     - ``mismatch`` at tt, 30 samples.
+   * - C1
+     - The wake bench took its final value from the wake itself, so a wake to
+       a wrong current passed.
+     - serious
+     - The band is taken around the currents recorded before power-down, and
+       an output outside its band at the end of the run reads 1000 us.
+     - ``wake`` at tt, slow and fast.
+   * - C2
+     - With two release flip-flops the first two strobes did not step the
+       mux, so a procedure written from one step per strobe misread every
+       output.
+     - serious
+     - The release flip-flops are gone, strobe 1 selects ``isnk0``, and the
+       tester keeps ``test_en`` at least 20 ns ahead of the first strobe.
+     - Sequencer bench (strobe 1 selects ``isnk0``); ``testpin`` with the
+       sequencer in ``d_cosim``.
+   * - C3
+     - The sequencer's leakage on ``dvdd`` was left out of the power-down
+       current.
+     - serious
+     - ``powerdown`` runs the routed sequencer as kit cells on its own
+       ``dvdd`` source and adds that current to ``i_supply_na`` (9.0 nA of
+       the 9.3 nA at fast). The Liberty leakage of the same cells, about
+       650 nW at ff, 100 C, overstates what the transistors draw.
+     - ``powerdown`` at fast.
+   * - C4
+     - Swapped select lines went unseen, because every sink carries the same
+       current without mismatch.
+     - serious
+     - At each step ``testpin`` also requires the selected pin's current to
+       fall to zero and the other five to hold theirs.
+     - Fault ``swapped_test_select``.
