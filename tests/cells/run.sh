@@ -70,9 +70,11 @@ simulate() {
     exit 1
   fi
   echo "$results"
+  echo "$results" | sed "s/^/$deck.$name /" >> "$run/results.txt"
 }
 
 decks=${*:-power_down test_mux_drop test_mux_leak}
+: > "$run/results.txt"
 for deck in $decks; do
   case $deck in
     power_down)
@@ -95,3 +97,33 @@ for deck in $decks; do
       ;;
   esac
 done
+
+# BOUNDS
+# Each figure is held to the budget it serves: the test-pin error (2 %), the
+# power-down current (50 nA for the whole IP) and the wake-up time (5 us).
+awk '
+  function bound(low, high) {
+    checked++
+    if (value < low || value > high) {
+      printf "%s %s = %s is outside %s to %s\n", run, name, value, low, high
+      wrong++
+    }
+  }
+  {
+    run = $1; name = $2; value = $4 + 0
+    if (name ~ /_drop_mv_/) bound(-5, 5)
+    else if (name ~ /^atest_current_ua_/) bound(0.99, 1.01)
+    else if (name ~ /^atest_leak_na_/) bound(-1, 1)
+    else if (name ~ /^selected_pin_leak_na_/) bound(-1, 1)
+    else if (name ~ /^avdd_current_na_/) bound(-1, 1)
+    else if (name ~ /^idd_.*_na$/) bound(-1, 1)
+    else if (name ~ /^clamp_leak_pa_/) bound(-100, 100)
+    else if (name ~ /^clamp_offset_mv_/) bound(-10, 10)
+    else if (name ~ /^clamp_settle_ns_/) bound(0, 500)
+    else if (name ~ /^pdi_(assert|release)_delay_ns$/) bound(0, 100)
+  }
+  END {
+    printf "cells: %d figures held to their bounds, %d outside\n", checked, wrong
+    if (checked == 0 || wrong > 0) exit 1
+  }
+' "$run/results.txt"

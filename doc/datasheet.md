@@ -1,0 +1,60 @@
+# Housekeeping bias datasheet
+
+Housekeeping bias is the bias generator of a SKY130 wearable biopotential chip. It delivers four cascoded 1 uA NMOS sinks and two cascoded 1 uA PMOS sources to the front-end OTAs, and wakes from power-down to settled currents within a few microseconds so that the front ends can be duty-cycled. It runs from one analog supply of 1.62 V to 1.98 V, from -20 C to 85 C, and has no trim.
+
+## Circuit
+
+A constant-gm beta multiplier sets the current. M1 is a diode, M2 is eight units of M1 in parallel (K = 8) with res_high_po in its source, and a 1:1 PMOS mirror closes the loop. Both devices sit near weak inversion (IC 0.5 and 0.06), where the current follows n UT ln K over R and so tracks temperature over resistance rather than mobility. M2 and the PMOS mirror output are cascoded so that avdd does not move the current, and a 1 pF MOS capacitor on pref keeps the loop's return ratio free of peaking.
+
+A low-voltage cascode bias cell makes ncas and pcas from two 1 uA branches. Each bias diode runs at a higher inversion coefficient than the cascode it biases, which puts the cascoded mirror device's drain a fixed number of thermal voltages above its saturation voltage (1 UT for the sinks, 2 UT for the PMOS mirrors). Because both the margin and the saturation voltage scale with UT, the bias tracks across temperature, and the threshold voltage cancels across process.
+
+The source bank holds three identical cascoded PMOS units on pref and pcas: the two sources and the feed of the sink bank. The sink bank is a low-voltage cascode mirror whose input stack ends on nbias, so that input and outputs see the same drain voltage. All six outputs therefore carry the same PMOS mirror error, and the resistor value centres them together.
+
+The start-up circuit compares nref with a weak pull-up (about 0.1 uA). While nref is near ground, its node s is high and two long kick devices pull pref and pcas low. Every PMOS copy then drives its own line (nref, ncas, nbias) with several times its steady current, which is also the wake slew. Once the reference runs, s falls and the kick devices are off. The circuit senses a level, so it starts from a supply ramp of any speed.
+
+The test mux has, for each output, a transmission gate to its pin and one to atest, with inverters on avdd. In power-down (pd or tpd high) every gate line is clamped to its rail, the start-up is disabled and no branch conducts.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| `avdd`, `avss` | supply | 1.62 V to 1.98 V |
+| `pd` | input | power-down, active high, CMOS levels from the chip's logic |
+| `tpd` | input | power-down from the test sequencer |
+| `tsel0` .. `tsel5` | input | one-hot test select, in order isnk0..3, isrc0..1, all low in normal operation |
+| `isnk0` .. `isnk3` | output | 1 uA sinks, compliance 0.25 V to 0.9 V |
+| `isrc0`, `isrc1` | output | 1 uA sources, compliance 0 V to avdd - 0.35 V |
+| `atest` | output | the selected output's current, at a voltage forced by the tester |
+
+The test sequencer (`rtl/test_sequencer.sv`) sits in the chip's digital domain dvdd. It has inputs `strobe` and `test_en` and outputs `tsel[5:0]`, `tpd` and `done`.
+
+## Test mode
+
+While `test_en` is low every sequencer flip-flop is cleared asynchronously and every output is low. The tester raises `test_en` at least 20 ns before a strobe's rising edge and never within 5 ns after one. Each strobe then takes one step:
+
+| Strobe | tsel | tpd | done | The tester reads at atest |
+|---|---|---|---|---|
+| 1 to 4 | isnk0 .. isnk3 | 0 | 0 | the sink's current, into atest |
+| 5, 6 | isrc0, isrc1 | 0 | 0 | the source's current, out of atest |
+| 7 | isnk0 | 1 | 0 | the clamped sink, a few hundred pA |
+| 8 and later | none | 0 | 1 | nothing |
+
+`done` holds until `test_en` falls.
+
+## Sizing
+
+The sizes come from `make sizing`. It sweeps nfet_01v8 and pfet_01v8 in ngspice at the locked corners, fits the EKV specific current and slope factor of each length, takes the Pelgrom coefficient from a mismatch run of the kit's models (A_VT 3.89 mV um for nfet_01v8), and sizes every role of `sizing/devices.tcl`. The sink main device is picked by a scan of the inversion coefficient: the least area that gives a pair sigma of 0.71 % and still leaves the output 0.25 V of compliance at the slow, low-resistance corner, with the five bank mains under 4.5 pF of gate load. `make sizing-trace` holds every schematic device to the table.
+
+| Role | Type | W (um) | L (um) | IC | gm/ID (1/V) |
+|---|---|---|---|---|---|
+| ref_m1 | nfet_01v8 | 9.005 | 4 | 0.50 | 19.3 |
+| ref_m2 | nfet_01v8 | 8 x 9.005 | 4 | 0.063 | 24.9 |
+| ref_res | res_high_po_0p69 | 0.69 | 4 x 35.58 | | |
+| pmirror | pfet_01v8 | 7.03 | 4 | 2.0 | 11.9 |
+| ncasc | nfet_01v8 | 5.945 | 0.5 | 0.10 | 24.0 |
+| pcasc | pfet_01v8 | 20.555 | 0.5 | 0.10 | 23.1 |
+| sink_main | nfet_01v8 | 2 x 6.955 | 11.695 | 0.95 | 16.5 |
+| ncas_bias | nfet_01v8 | 1.84 | 8 | 4.9 | 9.5 |
+| pcas_bias | pfet_01v8 | 2.99 | 8 | 9.4 | 6.6 |
+
+The resistor length includes a centring ratio of 1.015, the operating bench's output current at tt over the EKV estimate, because the script's model of the beta multiplier leaves out the cascodes and the mirror's drain voltages.
