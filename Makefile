@@ -17,6 +17,7 @@ include sizing/sizing.mk
 include xschem/xschem.mk
 include rtl/rtl.mk
 include benches/benches.mk
+include tests/benches/benches-test.mk
 
 layout lvs pex:
 	@echo "make $@: the Magic layouts are not built yet (listed in signoff/pending)"; exit 1
@@ -24,7 +25,7 @@ layout lvs pex:
 model testmode:
 	@echo "make $@: the real-number model and the test procedure writer are not built yet (listed in signoff/pending)"; exit 1
 
-test: sch sizing-test rtl-test rtl-cosim-smoke cells-test
+test: sch sizing-test rtl-test rtl-cosim-smoke cells-test bench-test
 
 cells-test: sch
 	tests/cells/run.sh

@@ -39,6 +39,11 @@ xbias avdd pd tpd tsel0 tsel1 tsel2 tsel3 tsel4 tsel5 drain0 drain1 drain2 drain
 
 .control
 run
+* A window past the end of the run would average to zero, so stop here.
+let run_end = time[length(time) - 1]
+if run_end < 200u - 1n
+  echo "Error: the run ends at $&run_end s, before the measure windows end at 200u"
+end
 meas tran isnk0 avg i(vdrain0) from=150u to=200u
 meas tran isnk1 avg i(vdrain1) from=150u to=200u
 meas tran isnk2 avg i(vdrain2) from=150u to=200u

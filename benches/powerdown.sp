@@ -69,6 +69,11 @@ xbpd bpd 0 line_high 0 bpd_pdi bpd_pdib 0 line_high 0 line_high 0 power_down
 
 .control
 run
+* A window past the end of the run would average to zero, so stop here.
+let run_end = time[length(time) - 1]
+if run_end < 100u - 1n
+  echo "Error: the run ends at $&run_end s, before the measure windows end at 100u"
+end
 meas tran isupply avg i(vsupply) from=80u to=100u
 meas tran isequencer avg i(vsequencer) from=80u to=100u
 meas tran iref avg i(vbref) from=80u to=100u

@@ -45,6 +45,11 @@ xbias avdd pd tpd tsel0 tsel1 tsel2 tsel3 tsel4 tsel5 drain0 drain1 drain2 drain
 run
 let from = ramp + 40u
 let to = ramp + 60u
+* A window past the end of the run would average to zero, so stop here.
+let run_end = time[length(time) - 1]
+if run_end < to - 1n
+  echo "Error: the run ends at $&run_end s, before the measure window ends at $&to s"
+end
 meas tran isnk0 avg i(vdrain0) from=$&from to=$&to
 meas tran isnk1 avg i(vdrain1) from=$&from to=$&to
 meas tran isnk2 avg i(vdrain2) from=$&from to=$&to

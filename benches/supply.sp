@@ -40,6 +40,11 @@ xbias avdd pd tpd tsel0 tsel1 tsel2 tsel3 tsel4 tsel5 drain0 drain1 drain2 drain
 
 .control
 run
+* A window past the end of the run would average to zero, so stop here.
+let run_end = time[length(time) - 1]
+if run_end < 260u - 1n
+  echo "Error: the run ends at $&run_end s, before the measure windows end at 260u"
+end
 let out0 = -i(vdrain0)
 let out1 = -i(vdrain1)
 let out2 = -i(vdrain2)

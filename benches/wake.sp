@@ -42,6 +42,11 @@ xbias avdd pd tpd tsel0 tsel1 tsel2 tsel3 tsel4 tsel5 drain0 drain1 drain2 drain
 
 .control
 run
+* A window past the end of the run would average to zero, so stop here.
+let run_end = time[length(time) - 1]
+if run_end < 120u - 1n
+  echo "Error: the run ends at $&run_end s, before the measure windows end at 120u"
+end
 let half = dvdd / 2
 meas tran t_pd when v(pd)=half fall=last
 let out0 = -i(vdrain0)

@@ -1,0 +1,205 @@
+# Unless a case names another, the top level is the stand-in in
+# tests/cases/bench_bias.spice, with sinks of 1.01, 0.98, 1.03 and 0.96 uA
+# and sources of 1.02 and 0.97 uA.
+
+# OPERATING POINT
+deck operating_known operating
+expect operating_known i_out_ua 0.002 "1.01 0.98 1.03 0.96 1.02 0.97"
+expect operating_known i_supply_ua 0.002 "4.49"
+expect operating_known vsd_src0_v 0.001 "0.31"
+expect operating_known vsd_src1_v 0.001 "0.42"
+expect operating_known vsd_feed_v 0.001 "0.53"
+
+deck operating_missing_port operating --standin bench_bias_missing_port.spice
+fails operating_missing_port
+
+deck operating_no_probe operating --standin bench_bias_no_probe.spice
+fails operating_no_probe
+
+deck operating_empty_window operating --edit 's/^\.tran 20n 200u$/.tran 20n 100u/'
+fails operating_empty_window
+
+# WAKE-UP
+# Output 3 wakes 30% high, output 5 drifts 5% out of its band from 100 us.
+deck wake_order wake --param "settle1=3u settle2=2u after3=1.3 settle4=2.5u drift5=0.05"
+expect wake_order t_wake_us 0.05 "1.5 3 2 1000 2.5 1000"
+
+# Output 2 is still settling at the end of the run, output 4 wakes 30% low.
+deck wake_reversed wake --param "settle0=3u settle1=1.5u settle2=100u settle3=2.5u after4=0.7 settle5=2u"
+expect wake_reversed t_wake_us 0.05 "3 1.5 1000 2.5 1000 2"
+
+# START-UP
+deck startup_slow_ramp startup
+expect startup_slow_ramp i_out_ua 0.002 "1.01 0.98 1.03 0.96 1.02 0.97"
+
+deck startup_fast_ramp startup --param "ramp=1e-5"
+expect startup_fast_ramp i_out_ua 0.002 "1.01 0.98 1.03 0.96 1.02 0.97"
+
+deck startup_late_dvdd startup_late_dvdd \
+  --param "dip0=0.05 dip1=0.02 dip3=0.08 dip4=0.03 dip5=0.01 tpd_glitch=0.7 tsel_glitch=0.4"
+expect startup_late_dvdd dip_pct 0.05 "5 2 0 8 3 1"
+expect startup_late_dvdd i_out_ua 0.002 "1.01 0.98 1.03 0.96 1.02 0.97"
+expect startup_late_dvdd tpd_high 0.005 "0.7"
+expect startup_late_dvdd tsel_high 0.005 "0.4"
+
+# POWER-DOWN
+deck powerdown_known powerdown
+expect powerdown_known i_supply_na 0.01 "20"
+expect powerdown_known i_analog_na 0.01 "12.5"
+expect powerdown_known i_sequencer_na 0.01 "7.5"
+expect powerdown_known i_beta_ref_na 0.01 "1.1"
+expect powerdown_known i_startup_na 0.01 "2.2"
+expect powerdown_known i_cascode_bias_na 0.01 "3.3"
+expect powerdown_known i_source_bank_na 0.01 "4.4"
+expect powerdown_known i_test_mux_na 0.01 "5.5"
+expect powerdown_known i_power_down_na 0.01 "6.6"
+
+# SINK HEADROOM
+# Each sink changes linearly from 0.9 V to 0.575 V (mid) and on to 0.25 V (low).
+deck headroom_order headroom \
+  --param "mid0=-0.01 low0=-0.02 mid1=0.01 low1=0.02 mid2=0.01 low2=-0.03 mid3=-0.01 low3=0.04"
+expect headroom_order i_drop_pct 0.05 "2 2 3 4"
+
+deck headroom_reversed headroom \
+  --param "mid0=-0.01 low0=0.04 mid1=0.01 low1=-0.03 mid2=0.01 low2=0.02 mid3=-0.01 low3=-0.02"
+expect headroom_reversed i_drop_pct 0.05 "4 3 2 2"
+
+# Sink 3 turns off at 0.36 V, so its output never reaches 0.25 V.
+deck headroom_collapsed_sink headroom --param "mid3=-0.6 low3=-1.2"
+fails headroom_collapsed_sink
+
+# SINK MISMATCH
+# 0.02 uA over a mean of 1.01 uA
+deck mismatch_high mismatch --param "current0=1.02u current1=1.00u"
+expect mismatch_high sink_pair_pct 0.005 "1.9802"
+
+deck mismatch_low mismatch --param "current0=1.00u current1=1.02u"
+expect mismatch_low sink_pair_pct 0.005 "-1.9802"
+
+# SUPPLY SENSITIVITY
+deck supply_known supply \
+  --param "supply0=0.03 supply1=-0.03 supply2=0.01 supply3=-0.02 supply4=0.005 supply5=-0.04"
+expect supply_known i_change_pct 0.02 "3 3 1 2 0.5 4"
+
+# TEST PIN
+deck testpin_copy testpin
+expect testpin_copy err_pct 0.3 "0 0 0 0 0 0"
+expect testpin_copy atest_pd_na 0.05 "0"
+expect testpin_copy done_v 0.02 "1.8"
+
+deck testpin_swapped_select testpin --param "swapped_select=1"
+expect testpin_swapped_select err_pct 0.5 "0 100 100 0 0 0"
+
+# Per step: test pin 5% high, 3% left on the pin, next output 4% up, 2% low
+# against 4% up, 4% low against 2% left, 1% low against 2.5% up.
+deck testpin_errors testpin \
+  --param "gain0=1.05 residual1=0.03 moved2=0.04 gain3=0.98 moved3=0.04 gain4=0.96 residual4=0.02" \
+  --param "gain5=0.99 moved5=0.025 test_pd_current=2.5n"
+expect testpin_errors err_pct 0.3 "5 3 4 4 4 2.5"
+expect testpin_errors atest_pd_na 0.05 "2.5"
+
+# REFERENCE LOOP
+# A gain of 0.5 with a quality of 2 peaks 0.2803 dB above unity at 1 MHz.
+deck loop_peaking loop --include bench_loop_cells.spice
+expect loop_peaking gain_peak_db 0.01 "0.2803"
+expect loop_peaking gain_dc_db 0.01 "-6.0206"
+
+deck loop_flat loop --include bench_loop_cells.spice --param "loop_gain=0.3 loop_q=0.5 loop_f0=1e6"
+expect loop_flat gain_peak_db 0.01 "-10.4576"
+expect loop_flat gain_dc_db 0.01 "-10.4576"
+
+# LOAD GM
+# gm.sh runs from a copy of the project root whose top level is a stand-in,
+# and the reference deck takes the same pair's gm by a DC difference.
+gm_case() {
+  local name=$1 temperature=$2 standin=$3
+  local dir=$work/$name
+  script "$name" "bash steps.sh"
+
+  mkdir -p "$dir/root/benches/include" "$dir/root/spice" "$dir/signoff"
+  cp "$dir/.spiceinit" "$dir/signoff/"
+  cp benches/gm.sp "$dir/root/benches/"
+  cp benches/include/harness.spice "$dir/root/benches/include/"
+  cp "$cases/$standin" "$dir/root/spice/housekeeping_bias.spice"
+  printf '.lib %s tt\n.temp %s\n.param vdd=1.8\n' "$models" "$temperature" > "$dir/header.spice"
+  echo ".include $cells" > "$dir/netlist.spice"
+  { echo "gm reference"; echo ".lib $models tt"; cat "$cases/bench_gm_reference.spice"; } > "$dir/reference.sp"
+
+  cat > "$dir/steps.sh" <<EOF
+set -eo pipefail
+export SIGNOFF_DIR='$dir/signoff' SIGNOFF_CORNER=bench SIGNOFF_HEADER='$dir/header.spice'
+export SIGNOFF_NETLIST='$dir/netlist.spice' SIGNOFF_DVDD=1.8
+(cd root && bash '$root/benches/gm.sh') | tee gm.txt
+ngspice -b reference.sp > reference.log 2>&1
+cat gm.txt reference.log | awk -v temperature=$temperature '
+  \$2 == "=" { value[\$1] = \$3 }
+  END {
+    corner = value["reference_gm_" temperature]; typical = value["reference_gm_27"]
+    deviation = (corner - typical) / typical * 100
+    if (deviation < 0) deviation = -deviation
+    printf "gm_against_reference = %.6g\n", value["gm_us"] / (corner * 1e6)
+    printf "gm_dev_against_reference = %.6g\n", value["gm_dev_pct"] - deviation
+  }'
+EOF
+}
+
+gm_case gm_same_corner 27 bench_bias.spice
+expect gm_same_corner tail_ua 0.002 "1.01"
+expect gm_same_corner gm_dev_pct 0.01 "0"
+expect gm_same_corner gm_against_reference 0.002 "1"
+
+gm_case gm_hot_corner 85 bench_bias.spice
+expect gm_hot_corner tail_ua 0.005 "1.01"
+expect gm_hot_corner gm_against_reference 0.002 "1"
+expect gm_hot_corner gm_dev_against_reference 0.05 "0"
+
+gm_case gm_missing_port 27 bench_bias_missing_port.spice
+fails gm_missing_port
+
+# The header's own control block ends the corner run before gm.sp prints.
+gm_case gm_run_stops_early 27 bench_bias.spice
+sed -i '1i .control\nquit\n.endc' "$work/gm_run_stops_early/header.spice"
+fails gm_run_stops_early
+
+gm_case gm_missing_header 27 bench_bias.spice
+rm "$work/gm_missing_header/header.spice"
+fails gm_missing_header
+
+gm_case gm_missing_work_folder 27 bench_bias.spice
+rm -r "$work/gm_missing_work_folder/signoff"
+fails gm_missing_work_folder
+
+# FLOW FIGURES
+# flow/run.sh runs a fabricated flow that copies report folders from
+# tests/cases into its work folder, so only the reading of the reports is tested.
+flow_case() {
+  local name=$1 fixtures=""
+  shift
+  for fixture in "$@"; do
+    fixtures+=" $cases/$fixture"
+  done
+  script "$name" "BENCH_FLOW_FIXTURES='${fixtures# }' FLOW_HOME='$cases/bench_flow_home' FLOW_WORK='$work/$name/flow' '$root/flow/run.sh'"
+}
+
+flow_case flow_met bench_flow_met
+expect flow_met setup_slack_ns 0 "19.85"
+expect flow_met hold_slack_ns 0 "0.21"
+expect flow_met route_violations 0 "0"
+
+# The worst hold slack comes first here, and a worse setup slack must not count.
+flow_case flow_violated bench_flow_violated
+expect flow_violated setup_slack_ns 0 "-0.35"
+expect flow_violated hold_slack_ns 0 "-0.08"
+expect flow_violated route_violations 0 "3"
+
+flow_case flow_drc_mismatch bench_flow_violated bench_flow_drc_mismatch
+fails flow_drc_mismatch
+
+flow_case flow_bad_slack bench_flow_met bench_flow_bad_slack
+fails flow_bad_slack
+
+flow_case flow_no_finish_report bench_flow_no_finish
+fails flow_no_finish_report
+
+flow_case flow_failed bench_flow_absent
+fails flow_failed

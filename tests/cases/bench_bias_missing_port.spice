@@ -1,0 +1,10 @@
+* TOP LEVEL WITHOUT ATEST
+.subckt housekeeping_bias avdd avss pd tpd tsel0 tsel1 tsel2 tsel3 tsel4 tsel5
++ isnk0 isnk1 isnk2 isnk3 isrc0 isrc1
+bsink0 isnk0 avss i = 1u
+bsink1 isnk1 avss i = 1u
+bsink2 isnk2 avss i = 1u
+bsink3 isnk3 avss i = 1u
+bsource0 avdd isrc0 i = 1u
+bsource1 avdd isrc1 i = 1u
+.ends housekeeping_bias
