@@ -9,7 +9,7 @@ CORNER ?= tt
 TEMP ?=
 VDD ?=
 
-.PHONY: all sch sizing sim layout lvs pex model testmode test cells-test clean
+.PHONY: all sch sizing sim layout lvs pex model testmode test cells-test plots clean
 
 all: sch sizing
 
@@ -29,6 +29,16 @@ test: sch sizing-test rtl-test rtl-cosim-smoke cells-test bench-test
 
 cells-test: sch
 	tests/cells/run.sh
+
+# DATASHEET PLOTS
+# doc/wake.png and doc/headroom.png are made here and committed; gnuplot is
+# needed only for this target.
+plots: sch
+	@command -v gnuplot > /dev/null || { echo "make plots: gnuplot is not installed"; exit 1; }
+	mkdir -p $(BUILD)/plots
+	signoff sim $(CONFIG) plot_wake --corner slow --out $(BUILD)/plots/run_wake
+	signoff sim $(CONFIG) plot_headroom --corner slow_res_low --out $(BUILD)/plots/run_headroom
+	gnuplot plots/plot.gp
 
 clean:
 	rm -rf $(BUILD)

@@ -1,0 +1,27 @@
+# Datasheet plots from build/plots/*.dat, written by make plots.
+set terminal pngcairo size 640,400 font "sans,10"
+
+# WAKE
+set output "doc/wake.png"
+set title "Wake-up from power-down, slow corner (ss, 1.62 V, -20 C), schematic"
+set xlabel "time after pd falls (us)"
+set ylabel "output current (uA)"
+set xrange [-1:6]
+set yrange [0:2]
+set key bottom right
+set grid
+plot "build/plots/wake.dat" using 2:4 with lines title "isnk0", \
+     "" using 2:10 with lines title "isnk3", \
+     "" using 2:12 with lines title "isrc0"
+
+# HEADROOM
+set output "doc/headroom.png"
+set title "Sink current against output voltage, slow corner with low-resistance poly, schematic"
+set xlabel "sink output voltage (V)"
+set ylabel "sink current (uA)"
+set xrange [0:1.2]
+set autoscale y
+set key bottom right
+plot "build/plots/headroom.dat" using ($1 > 60e-6 ? $2 : 1/0):4 with lines title "isnk0", \
+     "" using ($1 > 60e-6 ? $6 : 1/0):8 with lines title "isnk3", \
+     "< echo 0.25 0; echo 0.25 2" using 1:2 with lines dashtype 2 title "0.25 V"
