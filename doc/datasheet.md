@@ -58,3 +58,45 @@ The sizes come from `make sizing`. It sweeps nfet_01v8 and pfet_01v8 in ngspice 
 | pcas_bias | pfet_01v8 | 2.99 | 8 | 9.4 | 6.6 |
 
 The resistor length includes a centring ratio of 1.015, the operating bench's output current at tt over the EKV estimate, because the script's model of the beta multiplier leaves out the cascodes and the mirror's drain voltages.
+
+## Electrical characteristics
+
+All figures are from the schematics with junction areas and estimated wire loads. No cell is drawn yet, so none is from an extracted layout. The first table comes from `make check` on commit 629b671 (`signoff run`, the locked corners). Each figure is the worst over its corners and outputs.
+
+| Figure | tt | slow | fast | Limit |
+|---|---|---|---|---|
+| Output current (uA) | 0.998 to 0.999 | 0.755 to 0.756 | 1.356 to 1.357 | 0.97 to 1.03 at tt, 0.6 to 1.6 |
+| Supply current, active (uA) | 7.22 | | | 15 |
+| Supply current, power-down (nA) | | | 9.30 | 50 |
+| Wake-up to 2 % (us) | | 2.41 | | 5 |
+| Start-up, 10 us and 1 ms ramps, 20 samples (uA) | | 0.699 least | 1.419 most | 0.6 to 1.6 |
+| Reference loop gain, peak (dB) | -8.57 | -7.98 | -8.55 | -3 |
+| Sink change, 0.9 V to 0.25 V (%) | | 0.45 (0.37 with low-resistance poly) | | 1 |
+| Sink pair mismatch, sigma of 30 samples (%) | 0.58 | | | 1 |
+| Test-pin error (%) | | 0.18 | | 2 |
+| Output change over 1.62 V to 1.98 V (%) | | 0.72 | | 2 (stretch) |
+| Load pair gm against tt, -20 C and 85 C (%) | | | 16.9 at -20 C | 15 (stretch, missed) |
+
+The power-down current at fast is almost all the routed sequencer's leakage on dvdd (9.05 nA). The analog cells draw 0.25 nA, of which the test mux takes 0.12 nA, the source bank 0.05 nA and the reference 0.04 nA.
+
+The wake-up below is at the slow corner. The kick pulls pref low about 0.5 us after pd falls, while the weak pull-up charges the start-up node, and the sources overshoot while the sinks' gate line is slewed. Every output is in its 2 % band 2.4 us after pd falls.
+
+![Wake-up at the slow corner](wake.png)
+
+The sinks keep their current to well below 0.25 V at the slow corner with low-resistance poly, where the current is highest:
+
+![Sink compliance](headroom.png)
+
+## Crossings
+
+`make crossings` ran the shortest benches once at the crossings of the specification's ranges, outside continuous integration, on commit 629b671 with the plots added. Every row that applies was met.
+
+| Corner | Output current (uA) | Wake-up (us) | Loop gain (dB) | Sink change (%) |
+|---|---|---|---|---|
+| ff, 85 C, 1.62 V, low resistance | 1.353 to 1.354 | 1.72 | -8.56 | 0.37 |
+| ff, 85 C, 1.98 V, high resistance | 0.981 to 0.982 | 1.39 | -8.87 | 0.37 |
+| tt, 27 C, 1.8 V, low resistance | 1.197 to 1.198 | 1.48 | -8.45 | 0.33 |
+| tt, 27 C, 1.8 V, high resistance | 0.861 to 0.862 | 1.66 | -8.54 | 0.38 |
+| ss, -20 C, 1.62 V, low resistance | 1.057 to 1.059 | 2.06 | -8.18 | 0.37 |
+
+With dvdd rising 90 us after avdd, and the routed sequencer in transistors holding `test_en` and `strobe` low, no output dipped by more than 0.05 % at tt, slow or fast, and `tpd` and `tsel0` rose no higher than 0.37 V while dvdd ramped.

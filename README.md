@@ -1,0 +1,107 @@
+# Housekeeping bias
+
+Housekeeping bias is the SKY130 bias generator of a wearable biopotential chip. A constant-gm beta-multiplier reference with res_high_po sets 1 uA, a low-voltage cascode bias cell biases the cascodes of both polarities, and a distribution bank delivers four cascoded 1 uA NMOS sinks and two cascoded 1 uA PMOS sources to the front-end OTAs. A level-sensing start-up circuit also slews every gate line on wake, so that the outputs settle within a few microseconds of power-down ending. A transmission-gate mux steers any output to one analog test pin, power-down switches clamp every gate line to its rail, and a SystemVerilog sequencer steps the mux on each tester strobe. The devices are sized by gm/ID on the EKV inversion coefficient, by the Tcl script in `sizing/`. The circuit and its figures are described in `doc/datasheet.md`.
+
+```
+  pd  --+
+  tpd --+--[ power_down ]-- pdi --> clamps on nref, pref, nbias, ncas, pcas; start-up off
+
+  +----------+  pref   +--------------+  ncas   +-------------+  4  +----------+
+  | beta_ref |-------->| cascode_bias |-------->|  sink_bank  |---->|          |--> isnk0..3
+  |          |  nref   |              |  pcas   +-------------+     | test_mux |--> isrc0..1
+  +----------+-------->|              |-------->| source_bank |---->|          |--> atest
+       ^               +--------------+         +-------------+  2  +----------+
+       | kick, wake slew                                                 ^ tsel0..5
+  +----------+                                                           |
+  | startup  |<-- pdi                     strobe, test_en --> [ test_sequencer ] --> tpd, done
+  +----------+                                                 (dvdd domain)
+```
+
+## Results
+
+Every figure below comes from the schematics, with junction areas and estimated wire loads, because no cell is drawn yet. They were made by `make check` on a clean clone of commit 629b671 (`signoff run signoff/housekeeping_bias.toml`), whose verdict was `SIGNOFF OPEN`: every row but the model's is met, and the model is not written yet. The sequencer rows come from Icarus and the routed block, and the stretch rows gate nothing.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Output current of each sink and source into its load, typical | at least 0.97, at most 1.03 | 0.99795 | uA | tt | 0.99795 | 0.99897 | met on the schematic |
+| Output current of each sink and source into its load | at least 0.6, at most 1.6 | 0.75491 | uA | slow | 0.75491 | 1.3569 | met on the schematic |
+| Active supply current, both sources included, sink currents excluded | at most 15 | 7.2233 | uA | tt | 7.2233 | 7.2233 | met on the schematic |
+| Power-down supply current | at most 50 | 9.3001 | nA | fast | 9.3001 | 9.3001 | met on the schematic |
+| Wake-up from power-down to all outputs within 2% of final | at most 5 | 2.4087 | us | slow | 1.0725 | 2.4087 | met on the schematic |
+| Every output after supply ramps of 10 us and 1 ms, 20 mismatch samples | at least 0.6, at most 1.6 | 0.69854 | uA | slow ramp=1e-05 sample 17 | 0.69854 | 1.4192 | met on the schematic |
+| Peak loop gain of the self-biased reference loop | at most -3 | -7.976 | dB | slow | -8.5724 | -7.976 | met on the schematic |
+| Sink current change from 0.9 V down to 0.25 V output | at most 1 | 0.44841 | % | slow | 0.37231 | 0.44841 | met on the schematic |
+| Sink-to-sink mismatch, sigma of the difference of two sinks over their mean | at most 1 | 0.57979 | % | tt, sigma of 30 samples | 0.57979 | 0.57979 | met on the schematic |
+| Test-pin current against the selected output | at most 2 | 0.18055 | % | slow | 0.051485 | 0.18055 | met on the schematic |
+| Wake-up time of the real-number model against the transistors | at most 15 |  | % |  |  |  | not measured |
+| Failures of the self-checking sequencer bench and its reset test | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Setup slack of the routed sequencer, slow and fast corners with 5% derate | at least 0 | 19.85 | ns | tt | 19.85 | 19.85 | met |
+| Hold slack of the routed sequencer, slow and fast corners with 5% derate | at least 0 | 0.21 | ns | tt | 0.21 | 0.21 | met |
+| Routing violations of the sequencer | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Output change over the full supply range, 1.62 V to 1.98 V | at most 2 | 0.72199 | % | slow | 0.21579 | 0.72199 | met on the schematic (stretch) |
+| Transconductance of the load OTA's input pair against typical | at most 15 | 16.88 | % | fast temp=-20 | 0.2018 | 16.88 | missed on the schematic (stretch) |
+
+The transconductance stretch row is out of reach by design. The constant-gm reference makes the load pair's gm follow 1/R of res_high_po, whose low corner is 15% below nominal, so gm rises by about 17% there whatever the temperature. It stays on `signoff/pending`.
+
+Bench times in that run, from the start and end of each run's files on 8 cores:
+
+| Bench | Runs | Mean (s) | Longest (s) |
+|---|---|---|---|
+| operating | 3 | 10.3 | 11.5 |
+| powerdown | 1 | 34.5 | 34.5 |
+| wake | 3 | 24.1 | 25.9 |
+| startup | 120 | 1.5 | 3.2 |
+| loop | 3 | 0.6 | 0.8 |
+| headroom | 2 | 7.8 | 7.9 |
+| mismatch | 30 | 4.6 | 6.1 |
+| testpin | 3 | 16.2 | 16.7 |
+| supply | 3 | 6.4 | 7.9 |
+| gm | 6 | 8.3 | 9.4 |
+| sequencer | 1 | 0.1 | 0.1 |
+| flow | 1 | 66.7 | 66.7 |
+
+The whole of `make check` took about 8 minutes, of which the spec check took 127 s and the two planted faults 19 s.
+
+## Set-up
+
+The project needs the SKY130 kit under `$PDK_ROOT`, ngspice 45 with its Icarus co-simulation library, xschem, Icarus Verilog, Yosys and OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, Tcl 8.6 with tcllib, and `signoff`, the project's sign-off tool. signoff's last line is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`.
+
+Every bench at the typical corner:
+
+    make sim CORNER=tt TEMP=27 VDD=1.8
+
+The tests and the whole sign-off, as continuous integration runs them:
+
+    make check
+
+## Make targets
+
+| Target | What it does |
+|---|---|
+| `make sch` | netlists the xschem leaf cells into `build/sch`, and checks that the two script-typed schematics equal what their scripts write |
+| `make sizing` | sweeps nfet_01v8 and pfet_01v8 in ngspice and runs the gm/ID sizing script, writing `build/sizing/devices.tsv` |
+| `make sizing-trace` | holds every gm/ID-sized device of the schematics to that table |
+| `make sim CORNER=ss TEMP=-20 VDD=1.62` | every bench at one corner (tt, ss or ff), temperature and supply inside the specification's ranges |
+| `make crossings` | the shortest benches at the crossings of the ranges, outside continuous integration |
+| `make rtl`, `make rtl-test` | the sequencer in Icarus, its reset test and its self-checking bench |
+| `make rtl-flow`, `make rtl-netlist` | the sequencer through the stock OpenROAD flow on sky130hd, and its routed netlist as kit cells |
+| `make test` | the project's own tests: sizing on a known EKV curve, the logic benches, the co-simulation, the cell checks and the bench measures on known signals |
+| `make check` | builds everything, runs `make test`, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
+| `make layout`, `make lvs`, `make pex`, `make model`, `make testmode` | not built yet, and say so |
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| `xschem/` | leaf cells as xschem schematics; `test_mux` and `power_down` are typed by the Tcl scripts beside them |
+| `spice/` | the hand-written top level `housekeeping_bias` with the estimated wire loads of its long nets |
+| `sizing/` | the sweep decks, the EKV fit and the sizing script with its device roles |
+| `rtl/`, `flow/` | the test sequencer, its co-simulation wrapper and its place-and-route script |
+| `benches/` | one ngspice deck for each figure, and the command bench `gm.sh` |
+| `signoff/` | the configuration, the locked limits and the pending list |
+| `tests/` | the project's own tests, their cases, and the planted faults |
+| `doc/` | the datasheet, the design review table and the design notes |
+
+## Open items
+
+`signoff/pending` lists every row that is not met yet and every part of the specification that is not built yet: the real-number model, the production test writer, the layouts of the four drawn cells (so every figure above is from the schematic), the two faults that wait for them, and the rows that bind on extracted transistors.
