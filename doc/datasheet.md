@@ -89,7 +89,7 @@ The sinks keep their current to well below 0.25 V at the slow corner with low-re
 
 ## Crossings
 
-`make crossings` ran the shortest benches once at the crossings of the specification's ranges, outside continuous integration, on commit 629b671 with the plots added. Every row that applies was met.
+`make crossings` ran the shortest benches once at the crossings of the specification's ranges, outside continuous integration, on commit 0395de2. Every row that applies was met.
 
 | Corner | Output current (uA) | Wake-up (us) | Loop gain (dB) | Sink change (%) |
 |---|---|---|---|---|
