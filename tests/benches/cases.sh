@@ -116,11 +116,11 @@ gm_case() {
   local dir=$work/$name
   script "$name" "bash steps.sh"
 
-  mkdir -p "$dir/root/benches/include" "$dir/root/spice" "$dir/signoff"
+  mkdir -p "$dir/copy/benches/include" "$dir/copy/spice" "$dir/signoff"
   cp "$dir/.spiceinit" "$dir/signoff/"
-  cp benches/gm.sp "$dir/root/benches/"
-  cp benches/include/harness.spice "$dir/root/benches/include/"
-  cp "$cases/$standin" "$dir/root/spice/housekeeping_bias.spice"
+  cp benches/gm.sp "$dir/copy/benches/"
+  cp benches/include/harness.spice "$dir/copy/benches/include/"
+  cp "$cases/$standin" "$dir/copy/spice/housekeeping_bias.spice"
   printf '.lib %s tt\n.temp %s\n.param vdd=1.8\n' "$models" "$temperature" > "$dir/header.spice"
   echo ".include $cells" > "$dir/netlist.spice"
   { echo "gm reference"; echo ".lib $models tt"; cat "$cases/bench_gm_reference.spice"; } > "$dir/reference.sp"
@@ -129,7 +129,7 @@ gm_case() {
 set -eo pipefail
 export SIGNOFF_DIR='$dir/signoff' SIGNOFF_CORNER=bench SIGNOFF_HEADER='$dir/header.spice'
 export SIGNOFF_NETLIST='$dir/netlist.spice' SIGNOFF_DVDD=1.8
-(cd root && bash '$root/benches/gm.sh') | tee gm.txt
+(cd copy && bash '$root/benches/gm.sh') | tee gm.txt
 ngspice -b reference.sp > reference.log 2>&1
 cat gm.txt reference.log | awk -v temperature=$temperature '
   \$2 == "=" { value[\$1] = \$3 }
