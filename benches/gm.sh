@@ -27,6 +27,11 @@ work=${SIGNOFF_DIR:?}
 cd "$work"
 for run in corner typical; do
   ngspice -b "gm_$run.sp" > "gm_$run.log" 2>&1 || { echo "gm: ngspice failed on gm_$run.sp"; tail -5 "gm_$run.log"; exit 1; }
+  # An operating point reached only by the transient fallback may sit in the
+  # reference's zero-current state, so it voids the run.
+  if grep -q 'Transient op finished' "gm_$run.log"; then
+    echo "gm: the operating point of gm_$run.sp fell back to a transient"; exit 1
+  fi
   if grep -Eqi '^(error|fatal)|simulation\(s\) aborted|Timestep too small' "gm_$run.log"; then
     echo "gm: errors in gm_$run.log"; grep -Ei '^(error|fatal)' "gm_$run.log" | head -3; exit 1
   fi

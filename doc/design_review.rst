@@ -51,7 +51,8 @@ schematic benches listed in the README.
      - The power-down test step selected no output, so a missing clamp passed.
      - minor
      - The step keeps ``isnk0`` selected with ``tpd`` high.
-     - ``testpin`` prints ``atest_pd_na``; the sequencer bench expects the step.
+     - ``testpin`` prints ``atest_pd_na``, held to 5 nA by the project row
+       ``test_powerdown_step``; the sequencer bench expects the step.
    * - R6
      - A reset released near a strobe edge could lose or double the state;
        strobes after ``done`` were undefined.
