@@ -19,7 +19,7 @@ Housekeeping bias is the SKY130 bias generator of a wearable biopotential chip. 
 
 ## Results
 
-Every figure below comes from the schematics, with junction areas and estimated wire loads, because no cell is drawn yet. They were made by `make check` on a clean clone of commit 629b671 (`signoff run signoff/housekeeping_bias.toml`), whose verdict was `SIGNOFF OPEN`: every row but the model's is met, and the model is not written yet. The sequencer rows come from Icarus and the routed block, and the stretch rows gate nothing.
+Every figure below comes from the schematics, with junction areas and estimated wire loads, because no cell is drawn yet. They were made by `make check` on a clean clone of commit eb94ed4 (`signoff run signoff/housekeeping_bias.toml`), whose verdict was `SIGNOFF OPEN`: every row but the model's is met, and the model is not written yet. The sequencer rows come from Icarus and the routed block, and the stretch rows gate nothing.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -40,10 +40,11 @@ Every figure below comes from the schematics, with junction areas and estimated 
 | Routing violations of the sequencer | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Output change over the full supply range, 1.62 V to 1.98 V | at most 2 | 0.72199 | % | slow | 0.21579 | 0.72199 | met on the schematic (stretch) |
 | Transconductance of the load OTA's input pair against typical | at most 15 | 16.88 | % | fast temp=-20 | 0.2018 | 16.88 | missed on the schematic (stretch) |
+| Test-pin current in the power-down step of the test sequence | at most 5 | 0.19807 | nA | fast | 0.16026 | 0.19807 | met on the schematic |
 
 The transconductance stretch row is out of reach by design. The constant-gm reference makes the load pair's gm follow 1/R of res_high_po, whose low corner is 15% below nominal, so gm rises by about 17% there whatever the temperature. It stays on `signoff/pending`.
 
-Bench times in that run, from the start and end of each run's files on 8 cores:
+Bench times, from the start and end of each run's files on 8 cores:
 
 | Bench | Runs | Mean (s) | Longest (s) |
 |---|---|---|---|
@@ -60,7 +61,7 @@ Bench times in that run, from the start and end of each run's files on 8 cores:
 | sequencer | 1 | 0.1 | 0.1 |
 | flow | 1 | 66.7 | 66.7 |
 
-The whole of `make check` took about 8 minutes, of which the spec check took 127 s and the two planted faults 19 s.
+The whole of `make check` took about 8 minutes. The bench times above are from the run on commit 629b671; on eb94ed4 the spec check took 144 s and the two planted faults 17 s.
 
 ## Set-up
 
