@@ -9,7 +9,7 @@ CORNER ?= tt
 TEMP ?=
 VDD ?=
 
-.PHONY: all sch sizing sim layout lvs pex model testmode test cells-test plots clean
+.PHONY: all sch sizing sim model testmode test cells-test plots clean
 
 all: sch sizing
 
@@ -18,9 +18,7 @@ include xschem/xschem.mk
 include rtl/rtl.mk
 include benches/benches.mk
 include tests/benches/benches-test.mk
-
-layout lvs pex:
-	@echo "make $@: the Magic layouts are not built yet (listed in signoff/pending)"; exit 1
+include layout/layout.mk
 
 model testmode:
 	@echo "make $@: the real-number model and the test procedure writer are not built yet (listed in signoff/pending)"; exit 1

@@ -39,7 +39,7 @@ sim: sch rtl-cosim rtl-netlist
 # CONTINUOUS INTEGRATION
 # Builds every view from source, runs the project's own tests, then signs off
 # every configuration in signoff/ and prints the open items.
-check: sch sizing sizing-trace rtl rtl-cosim rtl-netlist
+check: sch sizing sizing-trace rtl rtl-cosim rtl-netlist layout
 	$(MAKE) --no-print-directory test
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "signoff run $$config"; \

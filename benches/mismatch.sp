@@ -1,4 +1,4 @@
-housekeeping bias: sink 0 against sink 1
+housekeeping bias: every pair of the four sinks
 .include $ROOT/spice/housekeeping_bias.spice
 .include $ROOT/benches/include/harness.spice
 .param vdd=1.8 dvdd=1.8
@@ -45,6 +45,23 @@ if run_end < 80u - 1n
 end
 meas tran isnk0 avg i(vdrain0) from=60u to=80u
 meas tran isnk1 avg i(vdrain1) from=60u to=80u
+meas tran isnk2 avg i(vdrain2) from=60u to=80u
+meas tran isnk3 avg i(vdrain3) from=60u to=80u
+
+* EVERY PAIR
+* Difference over the pair's mean, in %. The drawn array puts sinks 0 and 3
+* at its ends and sinks 1 and 2 at its centre, so sink_pair_pct is taken
+* across that gradient, between an end sink and a centre sink.
+let a = 0
+while a < 3
+  let b = a + 1
+  while b < 4
+    let pair = (isnk{$&a} - isnk{$&b}) / ((isnk{$&a} + isnk{$&b}) / 2) * 100
+    echo "pair_{$&a}{$&b}_pct = $&pair"
+    let b = b + 1
+  end
+  let a = a + 1
+end
 let pair = (isnk0 - isnk1) / ((isnk0 + isnk1) / 2) * 100
 echo "sink_pair_pct = $&pair"
 .endc

@@ -69,6 +69,15 @@ deck headroom_collapsed_sink headroom --param "mid3=-0.6 low3=-1.2"
 fails headroom_collapsed_sink
 
 # SINK MISMATCH
+# Sinks of 1.01, 0.98, 1.03 and 0.96 uA, every pair over its mean
+deck mismatch_pairs mismatch
+expect mismatch_pairs pair_01_pct 0.005 "3.0151"
+expect mismatch_pairs pair_02_pct 0.005 "-1.9608"
+expect mismatch_pairs pair_03_pct 0.005 "5.0761"
+expect mismatch_pairs pair_12_pct 0.005 "-4.9751"
+expect mismatch_pairs pair_13_pct 0.005 "2.0619"
+expect mismatch_pairs pair_23_pct 0.005 "7.0352"
+
 # 0.02 uA over a mean of 1.01 uA
 deck mismatch_high mismatch --param "current0=1.02u current1=1.00u"
 expect mismatch_high sink_pair_pct 0.005 "1.9802"
