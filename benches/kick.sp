@@ -34,7 +34,7 @@ end
 let kick = -(i(vpref) + i(vpcas))
 meas tran kick_on avg kick from=31u to=32u
 let kick_off = kick - 0.01 * kick_on
-meas tran t_release when kick_off=0 fall=last
+meas tran t_release when kick_off=0 td=32u fall=last
 let release = (t_release - 32u) * 1e6
 let kick_ua = kick_on * 1e6
 echo "kick_ua = $&kick_ua"

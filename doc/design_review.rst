@@ -105,3 +105,86 @@ schematic benches listed in the README.
      - At each step ``testpin`` also requires the selected pin's current to
        fall to zero and the other five to hold theirs.
      - Fault ``swapped_test_select``.
+   * - C5
+     - The mismatch bench compared sinks 0 and 1 only, while the drawn array
+       puts sinks 0 and 3 at its ends and sinks 1 and 2 at its centre, so a
+       gradient could leave another pair worse.
+     - serious
+     - ``mismatch`` prints every pair of the four sinks. The locked row
+       keeps sinks 0 and 1, an end sink against a centre sink, and six
+       project rows ``sink_pair_01`` to ``sink_pair_23`` hold every pair to
+       the same limit.
+     - ``mismatch`` at tt, 30 samples, on the extracted sink bank.
+
+The layout added hazards of its own. Each row below was met while drawing
+the four cells, and names the check or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - Hazard
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - L1
+     - A matched row without dummies at its ends gives its end devices a
+       different neighbourhood (poly and diffusion density, implant edges).
+     - serious
+     - A dummy at each end of the sink bank's two main rows and its
+       cascode row, of the reference's NMOS and PMOS rows, and a dummy
+       resistor segment on each side of the four res_high_po segments.
+       Every dummy has all its terminals on its rail.
+     - ``lvs`` of each cell (shorted dummies are dropped, so a dummy wired
+       to a signal fails the match).
+   * - L2
+     - A cell without its own substrate and well ties leaves the body of
+       its devices to the level above, and an NMOS body on a separate net.
+     - serious
+     - Each cell ties the substrate to avss and its n-well to avdd inside
+       the cell: a p-tap ring in ``sink_bank``, tap strips in the others.
+     - ``lvs`` of each cell, which reports an unmatched ``untied_substrate``
+       net otherwise.
+   * - L3
+     - A copy of a reference device in another orientation, or a matched
+       device turned against its partner, adds a systematic offset.
+     - minor
+     - Every transistor and resistor is placed as the generator draws it,
+       unrotated (the resistor segments are all turned by the same 90
+       degrees). The copies of M1 in ``startup`` and ``cascode_bias`` and
+       of MP2 in ``cascode_bias`` share M1's and MP2's orientation.
+     - Placement comments in each script; ``mismatch`` and the cells' own
+       rows on the extracted netlists.
+   * - L4
+     - Joining M2's gates to nref inside ``beta_ref`` would hide the point
+       where the loop bench breaks the loop.
+     - serious
+     - ngate runs on its own metal2 track to its own port.
+     - ``lvs`` of ``beta_ref`` (seven ports) and ``loop`` at tt, slow and
+       fast on the extracted cell.
+   * - L5
+     - LVS does not compare resistor bodies, so a segment drawn at the
+       wrong length passes every layout check.
+     - serious
+     - The straps at the far heads of the resistor stack follow the drawn
+       length, and the extracted output current at tt is the check.
+     - Fault ``short_resistor_segments``, caught by
+       ``output_current_typical``.
+   * - L6
+     - The MOS capacitor on pref has drain, source and body on avdd, the
+       shape of a shorted dummy, so it could be dropped from the simulated
+       netlist and with it the loop's phase margin.
+     - serious
+     - The capacitor keeps its gate on pref, and the extracted netlist was
+       read to confirm that it holds MCP (W 10, L 12).
+     - ``loop`` at tt, slow and fast on the extracted ``beta_ref``.
+   * - L7
+     - The generator draws a width that is an odd number of 5 nm steps one
+       step wider (9.005 um as 9.01 um, 5.945 um as 5.95 um), and MPC1 and
+       MPFC are drawn as three fingers of 6.85 um (20.55 um against
+       20.555 um).
+     - minor
+     - None. Every difference is under 0.1 %, inside the 1 % that LVS
+       allows, and the extracted rows carry it.
+     - ``lvs`` of each cell.

@@ -34,12 +34,14 @@ lvs: sch
 	done; exit $$status
 
 # EXTRACTION
-# signoff extracts each cell after its match and writes build/extracted/CELL.spice.
-pex: sch
+# signoff extracts each cell after its match and writes build/extracted/CELL.spice,
+# then the wake-up bench runs once at tt on the extracted cells.
+pex: sch rtl-cosim rtl-netlist
 	@for cell in $(LAYOUT_CELLS); do \
 	  test -s $(LAYOUT_BUILD)/$$cell.mag || { echo "make pex: run make layout first ($$cell.mag is missing)"; exit 1; }; \
 	done
-	signoff extract signoff/housekeeping_bias.toml $(LAYOUT_CELLS)
+	signoff extract $(CONFIG) $(LAYOUT_CELLS)
+	signoff sim $(CONFIG) wake --corner tt --samples 0 -j $(JOBS) --out $(BUILD)/pex
 
 # LAYOUT PLOT
 # doc/layout.png is made here from the four GDS files and committed.

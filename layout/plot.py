@@ -33,7 +33,7 @@ def main(build, output):
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
-    index = view.show_layout(layout, False)
+    view.show_layout(layout, False)
     view.active_cellview().cell = top
     lyp = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp")
     view.load_layer_props(lyp)
@@ -43,7 +43,7 @@ def main(build, output):
     width = 1600
     height = max(200, int(width * bounds.height() / bounds.width()) + 40)
     view.save_image(output, width, height)
-    print(f"layout plot: {output}, {bounds.width():.1f} x {bounds.height():.1f} um, {index} layout")
+    print(f"layout plot: {output}, {bounds.width():.1f} x {bounds.height():.1f} um")
 
 
 if __name__ == "__main__":

@@ -23,6 +23,8 @@ xpd avdd avss pd tpd pdi pdib nref pref ncas pcas nbias power_down
 * WIRE LOADS
 * Estimated from the floorplan at about 0.1 fF/um of metal 2 above the
 * substrate. They are wire parasitics, not capacitors, so no kit device applies.
+* They model the routing between cells and stay until the top level is drawn.
+* The wiring inside the four drawn cells comes from their extraction.
 cwnref nref avss 15f
 cwpref pref avss 30f
 cwncas ncas avss 30f

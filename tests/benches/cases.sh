@@ -212,3 +212,92 @@ fails flow_no_finish_report
 
 flow_case flow_failed bench_flow_absent
 fails flow_failed
+
+# BRANCH CURRENT
+# The leaf benches run on behavioural stand-ins from tests/cases/cell_*.spice.
+# The stand-in draws twice branch_current. A 2 uA step at 70 us, halfway
+# through the window, adds 0.5 uA to 0.8 uA.
+deck branch_known branch --include cell_beta_ref.spice
+expect branch_known i_branch_ua 0.002 "1"
+
+deck branch_late_step branch --include cell_beta_ref.spice --param "branch_current=0.8u branch_step=2u"
+expect branch_late_step i_branch_ua 0.002 "1.3"
+
+deck branch_missing_port branch --include cell_missing_port.spice
+fails branch_missing_port
+
+deck branch_short_run branch --include cell_beta_ref.spice --edit 's/^\.tran 20n 80u$/.tran 20n 70u/'
+fails branch_short_run
+
+# SINK SPREAD
+# (1.03 - 0.96) / 0.995 and (1.04 - 0.97) / 1.0
+deck spread_known spread --include cell_sink_bank.spice --param "ratio0=1.01 ratio1=0.98 ratio2=1.03 ratio3=0.96"
+expect spread_known spread_pct 0.005 "7.0352"
+
+deck spread_reversed spread --include cell_sink_bank.spice --param "ratio0=0.97 ratio1=0.99 ratio2=1.00 ratio3=1.04"
+expect spread_reversed spread_pct 0.005 "7"
+
+deck spread_missing_port spread --include cell_missing_port.spice
+fails spread_missing_port
+
+deck spread_short_run spread --include cell_sink_bank.spice --edit 's/^\.tran 20n 60u$/.tran 20n 50u/'
+fails spread_short_run
+
+# CASCODE MARGIN
+# The kit copies are replaced by behavioural sources of known I-V. The sink's
+# main pair drain sits at ncas - 0.4 V, less 0.2 of the output's fall from
+# 0.9 V. The knee copies follow i = i0 * (1 + k * v) * (1 - exp(-v / vt)),
+# whose 2% knee is vt * ln(50) (97.80 mV and 117.36 mV here).
+margin_copies=(
+  --edit '/^xsink_b /d'
+  --edit '/^xknee_b /d'
+  --edit 's|^xsink_a .*|bsink_a sink_drain 0 v = v(ncas) - 0.4 - 0.2 * (0.9 - v(sink_out))|'
+  --edit 's|^xsink_cascode .*|bsink_cascode sink_out sink_drain i = 1u * (1 + pwl(v(sink_out), 0.25, sink_low, 0.575, sink_mid, 0.9, 0))|'
+  --edit 's|^xknee_a .*|bknee_a knee_n_drain 0 i = 1u * (1 + 0.1 * v(knee_n_drain)) * (1 - exp(-v(knee_n_drain) / 0.025))|'
+  --edit 's|^xknee_p .*|bknee_p avdd_knee knee_p_drain i = 2u * (1 + 0.05 * v(avdd_knee, knee_p_drain)) * (1 - exp(-v(avdd_knee, knee_p_drain) / 0.03))|'
+)
+
+# 2% up at mid-range, 3% down at 0.25 V. Margins are 200 - 97.80 mV and
+# 1.8 - 1.35 V less 117.36 mV.
+deck margin_falls margin --include cell_cascode_bias.spice "${margin_copies[@]}" --param "sink_mid=0.02 sink_low=-0.03"
+expect margin_falls sink_change_pct 0.01 "3"
+expect margin_falls knee_margin_mv 0.1 "102.2 332.64"
+
+# 1% down at mid-range, 4% up at 0.25 V, with ncas and df 50 mV higher
+deck margin_rises margin --include cell_cascode_bias.spice "${margin_copies[@]}" --param "sink_mid=-0.01 sink_low=0.04 ncas_level=0.78 df_level=1.4"
+expect margin_rises sink_change_pct 0.01 "4"
+expect margin_rises knee_margin_mv 0.1 "152.2 282.64"
+
+deck margin_missing_port margin --include cell_missing_port.spice "${margin_copies[@]}"
+fails margin_missing_port
+
+deck margin_short_run margin --include cell_cascode_bias.spice "${margin_copies[@]}" \
+  --edit 's/^\.tran 20n 70u$/.tran 20n 55u/'
+fails margin_short_run
+
+# START-UP KICK
+# nref rises at 0.574 V/us from 32 us. The kick of 5 uA falls below 1% at
+# 0.99 * 0.287 V, at 0.495 us. A hump of 0.2 at 0.8 us, 0.1 us wide, falls
+# below 1% at 0.8 + 0.95 * 0.1 us.
+deck kick_known kick --include cell_startup.spice
+expect kick_known kick_ua 0.002 "5"
+expect kick_known release_us 0.005 "0.495"
+
+deck kick_late_hump kick --include cell_startup.spice --param "hump=0.2 kick_current=3u pref_share=0.2"
+expect kick_late_hump kick_ua 0.002 "3"
+expect kick_late_hump release_us 0.005 "0.895"
+
+# A hump that peaks at 0.9% and a fall during the supply ramp must not count.
+deck kick_small_hump kick --include cell_startup.spice --param "hump=0.009 ramp_kick=1"
+expect kick_small_hump release_us 0.005 "0.495"
+
+deck kick_missing_port kick --include cell_missing_port.spice
+fails kick_missing_port
+
+# nref stops at 0.574 V, so the kick stays at 0.426 of its on value.
+deck kick_stuck kick --include cell_startup.spice --param "release_level=1"
+fails kick_stuck
+
+# The same with a kick during the supply ramp, which falls at about 5 us
+deck kick_stuck_ramp_kick kick --include cell_startup.spice --param "release_level=1 ramp_kick=1"
+fails kick_stuck_ramp_kick

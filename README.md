@@ -65,7 +65,7 @@ The whole of `make check` took about 8 minutes. The bench times above are from t
 
 ## Set-up
 
-The project needs the SKY130 kit under `$PDK_ROOT`, ngspice 45 with its Icarus co-simulation library, xschem, Icarus Verilog, Yosys and OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, Tcl 8.6 with tcllib, and `signoff`, the project's sign-off tool. signoff's last line is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`.
+The project needs the SKY130 kit under `$PDK_ROOT`, ngspice 45 with its Icarus co-simulation library, xschem, Magic and Netgen, Icarus Verilog, Yosys and OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, Tcl 8.6 with tcllib, KLayout's Python module in `$PYTHON_EXE` for the layout plot, and `signoff`, the project's sign-off tool. signoff's last line is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`.
 
 Every bench at the typical corner:
 
@@ -88,7 +88,11 @@ The tests and the whole sign-off, as continuous integration runs them:
 | `make rtl-flow`, `make rtl-netlist` | the sequencer through the stock OpenROAD flow on sky130hd, and its routed netlist as kit cells |
 | `make test` | the project's own tests: sizing on a known EKV curve, the logic benches, the co-simulation, the cell checks and the bench measures on known signals |
 | `make check` | builds everything, runs `make test`, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
-| `make layout`, `make lvs`, `make pex`, `make model`, `make testmode` | not built yet, and say so |
+| `make layout` | draws `beta_ref`, `startup`, `cascode_bias` and `sink_bank` in batch Magic from `layout/CELL.tcl`, writing `build/layout/CELL.mag` and `CELL.gds` |
+| `make lvs` | DRC and LVS of the four cells, by `signoff run` of each cell's own configuration with `--only drc,lvs` |
+| `make pex` | `signoff extract` of the four cells into `build/extracted`, then the wake-up bench at tt on them |
+| `make layout-plot` | `doc/layout.png`, the four cells side by side, from their GDS |
+| `make model`, `make testmode` | not built yet, and say so |
 
 ## Files
 
@@ -98,8 +102,9 @@ The tests and the whole sign-off, as continuous integration runs them:
 | `spice/` | the hand-written top level `housekeeping_bias` with the estimated wire loads of its long nets |
 | `sizing/` | the sweep decks, the EKV fit and the sizing script with its device roles |
 | `rtl/`, `flow/` | the test sequencer, its co-simulation wrapper and its place-and-route script |
-| `benches/` | one ngspice deck for each figure, and the command bench `gm.sh` |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `layout/` | one Magic Tcl script for each drawn cell, and the plot script |
+| `benches/` | one ngspice deck for each figure, the command bench `gm.sh`, and one deck for each drawn cell's own row |
+| `signoff/` | the main configuration, one configuration for each drawn cell, the locked limits and the pending list |
 | `tests/` | the project's own tests, their cases, and the planted faults |
 | `doc/` | the datasheet, the design review table and the design notes |
 

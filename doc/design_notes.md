@@ -61,3 +61,45 @@ Failures met while designing the bias generator, each with its cause and the fix
 - Seen: the ff, 100 C Liberty gives about 650 nW of leakage for the routed sequencer's cells, which would be about 330 nA and far over the power-down limit.
 - Cause: not a circuit fault. The same netlist simulated with the kit's transistor models at ff, 85 C, 1.98 V draws 9.0 nA from dvdd.
 - Fix: the power-down bench simulates the routed sequencer (CDL from the flow, as kit cells) and adds its dvdd current to the figure. We quote the transistor figure.
+
+## Magic's notice of a new cell failed the layout build
+
+- Seen: `make layout` stopped on a clean build with "Cell beta_ref couldn't be read", and a later run logged "Can't write file named '(UNNAMED)'".
+- Cause: `load CELL` prints that notice when no file exists yet, and the log check of `make layout` treats it as an error. Batch Magic also starts with an unnamed cell, which `writeall force` then tries to write.
+- Fix: every script starts with `load CELL -silent` and `cellname delete "(UNNAMED)"`.
+
+## Implant spacing between the resistors and the taps
+
+- Seen: KLayout's deck reported psdm.1 between the resistor stack and the substrate tap strips of `beta_ref`.
+- Cause: the resistors' p+ implant reaches 0.11 um past the poly and the taps' 0.125 um past the diffusion. Magic's GDS writer merges implant gaps under 0.37 um, but a gap between 0.37 um and 0.38 um stays and violates the 0.38 um spacing.
+- Fix: the tap strips are placed so that both gaps are above 0.38 um.
+
+## Bare vias on the generators' contact strips
+
+- Seen: Magic's rules reported via.5a on vias dropped onto the 0.23 um metal1 strips that the device generators draw over source and drain.
+- Cause: metal1 must extend 0.03 um past a via on two opposite sides, more than the strip leaves.
+- Fix: every via gets a 0.32 um pad on both metal1 and metal2.
+
+## A script procedure named port
+
+- Seen: a layout script failed as soon as it labelled its first pin.
+- Cause: `port` is a Magic command, and a Tcl procedure of that name replaced it.
+- Fix: the labelling procedure is called `pin`.
+
+## The cascode bias cell holds a zero-current state of its own
+
+- Seen: the cell's own bench (`margin`) read the cell dead at the slow corner, with df at avdd and ds at 0 V, while tt and fast came up.
+- Cause: the PMOS branch biases the NMOS diode and the NMOS branch biases the PMOS diode, so with both cascode gates where the supply ramp left them no branch conducts. In the whole circuit the start-up cell's MK2 pulls pcas low, which is why the wake and start-up benches never showed it.
+- Fix: the cell bench kicks pcas with a kit nfet, as MK2 does. The start-up row (`startup_from_ramp`, 120 runs on the extracted cells) keeps covering the real circuit.
+
+## A knee taken at 2% from the saturated line is stricter than the sink's compliance
+
+- Seen: a first version of the cascode bias row held the sink main's drain above the point where its current is 2% below the straight line of its saturated region. It read -11 mV at slow, while the sink's current moved only 0.49% from 0.9 V to 0.25 V.
+- Cause: the sizing puts the main's drain 1 UT above its EKV saturation voltage, where the current is already 2 to 3% below that line. The cascode holds that drain still, so the output current does not move.
+- Fix: the row holds the quantity that the specification limits, the sink copy's current change from 0.9 V to 0.25 V under the cell's ncas. The two knee margins are still printed (`knee_margin_mv`) for the review.
+
+## The kick bench could read a stuck kick as released
+
+- Seen: a known-answer case whose kick never releases, but which also kicks during the supply ramp, printed a release time of -27 us, which meets the start-up cell's row.
+- Cause: the release was the last fall of the kick current over the whole run, so a fall during the ramp stood in for the missing one after the reference came up.
+- Fix: the measure starts at 32 us, when nref starts rising, so a stuck kick fails the measure.
