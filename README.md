@@ -19,49 +19,46 @@ Housekeeping bias is the SKY130 bias generator of a wearable biopotential chip. 
 
 ## Results
 
-Every figure below comes from the schematics, with junction areas and estimated wire loads, because no cell is drawn yet. They were made by `make check` on a clean clone of commit eb94ed4 (`signoff run signoff/housekeeping_bias.toml`), whose verdict was `SIGNOFF OPEN`: every row but the model's is met, and the model is not written yet. The sequencer rows come from Icarus and the routed block, and the stretch rows gate nothing.
+The reference, the start-up, the cascode bias cell and the sink bank are drawn in Magic (`layout/`), and every row below runs on their extracted netlists (capacitance only) with the schematics of the source bank, the test mux and the power-down cell, which stay schematic with junction areas and the top level's estimated wire loads. signoff names such a mixed run "on the schematic", because not every cell in it is extracted. The figures were made by `.ci/run` (`make check`) on a clean clone of commit 8c40bb4, whose main configuration ended `SIGNOFF OPEN`: every row is met except the model's, and the model is not written yet. The sequencer rows come from Icarus and the routed block, and the stretch rows gate nothing.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Output current of each sink and source into its load, typical | at least 0.97, at most 1.03 | 0.99795 | uA | tt | 0.99795 | 0.99897 | met on the schematic |
-| Output current of each sink and source into its load | at least 0.6, at most 1.6 | 0.75491 | uA | slow | 0.75491 | 1.3569 | met on the schematic |
-| Active supply current, both sources included, sink currents excluded | at most 15 | 7.2233 | uA | tt | 7.2233 | 7.2233 | met on the schematic |
-| Power-down supply current | at most 50 | 9.3001 | nA | fast | 9.3001 | 9.3001 | met on the schematic |
-| Wake-up from power-down to all outputs within 2% of final | at most 5 | 2.4087 | us | slow | 1.0725 | 2.4087 | met on the schematic |
-| Every output after supply ramps of 10 us and 1 ms, 20 mismatch samples | at least 0.6, at most 1.6 | 0.69854 | uA | slow ramp=1e-05 sample 17 | 0.69854 | 1.4192 | met on the schematic |
-| Peak loop gain of the self-biased reference loop | at most -3 | -7.976 | dB | slow | -8.5724 | -7.976 | met on the schematic |
-| Sink current change from 0.9 V down to 0.25 V output | at most 1 | 0.44841 | % | slow | 0.37231 | 0.44841 | met on the schematic |
-| Sink-to-sink mismatch, sigma of the difference of two sinks over their mean | at most 1 | 0.57979 | % | tt, sigma of 30 samples | 0.57979 | 0.57979 | met on the schematic |
-| Test-pin current against the selected output | at most 2 | 0.18055 | % | slow | 0.051485 | 0.18055 | met on the schematic |
-| Wake-up time of the real-number model against the transistors | at most 15 |  | % |  |  |  | not measured |
-| Failures of the self-checking sequencer bench and its reset test | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Setup slack of the routed sequencer, slow and fast corners with 5% derate | at least 0 | 19.85 | ns | tt | 19.85 | 19.85 | met |
-| Hold slack of the routed sequencer, slow and fast corners with 5% derate | at least 0 | 0.21 | ns | tt | 0.21 | 0.21 | met |
-| Routing violations of the sequencer | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Output change over the full supply range, 1.62 V to 1.98 V | at most 2 | 0.72199 | % | slow | 0.21579 | 0.72199 | met on the schematic (stretch) |
-| Transconductance of the load OTA's input pair against typical | at most 15 | 16.88 | % | fast temp=-20 | 0.2018 | 16.88 | missed on the schematic (stretch) |
-| Test-pin current in the power-down step of the test sequence | at most 5 | 0.19807 | nA | fast | 0.16026 | 0.19807 | met on the schematic |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Schematic only (eb94ed4) |
+|---|---|---|---|---|---|---|---|---|
+| Output current of each sink and source into its load, typical | at least 0.97, at most 1.03 | 0.99741 | uA | tt | 0.99741 | 0.99843 | met, drawn cells extracted | 0.99795 |
+| Output current of each sink and source into its load | at least 0.6, at most 1.6 | 0.7546 | uA | slow | 0.7546 | 1.356 | met, drawn cells extracted | |
+| Active supply current, both sources included, sink currents excluded | at most 15 | 7.2229 | uA | tt | 7.2229 | 7.2229 | met, drawn cells extracted | |
+| Power-down supply current | at most 50 | 9.2985 | nA | fast | 9.2985 | 9.2985 | met, drawn cells extracted | |
+| Wake-up from power-down to all outputs within 2% of final | at most 5 | 2.4945 | us | slow | 1.1167 | 2.4945 | met, drawn cells extracted | 2.4087 |
+| Every output after supply ramps of 10 us and 1 ms, 20 mismatch samples | at least 0.6, at most 1.6 | 0.68522 | uA | slow ramp=1e-05 sample 16 | 0.68522 | 1.4471 | met, drawn cells extracted | |
+| Peak loop gain of the self-biased reference loop | at most -3 | -7.9202 | dB | slow | -8.5544 | -7.9202 | met, drawn cells extracted | |
+| Sink current change from 0.9 V down to 0.25 V output | at most 1 | 0.44766 | % | slow | 0.37169 | 0.44766 | met, drawn cells extracted | 0.44841 |
+| Sink-to-sink mismatch, sigma of the difference of two sinks over their mean (sinks 0 and 1) | at most 1 | 0.61898 | % | tt, sigma of 30 samples | 0.61898 | 0.61898 | met, drawn cells extracted | 0.57979 |
+| Every pair of the four sinks, the worst pair (sinks 0 and 2) | at most 1 | 0.70625 | % | tt, sigma of 30 samples | 0.57928 | 0.70625 | met, drawn cells extracted | |
+| Test-pin current against the selected output | at most 2 | 0.1802 | % | slow | 0.051519 | 0.1802 | met, drawn cells extracted | |
+| Wake-up time of the real-number model against the transistors | at most 15 |  | % |  |  |  | not measured | |
+| Failures of the self-checking sequencer bench and its reset test | at most 0 | 0 |  | tt | 0 | 0 | met | |
+| Setup slack of the routed sequencer, slow and fast corners with 5% derate | at least 0 | 19.85 | ns | tt | 19.85 | 19.85 | met | |
+| Hold slack of the routed sequencer, slow and fast corners with 5% derate | at least 0 | 0.21 | ns | tt | 0.21 | 0.21 | met | |
+| Routing violations of the sequencer | at most 0 | 0 |  | tt | 0 | 0 | met | |
+| Output change over the full supply range, 1.62 V to 1.98 V | at most 2 | 0.72304 | % | slow | 0.21733 | 0.72304 | met, drawn cells extracted (stretch) | |
+| Transconductance of the load OTA's input pair against typical | at most 15 | 16.87 | % | fast temp=-20 | 0.1963 | 16.87 | missed, drawn cells extracted (stretch) | |
+| Test-pin current in the power-down step of the test sequence | at most 5 | 0.21299 | nA | fast | 0.16924 | 0.21299 | met, drawn cells extracted | |
 
-The transconductance stretch row is out of reach by design. The constant-gm reference makes the load pair's gm follow 1/R of res_high_po, whose low corner is 15% below nominal, so gm rises by about 17% there whatever the temperature. It stays on `signoff/pending`.
+The sink pairs are held one by one by the project rows `sink_pair_01` to `sink_pair_23` (sigma of 0.579 % to 0.706 % in the same 30 samples). The transconductance stretch row is out of reach by design. The constant-gm reference makes the load pair's gm follow 1/R of res_high_po, whose low corner is 15% below nominal, so gm rises by about 17% there whatever the temperature. It stays on `signoff/pending`.
 
-Bench times, from the start and end of each run's files on 8 cores:
+Each drawn cell also has a configuration of its own, with DRC (KLayout's deck and Magic's rules), LVS, extraction and one row on a bench of that cell alone, its neighbours replaced by kit devices or sources at its pins. All four ended `SIGNOFF PASS` in the same run.
 
-| Bench | Runs | Mean (s) | Longest (s) |
-|---|---|---|---|
-| operating | 3 | 10.3 | 11.5 |
-| powerdown | 1 | 34.5 | 34.5 |
-| wake | 3 | 24.1 | 25.9 |
-| startup | 120 | 1.5 | 3.2 |
-| loop | 3 | 0.6 | 0.8 |
-| headroom | 2 | 7.8 | 7.9 |
-| mismatch | 30 | 4.6 | 6.1 |
-| testpin | 3 | 16.2 | 16.7 |
-| supply | 3 | 6.4 | 7.9 |
-| gm | 6 | 8.3 | 9.4 |
-| sequencer | 1 | 0.1 | 0.1 |
-| flow | 1 | 66.7 | 66.7 |
+| Cell | Area (um2) | Wiring (fF) | Own row | Limit | Worst | Where |
+|---|---|---|---|---|---|---|
+| `beta_ref` | 1901.5 | 131.6 | branch current (uA) | 0.6 to 1.6 | 0.761 | slow |
+| `startup` | 190.1 | 27.6 | kick release after nref starts rising (us) | at most 1.5 | 1.063 | slow |
+| `cascode_bias` | 254.0 | 40.2 | current change of a sink copy under ncas, 0.9 V to 0.25 V (%) | at most 1 | 0.488 | slow |
+| `sink_bank` | 2227.0 | 100.0 | spread of the four outputs, 30 samples (%) | at most 3 | 1.690 | tt, sample 10 |
 
-The whole of `make check` took about 8 minutes. The bench times above are from the run on commit 629b671; on eb94ed4 the spec check took 144 s and the two planted faults 17 s.
+The four cells take 4,573 um2 together. The layout plot (`make layout-plot`) shows them in the order of the table:
+
+![The four drawn cells](doc/layout.png)
+
+The whole of `.ci/run` took about 8.5 minutes on 8 cores. The main configuration's rows took 119 s and its three planted faults 39 s.
 
 ## Set-up
 
@@ -110,4 +107,4 @@ The tests and the whole sign-off, as continuous integration runs them:
 
 ## Open items
 
-`signoff/pending` lists every row that is not met yet and every part of the specification that is not built yet: the real-number model, the production test writer, the layouts of the four drawn cells (so every figure above is from the schematic), the two faults that wait for them, and the rows that bind on extracted transistors.
+`signoff/pending` lists every row that is not met yet and every part of the specification that is not built yet: the real-number model and its agreement row, the model in the sequencer bench, the production test writer, the circuit fault that must move a figure of the model, and the transconductance stretch row.

@@ -61,25 +61,25 @@ The resistor length includes a centring ratio of 1.015, the operating bench's ou
 
 ## Electrical characteristics
 
-All figures are from the schematics with junction areas and estimated wire loads. No cell is drawn yet, so none is from an extracted layout. The first table comes from `make check` on commit 629b671 (`signoff run`, the locked corners). Each figure is the worst over its corners and outputs.
+The reference, the start-up, the cascode bias cell and the sink bank are figures of their extracted layouts (capacitance only). The source bank, the test mux and the power-down cell are still schematics with junction areas, and the nets between cells carry the top level's estimated wire loads. The first table comes from `.ci/run` on a clean clone of commit 8c40bb4 (`signoff run`, the locked corners). Each figure is the worst over its corners and outputs.
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| Output current (uA) | 0.998 to 0.999 | 0.755 to 0.756 | 1.356 to 1.357 | 0.97 to 1.03 at tt, 0.6 to 1.6 |
+| Output current (uA) | 0.997 to 0.998 | 0.755 to 0.756 | 1.355 to 1.356 | 0.97 to 1.03 at tt, 0.6 to 1.6 |
 | Supply current, active (uA) | 7.22 | | | 15 |
 | Supply current, power-down (nA) | | | 9.30 | 50 |
-| Wake-up to 2 % (us) | | 2.41 | | 5 |
-| Start-up, 10 us and 1 ms ramps, 20 samples (uA) | | 0.699 least | 1.419 most | 0.6 to 1.6 |
-| Reference loop gain, peak (dB) | -8.57 | -7.98 | -8.55 | -3 |
+| Wake-up to 2 % (us) | 1.63 | 2.49 | 1.23 | 5 |
+| Start-up, 10 us and 1 ms ramps, 20 samples (uA) | 0.922 to 1.081 | 0.685 least | 1.447 most | 0.6 to 1.6 |
+| Reference loop gain, peak (dB) | -8.53 | -7.92 | -8.55 | -3 |
 | Sink change, 0.9 V to 0.25 V (%) | | 0.45 (0.37 with low-resistance poly) | | 1 |
-| Sink pair mismatch, sigma of 30 samples (%) | 0.58 | | | 1 |
-| Test-pin error (%) | | 0.18 | | 2 |
-| Output change over 1.62 V to 1.98 V (%) | | 0.72 | | 2 (stretch) |
-| Load pair gm against tt, -20 C and 85 C (%) | | | 16.9 at -20 C | 15 (stretch, missed) |
+| Sink pair mismatch, sigma of 30 samples (%) | 0.62 (sinks 0 and 1), 0.71 (worst pair, sinks 0 and 2) | | | 1 |
+| Test-pin error (%) | 0.11 | 0.18 | 0.06 | 2 |
+| Output change over 1.62 V to 1.98 V (%) | 0.41 | 0.72 | 0.22 | 2 (stretch) |
+| Load pair gm against tt, -20 C and 85 C (%) | 1.4 | 12.9 | 16.9 at -20 C | 15 (stretch, missed) |
 
 The power-down current at fast is almost all the routed sequencer's leakage on dvdd (9.05 nA). The analog cells draw 0.25 nA, of which the test mux takes 0.12 nA, the source bank 0.05 nA and the reference 0.04 nA.
 
-The wake-up below is at the slow corner. The kick pulls pref low about 0.5 us after pd falls, while the weak pull-up charges the start-up node, and the sources overshoot while the sinks' gate line is slewed. Every output is in its 2 % band 2.4 us after pd falls.
+The wake-up plot below is from the schematics (commit 0395de2, before the cells were drawn). The extracted cells wake 0.09 us later at the slow corner. The kick pulls pref low about 0.5 us after pd falls, while the weak pull-up charges the start-up node, and the sources overshoot while the sinks' gate line is slewed. Every output is in its 2 % band 2.4 us after pd falls.
 
 ![Wake-up at the slow corner](wake.png)
 
@@ -87,9 +87,22 @@ The sinks keep their current to well below 0.25 V at the slow corner with low-re
 
 ![Sink compliance](headroom.png)
 
+## Layout
+
+The four analog cells that set the matching are drawn by Magic Tcl scripts in `layout/`, with the kit's device generators. All pass DRC with the kit's KLayout deck and Magic's rules, and LVS against their schematics.
+
+| Cell | Area (um2) | Matching |
+|---|---|---|
+| `beta_ref` | 1901.5 | M1 at the centre of one row of the eight M2 units (D 2 2 2 2 1 2 2 2 2 D), MP1 and MP2 between dummies, four res_high_po segments between two dummy segments |
+| `startup` | 190.1 | the sense device drawn as a copy of M1 in M1's orientation |
+| `cascode_bias` | 254.0 | its copies of M1 and MP2 in their orientation |
+| `sink_bank` | 2227.0 | two rows, D 0 1 I 2 3 D over D 3 2 I 1 0 D, each output's two fingers symmetric about the centre, and the five cascodes in a row of their own between dummies |
+
+![The four drawn cells](layout.png)
+
 ## Crossings
 
-`make crossings` ran the shortest benches once at the crossings of the specification's ranges, outside continuous integration, on commit 0395de2. Every row that applies was met.
+`make crossings` ran the shortest benches once at the crossings of the specification's ranges, outside continuous integration, on commit 0395de2, on the schematics before the cells were drawn. Every row that applies was met.
 
 | Corner | Output current (uA) | Wake-up (us) | Loop gain (dB) | Sink change (%) |
 |---|---|---|---|---|

@@ -103,3 +103,17 @@ Failures met while designing the bias generator, each with its cause and the fix
 - Seen: a known-answer case whose kick never releases, but which also kicks during the supply ramp, printed a release time of -27 us, which meets the start-up cell's row.
 - Cause: the release was the last fall of the kick current over the whole run, so a fall during the ramp stood in for the missing one after the reference came up.
 - Fix: the measure starts at 32 us, when nref starts rising, so a stuck kick fails the measure.
+
+## Schematic against extracted cells
+
+The figures below come from the README's runs: the schematics on commit eb94ed4, and the four drawn cells extracted on commit 8c40bb4. No figure moved by more than a tenth of its margin to the limit.
+
+| Figure | Schematic | Extracted | Change | Tenth of the margin |
+|---|---|---|---|---|
+| Output current at tt, least (uA) | 0.99795 | 0.99741 | -0.00054 | 0.0028 |
+| Wake-up at slow (us) | 2.4087 | 2.4945 | +0.086 | 0.259 |
+| Sink change at slow (%) | 0.44841 | 0.44766 | -0.0008 | 0.055 |
+| Sink pair sigma, sinks 0 and 1 (%) | 0.57979 | 0.61898 | +0.039 | 0.042 |
+
+- The four cells add about 300 fF of wiring capacitance (signoff's wiring figures: 132, 28, 40 and 100 fF), part of it on the gate lines that the slew helpers charge, and the wake-up grows by 0.086 us. We did not split that capacitance net by net.
+- The mismatch change is the closest to a tenth of its margin. The extracted netlist names and orders its devices differently, so we expect the same seeds to draw other mismatch values (not checked device by device), and the sigma of 30 samples itself spreads by about 13 % (one standard error). The worst of the six pairs, sinks 0 and 2, reads 0.706 % in the same samples.
