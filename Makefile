@@ -19,9 +19,10 @@ include rtl/rtl.mk
 include benches/benches.mk
 include tests/benches/benches-test.mk
 include layout/layout.mk
+include model/model.mk
 
-model testmode:
-	@echo "make $@: the real-number model and the test procedure writer are not built yet (listed in signoff/pending)"; exit 1
+testmode:
+	@echo "make $@: the test procedure writer is not built yet (listed in signoff/pending)"; exit 1
 
 test: sch sizing-test rtl-test rtl-cosim-smoke cells-test bench-test
 

@@ -1,0 +1,158 @@
+#!/bin/bash
+# Real-number model against the transistors: block parameters at the corner,
+# the model's wake-up in Icarus, and the transistors' wake-up in ngspice.
+set -euo pipefail
+
+root=$(pwd)
+work=${SIGNOFF_DIR:?}
+header=${SIGNOFF_HEADER:?}
+netlist=${SIGNOFF_NETLIST:?}
+corner=${SIGNOFF_CORNER:?}
+
+# Output pins held about where the loads' tails sit when awake.
+sink_v=0.45
+source_offset_v=0.45
+
+fail() { echo "model: $*" >&2; exit 1; }
+
+value() {
+  awk -v name="$1" '$1 == name && $2 == "=" {found = $3} END {if (found == "") exit 1; print found}' "$2" \
+    || fail "no $1 in $2"
+}
+
+calc() { awk "BEGIN {printf \"%.6g\", $1}"; }
+
+grep -q '^\.param vdd=' "$header" || fail "the header sets no vdd"
+vdd=$(awk -F= '/^\.param vdd=/ {print $2}' "$header" | tail -n 1)
+source_v=$(calc "$vdd - $source_offset_v")
+
+# BLOCK DECKS
+# Each deck is the header, the cells, the parameters it needs, then its body.
+simulate() {
+  local name=$1; shift
+  {
+    echo "* model block $name at $corner"
+    cat "$header"
+    cat "$netlist"
+    for parameter in "$@"; do echo ".param $parameter"; done
+    sed "1d; s#\$ROOT#$root#g" "$root/benches/model/$name.sp"
+  } > "$work/$name.sp"
+  (cd "$work" && ngspice -b "$name.sp" > "$name.log" 2>&1) || { tail -5 "$work/$name.log"; fail "ngspice failed on $name.sp"; }
+  if grep -Eqi '^(error|fatal)|simulation\(s\) aborted|Timestep too small' "$work/$name.log"; then
+    grep -Ei '^(error|fatal)' "$work/$name.log" | head -3
+    fail "errors in $name.log"
+  fi
+  if grep -q 'Transient op finished' "$work/$name.log"; then
+    fail "the operating point of $name.sp fell back to a transient"
+  fi
+}
+
+# Wire loads of the top level on the gate lines; atest is not in the block decks.
+awk '/^cw[a-z]+ [a-z]+ avss / && $2 != "atest" {print $1, $2, "0", $4}' "$root/spice/housekeeping_bias.spice" > "$work/wires.spice"
+test -s "$work/wires.spice" || fail "no wire loads in spice/housekeeping_bias.spice"
+
+# REFERENCE
+simulate core
+log=$work/core.log
+nref_v=$(value nref_v "$log"); pref_v=$(value pref_v "$log")
+ncas_v=$(value ncas_v "$log"); pcas_v=$(value pcas_v "$log")
+core_supply=$(value core_supply_a "$log"); nref_g=$(value nref_g_s "$log")
+pref_per_gate=$(value pref_per_gate "$log")
+
+# BANKS
+simulate bank "pref_v=$pref_v" "pcas_v=$pcas_v" "ncas_v=$ncas_v" "sink_v=$sink_v" "source_v=$source_v"
+log=$work/bank.log
+nbias_v=$(value nbias_v "$log")
+for k in 0 1 2 3; do eval "sink$k=\$(value sink${k}_a \"\$log\")"; done
+for k in 0 1; do eval "source$k=\$(value source${k}_a \"\$log\")"; done
+bank_supply=$(value bank_supply_a "$log")
+sink_slope=$(value sink_slope_per_v "$log"); source_slope=$(value source_slope_per_v "$log")
+branch=$source0
+nref_slope=$(calc "$nref_g / $branch")
+m2_slope=$(calc "$source_slope * $pref_per_gate")
+
+# LINE CAPACITANCES
+simulate lines "nref_v=$nref_v" "pref_v=$pref_v" "ncas_v=$ncas_v" "pcas_v=$pcas_v" "nbias_v=$nbias_v" \
+  "sink_v=$sink_v" "source_v=$source_v"
+log=$work/lines.log
+for line in nref pref ncas pcas nbias; do
+  for percent in 0 50 75 90 100 120; do eval "cap_${line}_$percent=\$(value cap_${line}_$percent \"\$log\")"; done
+done
+line_caps() {
+  local line=$1 name=$2
+  for percent in 0 50 75 90 100 120; do eval "printf '.C_%s_%s(%s), ' $name $percent \$cap_${line}_$percent"; done
+}
+
+# START-UP
+simulate startup "pref_v=$pref_v" "pcas_v=$pcas_v" "branch_a=$branch"
+log=$work/startup.log
+kick_on=$(value kick_on_v "$log"); kick_pref=$(value kick_pref_a "$log"); kick_pcas=$(value kick_pcas_a "$log")
+pullup=$(value pullup_a "$log"); cap_start=$(value cap_start "$log")
+fill_current=$(value fill_current_a "$log")
+simulate fill "pref_v=$pref_v" "pcas_v=$pcas_v" "kick_on_v=$kick_on"
+stack_charge=$(calc "$(value fill_charge_c "$work/fill.log") - $cap_start * $kick_on")
+
+# LOOP
+simulate loop "branch_a=$branch" "sink_v=$sink_v" "source_v=$source_v"
+tau_loop=$(value loop_tau_s "$work/loop.log")
+
+# POWER-DOWN
+simulate powerdown
+powerdown=$(value powerdown_supply_a "$work/powerdown.log")
+clamped=$(value clamped_sink_a "$work/powerdown.log")
+
+# MODEL PARAMETERS
+active=$(calc "$core_supply + $bank_supply + $source0 + $source1")
+cat > "$work/model_params.svh" <<EOF
+// Parameters of housekeeping_bias_model at $corner, written by benches/model.sh from block simulations.
+\`define MODEL_PARAMETERS \\
+  .AVDD($vdd), \\
+  .I_BRANCH($branch), \\
+  .I_SINK0($sink0), .I_SINK1($sink1), .I_SINK2($sink2), .I_SINK3($sink3), \\
+  .I_SOURCE0($source0), .I_SOURCE1($source1), \\
+  .V_NREF($nref_v), .V_PREF($pref_v), .V_NCAS($ncas_v), .V_PCAS($pcas_v), .V_NBIAS($nbias_v), \\
+  $(line_caps nref NREF) \\
+  $(line_caps pref PREF) \\
+  $(line_caps nbias NBIAS) \\
+  .C_NCAS($cap_ncas_100), .C_PCAS($cap_pcas_100), \\
+  .SLOPE_NREF($nref_slope), .SLOPE_M2($m2_slope), .SLOPE_NBIAS($sink_slope), .SLOPE_PREF($source_slope), \\
+  .TAU_LOOP($tau_loop), \\
+  .C_START($cap_start), .Q_STACK($stack_charge), .I_FILL($fill_current), .I_PULLUP($pullup), \\
+  .V_KICK_ON($kick_on), \\
+  .I_KICK_PREF($kick_pref), .I_KICK_PCAS($kick_pcas), \\
+  .I_ACTIVE($active), .I_POWERDOWN($powerdown), .I_CLAMPED($clamped)
+EOF
+
+# MODEL WAKE-UP
+(cd "$work" && iverilog -g2012 -Wall -I. -o model_wake.vvp \
+  "$root/model/housekeeping_bias_model.sv" "$root/benches/model/tb_wake.sv" > iverilog.log 2>&1) \
+  || { cat "$work/iverilog.log"; fail "the model does not compile"; }
+(cd "$work" && vvp -n model_wake.vvp +wave > model_wake.log 2>&1) || { tail -5 "$work/model_wake.log"; fail "the model run failed"; }
+grep -q '^Error' "$work/model_wake.log" && { grep '^Error' "$work/model_wake.log"; fail "the model run reports an error"; }
+model_wake=$(value model_wake_us "$work/model_wake.log")
+
+# TRANSISTOR WAKE-UP
+# The wake bench itself; its own supply parameters give way to the corner's.
+grep -q '^\.param vdd=1.8 dvdd=1.8$' "$root/benches/wake.sp" || fail "benches/wake.sp no longer sets its supplies as expected"
+{
+  echo "* transistor wake-up at $corner"
+  cat "$header"
+  cat "$netlist"
+  sed "1d; /^\.param vdd=1.8 dvdd=1.8$/d; s#\$ROOT#$root#g" "$root/benches/wake.sp"
+} > "$work/wake.sp"
+(cd "$work" && ngspice -b wake.sp > wake.log 2>&1) || { tail -5 "$work/wake.log"; fail "ngspice failed on wake.sp"; }
+grep -Eqi '^(error|fatal)|simulation\(s\) aborted|Timestep too small' "$work/wake.log" && fail "errors in wake.log"
+count=$(grep -c '^t_wake_us = ' "$work/wake.log" || true)
+test "$count" -eq 6 || fail "wake.log has $count wake-up times, not 6"
+transistor_wake=$(awk '$1 == "t_wake_us" && $2 == "=" {if ($3 > w) w = $3} END {print w}' "$work/wake.log")
+
+# FIGURES
+cat "$work/model_wake.log" | grep -E '^[a-z_0-9]+ = '
+echo "transistor_wake_us = $transistor_wake"
+echo "loop_tau_us = $(calc "$tau_loop * 1e6")"
+echo "nbias_tau_us = $(calc "$cap_nbias_100 / ($sink_slope * $sink0) * 1e6")"
+awk -v m="$model_wake" -v t="$transistor_wake" 'BEGIN {
+  if (t <= 0 || t >= 1000) { print "model: the transistors did not wake"; exit 1 }
+  d = (m - t) / t * 100; if (d < 0) d = -d
+  printf "wake_err_pct = %.4g\n", d
+}'

@@ -1,0 +1,51 @@
+housekeeping bias model: capacitance of each gate line against its voltage
+.option method=gear
+* The top level's wire loads, written by the bench from its netlist.
+.include wires.spice
+
+* SUPPLY AND LINES
+* Every line is held at the same fraction of its way from the clamp's rail
+* to its operating voltage, and one at a time carries the AC test signal.
+* The imaginary part of its current is the line's capacitance to every other
+* node, all of which are at AC ground.
+vsupply avdd 0 {vdd}
+vpd pd 0 0
+.param fraction=1
+vnref nref 0 {fraction * nref_v} ac 0
+vpref pref 0 {vdd - fraction * (vdd - pref_v)} ac 0
+vncas ncas 0 {fraction * ncas_v} ac 0
+vpcas pcas 0 {vdd - fraction * (vdd - pcas_v)} ac 0
+vnbias nbias 0 {fraction * nbias_v} ac 0
+
+* CELLS ON THE LINES
+xref avdd 0 nref nref pref ncas pcas beta_ref
+xstart avdd 0 pdi nref pref pcas startup
+xcas avdd 0 nref pref ncas pcas cascode_bias
+xsrc avdd pref pcas src0 src1 nbias source_bank
+xsnk 0 nbias ncas snk0 snk1 snk2 snk3 sink_bank
+xpd avdd 0 pd pd pdi pdib nref pref ncas pcas nbias power_down
+vsnk0 snk0 0 {sink_v}
+vsnk1 snk1 0 {sink_v}
+vsnk2 snk2 0 {sink_v}
+vsnk3 snk3 0 {sink_v}
+vsrc0 src0 0 {source_v}
+vsrc1 src1 0 {source_v}
+
+.ac lin 1 10meg 10meg
+
+.control
+let omega = 2 * pi * 10meg
+foreach percent 0 50 75 90 100 120
+  let fraction = $percent / 100
+  alterparam fraction = $&fraction
+  reset
+  foreach line nref pref ncas pcas nbias
+    alter v$line acmag = 1
+    run
+    let cap = -imag(i(v$line)) / omega
+    echo "cap_{$line}_{$percent} = $&cap"
+    alter v$line acmag = 0
+  end
+end
+.endc
+.end

@@ -1,0 +1,46 @@
+housekeeping bias model: supply current in power-down, and a clamped sink at atest
+.include $ROOT/benches/include/harness.spice
+.option method=gear
+
+* SUPPLY AND CONTROLS
+* pd is high, so the power-down cell clamps every line. isnk0 is selected,
+* as in the test sequence's power-down step, and atest is forced at 0.6 V.
+vsupply avdd 0 {vdd}
+vpd pd 0 {vdd}
+vlow low 0 0
+vhigh high 0 {vdd}
+vtester tester 0 0.6
+rtester tester atest 1k
+
+* CELLS
+xref avdd 0 nref nref pref ncas pcas beta_ref
+xstart avdd 0 pdi nref pref pcas startup
+xcas avdd 0 nref pref ncas pcas cascode_bias
+xsrc avdd pref pcas src0 src1 nbias source_bank
+xsnk 0 nbias ncas snk0 snk1 snk2 snk3 sink_bank
+xpd avdd 0 pd low pdi pdib nref pref ncas pcas nbias power_down
+xmux avdd 0 high low low low low low snk0 snk1 snk2 snk3 src0 src1
++ isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 atest test_mux
+
+* LOADS
+* Each output is the tail of an OTA input pair, as in the benches, so the
+* pins float where the loads take them in power-down.
+vdrain drain 0 {vdd}
+vdrainp drainp 0 0
+vgaten gaten 0 0.95
+vgatep gatep 0 0
+xload0 isnk0 drain gaten nload
+xload1 isnk1 drain gaten nload
+xload2 isnk2 drain gaten nload
+xload3 isnk3 drain gaten nload
+xloadp0 isrc0 drainp gatep pload
+xloadp1 isrc1 drainp gatep pload
+
+.control
+op
+let supply = -i(vsupply)
+let clamped = -i(vtester)
+echo "powerdown_supply_a = $&supply"
+echo "clamped_sink_a = $&clamped"
+.endc
+.end

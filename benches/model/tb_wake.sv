@@ -1,0 +1,88 @@
+// Wake-up of the real-number model from power-down, with its duty-cycled supply current.
+`timescale 1ns / 1ps
+`include "model_params.svh"
+
+module tb_wake;
+
+  localparam real SETTLE = 30e3;   // ns awake before power-down
+  localparam real ASLEEP = 10e3;   // ns in power-down
+  localparam real ACTIVE = 20e3;   // ns awake after each wake, for the duty cycle
+  localparam real BAND = 0.02;
+
+  logic pd = 1'b0;
+  real isnk0, isnk1, isnk2, isnk3, isrc0, isrc1, atest, iavdd;
+  real steady[6], now[6];
+  real t_wake, t_last_out, charge, wave_step;
+  integer wave, k;
+  logic outside;
+
+  housekeeping_bias_model #(`MODEL_PARAMETERS) dut (
+    .pd(pd), .tpd(1'b0),
+    .tsel0(1'b0), .tsel1(1'b0), .tsel2(1'b0), .tsel3(1'b0), .tsel4(1'b0), .tsel5(1'b0),
+    .isnk0(isnk0), .isnk1(isnk1), .isnk2(isnk2), .isnk3(isnk3), .isrc0(isrc0), .isrc1(isrc1),
+    .atest(atest), .iavdd(iavdd)
+  );
+
+  always @* begin
+    now[0] = isnk0; now[1] = isnk1; now[2] = isnk2; now[3] = isnk3;
+    now[4] = isrc0; now[5] = isrc1;
+  end
+
+  initial begin
+    wave = 0;
+    if ($test$plusargs("wave")) wave = $fopen("model_wake.dat", "w");
+
+    // SETTLE, THEN POWER DOWN
+    #(SETTLE);
+    foreach (steady[k]) steady[k] = now[k];
+    for (k = 0; k < 6; k = k + 1)
+      if (steady[k] <= 0.0) begin
+        $display("Error: output %0d is not flowing before power-down", k);
+        $finish;
+      end
+    pd = 1'b1;
+    #(ASLEEP);
+
+    // WAKE
+    // The last step at which any output is outside its band around the
+    // current before power-down ends the wake-up.
+    pd = 1'b0;
+    t_last_out = 0.0;
+    charge = 0.0;
+    wave_step = 10.0;
+    repeat (int'(ACTIVE / wave_step)) begin
+      #(wave_step);
+      charge = charge + iavdd * wave_step * 1e-9;
+      outside = 1'b0;
+      for (k = 0; k < 6; k = k + 1)
+        if (now[k] < steady[k] * (1.0 - BAND) || now[k] > steady[k] * (1.0 + BAND)) outside = 1'b1;
+      if (outside) t_last_out = $realtime - SETTLE - ASLEEP;
+      if (wave != 0)
+        $fdisplay(wave, "%g %g %g %g %g %g %g", ($realtime - SETTLE - ASLEEP) * 1e-3,
+                  isnk0 * 1e6, isnk1 * 1e6, isnk2 * 1e6, isnk3 * 1e6, isrc0 * 1e6, isrc1 * 1e6);
+    end
+    if (outside) begin
+      $display("Error: an output is still outside its band %0g us after wake", ACTIVE * 1e-3);
+      $finish;
+    end
+
+    // FIGURES
+    $display("model_wake_us = %.4f", t_last_out * 1e-3);
+    $display("active_supply_ua = %.4f", iavdd * 1e6);
+    $display("powerdown_supply_na = %.4f", dut.I_POWERDOWN * 1e9);
+    $display("duty_1_pct_ua = %.4f", average(0.01) * 1e6);
+    $display("duty_10_pct_ua = %.4f", average(0.10) * 1e6);
+    $display("duty_100_pct_ua = %.4f", iavdd * 1e6);
+    if (wave != 0) $fclose(wave);
+    $finish;
+  end
+
+  // Average supply current when each wake is followed by ACTIVE awake and
+  // the rest of the period is spent in power-down.
+  function automatic real average(input real duty);
+    real period;
+    period = ACTIVE * 1e-9 / duty;
+    return (charge + dut.I_POWERDOWN * (period - ACTIVE * 1e-9)) / period;
+  endfunction
+
+endmodule

@@ -1,0 +1,196 @@
+// Real-number model of the housekeeping bias generator, stepped at a fixed time step.
+`timescale 1ns / 1ps
+
+module housekeeping_bias_model #(
+  // SUPPLY
+  parameter real AVDD        = 1.8,        // V
+
+  // STEADY STATE
+  parameter real I_BRANCH    = 0.998e-6,   // A, each PMOS copy of pref
+  parameter real I_SINK0     = 0.998e-6,   // A
+  parameter real I_SINK1     = 0.998e-6,
+  parameter real I_SINK2     = 0.998e-6,
+  parameter real I_SINK3     = 0.998e-6,
+  parameter real I_SOURCE0   = 0.998e-6,
+  parameter real I_SOURCE1   = 0.998e-6,
+  parameter real V_NREF      = 0.574,      // V
+  parameter real V_PREF      = 0.653,
+  parameter real V_NCAS      = 0.730,
+  parameter real V_PCAS      = 0.511,
+  parameter real V_NBIAS     = 0.597,
+
+  // LINES
+  // Capacitance of each line, cells and wiring, at 0, 50, 75, 90, 100 and
+  // 120% of its way from the clamp's rail to its operating voltage.
+  parameter real C_NREF_0 = 0.93e-12, C_NREF_50 = 0.95e-12, C_NREF_75 = 1.03e-12,
+  parameter real C_NREF_90 = 1.13e-12, C_NREF_100 = 1.29e-12, C_NREF_120 = 1.6e-12,
+  parameter real C_PREF_0 = 0.98e-12, C_PREF_50 = 0.55e-12, C_PREF_75 = 0.81e-12,
+  parameter real C_PREF_90 = 1.25e-12, C_PREF_100 = 1.52e-12, C_PREF_120 = 1.9e-12,
+  parameter real C_NBIAS_0 = 1.88e-12, C_NBIAS_50 = 2.11e-12, C_NBIAS_75 = 2.69e-12,
+  parameter real C_NBIAS_90 = 3.51e-12, C_NBIAS_100 = 4.46e-12, C_NBIAS_120 = 6.0e-12,
+  parameter real C_NCAS      = 0.16e-12,   // F, at the operating voltage
+  parameter real C_PCAS      = 0.21e-12,
+  parameter real SLOPE_NREF  = 20.6,       // 1/V, relative slope of M1 and its copies
+  parameter real SLOPE_M2    = 7.6,        // 1/V, of M2 with its degeneration
+  parameter real SLOPE_NBIAS = 17.4,       // 1/V, of the sinks
+  parameter real SLOPE_PREF  = 12.7,       // 1/V, of every PMOS copy
+  parameter real TAU_LOOP    = 0.237e-6,   // s, the reference loop near its operating point
+
+  // START-UP
+  parameter real C_START     = 28e-15,     // F, start-up node
+  parameter real Q_STACK     = 128e-15,    // C, channels of the pull-up stack
+  parameter real I_FILL      = 1.11e-6,    // A, the stack's top device while it fills
+  parameter real I_PULLUP    = 0.272e-6,   // A, the whole stack, node at half V_KICK_ON
+  parameter real V_KICK_ON   = 0.848,      // V, node voltage where the kick draws I_BRANCH
+  parameter real I_KICK_PREF = 11.4e-6,    // A, node at avdd
+  parameter real I_KICK_PCAS = 9.75e-6,
+
+  // SUPPLY CURRENT AND POWER-DOWN
+  parameter real I_ACTIVE    = 7.22e-6,    // A, avdd awake, sources included
+  parameter real I_POWERDOWN = 0.095e-9,   // A, avdd with every line clamped
+  parameter real I_CLAMPED   = -0.004e-9   // A, a clamped sink read at atest
+) (
+  input  logic pd,
+  input  logic tpd,
+  input  logic tsel0, tsel1, tsel2, tsel3, tsel4, tsel5,
+  output real  isnk0, isnk1, isnk2, isnk3,
+  output real  isrc0, isrc1,
+  output real  atest,
+  output real  iavdd
+);
+
+  localparam real STEP = 2e-9;  // s, the equations' time step
+  localparam real STEP_NS = STEP * 1e9;
+
+  // Threshold of the kick devices, from a square law through their two
+  // measured points.
+  localparam real KICK_RATIO = $sqrt(I_BRANCH / I_KICK_PREF);
+  localparam real V_KICK_T = (V_KICK_ON - KICK_RATIO * AVDD) / (1.0 - KICK_RATIO);
+
+  real stack, start_node, nref, pref, ncas, pcas, nbias;
+  real kick, copy;
+  real cap_nref, cap_pref, cap_nbias;
+  real sink0, sink1, sink2, sink3, source0, source1;
+  logic awake = 1'b0;
+
+  // Exponential law of a copy against its gate, limited to what the kick
+  // can force through the diode that sets the gate.
+  function automatic real device(input real steady, input real slope, input real shift);
+    real ceiling;
+    ceiling = steady + I_KICK_PREF;
+    if (slope * shift > $ln(ceiling / steady)) return ceiling;
+    return steady * $exp(slope * shift);
+  endfunction
+
+  // Piecewise-linear capacitance over the fraction of a line's swing.
+  function automatic real swing_cap(input real x, input real c0, input real c50, input real c75, input real c90,
+                                    input real c100, input real c120);
+    if (x <= 0.0) return c0;
+    if (x < 0.5) return c0 + (c50 - c0) * x / 0.5;
+    if (x < 0.75) return c50 + (c75 - c50) * (x - 0.5) / 0.25;
+    if (x < 0.9) return c75 + (c90 - c75) * (x - 0.75) / 0.15;
+    if (x < 1.0) return c90 + (c100 - c90) * (x - 0.9) / 0.1;
+    if (x < 1.2) return c100 + (c120 - c100) * (x - 1.0) / 0.2;
+    return c120;
+  endfunction
+
+  function automatic real clip(input real value, input real low, input real high);
+    return (value < low) ? low : (value > high) ? high : value;
+  endfunction
+
+  // A line that slews at rate until its error decays faster with tau.
+  function automatic real settle(input real value, input real target, input real rate, input real tau);
+    real step_linear;
+    step_linear = (target - value) * (1.0 - $exp(-STEP / tau));
+    return value + clip(step_linear, -rate * STEP, rate * STEP);
+  endfunction
+
+  // CLAMPED STATE
+  task automatic clamp();
+    stack = 0.0;
+    start_node = 0.0;
+    nref = 0.0;
+    ncas = 0.0;
+    nbias = 0.0;
+    pref = AVDD;
+    pcas = AVDD;
+    kick = 0.0;
+    copy = 0.0;
+  endtask
+
+  initial clamp();
+
+  // EQUATIONS
+  always #(STEP_NS) begin
+    awake = !(pd || tpd);
+    if (!awake) begin
+      clamp();
+    end else begin
+      // Start-up: the stack fills, then the node rises against a copy of M1.
+      // The stack conducts like a resistor, read at half the turn-on voltage.
+      if (stack < Q_STACK)
+        stack = stack + I_FILL * STEP;
+      else
+        start_node = clip(start_node + (I_PULLUP * (AVDD - start_node) / (AVDD - 0.5 * V_KICK_ON)
+                                        - device(I_BRANCH, SLOPE_NREF, nref - V_NREF)) * STEP / C_START, 0.0, AVDD);
+      kick = (start_node > V_KICK_T) ? I_KICK_PREF * ((start_node - V_KICK_T) / (AVDD - V_KICK_T)) ** 2 : 0.0;
+
+      cap_nref = swing_cap(nref / V_NREF, C_NREF_0, C_NREF_50, C_NREF_75, C_NREF_90, C_NREF_100, C_NREF_120);
+      cap_pref = swing_cap((AVDD - pref) / (AVDD - V_PREF), C_PREF_0, C_PREF_50, C_PREF_75, C_PREF_90, C_PREF_100,
+                           C_PREF_120);
+      cap_nbias = swing_cap(nbias / V_NBIAS, C_NBIAS_0, C_NBIAS_50, C_NBIAS_75, C_NBIAS_90, C_NBIAS_100,
+                            C_NBIAS_120);
+
+      // Every PMOS copy carries what the diode on pref carries
+      copy = device(I_BRANCH, SLOPE_PREF, V_PREF - pref);
+
+      // pref: the diode against M2 and the kick
+      pref = clip(pref + (copy - kick - device(I_BRANCH, SLOPE_M2, nref - V_NREF)) * STEP / cap_pref, 0.0, AVDD);
+
+      // NMOS lines: each a diode charged by a PMOS copy
+      nref = clip(nref + (copy - device(I_BRANCH, SLOPE_NREF, nref - V_NREF)) * STEP / cap_nref, 0.0, AVDD);
+      nbias = clip(nbias + (copy - device(I_BRANCH, SLOPE_NBIAS, nbias - V_NBIAS)) * STEP / cap_nbias, 0.0, AVDD);
+
+      // Cascode lines: pcas kicked with pref, ncas slewed by a copy
+      if (kick > 0.0)
+        pcas = clip(pcas - kick * I_KICK_PCAS / I_KICK_PREF * STEP / C_PCAS, 0.0, AVDD);
+      else if (nref > 0.5 * V_NREF)
+        pcas = settle(pcas, V_PCAS, I_KICK_PCAS / C_PCAS, TAU_LOOP);
+      ncas = settle(ncas, V_NCAS, copy / C_NCAS, TAU_LOOP);
+    end
+  end
+
+  // OUTPUTS
+  // Each sink follows nbias and each source follows pref.
+  always @* begin
+    sink0 = awake ? I_SINK0 * $exp(SLOPE_NBIAS * (nbias - V_NBIAS)) : 0.0;
+    sink1 = awake ? I_SINK1 * $exp(SLOPE_NBIAS * (nbias - V_NBIAS)) : 0.0;
+    sink2 = awake ? I_SINK2 * $exp(SLOPE_NBIAS * (nbias - V_NBIAS)) : 0.0;
+    sink3 = awake ? I_SINK3 * $exp(SLOPE_NBIAS * (nbias - V_NBIAS)) : 0.0;
+    source0 = awake ? I_SOURCE0 / I_BRANCH * copy : 0.0;
+    source1 = awake ? I_SOURCE1 / I_BRANCH * copy : 0.0;
+  end
+
+  // TEST MUX
+  // The selected output leaves its pin for atest. In power-down only a
+  // clamped sink's leakage reaches atest.
+  always @* begin
+    isnk0 = tsel0 ? 0.0 : sink0;
+    isnk1 = tsel1 ? 0.0 : sink1;
+    isnk2 = tsel2 ? 0.0 : sink2;
+    isnk3 = tsel3 ? 0.0 : sink3;
+    isrc0 = tsel4 ? 0.0 : source0;
+    isrc1 = tsel5 ? 0.0 : source1;
+    if (!awake)
+      atest = (tsel0 || tsel1 || tsel2 || tsel3) ? I_CLAMPED : 0.0;
+    else
+      atest = (tsel0 ? sink0 : 0.0) + (tsel1 ? sink1 : 0.0) + (tsel2 ? sink2 : 0.0) + (tsel3 ? sink3 : 0.0)
+            + (tsel4 ? source0 : 0.0) + (tsel5 ? source1 : 0.0);
+  end
+
+  // SUPPLY CURRENT
+  // Every branch on avdd is a PMOS copy of pref, so the awake current scales
+  // with the copies; the kick's current is the diode's.
+  always @* iavdd = awake ? I_ACTIVE / I_BRANCH * copy : I_POWERDOWN;
+
+endmodule
