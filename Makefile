@@ -31,12 +31,13 @@ cells-test: sch
 
 # DATASHEET PLOTS
 # doc/wake.png and doc/headroom.png are made here and committed; gnuplot is
-# needed only for this target.
-plots: sch
+# needed only for this target. The wake plot also draws the model's wake-up
+# at slow, from make model.
+plots: sch layout model
 	@command -v gnuplot > /dev/null || { echo "make plots: gnuplot is not installed"; exit 1; }
 	mkdir -p $(BUILD)/plots
 	signoff sim $(CONFIG) plot_wake --corner slow --out $(BUILD)/plots/run_wake
-	signoff sim $(CONFIG) plot_headroom --corner slow_res_low --out $(BUILD)/plots/run_headroom
+	signoff sim $(CONFIG) plot_headroom --corner slow --out $(BUILD)/plots/run_headroom
 	gnuplot plots/plot.gp
 
 clean:

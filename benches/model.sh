@@ -65,7 +65,7 @@ log=$work/bank.log
 nbias_v=$(value nbias_v "$log")
 for k in 0 1 2 3; do eval "sink$k=\$(value sink${k}_a \"\$log\")"; done
 for k in 0 1; do eval "source$k=\$(value source${k}_a \"\$log\")"; done
-bank_supply=$(value bank_supply_a "$log")
+bank_supply=$(value bank_supply_a "$log"); feed=$(value feed_a "$log")
 sink_slope=$(value sink_slope_per_v "$log"); source_slope=$(value source_slope_per_v "$log")
 branch=$source0
 nref_slope=$(calc "$nref_g / $branch")
@@ -107,7 +107,7 @@ cat > "$work/model_params.svh" <<EOF
 // Parameters of housekeeping_bias_model at $corner, written by benches/model.sh from block simulations.
 \`define MODEL_PARAMETERS \\
   .AVDD($vdd), \\
-  .I_BRANCH($branch), \\
+  .I_BRANCH($branch), .I_FEED($feed), \\
   .I_SINK0($sink0), .I_SINK1($sink1), .I_SINK2($sink2), .I_SINK3($sink3), \\
   .I_SOURCE0($source0), .I_SOURCE1($source1), \\
   .V_NREF($nref_v), .V_PREF($pref_v), .V_NCAS($ncas_v), .V_PCAS($pcas_v), .V_NBIAS($nbias_v), \\

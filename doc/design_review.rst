@@ -188,3 +188,76 @@ the four cells, and names the check or run that covers it.
      - None. Every difference is under 0.1 %, inside the 1 % that LVS
        allows, and the extracted rows carry it.
      - ``lvs`` of each cell.
+
+Before the real-number model was fitted, we read the extracted wake-up at
+slow and fast line by line (every gate line, the start-up node and a sink's
+internal node, from the ``wake`` bench with the drawn cells extracted). The
+plan had each line slew at its helper's current and then settle with the
+reference loop's time constant. The waveforms show more than that, and the
+model follows them. Each row is covered by ``model_wake_agreement``
+(``model`` bench at tt, slow and fast): the model's wake-up is 1.69, 2.33
+and 1.17 us against the transistors' 1.63, 2.49 and 1.23 us (3.4, 6.6 and
+5.0 %, ``make model`` on the commit that added the rows).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - Finding in the extracted wake-up
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - W1
+     - Nothing moves for the first 0.2 us (fast) to 0.35 us (slow) after
+       ``pd`` falls. The start-up node stays near ground while the pull-up
+       stack's long channels fill, and the kick begins only when the node
+       passes 0.85 V.
+     - serious
+     - None in the circuit: it costs a tenth of the 5 us budget. The model
+       fills the stack's channel charge at the top device's current before
+       the node rises, and the node then rises through the stack as
+       through a resistor (0.14 us at tt). Both currents and the charge
+       come from start-up block runs.
+     - ``model`` at tt, slow and fast, blocks ``startup`` and ``fill``.
+   * - W2
+     - The kick does not stop at pref's operating voltage. It pulls pref
+       150 mV (slow) to 290 mV (fast) below it until nref reaches the
+       release level, and in that time every PMOS copy carries several
+       microamperes. That overdrive, not a separate helper, slews nref,
+       ncas and nbias (nbias at 2 V/us at slow).
+     - serious
+     - None in the circuit. In the model, pref is the node where the PMOS
+       diode's exponential law meets the kick and M2, and each NMOS line is
+       a diode node charged by a PMOS copy. The kick follows a square law
+       in the start-up node's voltage.
+     - ``model``, blocks ``core``, ``bank`` and ``startup``.
+   * - W3
+     - The gate capacitance of a line depends on its voltage: nbias has
+       1.9 pF at its clamped rail, 2.1 pF halfway and 4.5 pF at its
+       operating point. The first model used the operating-point value
+       throughout and slewed nbias at half the transistors' rate.
+     - serious
+     - Each line's capacitance is read at 0, 50, 75, 90, 100 and 120 % of
+       its swing and interpolated.
+     - ``model``, block ``lines``.
+   * - W4
+     - nref overshoots by 50 to 85 mV and ncas reaches 0.95 V (slow) to
+       1.19 V (fast) before both settle from above. ncas bootstraps each
+       sink's internal node to about avdd, and a sink conducts only once
+       its own main device has pulled that node back, near 1.2 us at slow.
+     - minor
+     - None. The wake-up meets 5 us with 2.5 us to spare. The model leaves
+       the internal nodes out, so its sinks lead the transistors' by up to
+       0.2 uA near 1.2 us at slow and reach their band 0.16 us earlier.
+     - ``model`` at slow; doc/wake.png.
+   * - W5
+     - nbias settles last, from below and without overshoot, so the sinks
+       are the last outputs at tt and slow (2.49 us at slow). At fast the
+       sources are last (1.23 us against 1.12 us), because pref recovers
+       from its undershoot and the sources come down from above.
+     - minor
+     - None. The model's sinks are last at every corner. At fast its
+       sources enter their band at 1.13 us, 0.10 us before the
+       transistors' sources.
+     - ``wake`` at tt, slow and fast.

@@ -7,6 +7,7 @@ module housekeeping_bias_model #(
 
   // STEADY STATE
   parameter real I_BRANCH    = 0.998e-6,   // A, each PMOS copy of pref
+  parameter real I_FEED      = 0.998e-6,   // A, the source bank's feed into nbias
   parameter real I_SINK0     = 0.998e-6,   // A
   parameter real I_SINK1     = 0.998e-6,
   parameter real I_SINK2     = 0.998e-6,
@@ -149,7 +150,8 @@ module housekeeping_bias_model #(
 
       // NMOS lines: each a diode charged by a PMOS copy
       nref = clip(nref + (copy - device(I_BRANCH, SLOPE_NREF, nref - V_NREF)) * STEP / cap_nref, 0.0, AVDD);
-      nbias = clip(nbias + (copy - device(I_BRANCH, SLOPE_NBIAS, nbias - V_NBIAS)) * STEP / cap_nbias, 0.0, AVDD);
+      nbias = clip(nbias + (I_FEED / I_BRANCH * copy - device(I_FEED, SLOPE_NBIAS, nbias - V_NBIAS)) * STEP / cap_nbias,
+                   0.0, AVDD);
 
       // Cascode lines: pcas kicked with pref, ncas slewed by a copy
       if (kick > 0.0)

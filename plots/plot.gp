@@ -1,22 +1,23 @@
-# Datasheet plots from build/plots/*.dat, written by make plots.
+# Datasheet plots from build/plots/*.dat and build/model/slow/model_wake.dat, written by make plots.
 set terminal pngcairo size 640,400 font "sans,10"
 
 # WAKE
 set output "doc/wake.png"
-set title "Wake-up from power-down, slow corner (ss, 1.62 V, -20 C), schematic"
+set title "Wake-up from power-down, slow corner (ss, 1.62 V, -20 C), drawn cells extracted"
 set xlabel "time after pd falls (us)"
 set ylabel "output current (uA)"
-set xrange [-1:6]
+set xrange [-0.5:5]
 set yrange [0:2]
-set key bottom right
+set key top right
 set grid
-plot "build/plots/wake.dat" using 2:4 with lines title "isnk0", \
-     "" using 2:10 with lines title "isnk3", \
-     "" using 2:12 with lines title "isrc0"
+plot "build/plots/wake.dat" using 2:4 with lines linecolor 1 title "isnk0, transistors", \
+     "" using 2:12 with lines linecolor 2 title "isrc0, transistors", \
+     "build/model/slow/model_wake.dat" using 1:2 with lines dashtype 2 linecolor 1 title "isnk0, model", \
+     "" using 1:6 with lines dashtype 2 linecolor 2 title "isrc0, model"
 
 # HEADROOM
 set output "doc/headroom.png"
-set title "Sink current against output voltage, slow corner with low-resistance poly, schematic"
+set title "Sink current against output voltage, slow corner (ss, 1.62 V, -20 C), drawn cells extracted"
 set xlabel "sink output voltage (V)"
 set ylabel "sink current (uA)"
 set xrange [0:1.2]

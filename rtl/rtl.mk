@@ -1,7 +1,8 @@
 RTL_BUILD    := $(BUILD)/rtl
 RTL_SOURCES  := rtl/test_sequencer.sv
 RTL_COSIM    := rtl/cosim/test_sequencer_cosim.sv
-RTL_BENCH    := tests/rtl/sequencer_checker.sv tests/rtl/tb_sequencer.sv
+RTL_BENCH    := tests/rtl/sequencer_checker.sv tests/rtl/model_checker.sv tests/rtl/tb_sequencer.sv
+RTL_MODEL    := model/housekeeping_bias_model.sv
 RTL_SMOKE    := $(RTL_BUILD)/cosim_smoke
 IVERILOG     := iverilog -g2012 -Wall
 SMOKE_DVDD   := 1.8
@@ -29,7 +30,7 @@ $(RTL_BUILD)/tb_reset_strobe_low.vvp: $(RTL_SOURCES) tests/rtl/tb_reset.sv | $(R
 $(RTL_BUILD)/tb_reset_strobe_high.vvp: $(RTL_SOURCES) tests/rtl/tb_reset.sv | $(RTL_BUILD)
 	$(IVERILOG) -s tb_reset -Ptb_reset.STROBE_LEVEL=1 -o $@ $^
 
-$(RTL_BUILD)/tb_sequencer.vvp: $(RTL_SOURCES) $(RTL_BENCH) | $(RTL_BUILD)
+$(RTL_BUILD)/tb_sequencer.vvp: $(RTL_SOURCES) $(RTL_MODEL) $(RTL_BENCH) | $(RTL_BUILD)
 	$(IVERILOG) -s tb_sequencer -o $@ $^
 
 rtl-test: $(foreach test,$(RTL_TESTS),$(lastword $(subst =, ,$(test))))

@@ -11,9 +11,11 @@ vncas ncas 0 {ncas_v}
 inbias 0 nbias dc 0
 
 * BANKS
-* Every output is held at the voltage that its load's tail takes.
+* Every output is held about where its load's tail sits. The sink bank's
+* ground current less its outputs is the feed into nbias.
 xsrc avdd pref pcas src0 src1 nbias source_bank
-xsnk 0 nbias ncas snk0 snk1 snk2 snk3 sink_bank
+xsnk sink_ground nbias ncas snk0 snk1 snk2 snk3 sink_bank
+vsink_ground sink_ground 0 0
 vsnk0 snk0 0 {sink_v}
 vsnk1 snk1 0 {sink_v}
 vsnk2 snk2 0 {sink_v}
@@ -39,6 +41,8 @@ echo "source0_a = $&i(vsrc0)"
 echo "source1_a = $&i(vsrc1)"
 let bank_supply = -i(vsupply) - i(vsrc0) - i(vsrc1)
 echo "bank_supply_a = $&bank_supply"
+let feed = i(vsink_ground) - sink0 - sink1 - sink2 - sink3
+echo "feed_a = $&feed"
 
 * SINK SLOPE
 * One percent more current into nbias moves the line and every sink; the

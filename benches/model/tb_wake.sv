@@ -12,7 +12,7 @@ module tb_wake;
   logic pd = 1'b0;
   real isnk0, isnk1, isnk2, isnk3, isrc0, isrc1, atest, iavdd;
   real steady[6], now[6];
-  real t_wake, t_last_out, charge, wave_step;
+  real t_last_out, charge, wave_step, least, greatest;
   integer wave, k;
   logic outside;
 
@@ -68,6 +68,14 @@ module tb_wake;
 
     // FIGURES
     $display("model_wake_us = %.4f", t_last_out * 1e-3);
+    least = steady[0];
+    greatest = steady[0];
+    foreach (steady[k]) begin
+      if (steady[k] < least) least = steady[k];
+      if (steady[k] > greatest) greatest = steady[k];
+    end
+    $display("output_least_ua = %.5f", least * 1e6);
+    $display("output_greatest_ua = %.5f", greatest * 1e6);
     $display("active_supply_ua = %.4f", iavdd * 1e6);
     $display("powerdown_supply_na = %.4f", dut.I_POWERDOWN * 1e9);
     $display("duty_1_pct_ua = %.4f", average(0.01) * 1e6);

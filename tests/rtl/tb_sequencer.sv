@@ -2,15 +2,26 @@
 
 module tb_sequencer;
 
-  localparam real PERIOD_NS   = 100.0;  // tester strobe, 50 % duty
-  localparam real RECOVERY_NS = 20.0;   // test_en rise to strobe edge, as guaranteed by the tester
-  localparam real LATE_NS     = 5.0;    // test_en rise just after a strobe edge, the removal bound
+  localparam real PERIOD_NS       = 100.0;   // tester strobe, 50 % duty
+  localparam real RECOVERY_NS     = 20.0;    // test_en rise to strobe edge, as guaranteed by the tester
+  localparam real LATE_NS         = 5.0;     // test_en rise just after a strobe edge, the removal bound
+  localparam real MODEL_SETTLE_NS = 5000.0;  // model wake to settled currents, with margin
+
+  // Strobes after done that take the model through its wake from the
+  // power-down step, so that done is also checked with the model settled.
+  localparam int DONE_HOLD_STROBES = int'($ceil(MODEL_SETTLE_NS / PERIOD_NS));
 
   logic       strobe = 1'b0;
   logic       test_en;
   logic [5:0] tsel;
   logic       tpd;
   logic       done;
+  logic       model_checked = 1'b0;
+
+  real isnk0, isnk1, isnk2, isnk3;
+  real isrc0, isrc1;
+  real atest;
+  real iavdd;
 
   int failures;
   int checks;
@@ -32,6 +43,56 @@ module tb_sequencer;
     .tsel    (tsel),
     .tpd     (tpd),
     .done    (done)
+  );
+
+  // The model runs at its typical parameters, with each output moved as a
+  // mismatched sample would move it, so that a select steering the wrong
+  // output to atest reads a different current.
+  housekeeping_bias_model #(
+    .I_SINK0   (0.992e-6),
+    .I_SINK1   (1.004e-6),
+    .I_SINK2   (0.998e-6),
+    .I_SINK3   (1.009e-6),
+    .I_SOURCE0 (0.987e-6),
+    .I_SOURCE1 (1.012e-6)
+  ) model (
+    .pd    (1'b0),
+    .tpd   (tpd),
+    .tsel0 (tsel[0]),
+    .tsel1 (tsel[1]),
+    .tsel2 (tsel[2]),
+    .tsel3 (tsel[3]),
+    .tsel4 (tsel[4]),
+    .tsel5 (tsel[5]),
+    .isnk0 (isnk0),
+    .isnk1 (isnk1),
+    .isnk2 (isnk2),
+    .isnk3 (isnk3),
+    .isrc0 (isrc0),
+    .isrc1 (isrc1),
+    .atest (atest),
+    .iavdd (iavdd)
+  );
+
+  model_checker #(
+    .NAME      ("model"),
+    .SAMPLE_NS (PERIOD_NS / 4),
+    .SETTLE_NS (MODEL_SETTLE_NS)
+  ) model_check (
+    .strobe  (strobe),
+    .test_en (test_en),
+    .armed   (model_checked),
+    .tpd     (tpd),
+    .done    (done),
+    .isnk0   (isnk0),
+    .isnk1   (isnk1),
+    .isnk2   (isnk2),
+    .isnk3   (isnk3),
+    .isrc0   (isrc0),
+    .isrc1   (isrc1),
+    .atest   (atest),
+    .nominal ('{model.I_SINK0, model.I_SINK1, model.I_SINK2, model.I_SINK3, model.I_SOURCE0, model.I_SOURCE1}),
+    .clamped (model.I_CLAMPED)
   );
 
   // STIMULUS TASKS
@@ -82,11 +143,15 @@ module tb_sequencer;
   endtask
 
   task automatic finish();
-    checks   += rtl_check.checks;
-    failures += rtl_check.failures;
+    checks   += rtl_check.checks + model_check.checks;
+    failures += rtl_check.failures + model_check.failures + model_check.missed();
     if (rtl_check.checks == 0) begin
       failures++;
       $display("FAIL: the rtl checker made no check");
+    end
+    if (model_check.checks == 0) begin
+      failures++;
+      $display("FAIL: the model checker made no check");
     end
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
@@ -102,15 +167,23 @@ module tb_sequencer;
     // the reference counter, already waiting on their event controls, see
     // the X-to-0 edge at time zero.
     test_en <= 1'b0;
-    #(PERIOD_NS);
+    #(MODEL_SETTLE_NS);
 
+    // Only this section is checked against the model. The later ones pass
+    // through the power-down step every few strobes, and the model never
+    // has time to settle between them.
     section("full sequence");
+    model_checked = 1'b1;
     enable(PERIOD_NS / 2);
     expect_outputs(8'b0000_0000, "idle");
     for (int step = 1; step <= 10; step++)
       pulse();
     expect_outputs(8'b1000_0000, "done after ten strobes");
+    repeat (DONE_HOLD_STROBES)
+      pulse();
+    expect_outputs(8'b1000_0000, "done held while the model wakes");
     disable_low();
+    model_checked = 1'b0;
     expect_outputs(8'b0000_0000, "cleared");
 
     section("test_en falls in every state, strobe low");

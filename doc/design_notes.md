@@ -117,3 +117,15 @@ The figures below come from the README's runs: the schematics on commit eb94ed4,
 
 - The four cells add about 300 fF of wiring capacitance (signoff's wiring figures: 132, 28, 40 and 100 fF), part of it on the gate lines that the slew helpers charge, and the wake-up grows by 0.086 us. We did not split that capacitance net by net.
 - The mismatch change is the closest to a tenth of its margin. The extracted netlist names and orders its devices differently, so we expect the same seeds to draw other mismatch values (not checked device by device), and the sigma of 30 samples itself spreads by about 13 % (one standard error). The worst of the six pairs, sinks 0 and 2, reads 0.706 % in the same samples.
+
+## The first model woke at the wrong speed
+
+- Seen: the first cut of the real-number model had each line slew and then settle with the loop's time constant. Against the extracted transistors it was 9 % slow at tt and 32 % slow at fast, and its sinks overshot by 40 % at fast while the transistors' rose without overshoot.
+- Cause: three things the waveforms showed and the model lacked (rows W1 to W3 of the design review). The kick started 0.15 us early because the start-up node was charged from its small-signal capacitance alone, with the pull-up stack's channels already full. The NMOS lines were charged through their operating-point capacitance, twice the nbias capacitance over most of its swing. And pref returned with the loop's time constant from its undershoot, which held every PMOS copy overdriven for too long.
+- Fix: the stack's channel charge is filled first, at its top device's current, and the node then rises through the stack as through a resistor. Each line's capacitance comes from a table over its swing. pref is a node where the PMOS diode meets the kick and M2, and the reference loop's settling follows from the node equations. The model then agrees within 3.4, 6.6 and 5.0 % at tt, slow and fast.
+
+## The model drove nbias with the branch current
+
+- Seen: with the planted fault `weak_sink_feed` (the feed unit at a quarter width), the transistors' wake-up grew to 4.78 us at tt, while the model's fell from 1.69 to 1.30 us.
+- Cause: the model charged nbias with a PMOS copy of the branch current and discharged it with a diode at the branch current, so it never saw the feed's own size.
+- Fix: the bank block reports the feed's current (the sink bank's ground current less its outputs), and the nbias equation uses it. Under the fault the model's wake-up is then 4.45 us at tt and 5.29 us at slow, against 4.78 and 5.86 us on the transistors.
