@@ -9,7 +9,7 @@ CORNER ?= tt
 TEMP ?=
 VDD ?=
 
-.PHONY: all sch sizing sim model testmode test cells-test plots clean
+.PHONY: all sch sizing sim test cells-test plots clean
 
 all: sch sizing
 
@@ -20,11 +20,12 @@ include benches/benches.mk
 include tests/benches/benches-test.mk
 include layout/layout.mk
 include model/model.mk
+include testmode/testmode.mk
 
-testmode:
-	@echo "make $@: the test procedure writer is not built yet (listed in signoff/pending)"; exit 1
+# The self-check of the test procedure plays it on the model at each corner.
+$(TESTMODE_PARAMS): model
 
-test: sch sizing-test rtl-test rtl-cosim-smoke cells-test bench-test
+test: sch sizing-test rtl-test rtl-cosim-smoke cells-test bench-test testmode-test
 
 cells-test: sch
 	tests/cells/run.sh

@@ -41,6 +41,7 @@ sim: sch rtl-cosim rtl-netlist
 # every configuration in signoff/ and prints the open items.
 check: sch sizing sizing-trace rtl rtl-cosim rtl-netlist layout
 	$(MAKE) --no-print-directory test
+	$(MAKE) --no-print-directory testmode
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config -j $(JOBS) || status=1; \

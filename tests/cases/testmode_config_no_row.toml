@@ -1,0 +1,4 @@
+[[spec]]
+name = "test_pin_match"
+max = 2
+unit = "%"

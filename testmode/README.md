@@ -1,0 +1,26 @@
+# Production test procedure
+
+The tester raises test_en and strobes the test sequencer (`rtl/test_sequencer.sv`) eight times. Strobes 1 to 6 steer isnk0 to isnk3, isrc0 and isrc1 in turn to atest, strobe 7 is the power-down step with isnk0 still selected, and strobe 8 raises done. The tester forces atest to 0.6 V, as `benches/testpin.sp` does, and reads the current through it after each strobe.
+
+We write the procedure and its pass windows from the results of the extracted sign-off run, so the windows follow the design whenever sign-off is run again. The results are kept in a committed table, `extracted_results.csv`, in the form of signoff's `spec/values.csv`. Its header names the configuration, the commit and the run folder it was collected from.
+
+## Windows
+
+Every output has the same window, because the sign-off rows cover all six outputs together.
+
+- The output current range is the least and the greatest value of `output_current_typical` and `output_current_corners` over all their corners (at least tt, slow and fast).
+- It is widened on both sides by the mismatch of one output and by the test-pin error, added in percent. The mismatch is 3 sigma of one output, 3 x sigma / sqrt(2), taken from the worst of `sink_mismatch` and the six `sink_pair_XY` rows. The sources have no mismatch row and take the sinks' figure. The test-pin error is the worst `test_pin_match`.
+- The power-down step passes within 0 +/- the max of the `test_powerdown_step` row in the sign-off configuration, the limit that sign-off holds this step to at every corner. A missing clamp shows as current on atest. A window drawn around the measured leakage (a few pA up to about 0.2 nA) would be tighter, but it would test the tester's resolution more than the clamps.
+- The wait after every strobe is twice the worst `wake_time`, rounded up to a whole microsecond. Strobe 1 may follow the release of pd and needs the wake-up. The later steps only switch the mux and take the same wait, which costs a few tens of microseconds in all.
+
+Windows hold the magnitude of the atest current. A sink draws it into atest and a source drives it out.
+
+## Targets
+
+| Target | Does |
+|---|---|
+| `make testmode` | writes `build/testmode/procedure.txt` and `procedure.csv` from the committed table, then plays the procedure on the RTL sequencer and the model at tt, slow and fast |
+| `make testmode-table RUN=build/signoff/housekeeping_bias` | collects the committed table again from a sign-off run folder |
+| `make testmode-test` | the writer's, collector's and self-check's tests, `tests/testmode/run.tcl` |
+
+The self-check needs the model parameters in `build/model/CORNER/model_params.svh` from `make model`. The testbench (`tests/testmode/tb_procedure.sv`) holds pd high until strobe 1, so the first read also checks the wait against the model's wake-up. A step misses when tsel, tpd or done differ from the procedure, or when atest reads outside the window. `make testmode` fails on any miss at any corner.
