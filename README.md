@@ -89,7 +89,10 @@ The tests and the whole sign-off, as continuous integration runs them:
 | `make lvs` | DRC and LVS of the four cells, by `signoff run` of each cell's own configuration with `--only drc,lvs` |
 | `make pex` | `signoff extract` of the four cells into `build/extracted`, then the wake-up bench at tt on them |
 | `make layout-plot` | `doc/layout.png`, the four cells side by side, from their GDS |
-| `make model`, `make testmode` | not built yet, and say so |
+| `make model` | the `model` bench at tt, slow and fast: block simulations of the extracted cells give the real-number model's parameters (`build/model/CORNER/model_params.svh`), then the model's and the transistors' wake-up |
+| `make testmode` | writes the production test procedure with its pass windows (`build/testmode/procedure.txt`) from `testmode/extracted_results.csv`, then plays it on the sequencer and the model at tt, slow and fast |
+| `make testmode-table RUN=build/signoff/housekeeping_bias` | collects that table again from a sign-off run |
+| `make plots` | `doc/wake.png` (transistors and model) and `doc/headroom.png` at slow; needs gnuplot |
 
 ## Files
 
@@ -99,12 +102,14 @@ The tests and the whole sign-off, as continuous integration runs them:
 | `spice/` | the hand-written top level `housekeeping_bias` with the estimated wire loads of its long nets |
 | `sizing/` | the sweep decks, the EKV fit and the sizing script with its device roles |
 | `rtl/`, `flow/` | the test sequencer, its co-simulation wrapper and its place-and-route script |
+| `model/` | the real-number SystemVerilog model |
+| `testmode/` | the production test writer, its results table and its notes |
 | `layout/` | one Magic Tcl script for each drawn cell, and the plot script |
-| `benches/` | one ngspice deck for each figure, the command bench `gm.sh`, and one deck for each drawn cell's own row |
+| `benches/` | one ngspice deck for each figure, the command benches `gm.sh` and `model.sh` (with its block decks in `benches/model/`), and one deck for each drawn cell's own row |
 | `signoff/` | the main configuration, one configuration for each drawn cell, the locked limits and the pending list |
 | `tests/` | the project's own tests, their cases, and the planted faults |
 | `doc/` | the datasheet, the design review table and the design notes |
 
 ## Open items
 
-`signoff/pending` lists every row that is not met yet and every part of the specification that is not built yet: the real-number model and its agreement row, the model in the sequencer bench, the production test writer, the circuit fault that must move a figure of the model, and the transconductance stretch row.
+`signoff/pending` holds one row, the transconductance stretch row, at its best figure of 16.87 %. The constant-gm reference makes the load pair's gm follow 1/R, and res_high_po's low corner is 14.8 % below nominal, so it is out of reach. `doc/design_notes.md` records the analysis and three attempts. The row gates nothing.

@@ -10,7 +10,7 @@ A low-voltage cascode bias cell makes ncas and pcas from two 1 uA branches. Each
 
 The source bank holds three identical cascoded PMOS units on pref and pcas: the two sources and the feed of the sink bank. The sink bank is a low-voltage cascode mirror whose input stack ends on nbias, so that input and outputs see the same drain voltage. All six outputs therefore carry the same PMOS mirror error, and the resistor value centres them together.
 
-The start-up circuit compares nref with a weak pull-up (about 0.1 uA). While nref is near ground, its node s is high and two long kick devices pull pref and pcas low. Every PMOS copy then drives its own line (nref, ncas, nbias) with several times its steady current, which is also the wake slew. Once the reference runs, s falls and the kick devices are off. The circuit senses a level, so it starts from a supply ramp of any speed.
+The start-up circuit compares nref with a weak pull-up (about 0.27 uA at tt). While nref is near ground, its node s is high and two long kick devices pull pref and pcas low. Every PMOS copy then drives its own line (nref, ncas, nbias) with several times its steady current, which is also the wake slew. Once the reference runs, s falls and the kick devices are off. The circuit senses a level, so it starts from a supply ramp of any speed.
 
 The test mux has, for each output, a transmission gate to its pin and one to atest, with inverters on avdd. In power-down (pd or tpd high) every gate line is clamped to its rail, the start-up is disabled and no branch conducts.
 
@@ -36,7 +36,7 @@ While `test_en` is low every sequencer flip-flop is cleared asynchronously and e
 |---|---|---|---|---|
 | 1 to 4 | isnk0 .. isnk3 | 0 | 0 | the sink's current, into atest |
 | 5, 6 | isrc0, isrc1 | 0 | 0 | the source's current, out of atest |
-| 7 | isnk0 | 1 | 0 | the clamped sink, a few hundred pA |
+| 7 | isnk0 | 1 | 0 | the clamped sink's leakage, under 5 nA |
 | 8 and later | none | 0 | 1 | nothing |
 
 `done` holds until `test_en` falls.
@@ -61,31 +61,75 @@ The resistor length includes a centring ratio of 1.015, the operating bench's ou
 
 ## Electrical characteristics
 
-The reference, the start-up, the cascode bias cell and the sink bank are figures of their extracted layouts (capacitance only). The source bank, the test mux and the power-down cell are still schematics with junction areas, and the nets between cells carry the top level's estimated wire loads. The first table comes from `.ci/run` on a clean clone of commit 8c40bb4 (`signoff run`, the locked corners). Each figure is the worst over its corners and outputs.
+The reference, the start-up, the cascode bias cell and the sink bank are figures of their extracted layouts (capacitance only). The source bank, the test mux and the power-down cell are still schematics with junction areas, and the nets between cells carry the top level's estimated wire loads. The extracted column comes from `.ci/run` on a clean clone of commit 8c40bb4 (`signoff run`, the locked corners), and each figure is the worst over its corners and outputs. The model column comes from `make model` on commit 77034f5: the real-number model with its parameters from block simulations of the same extracted cells at tt, slow and fast.
 
-| Figure | tt | slow | fast | Limit |
-|---|---|---|---|---|
-| Output current (uA) | 0.997 to 0.998 | 0.755 to 0.756 | 1.355 to 1.356 | 0.97 to 1.03 at tt, 0.6 to 1.6 |
-| Supply current, active (uA) | 7.22 | | | 15 |
-| Supply current, power-down (nA) | | | 9.30 | 50 |
-| Wake-up to 2 % (us) | 1.63 | 2.49 | 1.23 | 5 |
-| Start-up, 10 us and 1 ms ramps, 20 samples (uA) | 0.922 to 1.081 | 0.685 least | 1.447 most | 0.6 to 1.6 |
-| Reference loop gain, peak (dB) | -8.53 | -7.92 | -8.55 | -3 |
-| Sink change, 0.9 V to 0.25 V (%) | | 0.45 (0.37 with low-resistance poly) | | 1 |
-| Sink pair mismatch, sigma of 30 samples (%) | 0.62 (sinks 0 and 1), 0.71 (worst pair, sinks 0 and 2) | | | 1 |
-| Test-pin error (%) | 0.11 | 0.18 | 0.06 | 2 |
-| Output change over 1.62 V to 1.98 V (%) | 0.41 | 0.72 | 0.22 | 2 (stretch) |
-| Load pair gm against tt, -20 C and 85 C (%) | 1.4 | 12.9 | 16.9 at -20 C | 15 (stretch, missed) |
+| Figure | Limit | Extracted (8c40bb4) | Model (77034f5), tt / slow / fast |
+|---|---|---|---|
+| Output current at tt (uA) | 0.97 to 1.03 | 0.99741 to 0.99843 | 0.99777 to 0.99828 |
+| Output current over corners (uA) | 0.6 to 1.6 | 0.7546 at slow to 1.356 at fast | 0.7552 at slow to 1.3556 at fast |
+| Supply current, active, at tt (uA) | 15 | 7.2229 | 7.2226 |
+| Supply current, power-down, at fast (nA) | 50 | 9.2985, of which 9.05 is the sequencer on dvdd | 0.243 on avdd; the sequencer is not in the model |
+| Wake-up to 2 % (us) | 5 | 1.63 / 2.49 / 1.23 | 1.69 / 2.33 / 1.17 |
+| Model wake-up against the transistors (%) | 15 | | 3.4 / 6.6 / 5.0 |
+| Start-up, 10 us and 1 ms ramps, 20 samples (uA) | 0.6 to 1.6 | 0.685 least (slow) to 1.447 most (fast) | not modelled, the model wakes from power-down only |
+| Reference loop gain, peak (dB) | -3 | -8.53 / -7.92 / -8.55 | not modelled |
+| Sink change, 0.9 V to 0.25 V, at slow (%) | 1 | 0.45 (0.37 with low-resistance poly) | not modelled, the outputs do not depend on their voltage |
+| Sink pair mismatch, sigma of 30 samples (%) | 1 | 0.62 (sinks 0 and 1), 0.71 (worst pair, sinks 0 and 2) | not modelled, the model takes the block's nominal currents |
+| Test-pin error (%) | 2 | 0.11 / 0.18 / 0.06 | 0 by construction |
+| Power-down step at atest (nA) | 5 | 0.17 to 0.21 | -0.004 / -0.003 / 0.019 |
+| Output change over 1.62 V to 1.98 V (%) | 2 (stretch) | 0.41 / 0.72 / 0.22 | not modelled |
+| Load pair gm against tt, -20 C and 85 C (%) | 15 (stretch, missed) | 1.4 / 12.9 / 16.9 at -20 C | not modelled |
 
-The power-down current at fast is almost all the routed sequencer's leakage on dvdd (9.05 nA). The analog cells draw 0.25 nA, of which the test mux takes 0.12 nA, the source bank 0.05 nA and the reference 0.04 nA.
+The power-down current at fast is almost all the routed sequencer's leakage on dvdd (9.05 nA). The analog cells draw 0.25 nA, of which the test mux takes 0.12 nA, the source bank 0.05 nA and the reference 0.04 nA. The transistors' power-down step is averaged 15 to 20 us after the step in the `testpin` transient, while the model takes the DC leakage of the blocks. Both are far inside the 5 nA window.
 
-The wake-up plot below is from the schematics (commit 0395de2, before the cells were drawn). The extracted cells wake 0.09 us later at the slow corner. The kick pulls pref low about 0.5 us after pd falls, while the weak pull-up charges the start-up node, and the sources overshoot while the sinks' gate line is slewed. Every output is in its 2 % band 2.4 us after pd falls.
+## Duty-cycled operation
 
-![Wake-up at the slow corner](wake.png)
+A front end that wakes the bias generator, works for 20 us and powers it down again draws the average supply current below from avdd. The figures are computed by the model from the extracted block parameters (`make model` on commit 77034f5, `benches/model/tb_wake.sv`): the charge of the first 20 us after each wake, wake-up included, plus the power-down current for the rest of the period.
 
-The sinks keep their current to well below 0.25 V at the slow corner with low-resistance poly, where the current is highest:
+| Duty cycle (20 us active per period) | tt (uA) | slow (uA) | fast (uA) |
+|---|---|---|---|
+| 1 % (period 2 ms) | 0.0742 | 0.0554 | 0.1012 |
+| 10 % (period 200 us) | 0.741 | 0.554 | 1.010 |
+| 100 % | 7.22 | 5.40 | 9.88 |
+
+The wake-up costs about 3 % more charge than 20 us of steady current at tt. The sequencer's leakage on dvdd (9.05 nA at fast) comes on top, in the chip's digital domain.
+
+## Wake-up and compliance
+
+The wake-up plot shows the extracted transistors and the model at the slow corner (`make plots` on commit fbcdadc). Nothing moves for the first 0.35 us while the start-up's pull-up stack fills and its node rises. The kick then pulls pref about 150 mV below its operating voltage, every PMOS copy drives its line with several microamperes, and the sources overshoot. The sinks' gate line nbias has the largest capacitance and settles last, from below. Each sink conducts only once its own main device has pulled back its internal node, which ncas bootstraps on the way up, so the transistors' sinks start about 0.3 us after the model's. Every output is in its 2 % band 2.49 us after pd falls (2.33 us in the model).
+
+![Wake-up at the slow corner, transistors and model](wake.png)
+
+The sinks keep their current to well below 0.25 V at the slow corner (`make plots` on commit fbcdadc):
 
 ![Sink compliance](headroom.png)
+
+## Real-number model
+
+`model/housekeeping_bias_model.sv` has the top level's control ports and its outputs as `real` currents, and steps its equations every 2 ns. Each corner's parameters are written by the `model` bench (`benches/model.sh`) from block simulations of the extracted cells at that corner. None is taken from a run of the whole circuit.
+
+| Port | Direction | Description |
+|---|---|---|
+| `pd`, `tpd` | input | power-down, either clamps every line and sets every current to zero |
+| `tsel0` .. `tsel5` | input | test select, as on the top level |
+| `isnk0` .. `isnk3`, `isrc0`, `isrc1` | output, real | output currents (A), zero on a selected pin |
+| `atest` | output, real | the selected output's current, or a clamped sink's leakage in power-down |
+| `iavdd` | output, real | avdd current, the power-down value when clamped |
+
+| Block run | Parameters |
+|---|---|
+| `core`: reference, start-up and cascode bias cell | line voltages, slopes of M1 and M2, supply current |
+| `bank`: source and sink banks on those lines | nbias, the six output currents, the feed into nbias, the slopes of the sinks and PMOS copies |
+| `lines`: every cell on the lines, with the top level's wire loads | the capacitance of each line at 0 to 120 % of its swing |
+| `startup` and `fill`: the start-up cell alone | kick currents and turn-on voltage, pull-up and fill currents, node capacitance, the stack's channel charge |
+| `loop`: the reference with its lines loaded | the loop's time constant (0.24 us at tt), for the cascode lines |
+| `powerdown`: every cell clamped | power-down current, a clamped sink at atest |
+
+On wake the pull-up stack fills its channels, then the start-up node rises through the stack and turns the kick on. pref is the node where the PMOS diode meets the kick and M2, and nref, nbias and ncas are each charged by a PMOS copy of pref against their own diode. Every copy follows an exponential law in its gate voltage, limited by the kick. The sinks follow nbias and the sources follow pref. The same bench simulates the transistors' wake-up and prints the model's error, held to 15 % by `model_wake_agreement`.
+
+## Production test
+
+`make testmode` writes the tester's procedure (`testmode/write_procedure.tcl`) from the extracted run's results in `testmode/extracted_results.csv`, and plays it on the sequencer RTL and the model at tt, slow and fast. Each read passes within 0.7419 to 1.3787 uA for an output and within 5 nA of zero in the power-down step, 5 us after its strobe. `testmode/README.md` gives the window formula.
 
 ## Layout
 
