@@ -197,7 +197,7 @@ reference loop's time constant. The waveforms show more than that, and the
 model follows them. Each row is covered by ``model_wake_agreement``
 (``model`` bench at tt, slow and fast): the model's wake-up is 1.69, 2.33
 and 1.17 us against the transistors' 1.63, 2.49 and 1.23 us (3.4, 6.6 and
-5.0 %, ``make model`` on the commit that added the rows).
+5.0 %, ``.ci/run`` on 6a445f3).
 
 .. list-table::
    :header-rows: 1

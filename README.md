@@ -19,31 +19,33 @@ Housekeeping bias is the SKY130 bias generator of a wearable biopotential chip. 
 
 ## Results
 
-The reference, the start-up, the cascode bias cell and the sink bank are drawn in Magic (`layout/`), and every row below runs on their extracted netlists (capacitance only) with the schematics of the source bank, the test mux and the power-down cell, which stay schematic with junction areas and the top level's estimated wire loads. signoff names such a mixed run "on the schematic", because not every cell in it is extracted. The figures were made by `.ci/run` (`make check`) on a clean clone of commit 8c40bb4, whose main configuration ended `SIGNOFF OPEN`: every row is met except the model's, and the model is not written yet. The sequencer rows come from Icarus and the routed block, and the stretch rows gate nothing.
+The reference, the start-up, the cascode bias cell and the sink bank are drawn in Magic (`layout/`), and every row below runs on their extracted netlists (capacitance only) with the schematics of the source bank, the test mux and the power-down cell, which stay schematic with junction areas and the top level's estimated wire loads. signoff names such a mixed run "on the schematic", because not every cell in it is extracted. The figures were made by `.ci/run` (`make check`) on a clean clone of commit 6a445f3, whose main configuration ended `SIGNOFF PASS` with its four planted faults caught. The model column is the real-number model in the same run, its parameters from block simulations of the same cells (the `model` bench). The sequencer rows come from Icarus and the routed block, and the stretch rows gate nothing.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Schematic only (eb94ed4) |
-|---|---|---|---|---|---|---|---|---|
-| Output current of each sink and source into its load, typical | at least 0.97, at most 1.03 | 0.99741 | uA | tt | 0.99741 | 0.99843 | met, drawn cells extracted | 0.99795 |
-| Output current of each sink and source into its load | at least 0.6, at most 1.6 | 0.7546 | uA | slow | 0.7546 | 1.356 | met, drawn cells extracted | |
-| Active supply current, both sources included, sink currents excluded | at most 15 | 7.2229 | uA | tt | 7.2229 | 7.2229 | met, drawn cells extracted | |
-| Power-down supply current | at most 50 | 9.2985 | nA | fast | 9.2985 | 9.2985 | met, drawn cells extracted | |
-| Wake-up from power-down to all outputs within 2% of final | at most 5 | 2.4945 | us | slow | 1.1167 | 2.4945 | met, drawn cells extracted | 2.4087 |
-| Every output after supply ramps of 10 us and 1 ms, 20 mismatch samples | at least 0.6, at most 1.6 | 0.68522 | uA | slow ramp=1e-05 sample 16 | 0.68522 | 1.4471 | met, drawn cells extracted | |
-| Peak loop gain of the self-biased reference loop | at most -3 | -7.9202 | dB | slow | -8.5544 | -7.9202 | met, drawn cells extracted | |
-| Sink current change from 0.9 V down to 0.25 V output | at most 1 | 0.44766 | % | slow | 0.37169 | 0.44766 | met, drawn cells extracted | 0.44841 |
-| Sink-to-sink mismatch, sigma of the difference of two sinks over their mean (sinks 0 and 1) | at most 1 | 0.61898 | % | tt, sigma of 30 samples | 0.61898 | 0.61898 | met, drawn cells extracted | 0.57979 |
-| Every pair of the four sinks, the worst pair (sinks 0 and 2) | at most 1 | 0.70625 | % | tt, sigma of 30 samples | 0.57928 | 0.70625 | met, drawn cells extracted | |
-| Test-pin current against the selected output | at most 2 | 0.1802 | % | slow | 0.051519 | 0.1802 | met, drawn cells extracted | |
-| Wake-up time of the real-number model against the transistors | at most 15 |  | % |  |  |  | not measured | |
-| Failures of the self-checking sequencer bench and its reset test | at most 0 | 0 |  | tt | 0 | 0 | met | |
-| Setup slack of the routed sequencer, slow and fast corners with 5% derate | at least 0 | 19.85 | ns | tt | 19.85 | 19.85 | met | |
-| Hold slack of the routed sequencer, slow and fast corners with 5% derate | at least 0 | 0.21 | ns | tt | 0.21 | 0.21 | met | |
-| Routing violations of the sequencer | at most 0 | 0 |  | tt | 0 | 0 | met | |
-| Output change over the full supply range, 1.62 V to 1.98 V | at most 2 | 0.72304 | % | slow | 0.21733 | 0.72304 | met, drawn cells extracted (stretch) | |
-| Transconductance of the load OTA's input pair against typical | at most 15 | 16.87 | % | fast temp=-20 | 0.1963 | 16.87 | missed, drawn cells extracted (stretch) | |
-| Test-pin current in the power-down step of the test sequence | at most 5 | 0.21299 | nA | fast | 0.16924 | 0.21299 | met, drawn cells extracted | |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Model, tt / slow / fast | Schematic only (eb94ed4) |
+|---|---|---|---|---|---|---|---|---|---|
+| Output current of each sink and source into its load, typical | at least 0.97, at most 1.03 | 0.99741 | uA | tt | 0.99741 | 0.99843 | met, drawn cells extracted | 0.99777 to 0.99828 | 0.99795 |
+| Output current of each sink and source into its load | at least 0.6, at most 1.6 | 0.7546 | uA | slow | 0.7546 | 1.356 | met, drawn cells extracted | 0.7552 to 1.3556 | |
+| Active supply current, both sources included, sink currents excluded | at most 15 | 7.2229 | uA | tt | 7.2229 | 7.2229 | met, drawn cells extracted | 7.2226 | |
+| Power-down supply current | at most 50 | 9.2985 | nA | fast | 9.2985 | 9.2985 | met, drawn cells extracted | 0.243, avdd alone | |
+| Wake-up from power-down to all outputs within 2% of final | at most 5 | 2.4945 | us | slow | 1.1167 | 2.4945 | met, drawn cells extracted | 1.69 / 2.33 / 1.17 | 2.4087 |
+| Every output after supply ramps of 10 us and 1 ms, 20 mismatch samples | at least 0.6, at most 1.6 | 0.68522 | uA | slow ramp=1e-05 sample 16 | 0.68522 | 1.4471 | met, drawn cells extracted | not modelled | |
+| Peak loop gain of the self-biased reference loop | at most -3 | -7.9202 | dB | slow | -8.5544 | -7.9202 | met, drawn cells extracted | not modelled | |
+| Sink current change from 0.9 V down to 0.25 V output | at most 1 | 0.44766 | % | slow | 0.37169 | 0.44766 | met, drawn cells extracted | not modelled | 0.44841 |
+| Sink-to-sink mismatch, sigma of the difference of two sinks over their mean (sinks 0 and 1) | at most 1 | 0.61898 | % | tt, sigma of 30 samples | 0.61898 | 0.61898 | met, drawn cells extracted | not modelled | 0.57979 |
+| Every pair of the four sinks, the worst pair (sinks 0 and 2) | at most 1 | 0.70625 | % | tt, sigma of 30 samples | 0.57928 | 0.70625 | met, drawn cells extracted | not modelled | |
+| Test-pin current against the selected output | at most 2 | 0.1802 | % | slow | 0.051519 | 0.1802 | met, drawn cells extracted | 0 by construction | |
+| Wake-up time of the real-number model against the transistors | at most 15 | 6.595 | % | slow | 3.375 | 6.595 | met, drawn cells extracted | | |
+| Failures of the self-checking sequencer bench and its reset test | at most 0 | 0 |  | tt | 0 | 0 | met, RTL and model | | |
+| Setup slack of the routed sequencer, slow and fast corners with 5% derate | at least 0 | 19.85 | ns | tt | 19.85 | 19.85 | met | | |
+| Hold slack of the routed sequencer, slow and fast corners with 5% derate | at least 0 | 0.21 | ns | tt | 0.21 | 0.21 | met | | |
+| Routing violations of the sequencer | at most 0 | 0 |  | tt | 0 | 0 | met | | |
+| Output change over the full supply range, 1.62 V to 1.98 V | at most 2 | 0.72304 | % | slow | 0.21733 | 0.72304 | met, drawn cells extracted (stretch) | not modelled | |
+| Transconductance of the load OTA's input pair against typical | at most 15 | 16.87 | % | fast temp=-20 | 0.1963 | 16.87 | missed, drawn cells extracted (stretch) | not modelled | |
+| Test-pin current in the power-down step of the test sequence | at most 5 | 0.21299 | nA | fast | 0.16924 | 0.21299 | met, drawn cells extracted | -0.004 / -0.003 / 0.019 | |
 
-The sink pairs are held one by one by the project rows `sink_pair_01` to `sink_pair_23` (sigma of 0.579 % to 0.706 % in the same 30 samples). The transconductance stretch row is out of reach by design. The constant-gm reference makes the load pair's gm follow 1/R of res_high_po, whose low corner is 15% below nominal, so gm rises by about 17% there whatever the temperature. It stays on `signoff/pending`.
+The sink pairs are held one by one by the project rows `sink_pair_01` to `sink_pair_23` (sigma of 0.579 % to 0.706 % in the same 30 samples). The transconductance stretch row is out of reach by design. The constant-gm reference makes the load pair's gm follow 1/R of res_high_po, whose low corner is 14.8 % below nominal, so gm rises by about 17 % there whatever the temperature. It stays on `signoff/pending`.
+
+The model's power-down figure is the avdd current alone, because the sequencer's dvdd leakage (9.05 of the 9.30 nA) is not in the model. `doc/datasheet.md` gives the model's duty-cycled supply current and the production test windows.
 
 Each drawn cell also has a configuration of its own, with DRC (KLayout's deck and Magic's rules), LVS, extraction and one row on a bench of that cell alone, its neighbours replaced by kit devices or sources at its pins. All four ended `SIGNOFF PASS` in the same run.
 
@@ -58,11 +60,11 @@ The four cells take 4,573 um2 together. The layout plot (`make layout-plot`) sho
 
 ![The four drawn cells](doc/layout.png)
 
-The whole of `.ci/run` took about 8.5 minutes on 8 cores. The main configuration's rows took 119 s and its three planted faults 39 s.
+The whole of `.ci/run` took 9.6 minutes on 8 cores. The main configuration's rows took 130 s and its four planted faults 50 s. The faults are caught as follows: `swapped_test_select` by `test_pin_match` (100 %), `short_resistor_segments` by `output_current_typical` (1.1004 uA), `synchronous_clear` by `sequencer_bench_failures` (471), and `weak_sink_feed`, a feed unit at a quarter width, by `wake_time` (5.857 us at slow).
 
 ## Set-up
 
-The project needs the SKY130 kit under `$PDK_ROOT`, ngspice 45 with its Icarus co-simulation library, xschem, Magic and Netgen, Icarus Verilog, Yosys and OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, Tcl 8.6 with tcllib, KLayout's Python module in `$PYTHON_EXE` for the layout plot, and `signoff`, the project's sign-off tool. signoff's last line is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`.
+The project needs the SKY130 kit under `$PDK_ROOT`, ngspice 45 with its Icarus co-simulation library, xschem, Magic and Netgen, Icarus Verilog, Yosys and OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, Tcl 8.6 with tcllib, KLayout's Python module in `$PYTHON_EXE` for the layout plot, gnuplot for `make plots` only, and `signoff`, the project's sign-off tool. signoff's last line is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`.
 
 Every bench at the typical corner:
 

@@ -61,9 +61,9 @@ The resistor length includes a centring ratio of 1.015, the operating bench's ou
 
 ## Electrical characteristics
 
-The reference, the start-up, the cascode bias cell and the sink bank are figures of their extracted layouts (capacitance only). The source bank, the test mux and the power-down cell are still schematics with junction areas, and the nets between cells carry the top level's estimated wire loads. The extracted column comes from `.ci/run` on a clean clone of commit 8c40bb4 (`signoff run`, the locked corners), and each figure is the worst over its corners and outputs. The model column comes from `make model` on commit 77034f5: the real-number model with its parameters from block simulations of the same extracted cells at tt, slow and fast.
+The reference, the start-up, the cascode bias cell and the sink bank are figures of their extracted layouts (capacitance only). The source bank, the test mux and the power-down cell are still schematics with junction areas, and the nets between cells carry the top level's estimated wire loads. Both columns come from `.ci/run` on a clean clone of commit 6a445f3 (`signoff run`, the locked corners). Each extracted figure is the worst over its corners and outputs. The model column is the `model` bench of the same run: the real-number model with its parameters from block simulations of the same extracted cells at tt, slow and fast. The extracted figures are those of commit 8c40bb4 to every printed digit, as no circuit has changed since.
 
-| Figure | Limit | Extracted (8c40bb4) | Model (77034f5), tt / slow / fast |
+| Figure | Limit | Extracted (6a445f3) | Model (6a445f3), tt / slow / fast |
 |---|---|---|---|
 | Output current at tt (uA) | 0.97 to 1.03 | 0.99741 to 0.99843 | 0.99777 to 0.99828 |
 | Output current over corners (uA) | 0.6 to 1.6 | 0.7546 at slow to 1.356 at fast | 0.7552 at slow to 1.3556 at fast |
@@ -84,7 +84,7 @@ The power-down current at fast is almost all the routed sequencer's leakage on d
 
 ## Duty-cycled operation
 
-A front end that wakes the bias generator, works for 20 us and powers it down again draws the average supply current below from avdd. The figures are computed by the model from the extracted block parameters (`make model` on commit 77034f5, `benches/model/tb_wake.sv`): the charge of the first 20 us after each wake, wake-up included, plus the power-down current for the rest of the period.
+A front end that wakes the bias generator, works for 20 us and powers it down again draws the average supply current below from avdd. The figures are computed by the model from the extracted block parameters (the `model` bench of `.ci/run` on 6a445f3, `benches/model/tb_wake.sv`): the charge of the first 20 us after each wake, wake-up included, plus the power-down current for the rest of the period.
 
 | Duty cycle (20 us active per period) | tt (uA) | slow (uA) | fast (uA) |
 |---|---|---|---|
@@ -129,7 +129,7 @@ On wake the pull-up stack fills its channels, then the start-up node rises throu
 
 ## Production test
 
-`make testmode` writes the tester's procedure (`testmode/write_procedure.tcl`) from the extracted run's results in `testmode/extracted_results.csv`, and plays it on the sequencer RTL and the model at tt, slow and fast. Each read passes within 0.7419 to 1.3787 uA for an output and within 5 nA of zero in the power-down step, 5 us after its strobe. `testmode/README.md` gives the window formula.
+`make testmode` writes the tester's procedure (`testmode/write_procedure.tcl`) from the extracted run's results in `testmode/extracted_results.csv` (collected from `.ci/run` on 6a445f3), and plays it on the sequencer RTL and the model at tt, slow and fast. Each read passes within 0.7419 to 1.3787 uA for an output and within 5 nA of zero in the power-down step, 5 us after its strobe. `testmode/README.md` gives the window formula.
 
 ## Layout
 

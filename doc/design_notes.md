@@ -135,7 +135,7 @@ The figures below come from the README's runs: the schematics on commit eb94ed4,
 - Seen: the stretch row `load_gm_tracking` reads 16.87 % at fast and -20 C, and 15.21 % at fast and 85 C, with the drawn cells extracted (.ci/run on 8c40bb4). At slow it reads 12.1 and 12.9 %, and temperature alone moves it by less than 1.4 % at tt.
 - Cause: a constant-gm reference makes the load pair's gm follow 1/R by design, and the kit's res_high_po sheet resistance is 325 ohm/sq nominal, 277 at the low corner (-14.8 %) and 370 at the high corner (+13.8 %). 1/R moves by +17.3 and -12.2 %, which the measured gm follows to within 0.7 %. The kit moves every resistor type low together at the low corner, so no mix of resistors cancels it.
 - Attempts, each with `signoff sim signoff/housekeeping_bias.toml gm --schematic --corner tt,slow,fast` on a scratch copy unless named:
-  1. The design as built: 16.87 % at fast, -20 C (extracted, .ci/run on 8c40bb4; 16.87 % again from `signoff sim` on commit 77034f5).
+  1. The design as built: 16.87 % at fast, -20 C (extracted, .ci/run on 8c40bb4 and again on 6a445f3).
   2. K = 4 instead of 8 (four M2 units off) with each resistor segment scaled by ln 4 / ln 8 (23.72 um): 16.88 % at fast, -20 C. The ratio changes the current's ln K but not its 1/R.
   3. M1 and the eight M2 units at a quarter of their width (4 times the inversion coefficient), resistor unchanged: 20.02 % at fast, 85 C. Nearer strong inversion the current picks up 1/(mu R^2), so the spread grows.
 - Result: out of reach with a res_high_po constant-gm reference. The row gates nothing, and it stays on `signoff/pending` with its best figure, 16.87 %.
