@@ -261,3 +261,17 @@ and 1.17 us against the transistors' 1.63, 2.49 and 1.23 us (3.4, 6.6 and
        sources enter their band at 1.13 us, 0.10 us before the
        transistors' sources.
      - ``wake`` at tt, slow and fast.
+   * - W6
+     - The power-down step's current at atest is not the clamped sink's DC
+       leakage when the tester reads it. It decays after strobe 7: 15 nA
+       0.5 us after the strobe, 3 nA at 2 us, 1.0 nA at 5 us and 0.19 nA at
+       19 us, at tt and at fast alike (``testpin`` with ``atest`` probed,
+       on 2233a6f). The model's clamped value is the DC leakage of the
+       blocks, a few pA.
+     - minor
+     - None in the circuit. The procedure waits 5 us after every strobe,
+       where the transistors read about 1 nA against the 5 nA window. The
+       test notes warn against a shorter wait for this step. The model does
+       not carry the decay.
+     - ``testpin`` (``atest_pd_na``, 15 to 20 us after the strobe);
+       ``make testmode`` at tt, slow and fast.

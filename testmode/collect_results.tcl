@@ -8,17 +8,7 @@ namespace eval collect {
 
 proc collect::options {arguments} {
     variable usage
-    set options [dict create -run "" -out "" -config "" -commit ""]
-    foreach {key value} $arguments {
-        if {![dict exists $options $key] || $value eq ""} {
-            results::fail $usage
-        }
-        dict set options $key $value
-    }
-    if {[llength $arguments] % 2 || [dict get $options -run] eq "" || [dict get $options -out] eq ""} {
-        results::fail $usage
-    }
-    return $options
+    return [results::options $usage $arguments {-run -out -config -commit} {-run -out}]
 }
 
 # The clone that made the run names its commit. A tree with changes to

@@ -24,6 +24,30 @@ proc results::fail {message} {
     throw {TESTMODE} $message
 }
 
+# Options as -key value pairs: every key must be known and given a value,
+# and the required ones must be present.
+proc results::options {usage arguments known required} {
+    set options [dict create]
+    foreach key $known {
+        dict set options $key ""
+    }
+    if {[llength $arguments] % 2} {
+        fail $usage
+    }
+    foreach {key value} $arguments {
+        if {![dict exists $options $key] || $value eq ""} {
+            fail $usage
+        }
+        dict set options $key $value
+    }
+    foreach key $required {
+        if {[dict get $options $key] eq ""} {
+            fail $usage
+        }
+    }
+    return $options
+}
+
 proc results::number {text} {
     if {![string is double -strict $text] || [catch {expr {double($text)}} value]} {
         return ""

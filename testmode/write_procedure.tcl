@@ -26,17 +26,7 @@ namespace eval procedure {
 
 proc procedure::options {arguments} {
     variable usage
-    set options [dict create -table "" -out "" -config ""]
-    foreach {key value} $arguments {
-        if {![dict exists $options $key] || $value eq ""} {
-            results::fail $usage
-        }
-        dict set options $key $value
-    }
-    if {[llength $arguments] % 2 || [dict get $options -table] eq "" || [dict get $options -out] eq ""} {
-        results::fail $usage
-    }
-    return $options
+    return [results::options $usage $arguments {-table -out -config} {-table -out}]
 }
 
 proc procedure::root_path {path} {

@@ -11,6 +11,7 @@ Every output has the same window, because the sign-off rows cover all six output
 - The output current range is the least and the greatest value of `output_current_typical` and `output_current_corners` over all their corners (at least tt, slow and fast).
 - It is widened on both sides by the mismatch of one output and by the test-pin error, added in percent. The mismatch is 3 sigma of one output, 3 x sigma / sqrt(2), taken from the worst of `sink_mismatch` and the six `sink_pair_XY` rows. The sources have no mismatch row and take the sinks' figure. The test-pin error is the worst `test_pin_match`.
 - The power-down step passes within 0 +/- the max of the `test_powerdown_step` row in the sign-off configuration, the limit that sign-off holds this step to at every corner. A missing clamp shows as current on atest. A window drawn around the measured leakage (a few pA up to about 0.2 nA) would be tighter, but it would test the tester's resolution more than the clamps.
+- The clamped sink's current at atest decays for tens of microseconds after strobe 7. The transistors read 15 nA 0.5 us after the strobe, 3 nA at 2 us and 1.0 nA at 5 us, at tt and at fast alike, so this step must not be read sooner than the procedure's wait. The model holds only the DC leakage (a few pA), so the self-check does not test that wait for this step.
 - The wait after every strobe is twice the worst `wake_time`, rounded up to a whole microsecond. Strobe 1 may follow the release of pd and needs the wake-up. The later steps only switch the mux and take the same wait, which costs a few tens of microseconds in all.
 
 Windows hold the magnitude of the atest current. A sink draws it into atest and a source drives it out.
