@@ -36,7 +36,7 @@ While `test_en` is low every sequencer flip-flop is cleared asynchronously and e
 |---|---|---|---|---|
 | 1 to 4 | isnk0 .. isnk3 | 0 | 0 | the sink's current, into atest |
 | 5, 6 | isrc0, isrc1 | 0 | 0 | the source's current, out of atest |
-| 7 | isnk0 | 1 | 0 | the clamped sink's leakage, under 5 nA |
+| 7 | isnk0 | 1 | 0 | the clamped sink, about 1 nA 5 us after the strobe |
 | 8 and later | none | 0 | 1 | nothing |
 
 `done` holds until `test_en` falls.
@@ -129,7 +129,7 @@ On wake the pull-up stack fills its channels, then the start-up node rises throu
 
 ## Production test
 
-`make testmode` writes the tester's procedure (`testmode/write_procedure.tcl`) from the extracted run's results in `testmode/extracted_results.csv` (collected from `.ci/run` on 6a445f3), and plays it on the sequencer RTL and the model at tt, slow and fast. Each read passes within 0.7419 to 1.3787 uA for an output and within 5 nA of zero in the power-down step, 5 us after its strobe. `testmode/README.md` gives the window formula.
+`make testmode` writes the tester's procedure (`testmode/write_procedure.tcl`) from the extracted run's results in `testmode/extracted_results.csv` (collected from `.ci/run` on 6a445f3), and plays it on the sequencer RTL and the model at tt, slow and fast. Each read passes within 0.7419 to 1.3787 uA for an output and within 5 nA of zero in the power-down step, 5 us after its strobe. The power-down step's current decays after its strobe (15 nA at 0.5 us, 1.0 nA at 5 us and 0.19 nA at 19 us on the transistors at tt and fast), so it must not be read sooner. `testmode/README.md` gives the window formula.
 
 ## Layout
 
