@@ -28,6 +28,17 @@ The test mux has, for each output, a transmission gate to its pin and one to ate
 
 The test sequencer (`rtl/test_sequencer.sv`) sits in the chip's digital domain dvdd. It has inputs `strobe` and `test_en` and outputs `tsel[5:0]`, `tpd` and `done`.
 
+## Operating conditions
+
+| Condition | Min | Max | Unit | Note |
+|---|---|---|---|---|
+| avdd | 1.62 | 1.98 | V | ramps of 10 us to 1 ms start the reference |
+| dvdd (sequencer) | 1.62 | 1.98 | V | may rise after avdd |
+| Temperature | -20 | 85 | C | |
+| Sink output voltage | 0.25 | 0.9 | V | current within 1 % of its value at 0.9 V |
+| Load on each output | | | | the tail of an OTA input pair, with about 200 fF of pin and wiring |
+| atest in test mode | | | | forced by the tester, 0.6 V in the benches |
+
 ## Test mode
 
 While `test_en` is low every sequencer flip-flop is cleared asynchronously and every output is low. The tester raises `test_en` at least 20 ns before a strobe's rising edge and never within 5 ns after one. Each strobe then takes one step:
