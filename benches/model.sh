@@ -58,6 +58,8 @@ nref_v=$(value nref_v "$log"); pref_v=$(value pref_v "$log")
 ncas_v=$(value ncas_v "$log"); pcas_v=$(value pcas_v "$log")
 core_supply=$(value core_supply_a "$log"); nref_g=$(value nref_g_s "$log")
 pref_per_gate=$(value pref_per_gate "$log")
+awk -v shift="$(value open_shift_v "$log")" 'BEGIN {exit (shift < 1e-3 && shift > -1e-3) ? 0 : 1}' \
+  || fail "opening the loop moved nref by more than 1 mV, so M1's and M2's slopes are not at the operating point"
 
 # BANKS
 simulate bank "pref_v=$pref_v" "pcas_v=$pcas_v" "ncas_v=$ncas_v" "sink_v=$sink_v" "source_v=$source_v"

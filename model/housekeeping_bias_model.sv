@@ -165,10 +165,10 @@ module housekeeping_bias_model #(
   // OUTPUTS
   // Each sink follows nbias and each source follows pref.
   always @* begin
-    sink0 = awake ? I_SINK0 * $exp(SLOPE_NBIAS * (nbias - V_NBIAS)) : 0.0;
-    sink1 = awake ? I_SINK1 * $exp(SLOPE_NBIAS * (nbias - V_NBIAS)) : 0.0;
-    sink2 = awake ? I_SINK2 * $exp(SLOPE_NBIAS * (nbias - V_NBIAS)) : 0.0;
-    sink3 = awake ? I_SINK3 * $exp(SLOPE_NBIAS * (nbias - V_NBIAS)) : 0.0;
+    sink0 = awake ? I_SINK0 / I_FEED * device(I_FEED, SLOPE_NBIAS, nbias - V_NBIAS) : 0.0;
+    sink1 = awake ? I_SINK1 / I_FEED * device(I_FEED, SLOPE_NBIAS, nbias - V_NBIAS) : 0.0;
+    sink2 = awake ? I_SINK2 / I_FEED * device(I_FEED, SLOPE_NBIAS, nbias - V_NBIAS) : 0.0;
+    sink3 = awake ? I_SINK3 / I_FEED * device(I_FEED, SLOPE_NBIAS, nbias - V_NBIAS) : 0.0;
     source0 = awake ? I_SOURCE0 / I_BRANCH * copy : 0.0;
     source1 = awake ? I_SOURCE1 / I_BRANCH * copy : 0.0;
   end
