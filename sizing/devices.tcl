@@ -1,6 +1,6 @@
 # REFERENCE
 set reference_current 1e-6 ;# A at tt, carried by every role below
-set min_width 0.42         ;# um, nfet_01v8 and pfet_01v8
+set min_width 0.42         ;# um, every 1.8 V transistor type
 set grid 0.005             ;# um, W and L of transistors
 set resistor_grid 0.01     ;# um, L of resistors
 

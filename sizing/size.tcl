@@ -89,6 +89,13 @@ proc size::same_temp {a b} {
 }
 
 # TRANSISTOR CURVES
+proc size::known_type {path line type} {
+    set types [table::transistor_types]
+    if {$type ni $types} {
+        fail "$path:$line: type '$type' is not one of [join $types {, }]"
+    }
+}
+
 proc size::read_curves {path} {
     variable min_points
     if {[catch {table::read $path mos} table]} {
@@ -98,6 +105,7 @@ proc size::read_curves {path} {
     set groups [dict create]
     foreach record [table::records $table] {
         dict with record {
+            known_type $path $line $type
             set key [list $type $section [expr {double($temp_C)}] [expr {double($L_um)}]]
             if {[dict exists $widths $key] && [dict get $widths $key] != $W_um} {
                 fail "$path:$line: W $W_um um differs from the W of the rows above"
@@ -261,6 +269,7 @@ proc size::read_pairs {path} {
     set pairs [dict create]
     foreach record [table::records $table] {
         dict with record {
+            known_type $path $line $type
             if {$type ni $types} {
                 lappend types $type
             }
@@ -304,7 +313,7 @@ proc size::load {directory} {
         lassign [read_pairs $path] type result
         dict set mismatch $type $result
     }
-    foreach type {nfet pfet} {
+    foreach type [table::transistor_types] {
         if {![dict exists $mismatch $type]} {
             fail "$directory: no mismatch table for $type"
         }

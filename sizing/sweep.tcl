@@ -240,11 +240,14 @@ proc convert_mos {deck raw table} {
     set vgs [vector $data $raw v(v-sweep)]
     set rows {}
     foreach line $lines {
-        if {![regexp -nocase {^(x\S+)\s+(\S+)\s+\S+\s+\S+\s+\S+\s+(sky130_fd_pr__([np]fet)_01v8)\s} $line -> instance drain model type]} {
+        if {![regexp -nocase {^(x\S+)\s+(\S+)\s+\S+\s+\S+\s+\S+\s+(sky130_fd_pr__\S*fet\S*)\s} $line -> instance drain model]} {
             continue
         }
         set instance [string tolower $instance]
         set model [string tolower $model]
+        if {[catch {table::device_type $model} type]} {
+            fail "$deck: $type"
+        }
         set w [instance_parameter $line w]
         set l [instance_parameter $line l]
         if {![dict exists $feeds [string tolower $drain]]} {
@@ -292,8 +295,15 @@ proc convert_res {deck raw table} {
 proc convert_pairs {deck raws table} {
     set lines [deck_lines $deck]
     set text [join $lines \n]
-    if {![regexp {sky130_fd_pr__([np]fet)_01v8} $text -> type]} {
-        fail "$deck: no nfet_01v8 or pfet_01v8"
+    set models [lsort -unique [string tolower [regexp -all -inline -nocase {sky130_fd_pr__\w*fet\w*} $text]]]
+    if {![llength $models]} {
+        fail "$deck: no transistor of the kit"
+    }
+    if {[llength $models] > 1} {
+        fail "$deck: one transistor model expected, found [join $models {, }]"
+    }
+    if {[catch {table::device_type [lindex $models 0]} type]} {
+        fail "$deck: $type"
     }
     if {![regexp -nocase {i\s*=\s*([0-9.eE+-]+)\*exp\(v\(ctl\)\)} $text -> scale]} {
         fail "$deck: no current source of the form i = SCALE*exp(v(ctl))"

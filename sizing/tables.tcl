@@ -5,6 +5,11 @@ namespace eval table {
         pairs {type W_um L_um pair id_A vgs_a_V vgs_b_V}
     }
     variable text_columns {type section device}
+    variable device_types {
+        sky130_fd_pr__nfet_01v8     nfet
+        sky130_fd_pr__nfet_01v8_lvt nfet_lvt
+        sky130_fd_pr__pfet_01v8     pfet
+    }
 }
 
 proc table::columns {kind} {
@@ -13,6 +18,23 @@ proc table::columns {kind} {
         error "unknown table kind '$kind'"
     }
     return [dict get $layout $kind]
+}
+
+# DEVICE TYPES
+# The tables and sizing/devices.tcl name a transistor by its type, not by
+# the kit's model.
+proc table::device_type {model} {
+    variable device_types
+    set model [string tolower $model]
+    if {![dict exists $device_types $model]} {
+        error "model $model has no type name, add it to table::device_types"
+    }
+    return [dict get $device_types $model]
+}
+
+proc table::transistor_types {} {
+    variable device_types
+    return [dict values $device_types]
 }
 
 # WRITE

@@ -1,4 +1,4 @@
-* gm/ID sweep of nfet_01v8 and pfet_01v8, section ss at -20 C
+* gm/ID sweep of nfet_01v8, nfet_01v8_lvt and pfet_01v8, section ss at -20 C
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ss
 .temp -20
 
@@ -28,6 +28,20 @@ xn_8 dn_8 g 0 0 sky130_fd_pr__nfet_01v8 w=5 l=8 nf=1 ad=1.45 as=1.45 pd=10.58 ps
 vn_16 dn dn_16 0
 xn_16 dn_16 g 0 0 sky130_fd_pr__nfet_01v8 w=5 l=16 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
+* LOW-VT NFET, W 5 um
+vl_0p5 dn dl_0p5 0
+xl_0p5 dl_0p5 g 0 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+vl_1 dn dl_1 0
+xl_1 dl_1 g 0 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+vl_2 dn dl_2 0
+xl_2 dl_2 g 0 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+vl_4 dn dl_4 0
+xl_4 dl_4 g 0 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=4 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+vl_8 dn dl_8 0
+xl_8 dl_8 g 0 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=8 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+vl_16 dn dl_16 0
+xl_16 dl_16 g 0 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=16 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
 * PFET, W 5 um
 vp_0p5 dp dp_0p5 0
 xp_0p5 dp_0p5 gp 0 0 sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -51,6 +65,12 @@ save i(vn_2) @m.xn_2.msky130_fd_pr__nfet_01v8[gm] @m.xn_2.msky130_fd_pr__nfet_01
 save i(vn_4) @m.xn_4.msky130_fd_pr__nfet_01v8[gm] @m.xn_4.msky130_fd_pr__nfet_01v8[gds] @m.xn_4.msky130_fd_pr__nfet_01v8[cgg]
 save i(vn_8) @m.xn_8.msky130_fd_pr__nfet_01v8[gm] @m.xn_8.msky130_fd_pr__nfet_01v8[gds] @m.xn_8.msky130_fd_pr__nfet_01v8[cgg]
 save i(vn_16) @m.xn_16.msky130_fd_pr__nfet_01v8[gm] @m.xn_16.msky130_fd_pr__nfet_01v8[gds] @m.xn_16.msky130_fd_pr__nfet_01v8[cgg]
+save i(vl_0p5) @m.xl_0p5.msky130_fd_pr__nfet_01v8_lvt[gm] @m.xl_0p5.msky130_fd_pr__nfet_01v8_lvt[gds] @m.xl_0p5.msky130_fd_pr__nfet_01v8_lvt[cgg]
+save i(vl_1) @m.xl_1.msky130_fd_pr__nfet_01v8_lvt[gm] @m.xl_1.msky130_fd_pr__nfet_01v8_lvt[gds] @m.xl_1.msky130_fd_pr__nfet_01v8_lvt[cgg]
+save i(vl_2) @m.xl_2.msky130_fd_pr__nfet_01v8_lvt[gm] @m.xl_2.msky130_fd_pr__nfet_01v8_lvt[gds] @m.xl_2.msky130_fd_pr__nfet_01v8_lvt[cgg]
+save i(vl_4) @m.xl_4.msky130_fd_pr__nfet_01v8_lvt[gm] @m.xl_4.msky130_fd_pr__nfet_01v8_lvt[gds] @m.xl_4.msky130_fd_pr__nfet_01v8_lvt[cgg]
+save i(vl_8) @m.xl_8.msky130_fd_pr__nfet_01v8_lvt[gm] @m.xl_8.msky130_fd_pr__nfet_01v8_lvt[gds] @m.xl_8.msky130_fd_pr__nfet_01v8_lvt[cgg]
+save i(vl_16) @m.xl_16.msky130_fd_pr__nfet_01v8_lvt[gm] @m.xl_16.msky130_fd_pr__nfet_01v8_lvt[gds] @m.xl_16.msky130_fd_pr__nfet_01v8_lvt[cgg]
 save i(vp_0p5) @m.xp_0p5.msky130_fd_pr__pfet_01v8[gm] @m.xp_0p5.msky130_fd_pr__pfet_01v8[gds] @m.xp_0p5.msky130_fd_pr__pfet_01v8[cgg]
 save i(vp_1) @m.xp_1.msky130_fd_pr__pfet_01v8[gm] @m.xp_1.msky130_fd_pr__pfet_01v8[gds] @m.xp_1.msky130_fd_pr__pfet_01v8[cgg]
 save i(vp_2) @m.xp_2.msky130_fd_pr__pfet_01v8[gm] @m.xp_2.msky130_fd_pr__pfet_01v8[gds] @m.xp_2.msky130_fd_pr__pfet_01v8[cgg]

@@ -20,10 +20,11 @@ near "W/L and IC invert" [ekv::inversion 1e-6 0.4e-6 [expr {[ekv::aspect 1e-6 0.
 # KNOWN CURVES
 # Written by tests/cases/ekv_known.tcl with these n and Ispec_sq
 set known {
-    {nfet tt  27 0.5 1.3  0.4e-6}
-    {nfet tt  27 4   1.3  0.4e-6}
-    {nfet ss -20 4   1.35 0.3e-6}
-    {pfet tt  27 4   1.25 0.12e-6}
+    {nfet     tt  27 0.5 1.3  0.4e-6}
+    {nfet     tt  27 4   1.3  0.4e-6}
+    {nfet     ss -20 4   1.35 0.3e-6}
+    {pfet     tt  27 4   1.25 0.12e-6}
+    {nfet_lvt tt  27 4   1.21 0.56e-6}
 }
 set curves [size::read_curves [file join $testing::cases ekv_known_mos.tsv]]
 foreach entry $known {

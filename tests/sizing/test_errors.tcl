@@ -12,7 +12,8 @@ set cases [list \
     [file join $testing::cases ekv_bad_text.tsv]:4 "gm_S 'abc' is not a finite number" \
     [file join $testing::cases ekv_bad_columns.tsv]:4 "9 fields, expected 10" \
     [file join $testing::cases ekv_bad_header.tsv]:2 "header is" \
-    [file join $testing::cases ekv_short.tsv] "has 10 points, at least 40 needed"]
+    [file join $testing::cases ekv_short.tsv] "has 10 points, at least 40 needed" \
+    [file join $testing::cases ekv_bad_type.tsv]:3 "type 'nfet_01v8_lvt' is not one of nfet, nfet_lvt, pfet"]
 
 foreach {where message} $cases {
     set path [lindex [split $where :] 0]

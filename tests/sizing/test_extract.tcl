@@ -20,6 +20,10 @@ near "A_beta from known pairs" [dict get $result a_beta] 0.01 0.02
 near "sigma VT at W 2 L 2" [dict get $result sizes {2 2} vt] 2e-3 0.01
 near "sigma VT at W 8 L 8" [dict get $result sizes {8 8} vt] 0.5e-3 0.01
 
+lassign [size::read_pairs [file join $testing::cases ekv_known_pairs_lvt.tsv]] type result
+equal "low-VT pair table type" $type nfet_lvt
+near "A_VT from known low-VT pairs" [dict get $result a_vt] 5.5e-3 0.01
+
 # A pair with only a VT step moves VGS equally at both levels
 set readings {
     {2e-8 0.301 0.300} {2.2e-8 0.3035 0.3025} {5e-6 0.801 0.800} {5.5e-6 0.821 0.820}

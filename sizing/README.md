@@ -16,11 +16,13 @@ We size every transistor of the bias generator on its inversion coefficient (IC)
 
 | deck | section | temperature | content |
 | --- | --- | --- | --- |
-| `mos_tt`, `mos_ss`, `mos_ff` | tt, ss, ff | 27, -20, 85 C | nfet_01v8 and pfet_01v8, W 5 um, six lengths, VGS 0 to 1.8 V in 5 mV steps at \|VDS\| 0.9 V, bulk at source |
+| `mos_tt`, `mos_ss`, `mos_ff` | tt, ss, ff | 27, -20, 85 C | nfet_01v8, nfet_01v8_lvt and pfet_01v8, W 5 um, L 0.5 to 16 um in six steps, VGS 0 to 1.8 V in 5 mV steps at \|VDS\| 0.9 V, bulk at source |
 | `res_tt`, `res_ll`, `res_hh` | tt, ll, hh | -20 to 85 C | res_high_po_0p69 and _0p35, six lengths, 0.1 V across |
-| `mm_nfet`, `mm_pfet` | tt_mm | 27 C | 100 diode-connected pairs at each of three sizes, read at two low and two high currents |
+| `mm_nfet`, `mm_nfet_lvt`, `mm_pfet` | tt_mm | 27 C | 100 diode-connected pairs at W = L = 2, 4 and 8 um, read at two low and two high currents |
 
 The transistor decks reach L = 16 um because the sink main lands between 8 and 16 um. They lower gmin, because the default adds 0.9 pA across each junction and bends gm/ID well inside weak inversion. gm, gds and Cgg come from the BSIM4 instance inside each subcircuit (`@m.xn_4.msky130_fd_pr__nfet_01v8[gm]`).
+
+The run folder's `.spiceinit` turns off the kit's BSIM4 parameter check, so a new size must be run once with the check on before it goes into a deck. nfet_01v8 at W 0.42 um and L 20 um, for example, fails it at ss. Every size in the decks passes it in its own section, and at ff a few bins only warn of a slightly negative Eta0.
 
 Resistor corners use the ll and hh sections at the corner temperature, since resistor models do not depend on the transistor corner. The locked corners themselves are read from `signoff/housekeeping_bias.limits.toml`.
 
@@ -31,11 +33,13 @@ For each device type, length and transistor corner:
 - n solves gm/ID = 1/(n UT (q + 1)) at the peak of gm/ID. Once Ispec is known, the peak is taken at IC of 0.001 and above, because the pfet model keeps rising in a tail of a few picoamperes that no bias here reaches.
 - Ispec is the least-squares fit of ln(gm/ID) against the EKV curve over IC 0.01 to 30. The two steps alternate until they settle.
 
-The nfet follows EKV to within about 7 % rms. The pfet does not: its gm/ID falls early in weak inversion and flattens near 17 /V in moderate inversion, so its residual is up to twice that of the nfet and its fitted n varies more between corners.
+The nfet follows EKV to within about 7 % rms. The pfet does not: its gm/ID falls early in weak inversion and flattens near 17 /V in moderate inversion, so its residual is up to twice that of the nfet and its fitted n varies more between corners. The nfet_lvt fits as well as the nfet. Its n falls from 1.40 at L 0.5 um to 1.21 at 4 um and above, where it is flat.
 
 ## Mismatch
 
 The Pelgrom coefficients are per device, sigma(VT) = A_VT/sqrt(WL), so a pair differs by sqrt(2) times that. Each pair gives dVT and dbeta/beta from its VGS difference at the two current levels, with ID/gm taken from the VGS step between the two close currents of each level. The kit draws mismatch on VT only, so A_beta comes out close to zero and is the residue of the extraction, not a property of the process.
+
+The kit's own A_VT (sw_mm_vth0) is 3.356, 5.456 and 5.856 mV um for nfet, nfet_lvt and pfet. The kit scales the nfet term up at small W and L, so the nfet extracts higher, near 3.9 mV um. The other two carry it as given, so they land on the kit's figure within the scatter of 100 pairs, whose standard deviation is about 6 % from one seed to the next. The nfet_lvt also reads about 1 % low, because the diode connection moves the drain with the gate and DIBL takes up part of the VT step.
 
 ## Roles
 
@@ -62,4 +66,6 @@ Every table is tab separated, with `#` comment lines and a header line.
 | `mm_*.tsv` | type W_um L_um pair id_A vgs_a_V vgs_b_V |
 | `devices.tsv` | role type W_um L_um IC gm_over_id vdsat_mV area_um2 cgg_fF |
 
-For pfets, VGS and ID are magnitudes. A missing, empty or malformed table stops the script with the file and line in the message and a non-zero exit.
+The type column is `nfet`, `nfet_lvt` or `pfet`, for the kit's nfet_01v8, nfet_01v8_lvt and pfet_01v8, and a role in `devices.tcl` names its type the same way. For pfets, VGS and ID are magnitudes. A missing, empty or malformed table, or a row of another type, stops the script with the file and line in the message and a non-zero exit.
+
+A new transistor type needs its model in `table::device_types` (`tables.tcl`), a sweep in every `mos_*` deck and a mismatch deck of its own. The script refuses a table folder that lacks the mismatch table of any type or its sweep at any locked corner.
