@@ -14,6 +14,7 @@ module housekeeping_bias_model #(
   parameter real I_SINK3     = 0.998e-6,
   parameter real I_SOURCE0   = 0.998e-6,
   parameter real I_SOURCE1   = 0.998e-6,
+  parameter real I_PTAT      = 0.998e-6,   // A, the trimmed PTAT source
   parameter real V_NREF      = 0.574,      // V
   parameter real V_PREF      = 0.653,
   parameter real V_NCAS      = 0.730,
@@ -49,13 +50,15 @@ module housekeeping_bias_model #(
   // SUPPLY CURRENT AND POWER-DOWN
   parameter real I_ACTIVE    = 7.22e-6,    // A, avdd awake, sources included
   parameter real I_POWERDOWN = 0.095e-9,   // A, avdd with every line clamped
-  parameter real I_CLAMPED   = -0.004e-9   // A, a clamped sink read at atest
+  parameter real I_CLAMPED   = -0.004e-9,  // A, a clamped sink read at atest
+  parameter real I_PTAT_CLAMPED = I_CLAMPED  // A, the clamped PTAT source read at atest
 ) (
   input  logic pd,
   input  logic tpd,
-  input  logic tsel0, tsel1, tsel2, tsel3, tsel4, tsel5,
+  input  logic tsel0, tsel1, tsel2, tsel3, tsel4, tsel5, tsel6,
   output real  isnk0, isnk1, isnk2, isnk3,
   output real  isrc0, isrc1,
+  output real  iptat,
   output real  atest,
   output real  iavdd
 );
@@ -72,6 +75,7 @@ module housekeeping_bias_model #(
   real kick, copy;
   real cap_nref, cap_pref, cap_nbias;
   real sink0, sink1, sink2, sink3, source0, source1;
+  real ptat;
   logic awake = 1'b0;
 
   // Exponential law of a copy against its gate, limited to what the kick
@@ -173,9 +177,14 @@ module housekeeping_bias_model #(
     source1 = awake ? I_SOURCE1 / I_BRANCH * copy : 0.0;
   end
 
+  // PTAT SOURCE
+  // Held at its steady current whenever the lines are awake. Its own
+  // wake-up is not modelled yet.
+  always @* ptat = awake ? I_PTAT : 0.0;
+
   // TEST MUX
-  // The selected output leaves its pin for atest. In power-down only a
-  // clamped sink's leakage reaches atest.
+  // The selected output leaves its pin for atest. In power-down only the
+  // leakage of a clamped sink or of the clamped PTAT source reaches atest.
   always @* begin
     isnk0 = tsel0 ? 0.0 : sink0;
     isnk1 = tsel1 ? 0.0 : sink1;
@@ -183,11 +192,12 @@ module housekeeping_bias_model #(
     isnk3 = tsel3 ? 0.0 : sink3;
     isrc0 = tsel4 ? 0.0 : source0;
     isrc1 = tsel5 ? 0.0 : source1;
+    iptat = tsel6 ? 0.0 : ptat;
     if (!awake)
-      atest = (tsel0 || tsel1 || tsel2 || tsel3) ? I_CLAMPED : 0.0;
+      atest = ((tsel0 || tsel1 || tsel2 || tsel3) ? I_CLAMPED : 0.0) + (tsel6 ? I_PTAT_CLAMPED : 0.0);
     else
       atest = (tsel0 ? sink0 : 0.0) + (tsel1 ? sink1 : 0.0) + (tsel2 ? sink2 : 0.0) + (tsel3 ? sink3 : 0.0)
-            + (tsel4 ? source0 : 0.0) + (tsel5 ? source1 : 0.0);
+            + (tsel4 ? source0 : 0.0) + (tsel5 ? source1 : 0.0) + (tsel6 ? ptat : 0.0);
   end
 
   // SUPPLY CURRENT

@@ -47,13 +47,18 @@ $(RTL_BUILD)/test_sequencer_cosim.vvp: $(RTL_COSIM) $(RTL_SOURCES) | $(RTL_BUILD
 	$(IVERILOG) -s test_sequencer_cosim -o $@ $^
 
 # The decks name their files through $ROOT and $PDK_ROOT, which are filled
-# in here. The deck includes a filled-in copy of the subcircuit, so that its
-# vvp path is resolved too.
+# in here. The deck includes a filled-in copy of the subcircuit, whose vvp
+# path is moved to this BUILD's image, so that the smoke test runs the
+# sequencer it has just compiled.
 rtl-cosim-smoke: $(RTL_BUILD)/test_sequencer_cosim.vvp
 	@test -n "$$PDK_ROOT" || { echo "rtl-cosim-smoke: PDK_ROOT is not set"; exit 1; }
+	python3 tests/rtl/test_check_cosim_smoke.py
 	rm -rf $(RTL_SMOKE) && mkdir -p $(RTL_SMOKE)
 	cp tests/rtl/.spiceinit $(RTL_SMOKE)/
-	sed -e 's|$$ROOT|$(ROOT)|g' benches/include/sequencer.spice > $(RTL_SMOKE)/sequencer.spice
+	sed -e 's|$$ROOT/build/rtl/|$(abspath $(RTL_BUILD))/|' -e 's|$$ROOT|$(ROOT)|g' \
+	    benches/include/sequencer.spice > $(RTL_SMOKE)/sequencer.spice
+	grep -q '$(abspath $(RTL_BUILD))/test_sequencer_cosim.vvp' $(RTL_SMOKE)/sequencer.spice \
+	  || { echo "rtl-cosim-smoke: benches/include/sequencer.spice names no build/rtl image"; exit 1; }
 	sed -e 's|$$ROOT/benches/include/sequencer.spice|$(abspath $(RTL_SMOKE))/sequencer.spice|' \
 	    -e 's|$$ROOT|$(ROOT)|g' -e "s|\$$PDK_ROOT|$$PDK_ROOT|g" \
 	    tests/rtl/cosim_smoke.sp > $(RTL_SMOKE)/cosim_smoke.sp
@@ -61,8 +66,10 @@ rtl-cosim-smoke: $(RTL_BUILD)/test_sequencer_cosim.vvp
 	python3 tests/rtl/check_cosim_smoke.py $(RTL_SMOKE)/ngspice.log --dvdd $(SMOKE_DVDD)
 
 # PLACE AND ROUTE
+FLOW_BUILD := $(abspath $(BUILD)/flow)
+
 rtl-flow:
-	flow/run.sh
+	FLOW_WORK=$(FLOW_BUILD) flow/run.sh
 
 # ROUTED NETLIST
 # The routed sequencer as kit cells, for benches that need its transistors.
@@ -72,8 +79,8 @@ RTL_ROUTED := $(RTL_BUILD)/test_sequencer_routed.spice
 rtl-netlist: $(RTL_ROUTED)
 
 $(RTL_ROUTED): $(RTL_SOURCES) flow/config.mk flow/constraint.sdc flow/run.sh | $(RTL_BUILD)
-	flow/run.sh
+	FLOW_WORK=$(FLOW_BUILD) flow/run.sh
 	sed -e 's/\\\[/_/g; s/\\\]/_/g; s/\[/_/g; s/\]/_/g; s/\$$/_/g' \
-	  $(BUILD)/flow/results/sky130hd/test_sequencer/base/6_final.cdl > $@.tmp
+	  $(FLOW_BUILD)/results/sky130hd/test_sequencer/base/6_final.cdl > $@.tmp
 	grep -q '^\.SUBCKT test_sequencer ' $@.tmp || { echo "rtl-netlist: no test_sequencer in the CDL"; rm -f $@.tmp; exit 1; }
 	mv $@.tmp $@

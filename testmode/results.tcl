@@ -18,6 +18,25 @@ namespace eval results {
         test_pin_match         %
         test_powerdown_step    nA
     }
+
+    # Figures that no row holds, as BENCH.NAME with their unit and a row of
+    # the same bench. They are read from the logs of that row's runs, so
+    # they carry its corners and its netlist.
+    variable figures {
+        operating.i_ptat_ua      uA output_current_corners
+        testpin.atest_pd_ptat_na nA test_powerdown_step
+    }
+}
+
+# Every row of a results table with its unit, figures included
+proc results::units {} {
+    variable needed
+    variable figures
+    set units $needed
+    foreach {name unit row} $figures {
+        dict set units $name $unit
+    }
+    return $units
 }
 
 proc results::fail {message} {

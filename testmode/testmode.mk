@@ -24,4 +24,4 @@ testmode-table:
 	tclsh testmode/collect_results.tcl -run $(RUN) -out $(TESTMODE_TABLE)
 
 testmode-test:
-	tclsh tests/testmode/run.tcl
+	tclsh tests/testmode/run.tcl $(TESTMODE_BUILD)/test

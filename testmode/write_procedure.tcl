@@ -9,18 +9,22 @@ namespace eval procedure {
     variable force_v 0.6        ;# V on atest, as benches/testpin.sp forces it
     variable wake_margin 2.0    ;# times the worst wake-up, then whole microseconds
     variable powerdown_row test_powerdown_step
+    variable ptat_row operating.i_ptat_ua
+    variable ptat_powerdown_row testpin.atest_pd_ptat_na
 
     # STEPS
-    # Strobe by strobe as rtl/test_sequencer.sv steps: tsel bits 5 to 0.
+    # Strobe by strobe as rtl/test_sequencer.sv steps: tsel bits 6 to 0.
     variable steps {
-        {1 isnk0 000001 0 0 output}
-        {2 isnk1 000010 0 0 output}
-        {3 isnk2 000100 0 0 output}
-        {4 isnk3 001000 0 0 output}
-        {5 isrc0 010000 0 0 output}
-        {6 isrc1 100000 0 0 output}
-        {7 isnk0 000001 1 0 powerdown}
-        {8 none  000000 0 1 none}
+        {1  isnk0 0000001 0 0 output}
+        {2  isnk1 0000010 0 0 output}
+        {3  isnk2 0000100 0 0 output}
+        {4  isnk3 0001000 0 0 output}
+        {5  isrc0 0010000 0 0 output}
+        {6  isrc1 0100000 0 0 output}
+        {7  iptat 1000000 0 0 ptat}
+        {8  isnk0 0000001 1 0 powerdown}
+        {9  iptat 1000000 1 0 powerdown}
+        {10 none  0000000 0 1 none}
     }
 }
 
@@ -119,7 +123,7 @@ proc procedure::extremes {path table rows unit} {
 
 proc procedure::require_corners {path table row} {
     variable corners
-    set found [lmap record [results::rows $path $table $row [dict get $results::needed $row]] {
+    set found [lmap record [results::rows $path $table $row [dict get [results::units] $row]] {
         dict get $record where
     }]
     foreach corner $corners {
@@ -146,11 +150,13 @@ proc procedure::label {record} {
 proc procedure::windows {path table config} {
     variable wake_margin
     variable powerdown_row
+    variable ptat_row
+    variable ptat_powerdown_row
 
-    foreach {row unit} $results::needed {
+    foreach {row unit} [results::units] {
         results::rows $path $table $row $unit
     }
-    foreach row {output_current_corners wake_time test_pin_match test_powerdown_step} {
+    foreach row [list output_current_corners wake_time test_pin_match $powerdown_row $ptat_row $ptat_powerdown_row] {
         require_corners $path $table $row
     }
     if {"tt" ni [lmap record [results::rows $path $table output_current_typical uA] {dict get $record where}]} {
@@ -175,14 +181,20 @@ proc procedure::windows {path table config} {
     set low [expr {[dict get $least value] * (1.0 - $widening) * 1e-6}]
     set high [expr {[dict get $greatest value] * (1.0 + $widening) * 1e-6}]
 
-    # Power-down step
-    lassign [limit $config $powerdown_row] limit limit_file
-    lassign [extremes $path $table $powerdown_row nA] lowest highest
-    set powerdown [expr {abs([dict get $lowest value]) > abs([dict get $highest value]) ? $lowest : $highest}]
-    if {abs([dict get $powerdown value]) > $limit} {
-        results::fail [format "%s:%d: %s reads %g nA, outside its own window of +/- %g nA" \
-            $path [dict get $powerdown line] $powerdown_row [dict get $powerdown value] $limit]
+    # PTAT source, widened as the other outputs
+    lassign [extremes $path $table $ptat_row uA] ptat_least ptat_greatest
+    if {[dict get $ptat_least value] <= 0} {
+        results::fail "$path:[dict get $ptat_least line]: $ptat_row [dict get $ptat_least value] uA is not positive"
     }
+    set ptat_low [expr {[dict get $ptat_least value] * (1.0 - $widening) * 1e-6}]
+    set ptat_high [expr {[dict get $ptat_greatest value] * (1.0 + $widening) * 1e-6}]
+
+    # Power-down steps
+    # Both are held to the limit of the first, and each reading must lie
+    # inside it.
+    lassign [limit $config $powerdown_row] limit limit_file
+    set powerdown [worst_reading $path $table $powerdown_row $limit]
+    set ptat_powerdown [worst_reading $path $table $ptat_powerdown_row $limit]
 
     set worst_wake [lindex [extremes $path $table wake_time us] 1]
     if {[dict get $worst_wake value] <= 0} {
@@ -193,7 +205,20 @@ proc procedure::windows {path table config} {
     return [dict create \
         least $least greatest $greatest worst_pair $worst_pair mismatch $mismatch \
         worst_pin $worst_pin widening $widening low $low high $high \
-        limit $limit limit_file $limit_file powerdown $powerdown worst_wake $worst_wake wait $wait]
+        ptat_least $ptat_least ptat_greatest $ptat_greatest ptat_low $ptat_low ptat_high $ptat_high \
+        limit $limit limit_file $limit_file powerdown $powerdown ptat_powerdown $ptat_powerdown \
+        worst_wake $worst_wake wait $wait]
+}
+
+# The reading of a row farthest from zero, which must lie within the limit
+proc procedure::worst_reading {path table row limit} {
+    lassign [extremes $path $table $row nA] lowest highest
+    set worst [expr {abs([dict get $lowest value]) > abs([dict get $highest value]) ? $lowest : $highest}]
+    if {abs([dict get $worst value]) > $limit} {
+        results::fail [format "%s:%d: %s reads %g nA, outside its own window of +/- %g nA" \
+            $path [dict get $worst line] $row [dict get $worst value] $limit]
+    }
+    return $worst
 }
 
 # OUTPUT
@@ -216,6 +241,12 @@ proc procedure::write_files {out table_path run windows} {
                 set pin atest
                 set bounds [list [format %.10g $low] [format %.10g $high]]
                 set shown [list [format "%.6f uA" [expr {$low * 1e6}]] [format "%.6f uA" [expr {$high * 1e6}]]]
+                set selects $select
+            }
+            ptat {
+                set pin atest
+                set bounds [list [format %.10g $ptat_low] [format %.10g $ptat_high]]
+                set shown [list [format "%.6f uA" [expr {$ptat_low * 1e6}]] [format "%.6f uA" [expr {$ptat_high * 1e6}]]]
                 set selects $select
             }
             powerdown {
@@ -263,8 +294,14 @@ proc procedure::write_files {out table_path run windows} {
         [format "  Test pin %g %% (%s)." [dict get $worst_pin value] [label $worst_pin]] \
         [format "  Low = least x (1 - %.4f %%), high = greatest x (1 + %.4f %%)." \
             [expr {$widening * 100}] [expr {$widening * 100}]] \
-        [format "  Power-down step 0 +/- %g nA, the limit of test_powerdown_step in %s (worst reading %g nA at %s)." \
-            $limit [relative $limit_file] [dict get $powerdown value] [dict get $powerdown where]] \
+        [format "  PTAT current %g uA (%s) to %g uA (%s), widened as the other outputs to %.6f to %.6f uA." \
+            [dict get $ptat_least value] [label $ptat_least] [dict get $ptat_greatest value] [label $ptat_greatest] \
+            [expr {$ptat_low * 1e6}] [expr {$ptat_high * 1e6}]] \
+        [format "  Power-down steps 0 +/- %g nA, the limit of test_powerdown_step in %s." \
+            $limit [relative $limit_file]] \
+        [format "  Worst readings %g nA at %s with isnk0 selected and %g nA at %s with iptat selected." \
+            [dict get $powerdown value] [dict get $powerdown where] \
+            [dict get $ptat_powerdown value] [dict get $ptat_powerdown where]] \
         [format "  Wait %g x %g us (%s), rounded up to %d us. Strobe 1 follows the release of pd and needs it, and the later steps take the same wait." \
             $wake_margin [dict get $worst_wake value] [label $worst_wake] $wait]
 
@@ -296,8 +333,9 @@ proc procedure::main {arguments} {
     set windows [windows $path $table $config]
     set run "[dict get $header configuration] at commit [dict get $header commit]"
     write_files [dict get $options -out] $path $run $windows
-    puts [format "write_procedure: %s, windows %.6f to %.6f uA, power-down +/- %g nA, wait %d us, to %s" \
+    puts [format "write_procedure: %s, windows %.6f to %.6f uA, iptat %.6f to %.6f uA, power-down +/- %g nA, wait %d us, to %s" \
         $run [expr {[dict get $windows low] * 1e6}] [expr {[dict get $windows high] * 1e6}] \
+        [expr {[dict get $windows ptat_low] * 1e6}] [expr {[dict get $windows ptat_high] * 1e6}] \
         [dict get $windows limit] [dict get $windows wait] [dict get $options -out]]
 }
 

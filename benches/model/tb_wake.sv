@@ -18,7 +18,7 @@ module tb_wake;
 
   housekeeping_bias_model #(`MODEL_PARAMETERS) dut (
     .pd(pd), .tpd(1'b0),
-    .tsel0(1'b0), .tsel1(1'b0), .tsel2(1'b0), .tsel3(1'b0), .tsel4(1'b0), .tsel5(1'b0),
+    .tsel0(1'b0), .tsel1(1'b0), .tsel2(1'b0), .tsel3(1'b0), .tsel4(1'b0), .tsel5(1'b0), .tsel6(1'b0),
     .isnk0(isnk0), .isnk1(isnk1), .isnk2(isnk2), .isnk3(isnk3), .isrc0(isrc0), .isrc1(isrc1),
     .atest(atest), .iavdd(iavdd)
   );

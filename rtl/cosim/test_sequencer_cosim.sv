@@ -3,15 +3,15 @@
 
 module test_sequencer_cosim (
   input  logic [1:0] inputs,   // {test_en, strobe}
-  output logic [7:0] outputs   // {done, tpd, tsel[5:0]}
+  output logic [8:0] outputs   // {done, tpd, tsel[6:0]}
 );
 
   test_sequencer sequencer (
     .strobe  (inputs[0]),
     .test_en (inputs[1]),
-    .tsel    (outputs[5:0]),
-    .tpd     (outputs[6]),
-    .done    (outputs[7])
+    .tsel    (outputs[6:0]),
+    .tpd     (outputs[7]),
+    .done    (outputs[8])
   );
 
 endmodule

@@ -3,18 +3,20 @@ import argparse
 import re
 import sys
 
-OUTPUTS = ["tsel0", "tsel1", "tsel2", "tsel3", "tsel4", "tsel5", "tpd", "done"]
-LAST_STEP = 8
+OUTPUTS = ["tsel0", "tsel1", "tsel2", "tsel3", "tsel4", "tsel5", "tsel6", "tpd", "done"]
+LAST_STEP = 11  # one strobe after done
 
 
 def expected_high(step):
     """Outputs that must be high after the given number of strobes."""
     if step == 0:
         return set()
-    if step <= 6:
+    if step <= 7:
         return {f"tsel{step - 1}"}
-    if step == 7:
+    if step == 8:
         return {"tsel0", "tpd"}
+    if step == 9:
+        return {"tsel6", "tpd"}
     return {"done"}
 
 

@@ -15,15 +15,18 @@ module model_checker #(
   input logic done,
   input real  isnk0, isnk1, isnk2, isnk3,
   input real  isrc0, isrc1,
+  input real  iptat,
   input real  atest,
-  input real  nominal [6],   // the model's output currents, in tsel order
-  input real  clamped        // the model's clamped sink at atest
+  input real  nominal [7],   // the model's output currents, in tsel order
+  input real  clamped,       // the model's clamped sink at atest
+  input real  clamped_ptat   // the model's clamped PTAT source at atest
 );
 
-  localparam int OUTPUTS         = 6;
-  localparam int POWER_DOWN_STEP = 7;
-  localparam int LAST_STEP       = 8;
-  localparam int SETTLED_SLOT    = 9;  // coverage of done with the model settled again
+  localparam int OUTPUTS         = 7;
+  localparam int POWER_DOWN_STEP = 8;   // isnk0 selected
+  localparam int PTAT_DOWN_STEP  = 9;   // iptat selected
+  localparam int LAST_STEP       = 10;
+  localparam int SETTLED_SLOT    = 11;  // coverage of done with the model settled again
 
   int          checks;
   int          failures;
@@ -50,7 +53,8 @@ module model_checker #(
       2: return "isnk2";
       3: return "isnk3";
       4: return "isrc0";
-      default: return "isrc1";
+      5: return "isrc1";
+      default: return "iptat";
     endcase
   endfunction
 
@@ -61,7 +65,8 @@ module model_checker #(
       2: return isnk2;
       3: return isnk3;
       4: return isrc0;
-      default: return isrc1;
+      5: return isrc1;
+      default: return iptat;
     endcase
   endfunction
 
@@ -129,19 +134,23 @@ module model_checker #(
           expect_empty(label(index), pin(index));
         else
           expect_near(label(index), pin(index), record[index], TOLERANCE);
-    end else if (steps == POWER_DOWN_STEP) begin
+    end else if (steps == POWER_DOWN_STEP || steps == PTAT_DOWN_STEP) begin
       checks++;
-      if (atest != clamped) begin
+      if (steps == POWER_DOWN_STEP && atest != clamped) begin
         failures++;
         $display("FAIL %s t=%0t step %0d: atest = %e A, expected the clamped sink %e A",
                  NAME, $realtime, steps, atest, clamped);
+      end else if (steps == PTAT_DOWN_STEP && atest != clamped_ptat) begin
+        failures++;
+        $display("FAIL %s t=%0t step %0d: atest = %e A, expected the clamped PTAT source %e A",
+                 NAME, $realtime, steps, atest, clamped_ptat);
       end
       expect_empty("atest", atest);
       for (int index = 0; index < OUTPUTS; index++)
         expect_empty(label(index), pin(index));
     end else begin
       // Nothing is selected and tpd is low, so the model is waking from the
-      // power-down step. Its pins overshoot on the way, so they are held to
+      // power-down steps. Its pins overshoot on the way, so they are held to
       // the record only once it has had SETTLE_NS.
       expect_empty("atest", atest);
       if ($realtime - woke_at >= SETTLE_NS) begin

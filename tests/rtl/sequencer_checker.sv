@@ -7,12 +7,13 @@ module sequencer_checker #(
 ) (
   input logic       strobe,
   input logic       test_en,
-  input logic [5:0] tsel,
+  input logic [6:0] tsel,
   input logic       tpd,
   input logic       done
 );
 
-  localparam int unsigned LAST_STEP = 8;
+  localparam int unsigned OUTPUTS   = 7;
+  localparam int unsigned LAST_STEP = 10;
 
   int          checks;
   int          failures;
@@ -26,28 +27,30 @@ module sequencer_checker #(
       steps++;
 
   // Returns {done, tpd, tsel}.
-  function automatic logic [7:0] expected(int unsigned count);
+  function automatic logic [8:0] expected(int unsigned count);
     if (count == 0)
-      return 8'b0000_0000;
-    else if (count <= 6)
-      return 8'b0000_0001 << (count - 1);
-    else if (count == 7)
-      return 8'b0100_0001;
+      return 9'b00_0000000;
+    else if (count <= OUTPUTS)
+      return 9'b00_0000001 << (count - 1);
+    else if (count == OUTPUTS + 1)
+      return 9'b01_0000001;
+    else if (count == OUTPUTS + 2)
+      return 9'b01_1000000;
     else
-      return 8'b1000_0000;
+      return 9'b10_0000000;
   endfunction
 
   task automatic compare(input string event_name);
-    logic [7:0] want;
-    logic [7:0] got;
+    logic [8:0] want;
+    logic [8:0] got;
     want = expected(steps);
     got  = {done, tpd, tsel};
     checks++;
     if (got !== want) begin
       failures++;
       $display("FAIL %s t=%0t after %s (step %0d): done=%b tpd=%b tsel=%b, expected done=%b tpd=%b tsel=%b",
-               NAME, $realtime, event_name, steps, got[7], got[6], got[5:0],
-               want[7], want[6], want[5:0]);
+               NAME, $realtime, event_name, steps, got[8], got[7], got[6:0],
+               want[8], want[7], want[6:0]);
     end
   endtask
 

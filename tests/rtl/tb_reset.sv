@@ -11,7 +11,7 @@ module tb_reset;
   // must still be low through the test_en gating alone.
   logic       strobe  = STROBE_LEVEL;
   logic       test_en = 1'b0;
-  logic [5:0] tsel;
+  logic [6:0] tsel;
   logic       tpd;
   logic       done;
 
@@ -31,7 +31,7 @@ module tb_reset;
   always @(tsel or tpd or done)
     if ($time > 0) begin
       changes++;
-      if ({done, tpd, tsel} !== 8'b0) begin
+      if ({done, tpd, tsel} !== 9'b0) begin
         failures++;
         $display("FAIL t=%0t: outputs changed to done=%b tpd=%b tsel=%b",
                  $realtime, done, tpd, tsel);
@@ -46,7 +46,7 @@ module tb_reset;
     #(SAMPLE_NS);
     while ($realtime <= HOLD_NS) begin
       samples++;
-      if ({done, tpd, tsel} !== 8'b0) begin
+      if ({done, tpd, tsel} !== 9'b0) begin
         failures++;
         $display("FAIL t=%0t: done=%b tpd=%b tsel=%b", $realtime, done, tpd, tsel);
       end

@@ -6,20 +6,22 @@ module tb_sequencer;
   localparam real RECOVERY_NS     = 20.0;    // test_en rise to strobe edge, as guaranteed by the tester
   localparam real LATE_NS         = 5.0;     // test_en rise just after a strobe edge, the removal bound
   localparam real MODEL_SETTLE_NS = 5000.0;  // model wake to settled currents, with margin
+  localparam int  LAST_STEP       = 10;      // strobes up to done
 
   // Strobes after done that take the model through its wake from the
-  // power-down step, so that done is also checked with the model settled.
+  // power-down steps, so that done is also checked with the model settled.
   localparam int DONE_HOLD_STROBES = int'($ceil(MODEL_SETTLE_NS / PERIOD_NS));
 
   logic       strobe = 1'b0;
   logic       test_en;
-  logic [5:0] tsel;
+  logic [6:0] tsel;
   logic       tpd;
   logic       done;
   logic       model_checked = 1'b0;
+  logic [8:0] at_edge;
 
   real isnk0, isnk1, isnk2, isnk3;
-  real isrc0, isrc1;
+  real isrc0, isrc1, iptat;
   real atest;
   real iavdd;
 
@@ -47,14 +49,17 @@ module tb_sequencer;
 
   // The model runs at its typical parameters, with each output moved as a
   // mismatched sample would move it, so that a select steering the wrong
-  // output to atest reads a different current.
+  // output to atest reads a different current. The two clamped readings
+  // differ for the same reason.
   housekeeping_bias_model #(
-    .I_SINK0   (0.992e-6),
-    .I_SINK1   (1.004e-6),
-    .I_SINK2   (0.998e-6),
-    .I_SINK3   (1.009e-6),
-    .I_SOURCE0 (0.987e-6),
-    .I_SOURCE1 (1.012e-6)
+    .I_SINK0        (0.992e-6),
+    .I_SINK1        (1.004e-6),
+    .I_SINK2        (0.998e-6),
+    .I_SINK3        (1.009e-6),
+    .I_SOURCE0      (0.987e-6),
+    .I_SOURCE1      (1.012e-6),
+    .I_PTAT         (1.021e-6),
+    .I_PTAT_CLAMPED (0.013e-9)
   ) model (
     .pd    (1'b0),
     .tpd   (tpd),
@@ -64,12 +69,14 @@ module tb_sequencer;
     .tsel3 (tsel[3]),
     .tsel4 (tsel[4]),
     .tsel5 (tsel[5]),
+    .tsel6 (tsel[6]),
     .isnk0 (isnk0),
     .isnk1 (isnk1),
     .isnk2 (isnk2),
     .isnk3 (isnk3),
     .isrc0 (isrc0),
     .isrc1 (isrc1),
+    .iptat (iptat),
     .atest (atest),
     .iavdd (iavdd)
   );
@@ -90,9 +97,12 @@ module tb_sequencer;
     .isnk3   (isnk3),
     .isrc0   (isrc0),
     .isrc1   (isrc1),
+    .iptat   (iptat),
     .atest   (atest),
-    .nominal ('{model.I_SINK0, model.I_SINK1, model.I_SINK2, model.I_SINK3, model.I_SOURCE0, model.I_SOURCE1}),
-    .clamped (model.I_CLAMPED)
+    .nominal ('{model.I_SINK0, model.I_SINK1, model.I_SINK2, model.I_SINK3, model.I_SOURCE0, model.I_SOURCE1,
+                model.I_PTAT}),
+    .clamped (model.I_CLAMPED),
+    .clamped_ptat (model.I_PTAT_CLAMPED)
   );
 
   // STIMULUS TASKS
@@ -133,7 +143,25 @@ module tb_sequencer;
     #(PERIOD_NS / 2);
   endtask
 
-  task automatic expect_outputs(input logic [7:0] want, input string what);
+  // {done, tpd, tsel} after a number of strobes, written out step by step
+  // apart from the checker's reference.
+  function automatic logic [8:0] sequence_outputs(input int step);
+    case (step)
+      0:       return 9'b00_0000000;  // idle
+      1:       return 9'b00_0000001;  // isnk0
+      2:       return 9'b00_0000010;  // isnk1
+      3:       return 9'b00_0000100;  // isnk2
+      4:       return 9'b00_0001000;  // isnk3
+      5:       return 9'b00_0010000;  // isrc0
+      6:       return 9'b00_0100000;  // isrc1
+      7:       return 9'b00_1000000;  // iptat
+      8:       return 9'b01_0000001;  // power-down, isnk0
+      9:       return 9'b01_1000000;  // power-down, iptat
+      default: return 9'b10_0000000;  // done
+    endcase
+  endfunction
+
+  task automatic expect_outputs(input logic [8:0] want, input string what);
     checks++;
     if ({done, tpd, tsel} !== want) begin
       failures++;
@@ -170,62 +198,87 @@ module tb_sequencer;
     #(MODEL_SETTLE_NS);
 
     // Only this section is checked against the model. The later ones pass
-    // through the power-down step every few strobes, and the model never
+    // through the power-down steps every few strobes, and the model never
     // has time to settle between them.
     section("full sequence");
     model_checked = 1'b1;
     enable(PERIOD_NS / 2);
-    expect_outputs(8'b0000_0000, "idle");
-    for (int step = 1; step <= 10; step++)
+    expect_outputs(sequence_outputs(0), "idle");
+    for (int step = 1; step <= LAST_STEP + 2; step++) begin
       pulse();
-    expect_outputs(8'b1000_0000, "done after ten strobes");
+      expect_outputs(sequence_outputs(step), $sformatf("strobe %0d", step));
+    end
     repeat (DONE_HOLD_STROBES)
       pulse();
-    expect_outputs(8'b1000_0000, "done held while the model wakes");
+    expect_outputs(sequence_outputs(LAST_STEP), "done held while the model wakes");
     disable_low();
     model_checked = 1'b0;
-    expect_outputs(8'b0000_0000, "cleared");
+    expect_outputs(sequence_outputs(0), "cleared");
 
     section("test_en falls in every state, strobe low");
-    for (int state = 0; state <= 8; state++) begin
+    for (int state = 0; state <= LAST_STEP; state++) begin
       enable(PERIOD_NS / 2);
       repeat (state)
         pulse();
+      expect_outputs(sequence_outputs(state), $sformatf("state %0d before the fall", state));
       disable_low();
+      expect_outputs(sequence_outputs(0), "cleared during strobe low");
       enable(PERIOD_NS / 2);
       pulse();
-      expect_outputs(8'b0000_0001, "isnk0 after the clear");
+      expect_outputs(sequence_outputs(1), "isnk0 after the clear");
       disable_low();
     end
 
+    // The last pass drops test_en during a strobe after done.
     section("test_en falls in every state, strobe high");
-    for (int state = 1; state <= 9; state++) begin
+    for (int state = 1; state <= LAST_STEP + 1; state++) begin
       enable(PERIOD_NS / 2);
       repeat (state - 1)
         pulse();
       pulse_with_disable();
-      expect_outputs(8'b0000_0000, "cleared during strobe high");
+      expect_outputs(sequence_outputs(0), "cleared during strobe high");
       enable(PERIOD_NS / 2);
       pulse();
-      expect_outputs(8'b0000_0001, "isnk0 after the clear");
+      expect_outputs(sequence_outputs(1), "isnk0 after the clear");
       disable_low();
     end
 
     section("strobes while test_en is low");
     repeat (5)
       pulse();
-    expect_outputs(8'b0000_0000, "reset strobes");
+    expect_outputs(sequence_outputs(0), "reset strobes");
     enable(PERIOD_NS / 2);
     pulse();
-    expect_outputs(8'b0000_0001, "isnk0 after reset strobes");
+    expect_outputs(sequence_outputs(1), "isnk0 after reset strobes");
     disable_low();
 
     section("test_en rises one recovery time before a strobe edge");
     enable(RECOVERY_NS);
     pulse();
-    expect_outputs(8'b0000_0001, "isnk0 on the first edge");
+    expect_outputs(sequence_outputs(1), "isnk0 on the first edge");
     pulse();
-    expect_outputs(8'b0000_0010, "isnk1 on the second edge");
+    expect_outputs(sequence_outputs(2), "isnk1 on the second edge");
+    disable_low();
+
+    // Breaks both recovery and removal, so the edge may count or not. The
+    // sequencer must still hold a legal state and step on from it.
+    section("test_en rises at a strobe edge");
+    #(PERIOD_NS);
+    strobe  = 1'b1;
+    test_en = 1'b1;
+    #(PERIOD_NS / 2);
+    strobe = 1'b0;
+    #(PERIOD_NS / 2);
+    at_edge = {done, tpd, tsel};
+    checks++;
+    if (at_edge !== sequence_outputs(0) && at_edge !== sequence_outputs(1)) begin
+      failures++;
+      $display("FAIL t=%0t, edge with test_en: done=%b tpd=%b tsel=%b, expected idle or isnk0",
+               $realtime, done, tpd, tsel);
+    end
+    pulse();
+    expect_outputs(at_edge === sequence_outputs(0) ? sequence_outputs(1) : sequence_outputs(2),
+                   "one step on from the edge with test_en");
     disable_low();
 
     section("test_en rises just after a strobe edge");
@@ -235,9 +288,9 @@ module tb_sequencer;
     #(PERIOD_NS / 2 - LATE_NS);
     strobe = 1'b0;
     #(PERIOD_NS / 2);
-    expect_outputs(8'b0000_0000, "late edge not counted");
+    expect_outputs(sequence_outputs(0), "late edge not counted");
     pulse();
-    expect_outputs(8'b0000_0001, "isnk0 on the next edge");
+    expect_outputs(sequence_outputs(1), "isnk0 on the next edge");
     disable_low();
 
     finish();

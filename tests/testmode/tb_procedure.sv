@@ -4,7 +4,7 @@
 
 module tb_procedure;
 
-  localparam int  STEPS       = 8;       // strobes of rtl/test_sequencer.sv up to done
+  localparam int  STEPS       = 10;      // strobes of rtl/test_sequencer.sv up to done
   localparam int  MAX_LINES   = 32;
   localparam real SETUP_NS    = 100.0;   // pd high, test_en low
   localparam real RECOVERY_NS = 100.0;   // test_en rise to strobe 1
@@ -15,18 +15,18 @@ module tb_procedure;
   logic       strobe = 1'b0;
   logic       test_en;
   logic       pd = 1'b1;
-  logic [5:0] tsel;
+  logic [6:0] tsel;
   logic       tpd;
   logic       done;
 
-  real isnk0, isnk1, isnk2, isnk3, isrc0, isrc1, atest, iavdd;
+  real isnk0, isnk1, isnk2, isnk3, isrc0, isrc1, iptat, atest, iavdd;
 
   // PROCEDURE
   string      path, corner;
   string      fields[$];
   int         steps;
   string      step_select[1:MAX_LINES];
-  logic [5:0] step_tsel[1:MAX_LINES];
+  logic [6:0] step_tsel[1:MAX_LINES];
   logic       step_tpd[1:MAX_LINES];
   logic       step_done[1:MAX_LINES];
   logic       step_read[1:MAX_LINES];     // atest is read and judged
@@ -49,8 +49,9 @@ module tb_procedure;
     .pd    (pd),
     .tpd   (tpd),
     .tsel0 (tsel[0]), .tsel1 (tsel[1]), .tsel2 (tsel[2]), .tsel3 (tsel[3]), .tsel4 (tsel[4]), .tsel5 (tsel[5]),
+    .tsel6 (tsel[6]),
     .isnk0 (isnk0), .isnk1 (isnk1), .isnk2 (isnk2), .isnk3 (isnk3), .isrc0 (isrc0), .isrc1 (isrc1),
-    .atest (atest), .iavdd (iavdd)
+    .iptat (iptat), .atest (atest), .iavdd (iavdd)
   );
 
   // CSV FIELDS
@@ -92,7 +93,7 @@ module tb_procedure;
     int    channel, number;
     string line;
     logic  seen_columns;
-    logic [5:0] bits;
+    logic [6:0] bits;
     string rest;
 
     channel = $fopen(path, "r");
@@ -117,8 +118,8 @@ module tb_procedure;
       if (steps > MAX_LINES) $fatal(1, "%s:%0d: more than %0d steps", path, number, MAX_LINES);
       if (int_field(number, 0) != steps) $fatal(1, "%s:%0d: step %s, expected %0d", path, number, fields[0], steps);
       step_select[steps] = fields[1];
-      if (fields[2].len() != 6 || $sscanf(fields[2], "%b%s", bits, rest) != 1)
-        $fatal(1, "%s:%0d: tsel '%s' is not six bits", path, number, fields[2]);
+      if (fields[2].len() != 7 || $sscanf(fields[2], "%b%s", bits, rest) != 1)
+        $fatal(1, "%s:%0d: tsel '%s' is not seven bits", path, number, fields[2]);
       step_tsel[steps] = bits;
       step_tpd[steps] = bit_field(number, 3);
       step_done[steps] = bit_field(number, 4);

@@ -14,12 +14,15 @@ proc play {name procedure args} {
 
 lassign [play known [case testmode_known_procedure.csv] tt] code output
 check "known procedure passes the model" {$code == 0} $output
-contains "known procedure prints its summary" $output "testmode tt: 8 steps, 7 reads, 0 misses"
+contains "known procedure prints its summary" $output "testmode tt: 10 steps, 9 reads, 0 misses"
 
 foreach {name file summary miss} {
-    narrow testmode_narrow_procedure.csv "8 steps, 7 reads, 1 misses" "tt step 3 isnk2"
-    swapped testmode_swapped_procedure.csv "8 steps, 7 reads, 2 misses" "tt step 2 isnk2: tsel 000010"
-    short_wait testmode_short_wait_procedure.csv "8 steps, 7 reads, 1 misses" "tt step 1 isnk0"
+    narrow testmode_narrow_procedure.csv "10 steps, 9 reads, 1 misses" "tt step 3 isnk2"
+    narrow_ptat testmode_narrow_ptat_procedure.csv "10 steps, 9 reads, 1 misses" "tt step 7 iptat"
+    swapped testmode_swapped_procedure.csv "10 steps, 9 reads, 2 misses" "tt step 2 isnk2: tsel 0000010"
+    swapped_powerdown testmode_swapped_powerdown_procedure.csv "10 steps, 9 reads, 2 misses"
+        "tt step 8 iptat: tsel 0000001 tpd 1"
+    short_wait testmode_short_wait_procedure.csv "10 steps, 9 reads, 1 misses" "tt step 1 isnk0"
 } {
     lassign [play $name [case $file] tt] code output
     check "$name procedure fails" {$code != 0}
@@ -30,7 +33,7 @@ foreach {name file summary miss} {
 lassign [play garbled [case testmode_garbled_procedure.csv] tt] code output
 check "garbled procedure fails" {$code != 0}
 contains "garbled procedure has no closing line" $output "testmode tt: no closing line"
-contains "garbled procedure names the line" $output "testmode_garbled_procedure.csv:6: tsel '01000' is not six bits"
+contains "garbled procedure names the line" $output "testmode_garbled_procedure.csv:6: tsel '001000' is not seven bits"
 
 lassign [play missing [case testmode_missing_procedure.csv] tt] code output
 check "missing procedure fails" {$code != 0}

@@ -1,9 +1,30 @@
 # COLLECTOR
 # A hand-made run folder holds spec/values.csv with rows that the writer
-# does not read among those it does.
-set run [scratch run]
-file mkdir [file join $run spec]
-file copy [case testmode_values.csv] [file join $run spec values.csv]
+# does not read among those it does, and the logs of the operating and
+# testpin runs, which print the PTAT figures of testmode_known.csv among
+# others.
+proc bench_log {run bench where lines} {
+    set folder [file join $run spec $bench $where]
+    file mkdir $folder
+    set channel [open [file join $folder run.log] w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+proc hand_made_run {name} {
+    set run [scratch $name]
+    file mkdir [file join $run spec]
+    file copy [case testmode_values.csv] [file join $run spec values.csv]
+    bench_log $run operating tt {"Circuit: operating" "i_out_ua = 0.99" "i_ptat_ua = 1.0" "i_ptat_ua_trim = 3"}
+    bench_log $run operating slow {"i_ptat_ua           =  8.500000e-01" "i_supply_ua = 4.49"}
+    bench_log $run operating fast {"I_PTAT_UA = 1.15"}
+    bench_log $run testpin tt {"err_pct = 0.1" "atest_pd_na = 0.1" "atest_pd_ptat_na = 0.05"}
+    bench_log $run testpin slow {"atest_pd_ptat_na = -0.35" "atest_pd_na = -0.2"}
+    bench_log $run testpin fast {"atest_pd_na = 0.3" "atest_pd_ptat_na = 0.2" "done_v = 1.8"}
+    return $run
+}
+
+set run [hand_made_run run]
 set table [file join $testing::scratch collected.csv]
 file delete -force $table
 lassign [run [info nameofexecutable] $collector -run $run -out $table -config tests/cases/testmode_config.toml \
@@ -16,6 +37,13 @@ if {$code == 0} {
         if {![regexp {^(row|output_current|wake_time|sink_mismatch|sink_pair|test_pin_match|test_powerdown_step)} $line]} continue
         set line
     }]
+    lappend expected \
+        operating.i_ptat_ua,tt,1.0,uA,schematic \
+        operating.i_ptat_ua,slow,8.500000e-01,uA,schematic \
+        operating.i_ptat_ua,fast,1.15,uA,schematic \
+        testpin.atest_pd_ptat_na,tt,0.05,nA,schematic \
+        testpin.atest_pd_ptat_na,slow,-0.35,nA,schematic \
+        testpin.atest_pd_ptat_na,fast,0.2,nA,schematic
     set data [lmap line $lines {
         if {[string index $line 0] eq "#"} continue
         set line
@@ -54,10 +82,23 @@ file copy [case testmode_values_missing_row.csv] [file join $missing_row spec va
 set empty_run [scratch run_empty]
 file mkdir $empty_run
 
+set no_log [hand_made_run run_no_log]
+file delete -force [file join $no_log spec testpin fast]
+set no_figure [hand_made_run run_no_figure]
+bench_log $no_figure operating slow {"i_out_ua = 0.8" "i_supply_ua = 4.49"}
+set garbled [hand_made_run run_garbled]
+bench_log $garbled testpin slow {"err_pct = 0.5" "atest_pd_ptat_na = failed"}
+
 foreach {name folder message} [list \
     "missing run" [file join $testing::scratch no_such_run] "no such run folder" \
     "run without values" $empty_run "[file join $empty_run spec values.csv]: no such table" \
-    "run without a pair" $missing_row "no sink_pair_13 row"] {
+    "run without a pair" $missing_row "no sink_pair_13 row" \
+    "run without a testpin log" $no_log \
+        "[file join $no_log spec testpin fast run.log]: no such log, for testpin.atest_pd_ptat_na at fast" \
+    "run without the PTAT current" $no_figure \
+        "[file join $no_figure spec operating slow run.log]: no i_ptat_ua printed" \
+    "run with a garbled figure" $garbled \
+        "[file join $garbled spec testpin slow run.log]:2: atest_pd_ptat_na value 'failed' is not a finite number"] {
     lassign [run [info nameofexecutable] $collector -run $folder -out $table -commit 1234567] code output
     check "$name exits non-zero" {$code != 0}
     contains "$name says '$message'" $output $message

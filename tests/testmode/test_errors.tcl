@@ -15,7 +15,14 @@ set cases [list \
     [case testmode_bad_quote.csv]:18 "unbalanced quote" \
     [case testmode_bad_unit.csv]:14 "wake_time in 'ns', expected 'us'" \
     [case testmode_no_commit.csv] "no '# commit:' line naming the run" \
-    [case testmode_powerdown_over.csv]:28 "outside its own window of +/- 4 nA"]
+    [case testmode_powerdown_over.csv]:28 "outside its own window of +/- 4 nA" \
+    [case testmode_missing_ptat_row.csv] "no operating.i_ptat_ua row" \
+    [case testmode_missing_ptat_corner.csv] "no testpin.atest_pd_ptat_na row at slow" \
+    [case testmode_bad_ptat_number.csv]:31 "operating.i_ptat_ua value '0.85.1' is not a finite number" \
+    [case testmode_bad_ptat_unit.csv]:32 "operating.i_ptat_ua in 'nA', expected 'uA'" \
+    [case testmode_ptat_negative.csv]:31 "operating.i_ptat_ua -0.85 uA is not positive" \
+    [case testmode_ptat_powerdown_over.csv]:35 \
+        "testpin.atest_pd_ptat_na reads -4.2 nA, outside its own window of +/- 4 nA"]
 
 foreach {where message} $cases {
     set path [lindex [split $where :] 0]
