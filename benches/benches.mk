@@ -1,9 +1,13 @@
 # BENCHES AT ONE CORNER
 # make sim CORNER=ss TEMP=-20 VDD=1.62 runs every bench at one process corner,
-# temperature and supply. Values outside the specification's ranges stop here.
-# Every row is judged at this corner, even one that the specification holds
-# at another corner only, so a miss here is a figure to read, not a sign-off.
-SIM_BENCHES := operating powerdown wake startup loop headroom mismatch testpin gm
+# temperature and supply, and prints every figure. Values outside the
+# specification's ranges stop here. The benches run from benches/sim.toml,
+# which leaves out the specification's rows, because many of them name other
+# corners. It fails only when a bench cannot run: an ngspice error, a missing
+# file, a crash or no value printed.
+SIM_CONFIG := benches/sim.toml
+SIM_OUT := $(BUILD)/sim
+SIM_BENCHES := operating powerdown wake startup loop headroom source_headroom mismatch testpin gm
 # The supply bench sweeps avdd over the whole range itself, so it takes no VDD.
 SIM_SWEPT := supply
 SIM_CORNER_tt := tt
@@ -27,13 +31,13 @@ sim: sch rtl-cosim rtl-netlist
 	  if (t < -20 || t > 85) { print "make sim: TEMP " t " C is outside -20 to 85 C"; exit 2 } \
 	  if (v < 1.62 || v > 1.98) { print "make sim: VDD " v " V is outside 1.62 to 1.98 V"; exit 2 } }' || exit 2; \
 	echo "make sim: $(SIM_BENCHES) $(SIM_SWEPT) at $(CORNER), $$temp C, $$vdd V"; \
-	signoff sim $(CONFIG) $(SIM_BENCHES) --corner $(SIM_CORNER_$(CORNER)) \
-	  --at temp=$$temp --at vdd=$$vdd --at dvdd=$$vdd --samples 0 -j $(JOBS) \
-	  --out $(BUILD)/sim/$(CORNER); status=$$?; \
-	signoff sim $(CONFIG) $(SIM_SWEPT) --corner $(SIM_CORNER_$(CORNER)) \
-	  --at temp=$$temp --at dvdd=$$vdd --samples 0 -j $(JOBS) --out $(BUILD)/sim/$(CORNER)_swept \
+	signoff sim $(SIM_CONFIG) $(SIM_BENCHES) --corner $(SIM_CORNER_$(CORNER)) \
+	  --at temp=$$temp --at vdd=$$vdd --at dvdd=$$vdd -j $(JOBS) \
+	  --out $(SIM_OUT)/$(CORNER); status=$$?; \
+	signoff sim $(SIM_CONFIG) $(SIM_SWEPT) --corner $(SIM_CORNER_$(CORNER)) \
+	  --at temp=$$temp --at dvdd=$$vdd -j $(JOBS) --out $(SIM_OUT)/$(CORNER)_swept \
 	  || status=$$?; \
-	test $$status -eq 0 || echo "make sim: some rows above were missed or not measured at this corner"; \
+	test $$status -eq 0 || echo "make sim: a bench above could not run"; \
 	exit $$status
 
 # CONTINUOUS INTEGRATION

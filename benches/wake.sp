@@ -46,20 +46,23 @@ run
 let run_end = time[length(time) - 1]
 if run_end < 120u - 1n
   echo "Error: the run ends at $&run_end s, before the measure windows end at 120u"
+  quit 1
 end
 let half = dvdd / 2
+let t_pd = -1
 meas tran t_pd when v(pd)=half fall=last
-let out0 = -i(vdrain0)
-let out1 = -i(vdrain1)
-let out2 = -i(vdrain2)
-let out3 = -i(vdrain3)
-let out4 = i(vdrainp0)
-let out5 = i(vdrainp1)
-let k = 0
-while k < 6
+if t_pd < 60u
+  echo "Error: pd does not fall after the power-down at 60 us"
+  quit 1
+end
+
+* EACH OUTPUT
+* Sinks first, then sources, each as the current that it delivers
+foreach output -i(vdrain0) -i(vdrain1) -i(vdrain2) -i(vdrain3) i(vdrainp0) i(vdrainp1)
+  let current = $output
   let before = 0
-  meas tran before avg out{$&k} from=50u to=60u
-  let band = abs(out{$&k} / before - 1)
+  meas tran before avg current from=50u to=60u
+  let band = abs(current / before - 1)
   meas tran band_end max band from=115u to=120u
   meas tran t_in when band=0.02 cross=last
   if band_end < 0.02
@@ -68,7 +71,19 @@ while k < 6
     let t_wake = 1000
   end
   echo "t_wake_us = $&t_wake"
-  let k = k + 1
+  meas tran peak max current from=t_pd to=run_end
+  let peak_ua = peak * 1e6
+  echo "peak_ua = $&peak_ua"
 end
+
+* WAKE CHARGE
+* The avdd charge of one wake is the integral of the supply current over the
+* 10 us after pd falls, less the active current before power-down times 10 us.
+let supply = -i(vsupply)
+let t_end = t_pd + 10u
+meas tran active avg supply from=50u to=60u
+meas tran charge integ supply from=t_pd to=t_end
+let q_wake = (charge - active * 10u) * 1e12
+echo "q_wake_pc = $&q_wake"
 .endc
 .end

@@ -23,10 +23,36 @@ fails operating_empty_window
 # Output 3 wakes 30% high, output 5 drifts 5% out of its band from 100 us.
 deck wake_order wake --param "settle1=3u settle2=2u after3=1.3 settle4=2.5u drift5=0.05"
 expect wake_order t_wake_us 0.05 "1.5 3 2 1000 2.5 1000"
+expect wake_order peak_ua 0.005 "1.01 0.98 1.03 1.248 1.02 1.0185"
 
-# Output 2 is still settling at the end of the run, output 4 wakes 30% low.
+# Output 2 is still settling at the end of the run, from 0.54 of the way into
+# power-down, output 4 wakes 30% low.
 deck wake_reversed wake --param "settle0=3u settle1=1.5u settle2=100u settle3=2.5u after4=0.7 settle5=2u"
 expect wake_reversed t_wake_us 0.05 "3 1.5 1000 2.5 1000 2"
+expect wake_reversed peak_ua 0.005 "1.01 0.98 0.9131 0.96 0.714 0.97"
+
+# Output 0 overshoots by 2 uA at 85 us and by 1 uA at 118 us, output 1 by
+# 0.5 uA and then 1.5 uA. The 5 uA on every output at 70 us, before pd
+# falls, must not count.
+deck wake_peaks wake --param "overshoot0=2 late0=1 overshoot1=0.5 late1=1.5 overshoot3=1 overshoot4=3 late5=0.7 asleep=5"
+expect wake_peaks peak_ua 0.005 "3.01 2.48 1.03 1.96 4.02 1.67"
+
+# The stand-in's supply current and sources settle with time constants of
+# 1 us and 1.5 us over ln 50, so a plain wake draws 0.636 pC and 0.763 pC
+# less than the active current would.
+deck wake_charge_settling wake
+expect wake_charge_settling q_wake_pc 0.02 "-1.399"
+
+# 3 pC at 89 us and the 2 pC of source 0's overshoot at 85 us count, and
+# 4 pC at 91 us, past the 10 us window, does not.
+deck wake_charge_drawn wake --param "wake_charge=3p overshoot4=2 late_charge=4p"
+expect wake_charge_drawn q_wake_pc 0.02 "3.601"
+
+deck wake_short_run wake --edit 's/^\.tran 5n 120u$/.tran 5n 88u/'
+fails wake_short_run
+
+deck wake_no_pd_fall wake --edit 's/80\.002u 0)$/80.002u {dvdd})/'
+fails wake_no_pd_fall
 
 # START-UP
 deck startup_slow_ramp startup
@@ -67,6 +93,27 @@ expect headroom_reversed i_drop_pct 0.05 "4 3 2 2"
 # Sink 3 turns off at 0.36 V, so its output never reaches 0.25 V.
 deck headroom_collapsed_sink headroom --param "mid3=-0.6 low3=-1.2"
 fails headroom_collapsed_sink
+
+# SOURCE HEADROOM
+# Each source changes linearly from 0 V to 0.725 V (middle) and on to 1.45 V
+# (high), which is avdd - 0.35 V.
+deck source_headroom_order source_headroom --param "middle4=0.01 high4=-0.02 middle5=-0.01 high5=0.03"
+expect source_headroom_order i_change_pct 0.05 "2 3"
+
+# Source 1 is 3% high at 0.725 V and only 1% high at 1.45 V.
+deck source_headroom_reversed source_headroom --param "middle4=-0.01 high4=0.04 middle5=0.03 high5=0.01"
+expect source_headroom_reversed i_change_pct 0.05 "4 3"
+
+# Source 1 turns off at 1.21 V, so its output never reaches 1.45 V.
+deck source_headroom_collapsed source_headroom --param "middle5=-0.6 high5=-1.2"
+fails source_headroom_collapsed
+
+# With the load pairs' common mode starting at 0 V, no output starts below 0 V.
+deck source_headroom_high_start source_headroom --edit 's/pwl(0 -1\.3 50u -1\.3 /pwl(0 0 50u 0 /'
+fails source_headroom_high_start
+
+deck source_headroom_short_run source_headroom --edit 's/^\.tran 250n 2450u$/.tran 250n 2000u/'
+fails source_headroom_short_run
 
 # SINK MISMATCH
 # Sinks of 1.01, 0.98, 1.03 and 0.96 uA, every pair over its mean

@@ -11,9 +11,22 @@
 .param after0=1 after1=1 after2=1 after3=1 after4=1 after5=1
 .param drift0=0 drift1=0 drift2=0 drift3=0 drift4=0 drift5=0
 
+* Wake peaks in uA, each 0.5 us flat between ramps of 0.5 us: on one output
+* from 85 us or from 117.5 us, or on every output from 70 us, in power-down.
+* The flat top lets the load pair's tail settle, so the drain reads the peak.
+.param overshoot0=0 overshoot1=0 overshoot2=0 overshoot3=0 overshoot4=0 overshoot5=0
+.param late0=0 late1=0 late2=0 late3=0 late4=0 late5=0
+.param asleep=0
+
+* Wake charge: avdd charge in coulombs, drawn over 1 us around 89 us or 91 us
+.param wake_charge=0 late_charge=0
+
 * Sink headroom: change at 0.575 V and at 0.25 V against 0.9 V output
 .param mid0=0 mid1=0 mid2=0 mid3=0
 .param low0=0 low1=0 low2=0 low3=0
+
+* Source headroom: change at 0.725 V and at 1.45 V against 0 V output
+.param middle4=0 middle5=0 high4=0 high5=0
 
 * Change over 1.62 V to 1.98 V avdd, as a fraction of the value at 1.8 V
 .param supply0=0 supply1=0 supply2=0 supply3=0 supply4=0 supply5=0
@@ -63,6 +76,11 @@ xgate_supply pd avss gate_supply bench_wake settle=1u
 bpowered powered avss v = min(max((v(avdd, avss) - 1.0) / 0.6, 0), 1)
 vdrift drift avss pwl(0 0 100u 0 115u 1)
 vdip dip avss pwl(0 0 104u 0 105u 1 110u 1 111u 0)
+vovershoot overshoot avss pwl(0 0 84.5u 0 85u 1 85.5u 1 86u 0)
+vlate late avss pwl(0 0 117u 0 117.5u 1 118u 1 118.5u 0)
+vasleep asleep avss pwl(0 0 69.5u 0 70u 1 70.5u 1 71u 0)
+vcharge_in charge_in avss pwl(0 0 88.5u 0 89u 1 89.5u 0)
+vcharge_out charge_out avss pwl(0 0 90.5u 0 91u 1 91.5u 0)
 
 * hold rises to 1 during the first power-down and stays there
 bhold avss hold i = 1u * v(gate_supply) * (1 - v(hold))
@@ -92,24 +110,32 @@ blevel0 level0 avss v = {current0 * 1e6} * (1 - v(gate0)) * (1 + ({after0} - 1) 
 + * (1 + {drift0} * v(drift)) * (1 - {dip0} * v(dip)) * v(powered)
 + * (1 + {supply0} * (v(avdd, avss) - 1.8) / 0.36)
 + * (1 + pwl(min(max(v(isnk0, avss), 0.25), 0.9), 0.25, {low0}, 0.575, {mid0}, 0.9, 0))
++ + {overshoot0} * v(overshoot) + {late0} * v(late) + {asleep} * v(asleep)
 blevel1 level1 avss v = {current1 * 1e6} * (1 - v(gate1)) * (1 + ({after1} - 1) * v(hold))
 + * (1 + {drift1} * v(drift)) * (1 - {dip1} * v(dip)) * v(powered)
 + * (1 + {supply1} * (v(avdd, avss) - 1.8) / 0.36)
 + * (1 + pwl(min(max(v(isnk1, avss), 0.25), 0.9), 0.25, {low1}, 0.575, {mid1}, 0.9, 0))
++ + {overshoot1} * v(overshoot) + {late1} * v(late) + {asleep} * v(asleep)
 blevel2 level2 avss v = {current2 * 1e6} * (1 - v(gate2)) * (1 + ({after2} - 1) * v(hold))
 + * (1 + {drift2} * v(drift)) * (1 - {dip2} * v(dip)) * v(powered)
 + * (1 + {supply2} * (v(avdd, avss) - 1.8) / 0.36)
 + * (1 + pwl(min(max(v(isnk2, avss), 0.25), 0.9), 0.25, {low2}, 0.575, {mid2}, 0.9, 0))
++ + {overshoot2} * v(overshoot) + {late2} * v(late) + {asleep} * v(asleep)
 blevel3 level3 avss v = {current3 * 1e6} * (1 - v(gate3)) * (1 + ({after3} - 1) * v(hold))
 + * (1 + {drift3} * v(drift)) * (1 - {dip3} * v(dip)) * v(powered)
 + * (1 + {supply3} * (v(avdd, avss) - 1.8) / 0.36)
 + * (1 + pwl(min(max(v(isnk3, avss), 0.25), 0.9), 0.25, {low3}, 0.575, {mid3}, 0.9, 0))
++ + {overshoot3} * v(overshoot) + {late3} * v(late) + {asleep} * v(asleep)
 blevel4 level4 avss v = {current4 * 1e6} * (1 - v(gate4)) * (1 + ({after4} - 1) * v(hold))
 + * (1 + {drift4} * v(drift)) * (1 - {dip4} * v(dip)) * v(powered)
 + * (1 + {supply4} * (v(avdd, avss) - 1.8) / 0.36)
++ * (1 + pwl(min(max(v(isrc0, avss), 0), 1.45), 0, 0, 0.725, {middle4}, 1.45, {high4}))
++ + {overshoot4} * v(overshoot) + {late4} * v(late) + {asleep} * v(asleep)
 blevel5 level5 avss v = {current5 * 1e6} * (1 - v(gate5)) * (1 + ({after5} - 1) * v(hold))
 + * (1 + {drift5} * v(drift)) * (1 - {dip5} * v(dip)) * v(powered)
 + * (1 + {supply5} * (v(avdd, avss) - 1.8) / 0.36)
++ * (1 + pwl(min(max(v(isrc1, avss), 0), 1.45), 0, 0, 0.725, {middle5}, 1.45, {high5}))
++ + {overshoot5} * v(overshoot) + {late5} * v(late) + {asleep} * v(asleep)
 
 * OUTPUT PINS
 * A selected output leaves its pin for the test pin, and may move the next one.
@@ -129,6 +155,7 @@ btest atest avss i = 1e-6 * (1 - v(test_pd)) * ({gain0} * v(level0) * v(route0)
 
 * SUPPLY
 bsupply avdd avss i = {active_current} * (1 - v(gate_supply)) + {powerdown_current} * v(gate_supply)
+bcharge avdd avss i = ({wake_charge} * v(charge_in) + {late_charge} * v(charge_out)) / 0.5u
 xsrc avdd bench_drains
 .ends housekeeping_bias
 
