@@ -19,9 +19,18 @@ set sink {
     ic_points        121
 }
 
+# PTAT
+set ptat_current 1e-6          ;# A at tt, each core source
+set pptat_gate_budget 2.5e-12  ;# F, every unit on pptat at a wake corner
+
 # ROLES
 # centre on ref_res is the operating bench's output current at tt over the EKV
 # estimate, 1.0146 uA with R = 140.2 um (schematic, signoff sim operating tt).
+# centre on ptat_res is the ptat bench's untrimmed_ua at mid code and tt over
+# the UT ln N / R estimate (schematic, from an exploration run).
+# The trim needs the resistor for its spread and the unit needs the trim for
+# its count. sigma_mv of the OTA pair and load is per device. The ICs of
+# ptat_ncasc and ptat_pcasc put W on the 8 and 5 um of the simulated core.
 # Roles are sized in this order and may name any role above them. The rules
 # are procedures size_<rule> in sizing/size.tcl.
 set roles {
@@ -34,4 +43,13 @@ set roles {
     sink_main {type nfet rule sink cascode ncasc}
     ncas_bias {type nfet rule cascode_bias main sink_main cascode ncasc margin_ut 1 l 8}
     pcas_bias {type pfet rule cascode_bias main pmirror cascode pcasc margin_ut 2 l 8}
+
+    ptat_pnp   {rule pnp_ratio dvbe_mv 80}
+    ptat_res   {type res_high_po_0p69 rule ptat_resistor pnp ptat_pnp segments 4 centre 1.0154}
+    ptat_trim  {rule trim resistor ptat_res bits 6 step_max 0.0125 margin 0.05}
+    ptat_unit  {type pfet rule trim_unit trim ptat_trim l_first 1 l_step 0.5}
+    ptat_pair  {type nfet_lvt rule matched_pair sigma_mv 0.31 ic 0.9 share 0.5}
+    ptat_load  {type pfet rule matched_pair sigma_mv 0.465 ic 2.0 share 0.5}
+    ptat_ncasc {type nfet_lvt rule fixed ic 0.0877 l 1 share 0.5}
+    ptat_pcasc {type pfet rule fixed ic 0.2056 l 0.5 share 0.5}
 }

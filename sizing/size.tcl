@@ -15,6 +15,7 @@ namespace eval size {
     variable results {}
     variable order {}
     variable cascode_rows {}
+    variable records {}
 }
 
 proc size::fail {message} {
@@ -247,17 +248,25 @@ proc size::read_resistors {path} {
     return $lines
 }
 
-proc size::resistor_line {device corner} {
+proc size::section_line {device section temp} {
     variable lines
-    set section [corner $corner res]
-    set temp [corner $corner temp]
     dict for {key line} $lines {
         lassign $key d s t
         if {$d eq $device && $s eq $section && [same_temp $t $temp]} {
             return $line
         }
     }
-    fail "no $device sweep for section $section at $temp C (corner $corner)"
+    return ""
+}
+
+proc size::resistor_line {device corner} {
+    set section [corner $corner res]
+    set temp [corner $corner temp]
+    set line [section_line $device $section $temp]
+    if {$line eq ""} {
+        fail "no $device sweep for section $section at $temp C (corner $corner)"
+    }
+    return $line
 }
 
 # MISMATCH
@@ -388,23 +397,23 @@ proc size::check_width {role w} {
 }
 
 # STATE OF A SIZED TRANSISTOR AT A CORNER
-# Every role carries the reference current of the corner.
+# Every role carries its share of the reference current of the corner.
 proc size::state {role corner} {
     variable results
     variable current
     set device [dict get $results $role]
     set model [device_model [dict get $device type] $corner [dict get $device l]]
-    set ic [ekv::inversion [dict get $current $corner] [dict get $model ispec_sq] \
-        [dict get $device w] [dict get $device l]]
+    set id [expr {[dict get $device share] * [dict get $current $corner]}]
+    set ic [ekv::inversion $id [dict get $model ispec_sq] [dict get $device w] [dict get $device l]]
     set ut [dict get $model ut]
     return [dict create ic $ic ut $ut \
         gm_over_id [ekv::gm_over_id $ic [dict get $model n] $ut] \
         vdsat [ekv::vdsat $ic $ut]]
 }
 
-proc size::record {role type w l} {
+proc size::record {role type w l {share 1.0}} {
     variable results
-    dict set results $role [dict create kind mos type $type w $w l $l]
+    dict set results $role [dict create kind mos type $type w $w l $l share $share]
 }
 
 proc size::need_currents {role} {
@@ -421,15 +430,32 @@ proc size::need_role {role name} {
     }
 }
 
-# RULE fixed: W/L = ID / (IC Ispec_sq) at tt
+# A number of the role's spec, positive, or the default when it is absent
+proc size::parameter {role spec key {default ""}} {
+    if {![dict exists $spec $key]} {
+        if {$default eq ""} {
+            fail "$role: no $key in sizing/devices.tcl"
+        }
+        return $default
+    }
+    set value [dict get $spec $key]
+    if {![table::is_number $value] || $value <= 0} {
+        fail "$role: $key '$value' is not a positive number"
+    }
+    return $value
+}
+
+# RULE fixed: W/L = share ID / (IC Ispec_sq) at tt
 proc size::size_fixed {role spec} {
     set type [dict get $spec type]
     set l [dict get $spec l]
+    set share [parameter $role $spec share 1.0]
     set model [device_model $type tt $l]
-    set aspect [ekv::aspect $::design::reference_current [dict get $spec ic] [dict get $model ispec_sq]]
+    set aspect [ekv::aspect [expr {$share * $::design::reference_current}] \
+        [parameter $role $spec ic] [dict get $model ispec_sq]]
     set w [snap [expr {$aspect * $l}] $::design::grid]
     check_width $role $w
-    record $role $type $w [snap $l $::design::grid]
+    record $role $type $w [snap $l $::design::grid] $share
 }
 
 # RULE units: count units of another role in parallel, so IC = IC_unit / count
@@ -717,6 +743,271 @@ proc size::size_cascode_bias {role spec} {
     }
 }
 
+# RULE pnp_ratio
+# The OTA offset moves iptat by about 0.71 K per mV at 85 C, and that error
+# falls as 1/dVBE, so UT ln N at tt must reach dvbe_mv. N + 1 must also be a
+# square, so Q1 can sit in the middle of the array.
+proc size::pnp_count {ut dvbe} {
+    set count [expr {max(2, int(ceil(exp($dvbe / $ut) - 1e-9)))}]
+    while {1} {
+        set side [expr {int(round(sqrt($count + 1)))}]
+        if {$side * $side == $count + 1} {
+            return $count
+        }
+        incr count
+    }
+}
+
+proc size::keep {name value reason} {
+    variable records
+    lappend records [list $name $value $reason]
+}
+
+proc size::design_value {name} {
+    if {![info exists ::design::$name]} {
+        fail "sizing/devices.tcl sets no $name"
+    }
+    return [set ::design::$name]
+}
+
+proc size::need_record {role name key} {
+    variable results
+    need_role $role $name
+    if {![dict exists $results $name $key]} {
+        fail "$role names '$name', which has no $key"
+    }
+    return [dict get $results $name $key]
+}
+
+proc size::size_pnp_ratio {role spec} {
+    variable results
+    set ut [ekv::thermal_voltage [corner tt temp]]
+    set dvbe [expr {[parameter $role $spec dvbe_mv] / 1e3}]
+    set count [pnp_count $ut $dvbe]
+    set side [expr {int(round(sqrt($count + 1)))}]
+    dict set results $role [dict create kind record n $count]
+    keep pnp_ratio $count [format "UT ln N %.1f mV at tt, at least %g mV, Q1 in the middle of %d by %d" \
+        [expr {$ut * log($count) * 1e3}] [expr {$dvbe * 1e3}] $side $side]
+}
+
+# RULE ptat_resistor
+# I_core R = UT ln N at tt, scaled by centre, then cut into equal segments.
+proc size::ptat_resistance {ut count current centre} {
+    return [expr {$ut * log($count) * $centre / $current}]
+}
+
+proc size::size_ptat_resistor {role spec} {
+    variable results
+    set device [dict get $spec type]
+    set count [need_record $role [dict get $spec pnp] n]
+    set segments [parameter $role $spec segments]
+    if {![string is integer -strict $segments]} {
+        fail "$role: segments '$segments' is not a whole number"
+    }
+    set core [design_value ptat_current]
+    set ut [ekv::thermal_voltage [corner tt temp]]
+    set r [ptat_resistance $ut $count $core [parameter $role $spec centre 1.0]]
+    set line [resistor_line $device tt]
+    set l [snap [extract::resistor_length $line [expr {$r / $segments}]] $::design::resistor_grid]
+    if {$l <= 0} {
+        fail "$role: [format %.0f [expr {$r / $segments}]] ohm a segment is below the end resistance"
+    }
+    dict set results $role [dict create kind res type $device w [dict get $line w] l $l segments $segments]
+    puts [format "\n%s: UT ln %d = %.2f mV at tt, %.2f kohm at %g uA with centre %g, %d segments of L %s um" \
+        $role $count [expr {$ut * log($count) * 1e3}] [expr {$r / 1e3}] [expr {$core * 1e6}] \
+        [parameter $role $spec centre 1.0] $segments $l]
+}
+
+# RULE trim
+# iptat = I_unit (B + code) for codes 0 to 2^bits - 1, and mid code gives the
+# untrimmed current. The step is largest at code 0, 1/B of the output, so
+# step_max sets B. Codes 0 and the top must pull the untrimmed spread back to
+# the mid-code current with one step to spare.
+proc size::trim_range {base bits spread_high spread_low} {
+    set middle [expr {2 ** ($bits - 1)}]
+    set top [expr {2 ** $bits - 1}]
+    set step [expr {1.0 / ($base + $middle)}]
+    set low [expr {double($base) / ($base + $middle)}]
+    set high [expr {double($base + $top) / ($base + $middle)}]
+    set low_need [expr {1.0 / (1.0 + $spread_high) - $step}]
+    set high_need [expr {1.0 / (1.0 - $spread_low) + $step}]
+    return [dict create step $step low $low high $high low_need $low_need high_need $high_need \
+        ok [expr {$low <= $low_need && $high >= $high_need}]]
+}
+
+# Spread of a current set by a resistor of length l, from the hh and ll
+# sections at the temperature of tt. A high current comes from ll.
+proc size::resistor_spread {device l} {
+    set temp [corner tt temp]
+    foreach section {tt hh ll} {
+        set line [section_line $device $section $temp]
+        if {$line eq ""} {
+            fail "no $device sweep for section $section at $temp C"
+        }
+        set r($section) [extract::resistance $line $l]
+    }
+    return [list [expr {$r(tt) / $r(ll) - 1.0}] [expr {1.0 - $r(tt) / $r(hh)}]]
+}
+
+proc size::size_trim {role spec} {
+    variable results
+    set resistor [dict get $spec resistor]
+    need_record $role $resistor segments
+    set bits [parameter $role $spec bits]
+    if {![string is integer -strict $bits]} {
+        fail "$role: bits '$bits' is not a whole number"
+    }
+    set step_max [parameter $role $spec step_max]
+    set margin [parameter $role $spec margin]
+
+    # 1/step_max is often a whole number, so a rounding error must not lift B by one
+    set base [expr {int(ceil(1.0 / $step_max - 1e-9))}]
+    lassign [resistor_spread [dict get $results $resistor type] [dict get $results $resistor l]] resistor_high resistor_low
+    set spread_high [expr {$resistor_high + $margin}]
+    set spread_low [expr {$resistor_low + $margin}]
+    if {$spread_low >= 1} {
+        fail "$role: a spread of -[format %.1f [expr {$spread_low * 100}]] % cannot be trimmed"
+    }
+    set range [trim_range $base $bits $spread_high $spread_low]
+    set middle [expr {2 ** ($bits - 1)}]
+    set top [expr {2 ** $bits - 1}]
+
+    puts [format "\n%s: B %d for steps of at most %g %%, resistor spread at %g C +%.1f %% -%.1f %%, with margin +%.1f %% -%.1f %%" \
+        $role $base [expr {$step_max * 100}] [corner tt temp] [expr {$resistor_high * 100}] \
+        [expr {$resistor_low * 100}] [expr {$spread_high * 100}] [expr {$spread_low * 100}]]
+    print_table {code output_of_mid needed check} [list \
+        [list 0 [format %.4f [dict get $range low]] [format "<= %.4f" [dict get $range low_need]] \
+            [expr {[dict get $range low] <= [dict get $range low_need] ? "ok" : "short"}]] \
+        [list $top [format %.4f [dict get $range high]] [format ">= %.4f" [dict get $range high_need]] \
+            [expr {[dict get $range high] >= [dict get $range high_need] ? "ok" : "short"}]]]
+    if {![dict get $range ok]} {
+        fail [format "%s: codes 0 to %d reach %.4f to %.4f of the mid-code current, %.4f to %.4f needed, so raise bits or step_max" \
+            $role $top [dict get $range low] [dict get $range high] [dict get $range low_need] [dict get $range high_need]]
+    }
+
+    set units [expr {($base + $middle) * [design_value ptat_current] / $::design::reference_current}]
+    if {abs($units - round($units)) > 1e-6} {
+        fail [format "%s: a core source of %g uA is %.3f units, not a whole number" \
+            $role [expr {[design_value ptat_current] * 1e6}] $units]
+    }
+    set units [expr {int(round($units))}]
+    set count [expr {2 * $units + $base + $top}]
+    dict set results $role [dict create kind record base $base units $units count $count \
+        share [expr {1.0 / ($base + $middle)}]]
+    keep trim_base $base [format "steps of at most %g %%, codes 0 and %d leave one step beyond +%.1f %% -%.1f %%" \
+        [expr {$step_max * 100}] $top [expr {$spread_high * 100}] [expr {$spread_low * 100}]]
+    keep core_units $units [format "units in each core source, %g uA at I_unit = I_ref / %d" \
+        [expr {[design_value ptat_current] * 1e6}] [expr {$base + $middle}]]
+    keep pptat_units $count "units on pptat, two core sources, base and every trim bit"
+}
+
+# RULE trim_unit
+# Every device on pptat is the same unit at the minimum W, because another
+# geometry would give a ratio that drifts with temperature. The longest L on
+# the grid that keeps every unit's gate within budget at the wake corners is
+# taken, because the highest IC gives the best-matched steps.
+proc size::unit_gate_load {type w l share count} {
+    variable current
+    set loads [dict create]
+    foreach name [dict get $::design::sink wake_corners] {
+        set model [device_model $type $name $l]
+        set ic [ekv::inversion [expr {$share * [dict get $current $name]}] [dict get $model ispec_sq] $w $l]
+        dict set loads $name [expr {$count * [gate_density $type $name $l $ic] * $w * $l}]
+    }
+    return $loads
+}
+
+proc size::size_trim_unit {role spec} {
+    variable current
+    set type [dict get $spec type]
+    set trim [dict get $spec trim]
+    need_currents $role
+    set share [need_record $role $trim share]
+    set count [need_record $role $trim count]
+    set budget [design_value pptat_gate_budget]
+    set first [parameter $role $spec l_first]
+    set step [parameter $role $spec l_step]
+    set longest [lindex [lengths $type [corner tt mos] [corner tt temp]] end]
+    set w $::design::min_width
+
+    set rows {}
+    set feasible [dict create]
+    for {set index 0} {$first + $index * $step <= $longest * 1.0001} {incr index} {
+        set l [snap [expr {$first + $index * $step}] $::design::grid]
+        set model [device_model $type tt $l]
+        set ic [ekv::inversion [expr {$share * [dict get $current tt]}] [dict get $model ispec_sq] $w $l]
+        set unit [expr {[gate_density $type tt $l $ic] * $w * $l}]
+        set loads [unit_gate_load $type $w $l $share $count]
+        set heaviest [worst_gate_load $loads]
+        set load [dict get $loads $heaviest]
+        if {$load <= $budget} {
+            dict set feasible $index $l
+        }
+        lappend rows [list $index $l [format %.3f $ic] \
+            [format %.1f [ekv::gm_over_id $ic [dict get $model n] [dict get $model ut]]] \
+            [format %.2f [expr {$unit * 1e15}]] [format %.3f [expr {$load * 1e12}]] $heaviest \
+            [expr {$load <= $budget ? "ok" : "gate load at $heaviest"}]]
+    }
+    set picked [most $feasible]
+    puts [format "\nUnit L scan (%s, one unit of W %s at %.2f nA at tt, %d units against a gate budget of %g pF)" \
+        $role $w [expr {$share * [dict get $current tt] * 1e9}] $count [expr {$budget * 1e12}]]
+    print_table {L_um IC gm/ID unit_fF load_pF at verdict} [lmap row $rows {
+        if {[lindex $row 0] eq $picked} {
+            lset row end picked
+        }
+        lrange $row 1 end
+    }]
+    if {$picked eq ""} {
+        fail "$role: no L from $first um meets the pptat gate budget of [expr {$budget * 1e12}] pF"
+    }
+    record $role $type $w [dict get $feasible $picked] $share
+}
+
+# RULE matched_pair
+# Area (A_VT / sigma)^2 per device for its VT mismatch, W/L from the IC at the
+# device's share of the current. L and Ispec_sq(L) settle in a few passes.
+# An L beyond the sweep is held at its end with the area kept, which moves
+# the IC. More than 10 % of move is refused.
+proc size::pair_area {a_vt sigma} {
+    return [expr {($a_vt / $sigma) ** 2}]
+}
+
+proc size::size_matched_pair {role spec} {
+    variable mismatch
+    set type [dict get $spec type]
+    set sigma [expr {[parameter $role $spec sigma_mv] / 1e3}]
+    set ic [parameter $role $spec ic]
+    set share [parameter $role $spec share 1.0]
+    set id [expr {$share * $::design::reference_current}]
+    set area [pair_area [dict get $mismatch $type a_vt] $sigma]
+    set lengths [lengths $type [corner tt mos] [corner tt temp]]
+    set shortest [lindex $lengths 0]
+    set longest [lindex $lengths end]
+
+    set l [expr {min(max(4.0, $shortest), $longest)}]
+    for {set pass 0} {$pass < 8} {incr pass} {
+        set model [device_model $type tt $l]
+        set wanted [expr {sqrt($area / [ekv::aspect $id $ic [dict get $model ispec_sq]])}]
+        set l [expr {min(max($wanted, $shortest), $longest)}]
+    }
+    set w [snap [expr {$area / $l}] $::design::grid]
+    set l [snap $l $::design::grid]
+    check_width $role $w
+    set held [ekv::inversion $id [dict get [device_model $type tt $l] ispec_sq] $w $l]
+
+    set message [format "\n%s: %.1f um2 for %g mV, W %s L %s at IC %.3f" \
+        $role $area [expr {$sigma * 1e3}] $w $l $held]
+    if {abs($wanted - $l) > $::design::grid} {
+        append message [format ", L %.3f um held at the swept %g to %g um" $wanted $shortest $longest]
+    }
+    puts $message
+    if {abs($held / $ic - 1.0) > 0.1} {
+        fail [format "%s: L %.3f um lies outside the swept lengths %g to %g um, and holding it there moves IC from %g to %.3f" \
+            $role $wanted $shortest $longest $ic $held]
+    }
+    record $role $type $w $l $share
+}
+
 # PRINTING
 proc size::print_table {columns rows} {
     set widths [lmap column $columns {string length $column}]
@@ -786,6 +1077,9 @@ proc size::device_rows {} {
     set rows {}
     foreach role $order {
         set device [dict get $results $role]
+        if {[dict get $device kind] eq "record"} {
+            continue
+        }
         if {[dict get $device kind] eq "res"} {
             lappend rows [list $role [dict get $device type] [format %.3f [dict get $device w]] \
                 [format %.2f [dict get $device l]] - - - \
@@ -814,6 +1108,16 @@ proc size::write_devices {path rows} {
     close $channel
 }
 
+proc size::write_records {path records} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel [join {name value reason} \t]
+    foreach record $records {
+        puts $channel [join $record \t]
+    }
+    close $channel
+}
+
 # MAIN
 proc size::run {tables out limits} {
     variable corners
@@ -821,6 +1125,7 @@ proc size::run {tables out limits} {
     variable results
     variable current
     variable cascode_rows
+    variable records
 
     set corners [read_corners $limits]
     load $tables
@@ -846,7 +1151,7 @@ proc size::run {tables out limits} {
     set rows {}
     set res_role ""
     foreach role $order {
-        if {[dict get $results $role kind] eq "res"} {
+        if {[dict exists $results $role corner]} {
             set res_role $role
         }
     }
@@ -862,7 +1167,15 @@ proc size::run {tables out limits} {
 
     puts "\nCascode bias by corner"
     print_table {role corner VX_mV VDsat_main_mV margin_mV margin_UT UT_mV} $cascode_rows
-    puts "\nsize: wrote [file join $out devices.tsv]"
+
+    if {[llength $records]} {
+        puts "\nPTAT records"
+        print_table {name value reason} $records
+        write_records [file join $out ptat.tsv] $records
+        puts "\nsize: wrote [file join $out devices.tsv] and [file join $out ptat.tsv]"
+    } else {
+        puts "\nsize: wrote [file join $out devices.tsv]"
+    }
 }
 
 # FIT ONLY

@@ -37,20 +37,33 @@ proc device_point {n ispec vt0 ut vgs} {
 
 # TRANSISTOR CURVES
 # Cgg/(W L Cox) = 1/3 + q/(3 (1 + q)), half of Cox at IC = 2
-set rows {}
-foreach device $devices {
-    lassign $device type section temp w l n ispec_sq vt0
-    set ut [ekv::thermal_voltage $temp]
-    set ispec [expr {$ispec_sq * $w / $l}]
-    for {set step 0} {$step <= 360} {incr step} {
-        set vgs [expr {$step * 0.005}]
-        lassign [device_point $n $ispec $vt0 $ut $vgs] q id gm
-        set cgg [expr {$w * $l * $cox * (1.0 / 3.0 + $q / (3.0 * (1.0 + $q)))}]
-        lappend rows [list $type $section $temp $w $l [format %.4f $vgs] [format %.9e $id] \
-            [format %.9e $gm] [format %.6e [expr {0.05 * $id}]] [format %.9e $cgg]]
+proc curve_rows {devices} {
+    set rows {}
+    foreach device $devices {
+        lassign $device type section temp w l n ispec_sq vt0
+        set ut [ekv::thermal_voltage $temp]
+        set ispec [expr {$ispec_sq * $w / $l}]
+        for {set step 0} {$step <= 360} {incr step} {
+            set vgs [expr {$step * 0.005}]
+            lassign [device_point $n $ispec $vt0 $ut $vgs] q id gm
+            set cgg [expr {$w * $l * $::cox * (1.0 / 3.0 + $q / (3.0 * (1.0 + $q)))}]
+            lappend rows [list $type $section $temp $w $l [format %.4f $vgs] [format %.9e $id] \
+                [format %.9e $gm] [format %.6e [expr {0.05 * $id}]] [format %.9e $cgg]]
+        }
     }
+    return $rows
 }
-table::write [file join $out ekv_known_mos.tsv] mos $source $rows
+table::write [file join $out ekv_known_mos.tsv] mos $source [curve_rows $devices]
+
+# PTAT LENGTHS
+# The pfet and nfet_lvt again at L 1 and 16 um with the n and Ispec_sq of
+# L 4 um, so every size between them is known.
+table::write [file join $out ekv_known_ptat_mos.tsv] mos $source [curve_rows {
+    {pfet     tt  27 5 1   1.25 0.12e-6 0.45}
+    {pfet     tt  27 5 16  1.25 0.12e-6 0.45}
+    {nfet_lvt tt  27 5 1   1.21 0.56e-6 0.30}
+    {nfet_lvt tt  27 5 16  1.21 0.56e-6 0.30}
+}]
 
 # MISMATCH PAIRS
 # Pair k differs by sqrt(2) sigma z_k in VT and sqrt(2) sigma y_k in beta,

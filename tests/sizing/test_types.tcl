@@ -12,48 +12,7 @@ check "a model without a type is refused by name" {[string match "*sky130_fd_pr_
 equal "types every sweep folder must hold" [table::transistor_types] {nfet nfet_lvt pfet}
 
 # SWEEP FOLDERS
-# Every table of a single tt corner, made from the known cases. The pfet
-# pairs are the nfet pairs renamed.
-set limits [file join $testing::scratch tt_only.limits.toml]
-set channel [open $limits w]
-puts $channel "\[\[corner\]\]\nname = \"tt\"\nprocess = \"tt\"\nvdd = 1.8\ntemp = 27"
-close $channel
-
-proc testing::copy_lines {from to {skip ""} {map {}}} {
-    set channel [open $from r]
-    set lines [split [read -nonewline $channel] \n]
-    close $channel
-    set channel [open $to w]
-    foreach line $lines {
-        if {$skip ne "" && [string match $skip $line]} {
-            continue
-        }
-        puts $channel [string map $map $line]
-    }
-    close $channel
-}
-
-proc testing::sweep_folder {name {leave_out ""}} {
-    variable cases
-    variable scratch
-    set folder [file join $scratch $name]
-    file delete -force $folder
-    file mkdir $folder
-
-    set skip [expr {$leave_out eq "curve" ? "nfet_lvt\t*" : ""}]
-    copy_lines [file join $cases ekv_known_mos.tsv] [file join $folder mos_tt.tsv] $skip
-    set rows {}
-    foreach l {5 10 20} {
-        lappend rows [list res_high_po_0p69 tt 27 0.69 $l [expr {325.0 * $l / 0.69 + 520.0}]]
-    }
-    table::write [file join $folder res_tt.tsv] res tests/sizing/test_types.tcl $rows
-    copy_lines [file join $cases ekv_known_pairs.tsv] [file join $folder mm_nfet.tsv]
-    copy_lines [file join $cases ekv_known_pairs.tsv] [file join $folder mm_pfet.tsv] "" [list "nfet\t" "pfet\t"]
-    if {$leave_out ne "pairs"} {
-        copy_lines [file join $cases ekv_known_pairs_lvt.tsv] [file join $folder mm_nfet_lvt.tsv]
-    }
-    return $folder
-}
+set limits $testing::limits
 
 # A fresh interpreter keeps the loaded tables away from the other tests.
 set folder [testing::sweep_folder types_complete]
