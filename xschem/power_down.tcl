@@ -1,58 +1,8 @@
 #!/usr/bin/env tclsh
-
-if {$argc > 0} {
-    set out [open [lindex $argv 0] w]
-} else {
-    set out stdout
-}
-
-# Pins are placed first, so a pin's instance number is also its port number.
-set serial 0
-
-proc text {x y size body {props {}}} {
-    puts $::out "T {$body} $x $y 0 0 $size $size {$props}"
-}
-
-proc pin {type x y net} {
-    set n [incr ::serial]
-    puts $::out "C {$type.sym} $x $y 0 0 {name=p$n lab=$net sim_pinnumber=$n}"
-}
-
-proc stub {x1 y1 x2 y2 flip net} {
-    puts $::out "N $x1 $y1 $x2 $y2 {lab=$net}"
-    puts $::out "C {lab_pin.sym} $x2 $y2 0 $flip {name=l[incr ::serial] lab=$net}"
-}
-
-# Nets are given by terminal position: upper, gate, bulk, lower.
-proc mos {x y name model w l reason upper gate bulk lower} {
-    text [expr {$x - 60}] [expr {$y + 70}] 0.25 "W $w L $l\n$reason" layer=4
-    puts $::out "C {sky130_fd_pr/$model.sym} $x $y 0 0 {name=$name
-W=$w
-L=$l
-nf=1
-mult=1
-ad=\"'int((nf+1)/2) * W/nf * 0.29'\"
-pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"
-as=\"'int((nf+2)/2) * W/nf * 0.29'\"
-ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"
-nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"
-sa=0 sb=0 sd=0
-model=$model
-spiceprefix=X
-}"
-    set cx [expr {$x + 20}]
-    stub $cx [expr {$y - 30}] $cx [expr {$y - 50}] 1 $upper
-    stub [expr {$x - 20}] $y [expr {$x - 40}] $y 0 $gate
-    stub $cx $y [expr {$x + 120}] $y 1 $bulk
-    stub $cx [expr {$y + 30}] $cx [expr {$y + 50}] 1 $lower
-}
+source [file join [file dirname [info script]] lib sheet.tcl]
 
 # HEADER
-puts $out "v {xschem version=3.4.5 file_version=1.2}"
-foreach tag {G K V S E} {
-    puts $out "$tag {}"
-}
-text -560 -720 0.3 "Typed by xschem/power_down.tcl. Do not edit by hand.\nChange the script and run: tclsh xschem/power_down.tcl xschem/power_down.sch"
+text -560 -720 0.3 [header [info script]]
 
 # PORTS
 text -560 -580 0.4 PORTS
@@ -60,6 +10,7 @@ set y -500
 foreach {type net} {
     iopin avdd  iopin avss  ipin pd  ipin tpd  opin pdi  opin pdib
     iopin nref  iopin pref  iopin ncas  iopin pcas  iopin nbias
+    iopin pptat  iopin pcas_t
 } {
     pin $type -500 $y $net
     incr y 40
@@ -89,10 +40,8 @@ and leaks a few pA when off."
 foreach {x net} {100 nref 420 ncas 740 nbias} {
     mos $x 440 Mclamp_$net nfet_01v8 1 0.5 "clamp to avss, L 0.5 for leakage" $net pdi avss avss
 }
-foreach {x net} {100 pref 420 pcas} {
+foreach {x net} {100 pref 420 pcas 740 pptat 1060 pcas_t} {
     mos $x 220 Mclamp_$net pfet_01v8 2 0.5 "clamp to avdd, W 2 to hold a few mV\nagainst a 1 uA feed, L 0.5 for leakage" avdd pdib avdd $net
 }
 
-if {$out ne "stdout"} {
-    close $out
-}
+finish

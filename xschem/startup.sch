@@ -13,6 +13,8 @@ C {iopin.sym} 60 -560 0 0 {name=p3 lab=pdi}
 C {iopin.sym} 60 -530 0 0 {name=p4 lab=nref}
 C {iopin.sym} 60 -500 0 0 {name=p5 lab=pref}
 C {iopin.sym} 60 -470 0 0 {name=p6 lab=pcas}
+C {iopin.sym} 60 -440 0 0 {name=p7 lab=pptat}
+C {iopin.sym} 60 -410 0 0 {name=p8 lab=pcas_t}
 T {Weak pull-up, off in power-down} 300 -640 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -560 0 0 {name=MPU1 W=0.42 L=10 model=pfet_01v8}
 C {lab_pin.sym} 420 -590 0 0 {name=l1 lab=avdd}
@@ -60,3 +62,16 @@ C {lab_pin.sym} 980 -440 0 0 {name=l30 lab=s}
 C {lab_pin.sym} 1020 -410 0 0 {name=l31 lab=avss}
 C {lab_pin.sym} 1020 -440 0 0 {name=l32 lab=avss}
 T {W 0.42 L 4: about 10 uA of kick, long for power-down leakage} 1060 -500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -320 0 0 {name=MK3 W=0.42 L=8 model=nfet_01v8}
+C {lab_pin.sym} 1020 -350 0 0 {name=l33 lab=pptat}
+C {lab_pin.sym} 980 -320 0 0 {name=l34 lab=s}
+C {lab_pin.sym} 1020 -290 0 0 {name=l35 lab=avss}
+C {lab_pin.sym} 1020 -320 0 0 {name=l36 lab=avss}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -200 0 0 {name=MK4 W=0.42 L=4 model=nfet_01v8}
+C {lab_pin.sym} 1020 -230 0 0 {name=l37 lab=pcas_t}
+C {lab_pin.sym} 980 -200 0 0 {name=l38 lab=s}
+C {lab_pin.sym} 1020 -170 0 0 {name=l39 lab=avss}
+C {lab_pin.sym} 1020 -200 0 0 {name=l40 lab=avss}
+T {MK3 W 0.42 L 8: a few uA on pptat, so the PTAT sources are not driven
+far past their operating point while nref is still low.
+MK4 W 0.42 L 4: pcas_t, as MK2 pulls pcas.} 1060 -280 0 0 0.2 0.2 {}

@@ -1,60 +1,10 @@
 #!/usr/bin/env tclsh
+source [file join [file dirname [info script]] lib sheet.tcl]
 
-if {$argc > 0} {
-    set out [open [lindex $argv 0] w]
-} else {
-    set out stdout
-}
-
-# Pins are placed first, so a pin's instance number is also its port number.
-set serial 0
-
-proc text {x y size body {props {}}} {
-    puts $::out "T {$body} $x $y 0 0 $size $size {$props}"
-}
-
-proc pin {type x y net} {
-    set n [incr ::serial]
-    puts $::out "C {$type.sym} $x $y 0 0 {name=p$n lab=$net sim_pinnumber=$n}"
-}
-
-proc stub {x1 y1 x2 y2 flip net} {
-    puts $::out "N $x1 $y1 $x2 $y2 {lab=$net}"
-    puts $::out "C {lab_pin.sym} $x2 $y2 0 $flip {name=l[incr ::serial] lab=$net}"
-}
-
-# Nets are given by terminal position: upper, gate, bulk, lower.
-proc mos {x y name model w l reason upper gate bulk lower} {
-    text [expr {$x - 60}] [expr {$y + 70}] 0.25 "W $w L $l\n$reason" layer=4
-    puts $::out "C {sky130_fd_pr/$model.sym} $x $y 0 0 {name=$name
-W=$w
-L=$l
-nf=1
-mult=1
-ad=\"'int((nf+1)/2) * W/nf * 0.29'\"
-pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"
-as=\"'int((nf+2)/2) * W/nf * 0.29'\"
-ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"
-nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"
-sa=0 sb=0 sd=0
-model=$model
-spiceprefix=X
-}"
-    set cx [expr {$x + 20}]
-    stub $cx [expr {$y - 30}] $cx [expr {$y - 50}] 1 $upper
-    stub [expr {$x - 20}] $y [expr {$x - 40}] $y 0 $gate
-    stub $cx $y [expr {$x + 120}] $y 1 $bulk
-    stub $cx [expr {$y + 30}] $cx [expr {$y + 50}] 1 $lower
-}
-
-set channels {snk0 snk1 snk2 snk3 src0 src1}
+set channels {snk0 snk1 snk2 snk3 src0 src1 ptat}
 
 # HEADER
-puts $out "v {xschem version=3.4.5 file_version=1.2}"
-foreach tag {G K V S E} {
-    puts $out "$tag {}"
-}
-text -580 -800 0.3 "Typed by xschem/test_mux.tcl. Do not edit by hand.\nChange the script and run: tclsh xschem/test_mux.tcl xschem/test_mux.sch"
+text -580 -800 0.3 [header [info script]]
 
 # PORTS
 text -580 -640 0.4 PORTS
@@ -109,6 +59,4 @@ foreach channel $channels {
     incr i
 }
 
-if {$out ne "stdout"} {
-    close $out
-}
+finish

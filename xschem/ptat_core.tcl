@@ -1,0 +1,117 @@
+#!/usr/bin/env tclsh
+source [file join [file dirname [info script]] lib sheet.tcl]
+
+set units 112         ;# unit sources in each core branch (D)
+set unit_w 0.42
+set unit_l 4
+set q2_units 24
+set segments 4
+set segment_l 43.19
+
+# HEADER
+text -700 -1000 0.3 [header [info script]]
+
+# PORTS
+text -700 -860 0.4 PORTS
+set y -780
+foreach {type net} {
+    iopin avdd  iopin avss  ipin pdi  iopin nref  iopin ncas  iopin pref
+    iopin pptat  iopin pcas_t  iopin ota
+} {
+    pin $type -640 $y $net
+    incr y 40
+}
+text -700 -360 0.25 "ota is the OTA output and pptat the gate line of every unit source.
+The top level joins them. They are separate ports so that the loop bench
+can break the loop there."
+
+# PNP CORE
+text 0 -1000 0.4 "DELTA VBE CORE"
+text 0 -960 0.25 "Q1 is one unit and Q2 twenty-four in parallel, with equal emitter currents,
+so dVBE = UT ln 24, 82 mV at 27 C. R = dVBE / I sets 1 uA in each branch.
+The resistor is four copies of one long segment, so its end resistance,
+which has no temperature coefficient in the kit, is 2 % of the total."
+pnp 100 -700 QA ea avss avss
+for {set i 0} {$i < $q2_units} {incr i} {
+    pnp [expr {300 + 160 * ($i % 12)}] [expr {-700 + 160 * ($i / 12)}] QB_$i qb avss avss
+}
+set upper eb
+for {set i 1} {$i <= $segments} {incr i} {
+    set lower [expr {$i == $segments ? "qb" : "r$i"}]
+    resistor [expr {300 + 220 * ($i - 1)}] -300 R$i res_high_po_0p69 $segment_l \
+        [expr {$i == 1 ? "ptat_res, one of four\nequal segments" : ""}] $upper $lower avss
+    set upper $lower
+}
+
+# CORE SOURCES
+text 0 0 0.4 "CORE SOURCES"
+text 0 40 0.25 "Each branch is 112 unit sources in parallel, the same unit as every trim step,
+so the ratio of iptat to the core current holds over temperature.
+Units MSA_* and MSB_*: ptat_unit, W $unit_w L $unit_l, IC 0.3 at 8.9 nA, the longest L
+whose 367 gates on pptat stay within 2.5 pF."
+foreach {branch drain} {A da B db} {
+    set row [expr {$branch eq "A" ? 200 : 1800}]
+    for {set i 0} {$i < $units} {incr i} {
+        mos [expr {100 + 200 * ($i % 16)}] [expr {$row + 200 * ($i / 16)}] MS${branch}_$i pfet_01v8 \
+            $unit_w $unit_l "" avdd pptat avdd $drain
+    }
+}
+mos 3600 400 MCSA pfet_01v8 20.555 0.5 "pcasc, IC 0.1, keeps avdd\noff the unit drains" da pcas_t avdd ea
+mos 3600 2000 MCSB pfet_01v8 20.555 0.5 "pcasc, IC 0.1" db pcas_t avdd eb
+
+# OTA
+text 5400 -1000 0.4 "OTA"
+text 5400 -960 0.25 "Telescopic: lvt input pair, lvt cascodes, cascoded PMOS mirror load.
+The cascodes hold the pair's drains and the load's drains equal on both sides,
+so the OTA has no systematic offset at any corner. eb drives the diode side,
+because more core current raises eb faster than ea and pptat must then rise."
+mos 5500 -300 MLA pfet_01v8 12.41 14.2 "ptat_load, IC 2, 176 um2\nfor 0.47 mV sigma" avdd xa avdd za
+mos 6000 -300 MLB pfet_01v8 12.41 14.2 "ptat_load" avdd xa avdd zb
+mos 5500 0 MQA pfet_01v8 5 0.5 "ptat_pcasc, IC 0.2" za pcas_t avdd xa
+mos 6000 0 MQB pfet_01v8 5 0.5 "ptat_pcasc" zb pcas_t avdd ota
+mos 5500 300 MCA nfet_01v8_lvt 8 1 "ptat_ncasc, IC 0.09" xa vnc avss ya
+mos 6000 300 MCB nfet_01v8_lvt 8 1 "ptat_ncasc" ota vnc avss yb
+mos 5500 600 MPA nfet_01v8_lvt 16.005 16 "ptat_pair, IC 0.9, 256 um2\nfor 0.31 mV sigma" ya eb avss cs
+mos 6000 600 MPB nfet_01v8_lvt 16.005 16 "ptat_pair" yb ea avss cs
+mos 5750 900 MTAIL nfet_01v8 9.005 4 "ref_m1 copy, 1 uA tail" cs nref avss avss
+
+text 6600 -300 0.25 "The cascode gate sits one lvt diode above cs, fed from pref,
+so the pair keeps about 0.1 V across it. A bias taken from the
+OTA's own mirror has a state with every cascode off."
+mos 6700 0 MVF pfet_01v8 0.84 4 "about 0.1 uA from pref" avdd pref avdd vnc
+mos 6700 400 MVD nfet_01v8_lvt 0.42 1 "VGS 0.1 V above the\ncascodes' at this current" vnc vnc avss cs
+
+# COMPENSATION
+text 5400 1300 0.4 "COMPENSATION"
+text 5400 1340 0.25 "pptat is the dominant pole. The series resistor puts a zero near the
+emitter node's pole, for 55 to 65 degrees of phase margin."
+for {set i 1} {$i <= 5} {incr i} {
+    set upper [expr {$i == 1 ? "pptat" : "z[expr {$i - 1}]"}]
+    set lower [expr {$i == 5 ? "zc" : "z$i"}]
+    resistor [expr {5400 + 200 * ($i - 1)}] 1600 RZ$i res_high_po_0p69 50 \
+        [expr {$i == 1 ? "five segments, 95 kOhm" : ""}] $upper $lower avss
+}
+mos 6600 1600 MCC pfet_01v8 70 10 "MOS capacitor, 5.6 pF" avdd zc avdd avdd
+
+# CASCODE BIAS
+text 7400 -1000 0.4 "PCAS_T BIAS"
+text 7400 -960 0.25 "The same branch as the pcas line of cascode_bias, kept separate
+so that switching the trim's cascode gates never reaches pcas."
+mos 7500 -700 MPTB pfet_01v8 2.99 8 "pcas_bias" avdd pcas_t avdd pcas_t
+mos 7500 -400 MPTC nfet_01v8 5.945 0.5 "ncasc" pcas_t ncas avss pts
+mos 7500 -100 MPTS nfet_01v8 9.005 4 "ref_m1 copy" pts nref avss avss
+
+# START-UP
+text 7400 300 0.4 "START-UP"
+text 7400 340 0.25 "st is high while ea is near ground, and MKP then pulls pptat down.
+pdi holds st and ea low in power-down, so the core starts at once on wake."
+mos 7500 600 MPU1 pfet_01v8 0.42 10 "4 in series: 0.1 uA" avdd pdi avdd pu1
+mos 7500 900 MPU2 pfet_01v8 0.42 10 "" pu1 pdi avdd pu2
+mos 7500 1200 MPU3 pfet_01v8 0.42 10 "" pu2 pdi avdd pu3
+mos 7500 1500 MPU4 pfet_01v8 0.42 10 "" pu3 pdi avdd st
+mos 8000 600 MSN nfet_01v8 9.005 4 "ref_m1 copy, sinks\nmicroamperes at VBE" st ea avss avss
+mos 8000 900 MSC nfet_01v8 0.42 1 "holds st low in power-down" st pdi avss avss
+mos 8000 1200 MEC nfet_01v8 0.42 1 "holds ea low in power-down" ea pdi avss avss
+mos 8000 1500 MKP nfet_01v8 0.42 16 "L 16: about 1 uA, so pptat\nis not driven far past its value" pptat st avss avss
+
+finish
