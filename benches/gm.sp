@@ -2,6 +2,7 @@ housekeeping bias: transconductance of a load OTA's input pair
 * Included by gm.sh after a model header and the cells; not a deck on its own.
 .include $ROOT/spice/housekeeping_bias.spice
 .include $ROOT/benches/include/harness.spice
+.param code=32
 .option method=gear
 
 vsupply supply 0 {vdd}
@@ -16,8 +17,10 @@ xdsel2 low tsel2 dvdd drive
 xdsel3 low tsel3 dvdd drive
 xdsel4 low tsel4 dvdd drive
 xdsel5 low tsel5 dvdd drive
-xdut avdd 0 pd tpd tsel0 tsel1 tsel2 tsel3 tsel4 tsel5 isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 atest
-+ housekeeping_bias
+xdsel6 low tsel6 dvdd drive
+xcode ptrim0 ptrim1 ptrim2 ptrim3 ptrim4 ptrim5 dvdd trim_code
+xdut avdd 0 pd tpd tsel0 tsel1 tsel2 tsel3 tsel4 tsel5 tsel6 ptrim0 ptrim1 ptrim2 ptrim3 ptrim4 ptrim5
++ isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 iptat atest housekeeping_bias
 
 * PAIR ON ISNK0
 * One gate carries the test signal, so the drain current of that side is gm/2.
@@ -38,6 +41,7 @@ xload2 isnk2 drain gaten nload
 xload3 isnk3 drain gaten nload
 xloadp0 isrc0 drainp gatep pload
 xloadp1 isrc1 drainp gatep pload
+xloadp2 iptat drainp gatep pload
 vtester tester 0 0.6
 rtester tester atest 1k
 

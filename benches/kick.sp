@@ -22,7 +22,17 @@ rnref nref_source nref 100k
 vpref pref 0 pwl(0 0 10u {pref_v})
 vpcas pcas 0 pwl(0 0 10u {pcas_v})
 
-xdut avdd 0 pdi nref pref pcas startup
+* PTAT LINES
+* pptat and pcas_t are left to the kick, as in the top level. Each has a
+* diode to avdd, so it returns near avdd - |Vt| when the kick lets go, and a
+* pfet gate load of the top level's size (about 2.5 pF on pptat and 0.3 pF
+* on pcas_t).
+xpptat pptat pptat avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpcas_t pcas_t pcas_t avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xload_pptat avdd pptat avdd avdd sky130_fd_pr__pfet_01v8 w=20 l=17 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xload_pcas_t avdd pcas_t avdd avdd sky130_fd_pr__pfet_01v8 w=6 l=7 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+xdut avdd 0 pdi nref pref pcas pptat pcas_t startup
 
 .tran 5n 60u
 .control

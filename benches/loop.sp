@@ -1,6 +1,6 @@
 housekeeping bias: return ratio of the reference loop, broken at M2's gates
 .include $ROOT/benches/include/harness.spice
-.param vdd=1.8 dvdd=1.8
+.param vdd=1.8 dvdd=1.8 code=32
 .option method=gear
 
 * SUPPLIES
@@ -12,6 +12,7 @@ vdigital dvdd 0 {dvdd}
 vlow low 0 0
 xdpd low pd dvdd drive
 xdtpd low tpd dvdd drive
+xcode ptrim0 ptrim1 ptrim2 ptrim3 ptrim4 ptrim5 dvdd trim_code
 
 * REFERENCE WITH THE LOOP BROKEN
 * The cells are wired as in the top level, except that M2's gates (ngate) are
@@ -23,11 +24,13 @@ cinject inject ngate 1
 vinject inject 0 dc 0 ac 1
 xref avdd 0 nref ngate pref ncas pcas beta_ref
 xdummy avdd 0 dummy_n nref dummy_p ncas pcas beta_ref
-xstart avdd 0 pdi nref pref pcas startup
+xstart avdd 0 pdi nref pref pcas pptat pcas_t startup
 xcas avdd 0 nref pref ncas pcas cascode_bias
 xsrc avdd pref pcas isrc0 isrc1 nbias source_bank
 xsnk 0 nbias ncas isnk0 isnk1 isnk2 isnk3 sink_bank
-xpd avdd 0 pd tpd pdi pdib nref pref ncas pcas nbias power_down
+xptat avdd 0 pdi nref ncas pref pptat pcas_t pptat ptat_core
+xtrim avdd 0 pptat pcas_t ptrim0 ptrim1 ptrim2 ptrim3 ptrim4 ptrim5 iptat ptat_trim
+xpd avdd 0 pd tpd pdi pdib nref pref ncas pcas nbias pptat pcas_t power_down
 
 * LOADS
 vdrain drain 0 1.8
@@ -40,6 +43,7 @@ xload2 isnk2 drain gaten nload
 xload3 isnk3 drain gaten nload
 xloadp0 isrc0 drainp gatep pload
 xloadp1 isrc1 drainp gatep pload
+xloadp2 iptat drainp gatep pload
 
 .ac dec 20 1 1g
 

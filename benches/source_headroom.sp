@@ -1,7 +1,7 @@
 housekeeping bias: source current from 0 V up to avdd - 0.35 V output
 .include $ROOT/spice/housekeeping_bias.spice
 .include $ROOT/benches/include/harness.spice
-.param vdd=1.8 dvdd=1.8
+.param vdd=1.8 dvdd=1.8 code=32
 .option method=gear
 
 * SUPPLIES
@@ -19,6 +19,8 @@ xdsel2 low tsel2 dvdd drive
 xdsel3 low tsel3 dvdd drive
 xdsel4 low tsel4 dvdd drive
 xdsel5 low tsel5 dvdd drive
+xdsel6 low tsel6 dvdd drive
+xcode ptrim0 ptrim1 ptrim2 ptrim3 ptrim4 ptrim5 dvdd trim_code
 
 * LOADS
 * The PMOS pairs' common mode rises at about 1 V/ms, so each source output
@@ -32,13 +34,15 @@ vdrain2 drain2 0 1.8
 vdrain3 drain3 0 1.8
 visrc0 drainp0 0 pwl(0 -1.6 50u -1.6 2450u {vdd - 0.9})
 visrc1 drainp1 0 pwl(0 -1.6 50u -1.6 2450u {vdd - 0.9})
+viptat drainp2 0 pwl(0 -1.6 50u -1.6 2450u {vdd - 0.9})
 vgaten gaten 0 0.95
 vgatep gatep 0 pwl(0 -1.3 50u -1.3 2450u {vdd - 0.6})
 vtester tester 0 0.6
 rtester tester atest 1k
 
-xbias avdd pd tpd tsel0 tsel1 tsel2 tsel3 tsel4 tsel5 drain0 drain1 drain2 drain3
-+ drainp0 drainp1 gaten gatep atest loaded_bias
+xbias avdd pd tpd tsel0 tsel1 tsel2 tsel3 tsel4 tsel5 tsel6
++ ptrim0 ptrim1 ptrim2 ptrim3 ptrim4 ptrim5 drain0 drain1 drain2 drain3
++ drainp0 drainp1 drainp2 gaten gatep atest loaded_bias
 
 .tran 250n 2450u
 
@@ -55,7 +59,7 @@ end
 * Each source is named by its output pin, and its load's drain source by v
 * and the pin. A crossing that is not found keeps the -1 set here, and an
 * earlier source's time would otherwise pass for this one's.
-foreach output isrc0 isrc1
+foreach output isrc0 isrc1 iptat
   let current = i(v$output)
   let room = v(avdd) - v(xbias.$output)
   let t_zero = -1

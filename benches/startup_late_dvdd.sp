@@ -2,7 +2,7 @@ housekeeping bias: start-up with dvdd rising after avdd
 .include $ROOT/spice/housekeeping_bias.spice
 .include $ROOT/benches/include/harness.spice
 .include $ROOT/build/rtl/test_sequencer_routed.spice
-.param vdd=1.8 dvdd=1.8
+.param vdd=1.8 dvdd=1.8 code=32
 .option method=gear
 
 * SUPPLIES
@@ -13,12 +13,16 @@ vdigital dvdd 0 pwl(0 0 100u 0 110u {dvdd})
 
 * CONTROLS
 * test_en and strobe are held low where they enter the chip, and the routed
-* sequencer drives tsel and tpd from dvdd.
+* sequencer drives tsel and tpd from dvdd. The trim code's buffers are on
+* dvdd too, so iptat runs at code 0 until dvdd is up, and its dip is taken
+* against that current.
 vlow low 0 0
 xdpd low pd dvdd drive
 rtest_en low test_en 1k
 rstrobe low strobe 1k
-xsequencer done strobe test_en tpd tsel0 tsel1 tsel2 tsel3 tsel4 tsel5 0 dvdd test_sequencer
+xsequencer done strobe test_en tpd tsel0 tsel1 tsel2 tsel3 tsel4 tsel5 tsel6 0 dvdd
++ test_sequencer
+xcode ptrim0 ptrim1 ptrim2 ptrim3 ptrim4 ptrim5 dvdd trim_code
 
 * LOADS
 vdrain0 drain0 0 1.8
@@ -27,13 +31,15 @@ vdrain2 drain2 0 1.8
 vdrain3 drain3 0 1.8
 vdrainp0 drainp0 0 0
 vdrainp1 drainp1 0 0
+vdrainp2 drainp2 0 0
 vgaten gaten 0 0.95
 vgatep gatep 0 0
 vtester tester 0 0.6
 rtester tester atest 1k
 
-xbias avdd pd tpd tsel0 tsel1 tsel2 tsel3 tsel4 tsel5 drain0 drain1 drain2 drain3
-+ drainp0 drainp1 gaten gatep atest loaded_bias
+xbias avdd pd tpd tsel0 tsel1 tsel2 tsel3 tsel4 tsel5 tsel6
++ ptrim0 ptrim1 ptrim2 ptrim3 ptrim4 ptrim5 drain0 drain1 drain2 drain3
++ drainp0 drainp1 drainp2 gaten gatep atest loaded_bias
 
 .tran 20n 200u
 
@@ -50,8 +56,9 @@ let out2 = -i(vdrain2)
 let out3 = -i(vdrain3)
 let out4 = i(vdrainp0)
 let out5 = i(vdrainp1)
+let out6 = i(vdrainp2)
 let k = 0
-while k < 6
+while k < 7
   meas tran before avg out{$&k} from=80u to=100u
   meas tran lowest min out{$&k} from=100u to=200u
   meas tran after avg out{$&k} from=180u to=200u

@@ -1,11 +1,12 @@
 # Unless a case names another, the top level is the stand-in in
-# tests/cases/bench_bias.spice, with sinks of 1.01, 0.98, 1.03 and 0.96 uA
-# and sources of 1.02 and 0.97 uA.
+# tests/cases/bench_bias.spice, with sinks of 1.01, 0.98, 1.03 and 0.96 uA,
+# sources of 1.02 and 0.97 uA and iptat of 1.05 uA at the mid trim code.
 
 # OPERATING POINT
 deck operating_known operating
 expect operating_known i_out_ua 0.002 "1.01 0.98 1.03 0.96 1.02 0.97"
-expect operating_known i_supply_ua 0.002 "4.49"
+expect operating_known i_ptat_ua 0.002 "1.05"
+expect operating_known i_supply_ua 0.002 "5.54"
 expect operating_known vsd_src0_v 0.001 "0.31"
 expect operating_known vsd_src1_v 0.001 "0.42"
 expect operating_known vsd_feed_v 0.001 "0.53"
@@ -19,34 +20,52 @@ fails operating_no_probe
 deck operating_empty_window operating --edit 's/^\.tran 20n 200u$/.tran 20n 100u/'
 fails operating_empty_window
 
+# iptat scales as (80 + code) / 112 in the stand-in: 1.05 uA * 80 / 112 at
+# code 0, and 1.05 uA * 143 / 112 at code 63.
+deck operating_code_zero operating --param "code=0"
+expect operating_code_zero i_ptat_ua 0.002 "0.75"
+expect operating_code_zero i_out_ua 0.002 "1.01 0.98 1.03 0.96 1.02 0.97"
+
+deck operating_code_full operating --param "code=63"
+expect operating_code_full i_ptat_ua 0.002 "1.340625"
+
 # WAKE-UP
-# Output 3 wakes 30% high, output 5 drifts 5% out of its band from 100 us.
-deck wake_order wake --param "settle1=3u settle2=2u after3=1.3 settle4=2.5u drift5=0.05"
-expect wake_order t_wake_us 0.05 "1.5 3 2 1000 2.5 1000"
-expect wake_order peak_ua 0.005 "1.01 0.98 1.03 1.248 1.02 1.0185"
+# Output 3 wakes 30% high, output 5 drifts 5% out of its band from 100 us,
+# iptat settles last of those that settle.
+deck wake_order wake --param "settle1=3u settle2=2u after3=1.3 settle4=2.5u drift5=0.05 settle6=3.5u"
+expect wake_order t_wake_us 0.05 "1.5 3 2 1000 2.5 1000 3.5"
+expect wake_order peak_ua 0.005 "1.01 0.98 1.03 1.248 1.02 1.0185 1.05"
 
 # Output 2 is still settling at the end of the run, from 0.54 of the way into
-# power-down, output 4 wakes 30% low.
-deck wake_reversed wake --param "settle0=3u settle1=1.5u settle2=100u settle3=2.5u after4=0.7 settle5=2u"
-expect wake_reversed t_wake_us 0.05 "3 1.5 1000 2.5 1000 2"
-expect wake_reversed peak_ua 0.005 "1.01 0.98 0.9131 0.96 0.714 0.97"
+# power-down, output 4 wakes 30% low, iptat settles first.
+deck wake_reversed wake \
+  --param "settle0=3u settle1=1.5u settle2=100u settle3=2.5u after4=0.7 settle5=2u settle6=1u"
+expect wake_reversed t_wake_us 0.05 "3 1.5 1000 2.5 1000 2 1"
+expect wake_reversed peak_ua 0.005 "1.01 0.98 0.9131 0.96 0.714 0.97 1.05"
+
+# iptat wakes 30% high, and only its own band fails.
+deck wake_ptat_high wake --param "after6=1.3"
+expect wake_ptat_high t_wake_us 0.05 "1.5 1.5 1.5 1.5 1.5 1.5 1000"
+expect wake_ptat_high peak_ua 0.005 "1.01 0.98 1.03 0.96 1.02 0.97 1.365"
 
 # Output 0 overshoots by 2 uA at 85 us and by 1 uA at 118 us, output 1 by
-# 0.5 uA and then 1.5 uA. The 5 uA on every output at 70 us, before pd
-# falls, must not count.
-deck wake_peaks wake --param "overshoot0=2 late0=1 overshoot1=0.5 late1=1.5 overshoot3=1 overshoot4=3 late5=0.7 asleep=5"
-expect wake_peaks peak_ua 0.005 "3.01 2.48 1.03 1.96 4.02 1.67"
+# 0.5 uA and then 1.5 uA, iptat by 0.4 uA and then 1.2 uA. The 5 uA on every
+# output at 70 us, before pd falls, must not count.
+deck wake_peaks wake \
+  --param "overshoot0=2 late0=1 overshoot1=0.5 late1=1.5 overshoot3=1 overshoot4=3 late5=0.7 asleep=5" \
+  --param "overshoot6=0.4 late6=1.2"
+expect wake_peaks peak_ua 0.005 "3.01 2.48 1.03 1.96 4.02 1.67 2.25"
 
-# The stand-in's supply current and sources settle with time constants of
-# 1 us and 1.5 us over ln 50, so a plain wake draws 0.636 pC and 0.763 pC
-# less than the active current would.
+# The stand-in's supply current settles with a time constant of 1 us over
+# ln 50, and the sources and iptat with 1.5 us, so a plain wake draws
+# 0.636 pC and 0.763 + 0.403 pC less than the active current would.
 deck wake_charge_settling wake
-expect wake_charge_settling q_wake_pc 0.02 "-1.399"
+expect wake_charge_settling q_wake_pc 0.02 "-1.802"
 
 # 3 pC at 89 us and the 2 pC of source 0's overshoot at 85 us count, and
 # 4 pC at 91 us, past the 10 us window, does not.
 deck wake_charge_drawn wake --param "wake_charge=3p overshoot4=2 late_charge=4p"
-expect wake_charge_drawn q_wake_pc 0.02 "3.601"
+expect wake_charge_drawn q_wake_pc 0.02 "3.198"
 
 deck wake_short_run wake --edit 's/^\.tran 5n 120u$/.tran 5n 88u/'
 fails wake_short_run
@@ -56,15 +75,17 @@ fails wake_no_pd_fall
 
 # START-UP
 deck startup_slow_ramp startup
-expect startup_slow_ramp i_out_ua 0.002 "1.01 0.98 1.03 0.96 1.02 0.97"
+expect startup_slow_ramp i_out_ua 0.002 "1.01 0.98 1.03 0.96 1.02 0.97 1.05"
 
 deck startup_fast_ramp startup --param "ramp=1e-5"
-expect startup_fast_ramp i_out_ua 0.002 "1.01 0.98 1.03 0.96 1.02 0.97"
+expect startup_fast_ramp i_out_ua 0.002 "1.01 0.98 1.03 0.96 1.02 0.97 1.05"
 
+# iptat runs at code 0 (0.75 uA) until dvdd is up, then halves to 0.525 uA in
+# the dip window, which is 30% below its current before.
 deck startup_late_dvdd startup_late_dvdd \
-  --param "dip0=0.05 dip1=0.02 dip3=0.08 dip4=0.03 dip5=0.01 tpd_glitch=0.7 tsel_glitch=0.4"
-expect startup_late_dvdd dip_pct 0.05 "5 2 0 8 3 1"
-expect startup_late_dvdd i_out_ua 0.002 "1.01 0.98 1.03 0.96 1.02 0.97"
+  --param "dip0=0.05 dip1=0.02 dip3=0.08 dip4=0.03 dip5=0.01 dip6=0.5 tpd_glitch=0.7 tsel_glitch=0.4"
+expect startup_late_dvdd dip_pct 0.05 "5 2 0 8 3 1 30"
+expect startup_late_dvdd i_out_ua 0.002 "1.01 0.98 1.03 0.96 1.02 0.97 1.05"
 expect startup_late_dvdd tpd_high 0.005 "0.7"
 expect startup_late_dvdd tsel_high 0.005 "0.4"
 
@@ -77,6 +98,8 @@ expect powerdown_known i_beta_ref_na 0.01 "1.1"
 expect powerdown_known i_startup_na 0.01 "2.2"
 expect powerdown_known i_cascode_bias_na 0.01 "3.3"
 expect powerdown_known i_source_bank_na 0.01 "4.4"
+expect powerdown_known i_ptat_core_na 0.01 "7.7"
+expect powerdown_known i_ptat_trim_na 0.01 "8.8"
 expect powerdown_known i_test_mux_na 0.01 "5.5"
 expect powerdown_known i_power_down_na 0.01 "6.6"
 
@@ -97,16 +120,23 @@ fails headroom_collapsed_sink
 # SOURCE HEADROOM
 # Each source changes linearly from 0 V to 0.725 V (middle) and on to 1.45 V
 # (high), which is avdd - 0.35 V.
-deck source_headroom_order source_headroom --param "middle4=0.01 high4=-0.02 middle5=-0.01 high5=0.03"
-expect source_headroom_order i_change_pct 0.05 "2 3"
+deck source_headroom_order source_headroom \
+  --param "middle4=0.01 high4=-0.02 middle5=-0.01 high5=0.03 middle6=-0.025 high6=0.01"
+expect source_headroom_order i_change_pct 0.05 "2 3 2.5"
 
-# Source 1 is 3% high at 0.725 V and only 1% high at 1.45 V.
-deck source_headroom_reversed source_headroom --param "middle4=-0.01 high4=0.04 middle5=0.03 high5=0.01"
-expect source_headroom_reversed i_change_pct 0.05 "4 3"
+# Source 1 is 3% high at 0.725 V and only 1% high at 1.45 V, iptat 3.5% high
+# and then 1.5% low.
+deck source_headroom_reversed source_headroom \
+  --param "middle4=-0.01 high4=0.04 middle5=0.03 high5=0.01 middle6=0.035 high6=-0.015"
+expect source_headroom_reversed i_change_pct 0.05 "4 3 3.5"
 
 # Source 1 turns off at 1.21 V, so its output never reaches 1.45 V.
 deck source_headroom_collapsed source_headroom --param "middle5=-0.6 high5=-1.2"
 fails source_headroom_collapsed
+
+# The same for iptat, the last output swept
+deck source_headroom_collapsed_ptat source_headroom --param "middle6=-0.6 high6=-1.2"
+fails source_headroom_collapsed_ptat
 
 # With the load pairs' common mode starting at 0 V, no output starts below 0 V.
 deck source_headroom_high_start source_headroom --edit 's/pwl(0 -1\.3 50u -1\.3 /pwl(0 0 50u 0 /'
@@ -133,26 +163,54 @@ deck mismatch_low mismatch --param "current0=1.00u current1=1.02u"
 expect mismatch_low sink_pair_pct 0.005 "-1.9802"
 
 # SUPPLY SENSITIVITY
+# iptat rises 6% over the range, from 0.97 to 1.03 of its value at 1.8 V,
+# which is 6 / 0.97 % of its value at 1.62 V.
 deck supply_known supply \
-  --param "supply0=0.03 supply1=-0.03 supply2=0.01 supply3=-0.02 supply4=0.005 supply5=-0.04"
-expect supply_known i_change_pct 0.02 "3 3 1 2 0.5 4"
+  --param "supply0=0.03 supply1=-0.03 supply2=0.01 supply3=-0.02 supply4=0.005 supply5=-0.04 supply6=0.06"
+expect supply_known i_change_pct 0.02 "3 3 1 2 0.5 4 6"
+expect supply_known ptat_change_pct 0.01 "6.1856"
+
+# iptat falls 6%, from 1.03 to 0.97, which is 6 / 1.03 % of its value at 1.62 V.
+deck supply_falling_ptat supply --param "supply5=0.02 supply6=-0.06"
+expect supply_falling_ptat i_change_pct 0.02 "0 0 0 0 0 2 6"
+expect supply_falling_ptat ptat_change_pct 0.01 "5.8252"
+
+deck supply_short_run supply --edit 's/^\.tran 50n 260u$/.tran 50n 200u/'
+fails supply_short_run
 
 # TEST PIN
 deck testpin_copy testpin
-expect testpin_copy err_pct 0.3 "0 0 0 0 0 0"
+expect testpin_copy err_pct 0.3 "0 0 0 0 0 0 0"
 expect testpin_copy atest_pd_na 0.05 "0"
+expect testpin_copy atest_pd_ptat_na 0.05 "0"
 expect testpin_copy done_v 0.02 "1.8"
 
 deck testpin_swapped_select testpin --param "swapped_select=1"
-expect testpin_swapped_select err_pct 0.5 "0 100 100 0 0 0"
+expect testpin_swapped_select err_pct 0.5 "0 100 100 0 0 0 0"
 
 # Per step: test pin 5% high, 3% left on the pin, next output 4% up, 2% low
-# against 4% up, 4% low against 2% left, 1% low against 2.5% up.
+# against 4% up, 4% low against 2% left, 1% low against iptat 2.5% up, 1.5%
+# high against isnk0 3.5% up. The test pin leaks 2.5 nA in the first
+# power-down step and 1.5 nA in the second.
 deck testpin_errors testpin \
   --param "gain0=1.05 residual1=0.03 moved2=0.04 gain3=0.98 moved3=0.04 gain4=0.96 residual4=0.02" \
-  --param "gain5=0.99 moved5=0.025 test_pd_current=2.5n"
-expect testpin_errors err_pct 0.3 "5 3 4 4 4 2.5"
+  --param "gain5=0.99 moved5=0.025 gain6=1.015 moved6=0.035" \
+  --param "test_pd_current=2.5n test_pd_ptat_current=1.5n"
+expect testpin_errors err_pct 0.3 "5 3 4 4 4 2.5 3.5"
 expect testpin_errors atest_pd_na 0.05 "2.5"
+expect testpin_errors atest_pd_ptat_na 0.05 "1.5"
+
+# The larger leak in the second step
+deck testpin_ptat_leak testpin --param "test_pd_current=1.2n test_pd_ptat_current=3.4n"
+expect testpin_ptat_leak atest_pd_na 0.05 "1.2"
+expect testpin_ptat_leak atest_pd_ptat_na 0.05 "3.4"
+
+# iptat's copy at the test pin is 3% low.
+deck testpin_ptat_gain testpin --param "gain6=0.97"
+expect testpin_ptat_gain err_pct 0.3 "0 0 0 0 0 0 3"
+
+deck testpin_short_run testpin --edit 's/^\.tran 20n 260u$/.tran 20n 240u/'
+fails testpin_short_run
 
 # REFERENCE LOOP
 # A gain of 0.5 with a quality of 2 peaks 0.2803 dB above unity at 1 MHz.

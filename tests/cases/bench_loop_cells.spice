@@ -15,7 +15,7 @@ eout nref avss filtered avss 1
 rpref avdd pref 1meg
 .ends beta_ref
 
-.subckt startup avdd avss pdi nref pref pcas
+.subckt startup avdd avss pdi nref pref pcas pptat pcas_t
 rstart avdd avss 1meg
 .ends startup
 
@@ -37,7 +37,16 @@ bsink2 snk2 avss i = 1u
 bsink3 snk3 avss i = 1u
 .ends sink_bank
 
-.subckt power_down avdd avss pd tpd pdi pdib nref pref ncas pcas nbias
+.subckt ptat_core avdd avss pdi nref ncas pref pptat pcas_t ota
+rpptat avdd pptat 1meg
+rpcas_t avdd pcas_t 1meg
+.ends ptat_core
+
+.subckt ptat_trim avdd avss pptat pcas_t ptrim0 ptrim1 ptrim2 ptrim3 ptrim4 ptrim5 iptat
+bptat avdd iptat i = 1u
+.ends ptat_trim
+
+.subckt power_down avdd avss pd tpd pdi pdib nref pref ncas pcas nbias pptat pcas_t
 rpdi pdi avss 1meg
 rpdib avdd pdib 1meg
 .ends power_down

@@ -12,6 +12,6 @@ vncas ncas avss 0.73
 vdf df avss 1.35
 .ends cascode_bias
 
-.subckt startup avdd avss pdi nref pref
+.subckt startup avdd avss pdi nref pref pcas pptat
 bpref pref avss i = 5u
 .ends startup

@@ -17,7 +17,7 @@ vtpd tpd_drive 0 pwl(0 0 {t_both} 0 {t_both+edge} {vdig} {t_off} {vdig} {t_off+e
 rpd pd_drive pd 1k
 rtpd tpd_drive tpd 1k
 
-xdut avdd 0 pd tpd pdi pdib nref pref ncas pcas nbias power_down
+xdut avdd 0 pd tpd pdi pdib nref pref ncas pcas nbias pptat pcas_t power_down
 
 * GATE-LINE MODELS
 * Each line is 3 pF on a diode fed with 1 uA from the bench supply. The feed
@@ -29,12 +29,16 @@ cncas ncas 0 3p
 cnbias nbias 0 3p
 cpref pref bench 3p
 cpcas pcas bench 3p
+cpptat pptat bench 3p
+cpcas_t pcas_t bench 3p
 
 inref bench nref pwl(0 {feed_on} {t_pd} {feed_on} {t_pd+edge} {feed_pd} {t_off} {feed_pd} {t_off+edge} {feed_on})
 incas bench ncas pwl(0 {feed_on} {t_pd} {feed_on} {t_pd+edge} {feed_pd} {t_off} {feed_pd} {t_off+edge} {feed_on})
 inbias bench nbias pwl(0 {feed_on} {t_pd} {feed_on} {t_pd+edge} {feed_pd} {t_off} {feed_pd} {t_off+edge} {feed_on})
 ipref pref 0 pwl(0 {feed_on} {t_pd} {feed_on} {t_pd+edge} {feed_pd} {t_off} {feed_pd} {t_off+edge} {feed_on})
 ipcas pcas 0 pwl(0 {feed_on} {t_pd} {feed_on} {t_pd+edge} {feed_pd} {t_off} {feed_pd} {t_off+edge} {feed_on})
+ipptat pptat 0 pwl(0 {feed_on} {t_pd} {feed_on} {t_pd+edge} {feed_pd} {t_off} {feed_pd} {t_off+edge} {feed_on})
+ipcas_t pcas_t 0 pwl(0 {feed_on} {t_pd} {feed_on} {t_pd+edge} {feed_pd} {t_off} {feed_pd} {t_off+edge} {feed_on})
 
 xdnref nref nref 0 0 sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 xdnbias nbias nbias 0 0 sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
@@ -43,12 +47,17 @@ xdncas ncasm ncasm 0 0 sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2
 xdpref pref pref bench bench sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
 rpcas pcasm pcas 400k
 xdpcas pcasm pcasm bench bench sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+xdpptat pptat pptat bench bench sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+rpcas_t pcas_tm pcas_t 400k
+xdpcas_t pcas_tm pcas_tm bench bench sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
 
 .option gmin=1e-15 abstol=1e-15 reltol=1e-4 method=gear
 .save @m.xdut.xmclamp_nref.msky130_fd_pr__nfet_01v8[id] @m.xdut.xmclamp_ncas.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xmclamp_nbias.msky130_fd_pr__nfet_01v8[id] @m.xdut.xmclamp_pref.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xmclamp_pcas.msky130_fd_pr__pfet_01v8[id]
-.save v(avdd) v(pd) v(tpd) v(pdi) v(pdib) v(nref) v(ncas) v(nbias) v(pref) v(pcas) i(vavdd)
++ @m.xdut.xmclamp_pcas.msky130_fd_pr__pfet_01v8[id] @m.xdut.xmclamp_pptat.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xmclamp_pcas_t.msky130_fd_pr__pfet_01v8[id]
+.save v(avdd) v(pd) v(tpd) v(pdi) v(pdib) v(nref) v(ncas) v(nbias) v(pref) v(pcas) v(pptat) v(pcas_t)
++ i(vavdd)
 
 .control
 tran 2n 40u
@@ -101,7 +110,9 @@ meas tran leak_ncas avg @m.xdut.xmclamp_ncas.msky130_fd_pr__nfet_01v8[id] from=3
 meas tran leak_nbias avg @m.xdut.xmclamp_nbias.msky130_fd_pr__nfet_01v8[id] from=3u to=4.9u
 meas tran leak_pref avg @m.xdut.xmclamp_pref.msky130_fd_pr__pfet_01v8[id] from=3u to=4.9u
 meas tran leak_pcas avg @m.xdut.xmclamp_pcas.msky130_fd_pr__pfet_01v8[id] from=3u to=4.9u
-foreach line nref ncas nbias pref pcas
+meas tran leak_pptat avg @m.xdut.xmclamp_pptat.msky130_fd_pr__pfet_01v8[id] from=3u to=4.9u
+meas tran leak_pcas_t avg @m.xdut.xmclamp_pcas_t.msky130_fd_pr__pfet_01v8[id] from=3u to=4.9u
+foreach line nref ncas nbias pref pcas pptat pcas_t
   let leak_pa = abs(leak_$line)*1e12
   echo "clamp_leak_pa_$line = $&leak_pa"
 end
@@ -118,16 +129,22 @@ meas tran t_ncas when v(ncas)=0.01 fall=1 from=5u
 meas tran t_nbias when v(nbias)=0.01 fall=1 from=5u
 meas tran t_pref when v(pref)=$&vtop rise=1 from=5u
 meas tran t_pcas when v(pcas)=$&vtop rise=1 from=5u
+meas tran t_pptat when v(pptat)=$&vtop rise=1 from=5u
+meas tran t_pcas_t when v(pcas_t)=$&vtop rise=1 from=5u
 meas tran v_nref find v(nref) at=13.9u
 meas tran v_ncas find v(ncas) at=13.9u
 meas tran v_nbias find v(nbias) at=13.9u
 meas tran v_pref find v(pref) at=13.9u
 meas tran v_pcas find v(pcas) at=13.9u
+meas tran v_pptat find v(pptat) at=13.9u
+meas tran v_pcas_t find v(pcas_t) at=13.9u
 meas tran start_nref find v(nref) at=4.9u
 meas tran start_ncas find v(ncas) at=4.9u
 meas tran start_pref find v(pref) at=4.9u
 meas tran start_pcas find v(pcas) at=4.9u
-foreach line nref ncas nbias pref pcas
+meas tran start_pptat find v(pptat) at=4.9u
+meas tran start_pcas_t find v(pcas_t) at=4.9u
+foreach line nref ncas nbias pref pcas pptat pcas_t
   let settle_ns = (t_$line - t_edge)*1e9
   echo "clamp_settle_ns_$line = $&settle_ns"
 end
@@ -135,11 +152,11 @@ foreach line nref ncas nbias
   let offset_mv = v_$line*1e3
   echo "clamp_offset_mv_$line = $&offset_mv"
 end
-foreach line pref pcas
+foreach line pref pcas pptat pcas_t
   let offset_mv = (vrail - v_$line)*1e3
   echo "clamp_offset_mv_$line = $&offset_mv"
 end
-foreach line nref ncas pref pcas
+foreach line nref ncas pref pcas pptat pcas_t
   let start_v = start_$line
   echo "line_start_v_$line = $&start_v"
 end

@@ -13,8 +13,8 @@ test -f "$models" || { echo "models not found: $models"; exit 1; }
 # NETLISTS
 make --no-print-directory build/sch/power_down.spice build/sch/test_mux.spice
 
-expected_power_down="avdd avss pd tpd pdi pdib nref pref ncas pcas nbias"
-expected_test_mux="avdd avss tsel0 tsel1 tsel2 tsel3 tsel4 tsel5 snk0 snk1 snk2 snk3 src0 src1 isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 atest"
+expected_power_down="avdd avss pd tpd pdi pdib nref pref ncas pcas nbias pptat pcas_t"
+expected_test_mux="avdd avss tsel0 tsel1 tsel2 tsel3 tsel4 tsel5 tsel6 snk0 snk1 snk2 snk3 src0 src1 ptat isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 iptat atest"
 
 mkdir -p "$run"
 printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > "$run/.spiceinit"
