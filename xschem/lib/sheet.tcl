@@ -18,9 +18,11 @@ proc pin {type x y net} {
     puts $::out "C {$type.sym} $x $y 0 0 {name=p$n lab=$net sim_pinnumber=$n}"
 }
 
-proc stub {x1 y1 x2 y2 flip net} {
+# A label is named after its device and terminal, so that adding a device
+# leaves every other line of the sheet as it was.
+proc stub {x1 y1 x2 y2 flip net name} {
     puts $::out "N $x1 $y1 $x2 $y2 {lab=$net}"
-    puts $::out "C {lab_pin.sym} $x2 $y2 0 $flip {name=l[incr ::serial] lab=$net}"
+    puts $::out "C {lab_pin.sym} $x2 $y2 0 $flip {name=l_$name lab=$net}"
 }
 
 proc header {script} {
@@ -53,10 +55,10 @@ model=$model
 spiceprefix=X
 }"
     set cx [expr {$x + 20}]
-    stub $cx [expr {$y - 30}] $cx [expr {$y - 50}] 1 $upper
-    stub [expr {$x - 20}] $y [expr {$x - 40}] $y 0 $gate
-    stub $cx $y [expr {$x + 120}] $y 1 $bulk
-    stub $cx [expr {$y + 30}] $cx [expr {$y + 50}] 1 $lower
+    stub $cx [expr {$y - 30}] $cx [expr {$y - 50}] 1 $upper ${name}_upper
+    stub [expr {$x - 20}] $y [expr {$x - 40}] $y 0 $gate ${name}_gate
+    stub $cx $y [expr {$x + 120}] $y 1 $bulk ${name}_bulk
+    stub $cx [expr {$y + 30}] $cx [expr {$y + 50}] 1 $lower ${name}_lower
 }
 
 # res_high_po segment: upper end, lower end, body.
@@ -70,9 +72,9 @@ model=$model
 spiceprefix=X
 mult=1
 }"
-    stub $x [expr {$y - 30}] $x [expr {$y - 50}] 1 $upper
-    stub $x [expr {$y + 30}] $x [expr {$y + 50}] 1 $lower
-    stub [expr {$x - 20}] $y [expr {$x - 40}] $y 0 $body
+    stub $x [expr {$y - 30}] $x [expr {$y - 50}] 1 $upper ${name}_upper
+    stub $x [expr {$y + 30}] $x [expr {$y + 50}] 1 $lower ${name}_lower
+    stub [expr {$x - 20}] $y [expr {$x - 40}] $y 0 $body ${name}_body
 }
 
 # Vertical PNP: emitter, base, collector.
@@ -83,9 +85,9 @@ m=1
 spiceprefix=X
 }"
     set cx [expr {$x + 20}]
-    stub $cx [expr {$y - 30}] $cx [expr {$y - 50}] 1 $emitter
-    stub [expr {$x - 20}] $y [expr {$x - 40}] $y 0 $base
-    stub $cx [expr {$y + 30}] $cx [expr {$y + 50}] 1 $collector
+    stub $cx [expr {$y - 30}] $cx [expr {$y - 50}] 1 $emitter ${name}_emitter
+    stub [expr {$x - 20}] $y [expr {$x - 40}] $y 0 $base ${name}_base
+    stub $cx [expr {$y + 30}] $cx [expr {$y + 50}] 1 $collector ${name}_collector
 }
 
 proc finish {} {
