@@ -7,7 +7,7 @@
 # file, a crash or no value printed.
 SIM_CONFIG := benches/sim.toml
 SIM_OUT := $(BUILD)/sim
-SIM_BENCHES := operating powerdown wake startup loop headroom source_headroom mismatch testpin gm
+SIM_BENCHES := operating powerdown wake startup loop headroom source_headroom mismatch testpin gm ptat ptat_loop ptat_steps
 # The supply bench sweeps avdd over the whole range itself, so it takes no VDD.
 SIM_SWEPT := supply
 SIM_CORNER_tt := tt
@@ -53,14 +53,17 @@ check: sch sizing sizing-trace rtl rtl-cosim rtl-netlist layout
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # CROSSINGS
-# The shortest benches once at the crossings of the ranges, outside CI.
+# The shortest benches once at the crossings of the ranges, outside CI. They
+# run on the benches-only configuration, so a figure is printed, not judged,
+# and the target fails only when a bench cannot run.
 CROSSING_CORNERS := slow fast_low_supply fast_res_high typical_res_low typical_res_high slow_res_low
 .PHONY: crossings
 crossings: sch rtl-cosim rtl-netlist
 	@status=0; for corner in $(CROSSING_CORNERS); do \
-	  signoff sim $(CONFIG) operating wake loop headroom --corner $$corner -j $(JOBS) \
+	  signoff sim $(SIM_CONFIG) operating wake loop headroom ptat ptat_loop --corner $$corner \
+	    --samples 0 -j $(JOBS) \
 	    --out $(BUILD)/crossings/$$corner || status=1; \
 	done; \
-	signoff sim $(CONFIG) startup_late_dvdd --corner tt,slow,fast -j $(JOBS) \
+	signoff sim $(SIM_CONFIG) startup_late_dvdd --corner tt,slow,fast -j $(JOBS) \
 	  --out $(BUILD)/crossings/late_dvdd || status=1; \
 	exit $$status

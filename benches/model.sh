@@ -9,9 +9,11 @@ header=${SIGNOFF_HEADER:?}
 netlist=${SIGNOFF_NETLIST:?}
 corner=${SIGNOFF_CORNER:?}
 
-# Output pins held about where the loads' tails sit when awake.
+# Output pins held about where the loads' tails sit when awake, and the
+# trim code of the block runs.
 sink_v=0.45
 source_offset_v=0.45
+code=32
 
 fail() { echo "model: $*" >&2; exit 1; }
 
@@ -48,7 +50,7 @@ simulate() {
 }
 
 # Wire loads of the top level on the gate lines; atest is not in the block decks.
-awk '/^cw[a-z]+ [a-z]+ avss / && $2 != "atest" {print $1, $2, "0", $4}' "$root/spice/housekeeping_bias.spice" > "$work/wires.spice"
+awk '/^cw[a-z_]+ [a-z_]+ avss / && $2 != "atest" {print $1, $2, "0", $4}' "$root/spice/housekeeping_bias.spice" > "$work/wires.spice"
 test -s "$work/wires.spice" || fail "no wire loads in spice/housekeeping_bias.spice"
 
 # REFERENCE
@@ -73,11 +75,28 @@ branch=$source0
 nref_slope=$(calc "$nref_g / $branch")
 m2_slope=$(calc "$source_slope * $pref_per_gate")
 
+# PTAT CORE AND TRIM
+simulate ptat "nref_v=$nref_v" "pref_v=$pref_v" "ncas_v=$ncas_v" "source_v=$source_v" "code=$code"
+log=$work/ptat.log
+pptat_v=$(value pptat_v "$log"); pcas_t_v=$(value pcas_t_v "$log")
+ptat=$(value ptat_a "$log"); ptat_supply=$(value ptat_supply_a "$log")
+ptat_slope=$(value ptat_slope_per_v "$log")
+ota_g=$(value ota_g_s "$log"); ota_tau=$(value ota_tau_s "$log")
+slew_up=$(value slew_up_a "$log"); slew_down=$(value slew_down_a "$log")
+comp_r=$(value comp_r_ohm "$log"); comp_c=$(value comp_c "$log")
+core_branch=$(value core_branch_a "$log"); kick_st=$(value kick_st_a "$log")
+awk -v shift="$(value open_shift "$log")" 'BEGIN {exit (shift < 1e-3 && shift > -1e-3) ? 0 : 1}' \
+  || fail "opening the PTAT loop moved iptat by more than 0.1 %, so its slopes are not at the operating point"
+unit=$(calc "$ptat / (80 + $code)")
+simulate ptat_start "nref_v=$nref_v" "pref_v=$pref_v" "ncas_v=$ncas_v" "source_v=$source_v" "code=$code" \
+  "pptat_v=$pptat_v" "core_branch_a=$core_branch"
+ea_charge=$(value ea_charge_c "$work/ptat_start.log")
+
 # LINE CAPACITANCES
 simulate lines "nref_v=$nref_v" "pref_v=$pref_v" "ncas_v=$ncas_v" "pcas_v=$pcas_v" "nbias_v=$nbias_v" \
-  "sink_v=$sink_v" "source_v=$source_v"
+  "pptat_v=$pptat_v" "pcas_t_v=$pcas_t_v" "sink_v=$sink_v" "source_v=$source_v" "code=$code"
 log=$work/lines.log
-for line in nref pref ncas pcas nbias; do
+for line in nref pref ncas pcas nbias pptat; do
   for percent in 0 50 75 90 100 120; do eval "cap_${line}_$percent=\$(value cap_${line}_$percent \"\$log\")"; done
 done
 line_caps() {
@@ -86,22 +105,24 @@ line_caps() {
 }
 
 # START-UP
-simulate startup "pref_v=$pref_v" "pcas_v=$pcas_v" "branch_a=$branch"
+simulate startup "pref_v=$pref_v" "pcas_v=$pcas_v" "pptat_v=$pptat_v" "pcas_t_v=$pcas_t_v" "branch_a=$branch"
 log=$work/startup.log
 kick_on=$(value kick_on_v "$log"); kick_pref=$(value kick_pref_a "$log"); kick_pcas=$(value kick_pcas_a "$log")
+kick_pptat=$(value kick_pptat_a "$log")
 pullup=$(value pullup_a "$log"); cap_start=$(value cap_start "$log")
 fill_current=$(value fill_current_a "$log")
-simulate fill "pref_v=$pref_v" "pcas_v=$pcas_v" "kick_on_v=$kick_on"
+simulate fill "pref_v=$pref_v" "pcas_v=$pcas_v" "pptat_v=$pptat_v" "pcas_t_v=$pcas_t_v" "kick_on_v=$kick_on"
 stack_charge=$(calc "$(value fill_charge_c "$work/fill.log") - $cap_start * $kick_on")
 
 # LOOP
-simulate loop "branch_a=$branch" "sink_v=$sink_v" "source_v=$source_v"
+simulate loop "branch_a=$branch" "sink_v=$sink_v" "source_v=$source_v" "code=$code"
 tau_loop=$(value loop_tau_s "$work/loop.log")
 
 # POWER-DOWN
-simulate powerdown
+simulate powerdown "code=$code"
 powerdown=$(value powerdown_supply_a "$work/powerdown.log")
 clamped=$(value clamped_sink_a "$work/powerdown.log")
+clamped_ptat=$(value clamped_ptat_a "$work/powerdown.log")
 
 # MODEL PARAMETERS
 active=$(calc "$core_supply + $bank_supply + $source0 + $source1")
@@ -121,8 +142,14 @@ cat > "$work/model_params.svh" <<EOF
   .TAU_LOOP($tau_loop), \\
   .C_START($cap_start), .Q_STACK($stack_charge), .I_FILL($fill_current), .I_PULLUP($pullup), \\
   .V_KICK_ON($kick_on), \\
-  .I_KICK_PREF($kick_pref), .I_KICK_PCAS($kick_pcas), \\
-  .I_ACTIVE($active), .I_POWERDOWN($powerdown), .I_CLAMPED($clamped)
+  .I_KICK_PREF($kick_pref), .I_KICK_PCAS($kick_pcas), .I_KICK_PPTAT($kick_pptat), \\
+  .I_UNIT($unit), .V_PPTAT($pptat_v), .SLOPE_PTAT($ptat_slope), .I_CORE($core_branch), .Q_EA($ea_charge), \\
+  .I_KICK_ST($kick_st), \\
+  $(line_caps pptat PPTAT) \\
+  .R_COMP($comp_r), .C_COMP($comp_c), .G_OTA($ota_g), .TAU_OTA($ota_tau), \\
+  .I_SLEW_UP($slew_up), .I_SLEW_DOWN($slew_down), \\
+  .I_ACTIVE($active), .I_PTAT_SUPPLY($(calc "$ptat_supply - $ptat")), .I_POWERDOWN($powerdown), \\
+  .I_CLAMPED($clamped), .I_PTAT_CLAMPED($clamped_ptat)
 EOF
 
 # MODEL WAKE-UP
@@ -135,17 +162,18 @@ model_wake=$(value model_wake_us "$work/model_wake.log")
 
 # TRANSISTOR WAKE-UP
 # The wake bench itself; its own supply parameters give way to the corner's.
-grep -q '^\.param vdd=1.8 dvdd=1.8$' "$root/benches/wake.sp" || fail "benches/wake.sp no longer sets its supplies as expected"
+grep -q "^\.param vdd=1.8 dvdd=1.8 code=$code\$" "$root/benches/wake.sp" \
+  || fail "benches/wake.sp no longer sets its supplies and code as expected"
 {
   echo "* transistor wake-up at $corner"
   cat "$header"
   cat "$netlist"
-  sed "1d; /^\.param vdd=1.8 dvdd=1.8$/d; s#\$ROOT#$root#g" "$root/benches/wake.sp"
+  sed "1d; s/^\.param vdd=1.8 dvdd=1.8 code=$code\$/.param code=$code/; s#\$ROOT#$root#g" "$root/benches/wake.sp"
 } > "$work/wake.sp"
 (cd "$work" && ngspice -b wake.sp > wake.log 2>&1) || { tail -5 "$work/wake.log"; fail "ngspice failed on wake.sp"; }
 grep -Eqi '^(error|fatal)|simulation\(s\) aborted|Timestep too small' "$work/wake.log" && fail "errors in wake.log"
 count=$(grep -c '^t_wake_us = ' "$work/wake.log" || true)
-test "$count" -eq 6 || fail "wake.log has $count wake-up times, not 6"
+test "$count" -eq 7 || fail "wake.log has $count wake-up times, not 7"
 transistor_wake=$(awk '$1 == "t_wake_us" && $2 == "=" {if ($3 > w) w = $3} END {print w}' "$work/wake.log")
 
 # FIGURES

@@ -11,7 +11,9 @@ vpdi pdi 0 pwl(0 {vdd} 100n {vdd} 110n 0)
 vnref nref 0 0
 vpref pref 0 {pref_v}
 vpcas pcas 0 {pcas_v}
-xstart avdd 0 pdi nref pref pcas startup
+vpptat pptat 0 {pptat_v}
+vpcas_t pcas_t 0 {pcas_t_v}
+xstart avdd 0 pdi nref pref pcas pptat pcas_t startup
 von on 0 {kick_on_v}
 
 .tran 1n 3u

@@ -10,8 +10,8 @@ module tb_wake;
   localparam real BAND = 0.02;
 
   logic pd = 1'b0;
-  real isnk0, isnk1, isnk2, isnk3, isrc0, isrc1, atest, iavdd;
-  real steady[6], now[6];
+  real isnk0, isnk1, isnk2, isnk3, isrc0, isrc1, iptat, atest, iavdd;
+  real steady[7], now[7];
   real t_last_out, charge, wave_step, least, greatest;
   integer wave, k;
   logic outside;
@@ -19,13 +19,14 @@ module tb_wake;
   housekeeping_bias_model #(`MODEL_PARAMETERS) dut (
     .pd(pd), .tpd(1'b0),
     .tsel0(1'b0), .tsel1(1'b0), .tsel2(1'b0), .tsel3(1'b0), .tsel4(1'b0), .tsel5(1'b0), .tsel6(1'b0),
-    .isnk0(isnk0), .isnk1(isnk1), .isnk2(isnk2), .isnk3(isnk3), .isrc0(isrc0), .isrc1(isrc1),
+    .ptrim(6'd32),
+    .isnk0(isnk0), .isnk1(isnk1), .isnk2(isnk2), .isnk3(isnk3), .isrc0(isrc0), .isrc1(isrc1), .iptat(iptat),
     .atest(atest), .iavdd(iavdd)
   );
 
   always @* begin
     now[0] = isnk0; now[1] = isnk1; now[2] = isnk2; now[3] = isnk3;
-    now[4] = isrc0; now[5] = isrc1;
+    now[4] = isrc0; now[5] = isrc1; now[6] = iptat;
   end
 
   initial begin
@@ -35,7 +36,7 @@ module tb_wake;
     // SETTLE, THEN POWER DOWN
     #(SETTLE);
     foreach (steady[k]) steady[k] = now[k];
-    for (k = 0; k < 6; k = k + 1)
+    for (k = 0; k < 7; k = k + 1)
       if (steady[k] <= 0.0) begin
         $display("Error: output %0d is not flowing before power-down", k);
         $finish;
@@ -54,12 +55,12 @@ module tb_wake;
       #(wave_step);
       charge = charge + iavdd * wave_step * 1e-9;
       outside = 1'b0;
-      for (k = 0; k < 6; k = k + 1)
+      for (k = 0; k < 7; k = k + 1)
         if (now[k] < steady[k] * (1.0 - BAND) || now[k] > steady[k] * (1.0 + BAND)) outside = 1'b1;
       if (outside) t_last_out = $realtime - SETTLE - ASLEEP;
       if (wave != 0)
-        $fdisplay(wave, "%g %g %g %g %g %g %g", ($realtime - SETTLE - ASLEEP) * 1e-3,
-                  isnk0 * 1e6, isnk1 * 1e6, isnk2 * 1e6, isnk3 * 1e6, isrc0 * 1e6, isrc1 * 1e6);
+        $fdisplay(wave, "%g %g %g %g %g %g %g %g", ($realtime - SETTLE - ASLEEP) * 1e-3,
+                  isnk0 * 1e6, isnk1 * 1e6, isnk2 * 1e6, isnk3 * 1e6, isrc0 * 1e6, isrc1 * 1e6, iptat * 1e6);
     end
     if (outside) begin
       $display("Error: an output is still outside its band %0g us after wake", ACTIVE * 1e-3);
@@ -70,12 +71,13 @@ module tb_wake;
     $display("model_wake_us = %.4f", t_last_out * 1e-3);
     least = steady[0];
     greatest = steady[0];
-    foreach (steady[k]) begin
+    for (k = 1; k < 6; k = k + 1) begin
       if (steady[k] < least) least = steady[k];
       if (steady[k] > greatest) greatest = steady[k];
     end
     $display("output_least_ua = %.5f", least * 1e6);
     $display("output_greatest_ua = %.5f", greatest * 1e6);
+    $display("ptat_ua = %.5f", steady[6] * 1e6);
     $display("active_supply_ua = %.4f", iavdd * 1e6);
     $display("powerdown_supply_na = %.4f", dut.I_POWERDOWN * 1e9);
     $display("duty_1_pct_ua = %.4f", average(0.01) * 1e6);

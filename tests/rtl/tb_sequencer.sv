@@ -7,6 +7,7 @@ module tb_sequencer;
   localparam real LATE_NS         = 5.0;     // test_en rise just after a strobe edge, the removal bound
   localparam real MODEL_SETTLE_NS = 5000.0;  // model wake to settled currents, with margin
   localparam int  LAST_STEP       = 10;      // strobes up to done
+  localparam int  PTAT_CODE       = 32;      // trim code on the model's ptrim
 
   // Strobes after done that take the model through its wake from the
   // power-down steps, so that done is also checked with the model settled.
@@ -58,7 +59,7 @@ module tb_sequencer;
     .I_SINK3        (1.009e-6),
     .I_SOURCE0      (0.987e-6),
     .I_SOURCE1      (1.012e-6),
-    .I_PTAT         (1.021e-6),
+    .I_UNIT         (1.021e-6 / (80 + PTAT_CODE)),
     .I_PTAT_CLAMPED (0.013e-9)
   ) model (
     .pd    (1'b0),
@@ -70,6 +71,7 @@ module tb_sequencer;
     .tsel4 (tsel[4]),
     .tsel5 (tsel[5]),
     .tsel6 (tsel[6]),
+    .ptrim (6'(PTAT_CODE)),
     .isnk0 (isnk0),
     .isnk1 (isnk1),
     .isnk2 (isnk2),
@@ -100,7 +102,7 @@ module tb_sequencer;
     .iptat   (iptat),
     .atest   (atest),
     .nominal ('{model.I_SINK0, model.I_SINK1, model.I_SINK2, model.I_SINK3, model.I_SOURCE0, model.I_SOURCE1,
-                model.I_PTAT}),
+                model.I_UNIT * (80 + PTAT_CODE)}),
     .clamped (model.I_CLAMPED),
     .clamped_ptat (model.I_PTAT_CLAMPED)
   );

@@ -1,0 +1,121 @@
+housekeeping bias model: PTAT core and trim on the reference's lines
+.include $ROOT/benches/include/harness.spice
+.option method=gear
+
+* SUPPLY, LINES AND CODE
+* nref, pref and ncas are held where the reference sets them, and the code
+* reaches ptrim through the harness's kit buffers on dvdd. The trim's output
+* is held about where its load's tail sits.
+vsupply avdd 0 {vdd}
+vdigital dvdd 0 {dvdd}
+vnref nref 0 {nref_v}
+vpref pref 0 {pref_v}
+vncas ncas 0 {ncas_v}
+vpdi pdi 0 0
+vout ptat 0 {source_v}
+xcode ptrim0 ptrim1 ptrim2 ptrim3 ptrim4 ptrim5 dvdd trim_code
+
+* PTAT CORE AND TRIM
+* The OTA's output reaches pptat through rloop, and a held copy of pptat
+* through rhold, so that the loop can be opened at its operating point. The
+* opened output can then be held through rota, and ea through rea.
+rloop ota pptat 1
+vhold held 0 0
+rhold held pptat 1e15
+vota ota_held 0 0
+rota ota_held ota 1e15
+vea ea_held 0 0
+rea ea_held xptat.ea 1e15
+xptat avdd 0 pdi nref ncas pref pptat pcas_t ota ptat_core
+xtrim avdd 0 pptat pcas_t ptrim0 ptrim1 ptrim2 ptrim3 ptrim4 ptrim5 ptat ptat_trim
+
+.control
+op
+if v(xptat.ea) < 0.3
+  echo "Error: the PTAT core stayed in its zero-current state"
+end
+set pptat_0 = $&v(pptat)
+set ptat_0 = $&i(vout)
+echo "pptat_v = $pptat_0"
+echo "pcas_t_v = $&v(pcas_t)"
+echo "ptat_a = $ptat_0"
+let ptat_supply = -i(vsupply)
+echo "ptat_supply_a = $&ptat_supply"
+
+* LOOP OPENED
+* pptat is held at its own voltage, so iptat must not move.
+alter vhold dc = $pptat_0
+alter rhold r = 1
+alter rloop r = 1e15
+op
+let open_shift = (i(vout) - $ptat_0) / $ptat_0
+echo "open_shift = $&open_shift"
+
+* SLOPE OF THE UNITS
+* One millivolt lower on pptat gives the relative slope of every unit source.
+let pptat_low = $pptat_0 - 1m
+set pptat_low = $&pptat_low
+alter vhold dc = $pptat_low
+op
+let slope = (i(vout) - $ptat_0) / $ptat_0 / 1m
+echo "ptat_slope_per_v = $&slope"
+
+* OTA OUTPUT
+* The output is held at its operating voltage. Its current for one
+* millivolt on pptat is the loop's transconductance, and with pptat 100 mV
+* off either way the pair is switched and the output slews.
+alter vota dc = $pptat_0
+alter rota r = 1
+alter vhold dc = $pptat_0
+op
+set ota_0 = $&i(vota)
+alter vhold dc = $pptat_low
+op
+let ota_g = (i(vota) - $ota_0) / 1m
+echo "ota_g_s = $&ota_g"
+let pptat_off = $pptat_0 - 100m
+alter vhold dc = $&pptat_off
+op
+echo "slew_up_a = $&i(vota)"
+let pptat_off = $pptat_0 + 100m
+alter vhold dc = $&pptat_off
+op
+let slew_down = -i(vota)
+echo "slew_down_a = $&slew_down"
+alter vhold dc = $pptat_0
+
+* PPTAT AND ITS COMPENSATION
+* At 10 MHz the series resistor hides the compensation capacitor, so pptat
+* shows its gates alone. At 300 kHz the admittance less the gates' is the
+* series branch, whose real and imaginary parts give the resistor and the
+* capacitor. The OTA's own lag is the phase of its output current there,
+* taken as two equal poles.
+alter vhold acmag = 1
+ac lin 1 10meg 10meg
+let gates = -imag(i(vhold)) / (2 * pi * 10meg)
+set gates = $&gates
+ac lin 1 300k 300k
+let omega = 2 * pi * 300k
+let branch = 1 / (-i(vhold) - j(omega * $gates))
+let comp_r = real(branch)
+let comp_c = -1 / (omega * imag(branch))
+echo "comp_r_ohm = $&comp_r"
+echo "comp_c = $&comp_c"
+let lag = pi - cph(i(vota))
+let ota_tau = tan(lag / 2) / omega
+echo "ota_tau_s = $&ota_tau"
+alter vhold acmag = 0
+
+* CORE BRANCH AND START-UP KICK
+* With ea held low, Q1 carries nothing and the branch's whole current goes
+* to ea. st then rises, and its pull-down on pptat draws from the held source.
+alter rota r = 1e15
+alter rloop r = 1e15
+alter rea r = 1
+alter vea dc = 0.1
+op
+echo "core_branch_a = $&i(vea)"
+let kick = -i(vhold)
+echo "kick_st_a = $&kick"
+.endc
+.end
