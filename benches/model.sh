@@ -10,10 +10,11 @@ netlist=${SIGNOFF_NETLIST:?}
 corner=${SIGNOFF_CORNER:?}
 
 # Output pins held about where the loads' tails sit when awake, and the
-# trim code of the block runs.
+# trim code of the block runs with the trim's fixed unit sources.
 sink_v=0.45
 source_offset_v=0.45
 code=32
+trim_base=80
 
 fail() { echo "model: $*" >&2; exit 1; }
 
@@ -30,6 +31,8 @@ source_v=$(calc "$vdd - $source_offset_v")
 
 # BLOCK DECKS
 # Each deck is the header, the cells, the parameters it needs, then its body.
+# ngspice's notes go to a file of their own, because the convergence notes
+# of a deck with the PTAT core can land inside a figure's line in a shared log.
 simulate() {
   local name=$1; shift
   {
@@ -39,12 +42,13 @@ simulate() {
     for parameter in "$@"; do echo ".param $parameter"; done
     sed "1d; s#\$ROOT#$root#g" "$root/benches/model/$name.sp"
   } > "$work/$name.sp"
-  (cd "$work" && ngspice -b "$name.sp" > "$name.log" 2>&1) || { tail -5 "$work/$name.log"; fail "ngspice failed on $name.sp"; }
-  if grep -Eqi '^(error|fatal)|simulation\(s\) aborted|Timestep too small' "$work/$name.log"; then
-    grep -Ei '^(error|fatal)' "$work/$name.log" | head -3
+  (cd "$work" && ngspice -b "$name.sp" > "$name.log" 2> "$name.err") \
+    || { tail -5 "$work/$name.log" "$work/$name.err"; fail "ngspice failed on $name.sp"; }
+  if grep -Eqi '^(error|fatal)|simulation\(s\) aborted|Timestep too small' "$work/$name.log" "$work/$name.err"; then
+    grep -hEi '^(error|fatal)' "$work/$name.log" "$work/$name.err" | head -3
     fail "errors in $name.log"
   fi
-  if grep -q 'Transient op finished' "$work/$name.log"; then
+  if grep -q 'Transient op finished' "$work/$name.log" "$work/$name.err"; then
     fail "the operating point of $name.sp fell back to a transient"
   fi
 }
@@ -87,7 +91,7 @@ comp_r=$(value comp_r_ohm "$log"); comp_c=$(value comp_c "$log")
 core_branch=$(value core_branch_a "$log"); kick_st=$(value kick_st_a "$log")
 awk -v shift="$(value open_shift "$log")" 'BEGIN {exit (shift < 1e-3 && shift > -1e-3) ? 0 : 1}' \
   || fail "opening the PTAT loop moved iptat by more than 0.1 %, so its slopes are not at the operating point"
-unit=$(calc "$ptat / (80 + $code)")
+unit=$(calc "$ptat / ($trim_base + $code)")
 simulate ptat_start "nref_v=$nref_v" "pref_v=$pref_v" "ncas_v=$ncas_v" "source_v=$source_v" "code=$code" \
   "pptat_v=$pptat_v" "core_branch_a=$core_branch"
 ea_charge=$(value ea_charge_c "$work/ptat_start.log")
@@ -170,8 +174,10 @@ grep -q "^\.param vdd=1.8 dvdd=1.8 code=$code\$" "$root/benches/wake.sp" \
   cat "$netlist"
   sed "1d; s/^\.param vdd=1.8 dvdd=1.8 code=$code\$/.param code=$code/; s#\$ROOT#$root#g" "$root/benches/wake.sp"
 } > "$work/wake.sp"
-(cd "$work" && ngspice -b wake.sp > wake.log 2>&1) || { tail -5 "$work/wake.log"; fail "ngspice failed on wake.sp"; }
-grep -Eqi '^(error|fatal)|simulation\(s\) aborted|Timestep too small' "$work/wake.log" && fail "errors in wake.log"
+(cd "$work" && ngspice -b wake.sp > wake.log 2> wake.err) \
+  || { tail -5 "$work/wake.log" "$work/wake.err"; fail "ngspice failed on wake.sp"; }
+grep -Eqi '^(error|fatal)|simulation\(s\) aborted|Timestep too small' "$work/wake.log" "$work/wake.err" \
+  && fail "errors in wake.log"
 count=$(grep -c '^t_wake_us = ' "$work/wake.log" || true)
 test "$count" -eq 7 || fail "wake.log has $count wake-up times, not 7"
 transistor_wake=$(awk '$1 == "t_wake_us" && $2 == "=" {if ($3 > w) w = $3} END {print w}' "$work/wake.log")

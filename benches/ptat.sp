@@ -137,5 +137,17 @@ let worst = maximum(abs(error_c))
 let hot = error_c[7]
 echo "temp_error_c = $&worst"
 echo "temp_error_85_c = $&hot"
+
+* CURVE FOR THE DATASHEET
+* Temperature, trimmed current and law, in C and uA, in the run's folder.
+echo "# celsius iptat_ua law_ua" > ptat_temperature.dat
+let index = 0
+while index lt 8
+  let point_c = celsius[index]
+  let point_ua = current[index] * 1e6
+  let point_law = law[index] * 1e6
+  echo "$&point_c $&point_ua $&point_law" >> ptat_temperature.dat
+  let index = index + 1
+end
 .endc
 .end

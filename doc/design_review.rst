@@ -275,3 +275,108 @@ and 1.17 us against the transistors' 1.63, 2.49 and 1.23 us (3.4, 6.6 and
        not carry the decay.
      - ``testpin`` (``atest_pd_na``, 15 to 20 us after the strobe);
        ``make testmode`` at tt, slow and fast.
+
+PTAT output
+-----------
+
+The plan's PTAT output was reviewed in the same way, by a reviewer who had no
+part in it, before the core was designed. The plan was fixed where a finding
+held. The rows below keep each finding with the run that covers it in the
+built design. Figures are on the schematic of the PTAT cells with the four
+drawn cells extracted, from the run named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - P1
+     - A mirror-loaded PMOS-input OTA cannot raise ``pptat`` above its
+       common-source node, which it must reach at ff, 1.98 V, 85 C.
+     - serious
+     - nfet_01v8_lvt input pair with lvt NMOS cascodes and a cascoded PMOS
+       mirror load. The OTA output stays 0.30 V or more above its cascodes'
+       sources and 0.40 V or more below its load cascodes' sources at every
+       locked corner and crossing.
+     - ``ptat`` and ``ptat_loop`` at every corner (``ota_low_margin_v``,
+       ``ota_high_margin_v``); ``make crossings``.
+   * - P2
+     - A pfet_01v8_lvt pair matches 2.5 times worse, and the offset budget
+       missed the load.
+     - serious
+     - lvt NMOS pair of 256 um2 a device, load of 176 um2 a device, ΔVBE of
+       82 mV. The units on ``pptat`` turned out to be the largest part of
+       the spread (design notes, "Temperature spread from mismatch").
+     - ``ptat_temperature_mismatch``, 30 samples at tt, each trimmed.
+   * - P3
+     - A matched resistor load in the read-out put the resistor's spread back
+       after trim, and a row normalised to its own 27 C value could not see
+       it.
+     - serious
+     - The trimmed current is the product. Its law is
+       I(27 C) (T / 300.15 K) / r(T), with r(T) typed once from the kit's
+       coefficients and the drawn segments.
+     - ``ptat_trimmed_current`` and ``ptat_temperature_error`` at tt, slow,
+       slow_res_low and fast.
+   * - P4
+     - Short resistor segments put up to 10 % of the resistance in heads
+       with no temperature coefficient, about 1.1 K at 85 C.
+     - serious
+     - Four segments of L 43.19 um at W 0.69 um, heads 2 % of the total,
+       and the law takes that fraction.
+     - ``ptat_temperature_error``; fault ``short_ptat_segments`` (sixteen
+       short segments) reads about 2 C and is caught.
+   * - P5
+     - A trim of units at the size of the PMOS copies put about 13 pF on
+       ``pptat``, far past the wake-up.
+     - serious
+     - Units of W 0.42 L 4 (the longest L whose 367 gates stay within
+       2.5 pF), and the start-up's slew helper pulls ``pptat`` and
+       ``pcas_t``. The units are in weak inversion, not strong (design
+       notes).
+     - ``wake_time`` with ``iptat`` among the outputs;
+       ``model_wake_agreement`` with ``iptat`` in the model.
+   * - P6
+     - The headroom text called a standard-threshold PMOS pair a few tens of
+       millivolts short.
+     - minor
+     - Removed with P1.
+     - As P1.
+   * - P7
+     - The wake budget left out slewing ``pptat`` and ``pcas_t``.
+     - minor
+     - Kick devices on both in the start-up cell, weaker on ``pptat`` so it
+       is not driven past its value, and the Q1 emitter held low in
+       power-down.
+     - ``wake_time``; ``model_wake_agreement``.
+   * - P8
+     - Extreme codes leave the 0.6 to 1.6 uA band.
+     - minor
+     - Every bench but the trim search runs at the mid code.
+     - ``ptat_output_corners`` (mid code, tt, slow and fast);
+       ``startup_from_ramp`` with ``iptat`` among the outputs.
+   * - P9
+     - The kit PNP's Early voltage and low beta make ΔVBE slightly non-PTAT.
+     - minor
+     - In the systematic budget. The trimmed error with no mismatch is 0.27 C
+       at tt and at most 0.43 C at the four corners.
+     - ``ptat_temperature_error``.
+   * - P10
+     - Verification time was not updated for the PTAT rows.
+     - minor
+     - One ngspice session a run: the trim search by alterparam and eight
+       operating points over temperature.
+     - The ``.ci/run`` time in the README.
+   * - P11
+     - The power-down step proved only the sink clamps, and the trim needs
+       the die temperature.
+     - minor
+     - A second power-down step with ``iptat`` selected. The output moves
+       about 0.28 % per kelvin, so the tester must know the die
+       temperature to about 1 K.
+     - ``test_powerdown_ptat_step`` (``testpin.atest_pd_ptat_na``); the
+       sequencer bench expects both steps.

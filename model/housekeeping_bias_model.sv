@@ -14,7 +14,6 @@ module housekeeping_bias_model #(
   parameter real I_SINK3     = 0.998e-6,
   parameter real I_SOURCE0   = 0.998e-6,
   parameter real I_SOURCE1   = 0.998e-6,
-  parameter real I_PTAT      = 0.998e-6,   // A, the trimmed PTAT source
   parameter real V_NREF      = 0.574,      // V
   parameter real V_PREF      = 0.653,
   parameter real V_NCAS      = 0.730,
@@ -46,16 +45,37 @@ module housekeeping_bias_model #(
   parameter real V_KICK_ON   = 0.848,      // V, node voltage where the kick draws I_BRANCH
   parameter real I_KICK_PREF = 11.4e-6,    // A, node at avdd
   parameter real I_KICK_PCAS = 9.75e-6,
+  parameter real I_KICK_PPTAT = 6.76e-6,
+
+  // PTAT SOURCE
+  // pptat's capacitance is read over its swing from avdd, as for the lines,
+  // and the compensation network behind R_COMP comes on top.
+  parameter real I_UNIT      = 8.91e-9,    // A, one unit source of the trim
+  parameter real V_PPTAT     = 0.923,      // V
+  parameter real SLOPE_PTAT  = 16.7,       // 1/V, relative slope of every unit source
+  parameter real C_PPTAT_0 = 1.66e-12, C_PPTAT_50 = 1.25e-12, C_PPTAT_75 = 1.53e-12,
+  parameter real C_PPTAT_90 = 2.09e-12, C_PPTAT_100 = 2.49e-12, C_PPTAT_120 = 3.57e-12,
+  parameter real R_COMP      = 118e3,      // Ohm, in series with C_COMP on pptat
+  parameter real C_COMP      = 2.22e-12,   // F
+  parameter real G_OTA       = 9.52e-6,    // S, OTA output current per volt on pptat
+  parameter real TAU_OTA     = 0.219e-6,   // s, each of two poles, on the OTA's error and on its output
+  parameter real I_SLEW_UP   = 0.686e-6,   // A, the OTA's output raising pptat
+  parameter real I_SLEW_DOWN = 0.403e-6,
+  parameter real I_CORE      = 0.998e-6,   // A, each branch of the core with ea low
+  parameter real Q_EA        = 0.393e-12,  // C, into ea until st falls
+  parameter real I_KICK_ST   = 3.43e-6,    // A, st's pull-down on pptat, st at avdd
 
   // SUPPLY CURRENT AND POWER-DOWN
-  parameter real I_ACTIVE    = 7.22e-6,    // A, avdd awake, sources included
-  parameter real I_POWERDOWN = 0.095e-9,   // A, avdd with every line clamped
-  parameter real I_CLAMPED   = -0.004e-9,  // A, a clamped sink read at atest
-  parameter real I_PTAT_CLAMPED = I_CLAMPED  // A, the clamped PTAT source read at atest
+  parameter real I_ACTIVE    = 7.22e-6,    // A, avdd awake outside the PTAT cells, sources included
+  parameter real I_PTAT_SUPPLY = 4.18e-6,  // A, avdd of the PTAT core and trim, iptat excluded
+  parameter real I_POWERDOWN = 0.187e-9,   // A, avdd with every line clamped
+  parameter real I_CLAMPED   = -0.005e-9,  // A, a clamped sink read at atest
+  parameter real I_PTAT_CLAMPED = 0.015e-9 // A, the clamped PTAT source read at atest
 ) (
   input  logic pd,
   input  logic tpd,
   input  logic tsel0, tsel1, tsel2, tsel3, tsel4, tsel5, tsel6,
+  input  logic [5:0] ptrim = 6'd32,   // dvdd levels, the mid code when left open
   output real  isnk0, isnk1, isnk2, isnk3,
   output real  isrc0, isrc1,
   output real  iptat,
@@ -65,6 +85,7 @@ module housekeeping_bias_model #(
 
   localparam real STEP = 2e-9;  // s, the equations' time step
   localparam real STEP_NS = STEP * 1e9;
+  localparam int  TRIM_BASE = 80;  // unit sources of the trim outside the code
 
   // Threshold of the kick devices, from a square law through their two
   // measured points.
@@ -75,7 +96,8 @@ module housekeeping_bias_model #(
   real kick, copy;
   real cap_nref, cap_pref, cap_nbias;
   real sink0, sink1, sink2, sink3, source0, source1;
-  real ptat;
+  real pptat, compensation, ea_charge, ptat_start, ota_error, ota;
+  real kick_ptat, cap_pptat, ptat_steady, ptat;
   logic awake = 1'b0;
 
   // Exponential law of a copy against its gate, limited to what the kick
@@ -121,6 +143,13 @@ module housekeeping_bias_model #(
     pcas = AVDD;
     kick = 0.0;
     copy = 0.0;
+    pptat = AVDD;
+    compensation = AVDD;
+    ea_charge = 0.0;
+    ptat_start = 0.0;
+    ota_error = 0.0;
+    ota = 0.0;
+    kick_ptat = 0.0;
   endtask
 
   initial clamp();
@@ -163,6 +192,35 @@ module housekeeping_bias_model #(
       else if (nref > 0.5 * V_NREF)
         pcas = settle(pcas, V_PCAS, I_KICK_PCAS / C_PCAS, TAU_LOOP);
       ncas = settle(ncas, V_NCAS, copy / C_NCAS, TAU_LOOP);
+
+      // PTAT core: each branch charges ea, and st pulls pptat down until ea
+      // holds Q_EA. st has the start-up cell's pull-up stack, so it is taken
+      // as that cell's node with nref low.
+      if (ea_charge < Q_EA)
+        ea_charge = ea_charge + device(I_CORE, SLOPE_PTAT, V_PPTAT - pptat) * STEP;
+      if (ea_charge >= Q_EA)
+        ptat_start = 0.0;
+      else if (stack >= Q_STACK)
+        ptat_start = clip(ptat_start + I_PULLUP * (AVDD - ptat_start) / (AVDD - 0.5 * V_KICK_ON) * STEP / C_START,
+                          0.0, AVDD);
+      kick_ptat = kick * I_KICK_PPTAT / I_KICK_PREF
+                + ((ptat_start > V_KICK_T) ? I_KICK_ST * ((ptat_start - V_KICK_T) / (AVDD - V_KICK_T)) ** 2 : 0.0);
+
+      // OTA: silent until ea is up. Its pair then already sees the whole
+      // error while its output stage starts from rest, so the error tracks
+      // pptat until then and only the output's pole starts from zero.
+      if (ea_charge < Q_EA)
+        ota_error = V_PPTAT - pptat;
+      else begin
+        ota_error = ota_error + (V_PPTAT - pptat - ota_error) * (1.0 - $exp(-STEP / TAU_OTA));
+        ota = ota + (clip(G_OTA * ota_error, -I_SLEW_DOWN, I_SLEW_UP) - ota) * (1.0 - $exp(-STEP / TAU_OTA));
+      end
+
+      // pptat: the OTA and the kicks on its gates, with the compensation in series
+      cap_pptat = swing_cap((AVDD - pptat) / (AVDD - V_PPTAT), C_PPTAT_0, C_PPTAT_50, C_PPTAT_75, C_PPTAT_90,
+                            C_PPTAT_100, C_PPTAT_120);
+      pptat = clip(pptat + (ota - kick_ptat + (compensation - pptat) / R_COMP) * STEP / cap_pptat, 0.0, AVDD);
+      compensation = compensation + (pptat - compensation) / R_COMP * STEP / C_COMP;
     end
   end
 
@@ -178,9 +236,12 @@ module housekeeping_bias_model #(
   end
 
   // PTAT SOURCE
-  // Held at its steady current whenever the lines are awake. Its own
-  // wake-up is not modelled yet.
-  always @* ptat = awake ? I_PTAT : 0.0;
+  // The trim adds the code's units to its fixed ones, and every unit follows
+  // pptat with the same law as the copies.
+  always @* begin
+    ptat_steady = I_UNIT * (TRIM_BASE + ptrim);
+    ptat = awake ? device(ptat_steady, SLOPE_PTAT, V_PPTAT - pptat) : 0.0;
+  end
 
   // TEST MUX
   // The selected output leaves its pin for atest. In power-down only the
@@ -201,8 +262,9 @@ module housekeeping_bias_model #(
   end
 
   // SUPPLY CURRENT
-  // Every branch on avdd is a PMOS copy of pref, so the awake current scales
-  // with the copies; the kick's current is the diode's.
-  always @* iavdd = awake ? I_ACTIVE / I_BRANCH * copy : I_POWERDOWN;
+  // Every other branch on avdd is a PMOS copy of pref, so the awake current
+  // scales with the copies; the kick's current is the diode's. The PTAT
+  // cells scale with their unit sources.
+  always @* iavdd = awake ? I_ACTIVE / I_BRANCH * copy + (I_PTAT_SUPPLY / ptat_steady + 1.0) * ptat : I_POWERDOWN;
 
 endmodule

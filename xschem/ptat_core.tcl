@@ -84,14 +84,14 @@ mos 6700 400 MVD nfet_01v8_lvt 0.42 1 "VGS 0.1 V above the\ncascodes' at this cu
 # COMPENSATION
 text 5400 1300 0.4 "COMPENSATION"
 text 5400 1340 0.25 "pptat is the dominant pole. The series resistor puts a zero near the
-emitter node's pole, for 55 to 65 degrees of phase margin."
+emitter node's pole, for 54 to 59 degrees of phase margin."
 for {set i 1} {$i <= 5} {incr i} {
     set upper [expr {$i == 1 ? "pptat" : "z[expr {$i - 1}]"}]
     set lower [expr {$i == 5 ? "zc" : "z$i"}]
     resistor [expr {5400 + 200 * ($i - 1)}] 1600 RZ$i res_high_po_0p69 50 \
         [expr {$i == 1 ? "five segments, 95 kOhm" : ""}] $upper $lower avss
 }
-mos 6600 1600 MCC pfet_01v8 70 10 "MOS capacitor, 5.6 pF" avdd zc avdd avdd
+mos 6600 1600 MCC pfet_01v8 70 10 "MOS capacitor, 2.3 pF at\nthe operating point" avdd zc avdd avdd
 
 # CASCODE BIAS
 text 7400 -1000 0.4 "PCAS_T BIAS"

@@ -25,7 +25,8 @@ vpcas_t pcas_t 0 {vdd - fraction * (vdd - pcas_t_v)} ac 0
 xcode ptrim0 ptrim1 ptrim2 ptrim3 ptrim4 ptrim5 dvdd trim_code
 
 * CELLS ON THE LINES
-* The OTA's output is on pptat, as in the top level.
+* The PTAT core and trim load nref, pref and ncas, and the OTA's output is on
+* pptat, as in the top level.
 xref avdd 0 nref nref pref ncas pcas beta_ref
 xstart avdd 0 pdi nref pref pcas pptat pcas_t startup
 xcas avdd 0 nref pref ncas pcas cascode_bias

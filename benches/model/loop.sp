@@ -14,6 +14,7 @@ xcode ptrim0 ptrim1 ptrim2 ptrim3 ptrim4 ptrim5 dvdd trim_code
 istep 0 nref pwl(0 0 1u 0 1.002u {0.01 * branch_a})
 
 * REFERENCE WITH ITS LINES LOADED
+* The PTAT core and trim load nref, pref and ncas as in the top level.
 xref avdd 0 nref nref pref ncas pcas beta_ref
 xstart avdd 0 pdi nref pref pcas pptat pcas_t startup
 xcas avdd 0 nref pref ncas pcas cascode_bias

@@ -88,8 +88,8 @@ alter vhold dc = $pptat_0
 * At 10 MHz the series resistor hides the compensation capacitor, so pptat
 * shows its gates alone. At 300 kHz the admittance less the gates' is the
 * series branch, whose real and imaginary parts give the resistor and the
-* capacitor. The OTA's own lag is the phase of its output current there,
-* taken as two equal poles.
+* capacitor. The OTA's own lag is the phase of its output current there
+* against the inverted input, taken as two equal poles.
 alter vhold acmag = 1
 ac lin 1 10meg 10meg
 let gates = -imag(i(vhold)) / (2 * pi * 10meg)
@@ -110,7 +110,6 @@ alter vhold acmag = 0
 * With ea held low, Q1 carries nothing and the branch's whole current goes
 * to ea. st then rises, and its pull-down on pptat draws from the held source.
 alter rota r = 1e15
-alter rloop r = 1e15
 alter rea r = 1
 alter vea dc = 0.1
 op

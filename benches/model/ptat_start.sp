@@ -5,8 +5,9 @@ housekeeping bias model: charge that ea takes to end the PTAT core's own kick
 * SUPPLY, LINES AND CODE
 * The core leaves power-down at 100 ns with pptat held at its operating
 * voltage, so each branch carries its steady current from the start. ea
-* charges from ground, st rises through its stack and falls once ea is up.
-* The branch current times the time to that fall is the charge that ea takes.
+* charges from ground, and st rises through its stack and falls once ea is
+* up. The branch current times the time to that fall is the charge that ea
+* takes.
 vsupply avdd 0 {vdd}
 vdigital dvdd 0 {dvdd}
 vnref nref 0 {nref_v}
@@ -16,12 +17,14 @@ vpdi pdi 0 pwl(0 {vdd} 100n {vdd} 110n 0)
 vpptat pptat 0 {pptat_v}
 vout ptat 0 {source_v}
 xcode ptrim0 ptrim1 ptrim2 ptrim3 ptrim4 ptrim5 dvdd trim_code
-xptat avdd 0 pdi nref ncas pref pptat pcas_t pptat ptat_core
-xtrim avdd 0 pptat pcas_t ptrim0 ptrim1 ptrim2 ptrim3 ptrim4 ptrim5 ptat ptat_trim
 
 * The branch current from the operating point, read back in the control section.
 vbranch branch 0 {core_branch_a}
 rbranch branch 0 1meg
+
+* PTAT CORE AND TRIM
+xptat avdd 0 pdi nref ncas pref pptat pcas_t pptat ptat_core
+xtrim avdd 0 pptat pcas_t ptrim0 ptrim1 ptrim2 ptrim3 ptrim4 ptrim5 ptat ptat_trim
 
 .tran 1n 5u
 

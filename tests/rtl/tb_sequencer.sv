@@ -5,7 +5,7 @@ module tb_sequencer;
   localparam real PERIOD_NS       = 100.0;   // tester strobe, 50 % duty
   localparam real RECOVERY_NS     = 20.0;    // test_en rise to strobe edge, as guaranteed by the tester
   localparam real LATE_NS         = 5.0;     // test_en rise just after a strobe edge, the removal bound
-  localparam real MODEL_SETTLE_NS = 5000.0;  // model wake to settled currents, with margin
+  localparam real MODEL_SETTLE_NS = 8000.0;  // model wake to settled currents, with margin
   localparam int  LAST_STEP       = 10;      // strobes up to done
   localparam int  PTAT_CODE       = 32;      // trim code on the model's ptrim
 

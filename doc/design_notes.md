@@ -139,3 +139,66 @@ The figures below come from the README's runs: the schematics on commit eb94ed4,
   2. K = 4 instead of 8 (four M2 units off) with each resistor segment scaled by ln 4 / ln 8 (23.72 um): 16.88 % at fast, -20 C. The ratio changes the current's ln K but not its 1/R.
   3. M1 and the eight M2 units at a quarter of their width (4 times the inversion coefficient), resistor unchanged: 20.02 % at fast, 85 C. Nearer strong inversion the current picks up 1/(mu R^2), so the spread grows.
 - Result: out of reach with a res_high_po constant-gm reference. The row gates nothing, and it stays on `signoff/pending` with its best figure, 16.87 %.
+
+## PTAT output
+
+The notes below were met while designing `ptat_core` and `ptat_trim`. Unless named, the figures come from ngspice runs of the core's netlist before it was typed as a schematic, with the reference, start-up and cascode bias cells as schematics.
+
+### Fingered devices do not copy a unit over temperature
+
+- Seen: one pfet_01v8 of W 13.44 um drawn as nf 32 carried 0.69 of 32 separate W 0.42 units at 27 C and 0.87 of them at 85 C, at the same gate voltage in weak inversion.
+- Cause: the kit's model is binned and corrected for geometry, so a fingered device is not 32 units to the model, and in weak inversion any difference in threshold becomes a ratio that changes with temperature.
+- Fix: every device on `pptat` is the same unit, W 0.42 L 4, repeated as separate instances (224 in the core, 143 in the trim).
+
+### The trim units cannot be in strong inversion
+
+- Seen: a unit carries 1 uA / 112 = 8.9 nA. At IC 10 it would need L of about 130 um at the minimum width, and 367 such units would put over 10 pF on `pptat`.
+- Cause: the step sets the unit's current, and the minimum width then sets its length for a given IC.
+- Fix: the sizing script takes the longest L whose 367 gates stay within 2.5 pF at the wake corners (L 4, IC 0.3). The units are in weak inversion, which makes their mismatch the largest part of the temperature spread (below).
+
+### A mirror-loaded OTA left a 1.6 mV systematic offset
+
+- Seen: with a plain mirror load the OTA's input offset was -1.6 mV at tt, nearly constant over temperature, and the trimmed output left its law by +1.2 K at -20 C and -1.0 K at 85 C.
+- Cause: the output sat at `pptat`, about 0.3 V above the diode side, and the lvt pair's drain conductance (Early voltage about 7 V in weak inversion) turned that difference into 3.8 nA of imbalance.
+- Fix: lvt NMOS cascodes on the pair and PMOS cascodes on the load (gate `pcas_t`) hold both sides' drains equal. The offset fell to 0.05 to 0.09 mV at every corner.
+
+### A self-biased cascode gate had a state with every cascode off
+
+- Seen: after the supply ramp the core sat at 36 uA with `pptat` at 0.51 V and the OTA's tail node at 0 V.
+- Cause: the NMOS cascodes' gate was fed from a copy of the OTA's own mirror. With the cascodes off the mirror carried nothing, the copy carried nothing, and the gate stayed at the tail node.
+- Fix: the gate's diode is fed from a PMOS copy of `pref`, which exists whatever state the OTA is in.
+
+### The OTA's loop needed a zero
+
+- Seen: with only a MOS capacitor on `pptat` the phase margin was 27 to 45 degrees, and a larger capacitor slowed the wake-up past 5 us.
+- Cause: two poles near the crossover. The emitter node of Q2 carries the input pair's gate (about 1.2 pF) through R + 1/gm (about 108 kOhm), and the load mirror's node carries the load gates.
+- Fix: 95 kOhm of res_high_po in series with a MOS capacitor on `pptat` (pfet W 70 L 10, about 2.3 pF at its operating point). The `ptat_loop` bench reads 56, 59 and 54 degrees at tt, slow and fast on the schematic (signoff sim on 37ae126).
+
+### The start-up kicks drove `pptat` too far
+
+- Seen: on wake the core's current overshot to 6.6 uA at slow and the output took 5.9 us to enter its band.
+- Cause: the PTAT start-up's kick (W 0.42 L 4) pulled `pptat` 0.12 V past its value, and the OTA's tail then had to slew it back. The Q1 emitter also held its charge through power-down, so the start-up fired 1.3 us late.
+- Fix: the kicks on `pptat` are W 0.42 L 16 in the core and L 8 in the start-up cell, and power-down holds the Q1 emitter low. The wake bench reads iptat at 3.49, 3.52 and 3.02 us at tt, slow and fast on the schematic, the last output at every corner.
+
+### A DC sweep of temperature gave a different state
+
+- Seen: at slow_res_low the ptat bench read a 40.9 K temperature error, with the output 9 % low from 25 C upwards, while an operating point at 85 C on its own gave the law within 0.3 K.
+- Cause: in signoff's HSPICE-compatible mode each point of the sweep started from the previous one and settled in another solution of the netlist, with the Q2 emitter 6 mV high. We did not find which element allows it.
+- Fix: the bench takes an operating point of its own at each of eight temperatures, and checks each for a live reference and core. The sweep is not used.
+
+### Labels at one point shorted two nets in the typed sheets
+
+- Seen: xschem exited with status 10 on the first PTAT sheets and `make sch` stopped.
+- Cause: at a pitch of 160 units the bulk label of one device sat on the gate label of the next.
+- Fix: devices are 200 units apart. Labels are also named after their device and terminal, so adding a device does not renumber the rest of the sheet.
+
+### Temperature spread from mismatch
+
+- Seen: `ptat_temperature_mismatch` reads 0.956 C sigma of 30 samples at tt (signoff sim on 37ae126, schematic), against the limit of 1 C. Samples trimmed to codes 35 and 36 read 2.4 and 2.5 C at 85 C.
+- Cause: every mismatch that shifts the output by a ratio in weak inversion, or adds an offset, changes with temperature and is not trimmed out. A 1 mV shift on one device moved the 85 C error by 0.70 C for an input transistor, 0.51 C for a load transistor, 1.0 C for every unit of the Q2 branch together and 0.56 C for every base unit of the trim together. With the kit's coefficients that gives about 0.34 C from the pair, 0.34 C from the load and 0.6 C from the units.
+- Attempts, with 30 samples on the core's netlist (seeds 1 to 30):
+  1. As built: 0.69 C.
+  2. Units at L 8 (IC 0.6, 4.8 pF of gates) with a smaller compensation capacitor: 0.63 C, but iptat's wake-up grew to 5.4 us at slow.
+  3. Units at L 6: 0.65 C, wake-up 4.6 us at slow.
+  4. Pair 20 by 20 um and load 14.8 by 16.8 um: phase margin fell to 36 to 49 degrees.
+- Result: the design is kept as built. The row is met, but with little margin, and a change of netlist draws other samples. The units' gate budget, the wake-up and the loop's phase margin bound every remedy we tried.
