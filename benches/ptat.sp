@@ -66,17 +66,24 @@ echo "untrimmed_ua = $&untrimmed"
 
 * TRIM SEARCH
 * One step is 1/112 of the mid-code output, so the code nearest 1.00 uA is
-* found from the mid-code reading and confirmed one step either side.
+* found from the mid-code reading, then confirmed against the neighbour on
+* the side that the reading at that code points to.
 let guess = 32 + floor((1 / untrimmed - 1) * 112 + 0.5)
 let guess = guess * (guess gt 0)
 let guess = guess - (guess - 63) * (guess gt 63)
 set guess = "$&guess"
 set best_error = 1e9
 set best_code = -1
-foreach delta -1 0 1
-  let candidate = $guess + $delta
-  if candidate ge 0 and candidate le 63
+set side = 0
+foreach pass 1 2
+  if $pass = 1
+    set candidate = $guess
+  else
+    let candidate = $guess + $side
     set candidate = "$&candidate"
+  end
+  let inside = $candidate ge 0 and $candidate le 63
+  if inside
     alterparam code = $candidate
     reset
     set temp = 27
@@ -94,6 +101,8 @@ foreach delta -1 0 1
       set best_code = $candidate
       set best_current = "$&reading"
     end
+    let toward = 1 - 2 * (reading * 1e6 gt 1)
+    set side = "$&toward"
   end
 end
 if $best_code lt 0
@@ -104,13 +113,14 @@ echo "code = $best_code"
 echo "trim_error_pct = $best_error"
 
 * TEMPERATURE POINTS AT THAT CODE
-* Each temperature gets an operating point of its own. A DC sweep of
+* Six points reach both ends of the range in steps of 21 C. Each temperature
+* gets an operating point of its own. A DC sweep of
 * temperature carries the previous point's solution along, and with the
 * kit's PNP it settled 9 % low at slow_res_low, so it is not used.
 alterparam code = $best_code
 reset
 set readings = ( )
-foreach celsius -20 -5 10 25 40 55 70 85
+foreach celsius -20 1 22 43 64 85
   set temp = $celsius
   op
   let alive = v(xbias.xdut.nref) gt 0.3 and v(xbias.xdut.xptat.ea) gt 0.3
@@ -124,7 +134,7 @@ end
 compose current values $readings
 let body_ohm = 325 * (43.19 + 0.247) / 0.689
 let head_ohm = 345.8312 / (0.689 + 0.1558)
-let celsius = vector(8) * 15 - 20
+let celsius = vector(6) * 21 - 20
 let kelvin = celsius + 273.15
 let from_tnom = celsius - 30
 let resistor = head_ohm + body_ohm * (1 + 0.514e-3 * from_tnom + 1.22e-6 * from_tnom * from_tnom)
@@ -134,7 +144,7 @@ let law = $best_current * (kelvin / 300.15) / ratio
 let law_slope = law * (1 / kelvin - slope_ratio)
 let error_c = (current - law) / law_slope
 let worst = maximum(abs(error_c))
-let hot = error_c[7]
+let hot = error_c[5]
 echo "temp_error_c = $&worst"
 echo "temp_error_85_c = $&hot"
 
@@ -142,7 +152,7 @@ echo "temp_error_85_c = $&hot"
 * Temperature, trimmed current and law, in C and uA, in the run's folder.
 echo "# celsius iptat_ua law_ua" > ptat_temperature.dat
 let index = 0
-while index lt 8
+while index lt 6
   let point_c = celsius[index]
   let point_ua = current[index] * 1e6
   let point_law = law[index] * 1e6

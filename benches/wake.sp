@@ -42,7 +42,7 @@ xbias avdd pd tpd tsel0 tsel1 tsel2 tsel3 tsel4 tsel5 tsel6
 + ptrim0 ptrim1 ptrim2 ptrim3 ptrim4 ptrim5 drain0 drain1 drain2 drain3
 + drainp0 drainp1 drainp2 gaten gatep atest loaded_bias
 
-.tran 5n 120u
+.tran 5n 120u 0 50n
 
 .control
 run
