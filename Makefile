@@ -33,13 +33,15 @@ cells-test: sch
 # DATASHEET PLOTS
 # doc/wake.png, doc/headroom.png and doc/ptat.png are made here and
 # committed; gnuplot is needed only for this target. The wake plot also draws
-# the model's wake-up at slow, from make model.
+# the model's wake-up at slow, from make model. The PTAT runs take the
+# benches-only configuration of make sim, as the main one holds its typical
+# row at tt alone.
 plots: sch layout model
 	@command -v gnuplot > /dev/null || { echo "make plots: gnuplot is not installed"; exit 1; }
 	mkdir -p $(BUILD)/plots
 	signoff sim $(CONFIG) plot_wake --corner slow --out $(BUILD)/plots/run_wake
 	signoff sim $(CONFIG) plot_headroom --corner slow --out $(BUILD)/plots/run_headroom
-	signoff sim $(CONFIG) ptat --corner tt,slow,fast --samples 0 -j 3 --out $(BUILD)/plots/run_ptat
+	signoff sim $(SIM_CONFIG) ptat --corner tt,slow,fast --samples 0 -j 3 --out $(BUILD)/plots/run_ptat
 	for corner in tt slow fast; do \
 	  cp $(BUILD)/plots/run_ptat/spec/ptat/$$corner/ptat_temperature.dat $(BUILD)/plots/ptat_$$corner.dat || exit 1; \
 	done

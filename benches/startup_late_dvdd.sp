@@ -41,7 +41,7 @@ xbias avdd pd tpd tsel0 tsel1 tsel2 tsel3 tsel4 tsel5 tsel6
 + ptrim0 ptrim1 ptrim2 ptrim3 ptrim4 ptrim5 drain0 drain1 drain2 drain3
 + drainp0 drainp1 drainp2 gaten gatep atest loaded_bias
 
-.tran 20n 200u 0 200n
+.tran 20n 200u
 
 .control
 run

@@ -17,7 +17,7 @@ fails operating_missing_port
 deck operating_no_probe operating --standin bench_bias_no_probe.spice
 fails operating_no_probe
 
-deck operating_empty_window operating --edit 's/^\.tran 20n 200u$/.tran 20n 100u/'
+deck operating_empty_window operating --edit 's/^\.tran 20n 200u 0 200n$/.tran 20n 100u 0 200n/'
 fails operating_empty_window
 
 # iptat scales as (80 + code) / 112 in the stand-in: 1.05 uA * 80 / 112 at
@@ -67,7 +67,7 @@ expect wake_charge_settling q_wake_pc 0.02 "-1.802"
 deck wake_charge_drawn wake --param "wake_charge=3p overshoot4=2 late_charge=4p"
 expect wake_charge_drawn q_wake_pc 0.02 "3.198"
 
-deck wake_short_run wake --edit 's/^\.tran 5n 120u$/.tran 5n 88u/'
+deck wake_short_run wake --edit 's/^\.tran 5n 120u 0 50n$/.tran 5n 88u 0 50n/'
 fails wake_short_run
 
 deck wake_no_pd_fall wake --edit 's/80\.002u 0)$/80.002u {dvdd})/'
@@ -142,7 +142,7 @@ fails source_headroom_collapsed_ptat
 deck source_headroom_high_start source_headroom --edit 's/pwl(0 -1\.3 50u -1\.3 /pwl(0 0 50u 0 /'
 fails source_headroom_high_start
 
-deck source_headroom_short_run source_headroom --edit 's/^\.tran 250n 2450u$/.tran 250n 2000u/'
+deck source_headroom_short_run source_headroom --edit 's/^\.tran 250n 2450u 0 2.5u$/.tran 250n 2000u 0 2.5u/'
 fails source_headroom_short_run
 
 # SINK MISMATCH
@@ -175,7 +175,7 @@ deck supply_falling_ptat supply --param "supply5=0.02 supply6=-0.06"
 expect supply_falling_ptat i_change_pct 0.02 "0 0 0 0 0 2 6"
 expect supply_falling_ptat ptat_change_pct 0.01 "5.8252"
 
-deck supply_short_run supply --edit 's/^\.tran 50n 260u$/.tran 50n 200u/'
+deck supply_short_run supply --edit 's/^\.tran 50n 260u 0 500n$/.tran 50n 200u 0 500n/'
 fails supply_short_run
 
 # TEST PIN
@@ -209,7 +209,7 @@ expect testpin_ptat_leak atest_pd_ptat_na 0.05 "3.4"
 deck testpin_ptat_gain testpin --param "gain6=0.97"
 expect testpin_ptat_gain err_pct 0.3 "0 0 0 0 0 0 3"
 
-deck testpin_short_run testpin --edit 's/^\.tran 20n 260u$/.tran 20n 240u/'
+deck testpin_short_run testpin --edit 's/^\.tran 20n 260u 0 200n$/.tran 20n 240u 0 200n/'
 fails testpin_short_run
 
 # REFERENCE LOOP
@@ -221,6 +221,142 @@ expect loop_peaking gain_dc_db 0.01 "-6.0206"
 deck loop_flat loop --include bench_loop_cells.spice --param "loop_gain=0.3 loop_q=0.5 loop_f0=1e6"
 expect loop_flat gain_peak_db 0.01 "-10.4576"
 expect loop_flat gain_dc_db 0.01 "-10.4576"
+
+# PTAT TRIM AND TEMPERATURE
+# The stand-in's iptat follows T / R(T), with R(T) from a kit resistor, times
+# 1 + ptat_drift (T - 27 C), and ptat_cold (27 C - T) more below 27 C. An
+# error in C is the error in current over the slope of that law.
+
+# 1.05 uA at code 32 trims down to 1.05 * 107 / 112 uA at code 27. Code 26
+# would be 0.625% low.
+deck ptat_trim_down ptat
+expect ptat_trim_down untrimmed_ua 0.002 "1.05"
+expect ptat_trim_down code 0 "27"
+expect ptat_trim_down trim_error_pct 0.005 "0.3125"
+expect ptat_trim_down temp_error_c 0.01 "0"
+expect ptat_trim_down temp_error_85_c 0.01 "0"
+
+# 0.93 uA trims up to 0.93 * 120 / 112 uA at code 40.
+deck ptat_trim_up ptat --param "current6=0.93u"
+expect ptat_trim_up untrimmed_ua 0.002 "0.93"
+expect ptat_trim_up code 0 "40"
+expect ptat_trim_up trim_error_pct 0.005 "0.357143"
+expect ptat_trim_up temp_error_c 0.01 "0"
+
+# The search runs at 27 C whatever the corner's temperature.
+deck ptat_hot_corner ptat --edit 's/^\.option method=gear$/&\n.temp 85/'
+expect ptat_hot_corner untrimmed_ua 0.002 "1.05"
+expect ptat_hot_corner code 0 "27"
+expect ptat_hot_corner trim_error_pct 0.005 "0.3125"
+expect ptat_hot_corner temp_error_c 0.01 "0"
+
+# Past either end of the code range the guess stops at the end, and the
+# neighbour beyond it is not tried.
+deck ptat_trim_full ptat --param "current6=0.75u"
+expect ptat_trim_full code 0 "63"
+expect ptat_trim_full trim_error_pct 0.005 "4.241071"
+
+deck ptat_trim_zero ptat --param "current6=1.5u"
+expect ptat_trim_zero code 0 "0"
+expect ptat_trim_zero trim_error_pct 0.005 "7.142857"
+
+# A step of 0.3 units into code 40 leaves code 43, the guess from 0.91 uA at
+# the mid code, 0.63% low, so code 44 (0.18125% high) wins. A step of 1.7
+# units leaves code 43 0.50625% high, and code 42 (0.30625% low) wins.
+deck ptat_neighbour_up ptat --param "current6=0.91u uneven_code1=40 uneven_step1=0.3"
+expect ptat_neighbour_up code 0 "44"
+expect ptat_neighbour_up trim_error_pct 0.005 "0.18125"
+
+deck ptat_neighbour_down ptat --param "current6=0.91u uneven_code1=40 uneven_step1=1.7"
+expect ptat_neighbour_down code 0 "42"
+expect ptat_neighbour_down trim_error_pct 0.005 "0.30625"
+
+# 0.2% per 10 K is 5.331 C high at 85 C and 2.643 C low at -20 C, where the
+# law is steeper.
+deck ptat_drift_up ptat --param "ptat_drift=2e-4"
+expect ptat_drift_up temp_error_c 0.01 "5.3311"
+expect ptat_drift_up temp_error_85_c 0.01 "5.3311"
+
+deck ptat_drift_down ptat --param "ptat_drift=-2e-4"
+expect ptat_drift_down temp_error_c 0.01 "5.3311"
+expect ptat_drift_down temp_error_85_c 0.01 "-5.3311"
+
+# 0.1% per 10 K, and 0.4% per 10 K down below 27 C, is 6.606 C low at -20 C
+# and 2.666 C high at 85 C.
+deck ptat_cold_end ptat --param "ptat_drift=1e-4 ptat_cold=-4e-4"
+expect ptat_cold_end temp_error_c 0.01 "6.6064"
+expect ptat_cold_end temp_error_85_c 0.01 "2.6655"
+
+# A dead core at the mid code, at the first code tried by the search and
+# above 70 C, and a dead reference
+deck ptat_dead_core ptat --param "ea_level=0.2"
+fails ptat_dead_core
+
+deck ptat_dead_at_guess ptat --param "dead_code=27"
+fails ptat_dead_at_guess
+
+deck ptat_dead_hot ptat --param "dead_above=70"
+fails ptat_dead_hot
+
+deck ptat_dead_reference ptat --param "nref_level=0.25"
+fails ptat_dead_reference
+
+# PTAT LOOP
+# The OTA's 7.2552 uS into 1 pF alone would cross at 1.1547 MHz. Its pole at
+# 1.7321 MHz pulls that to 1 MHz, with 90 - atan(1 / 1.7321) degrees left.
+deck ptat_loop_60 ptat_loop --include bench_ptat_loop.spice
+expect ptat_loop_60 crossover_khz 5 "1000"
+expect ptat_loop_60 phase_margin_deg 0.3 "60"
+expect ptat_loop_60 ota_low_margin_v 0.001 "0.65"
+expect ptat_loop_60 ota_high_margin_v 0.001 "0.25"
+
+# 8.7974 uS into 3 pF alone would cross at 466.72 kHz. With the pole at
+# 251.73 kHz it crosses at 300 kHz with 40 degrees.
+deck ptat_loop_40 ptat_loop --include bench_ptat_loop.spice \
+  --param "ota_gm=8.7974u pptat_c=3p ota_pole=251.73k pptat_level=0.9 ota_low=0.55 ota_high=1.5"
+expect ptat_loop_40 crossover_khz 1.5 "300"
+expect ptat_loop_40 phase_margin_deg 0.3 "40"
+expect ptat_loop_40 ota_low_margin_v 0.001 "0.35"
+expect ptat_loop_40 ota_high_margin_v 0.001 "0.6"
+
+# 31.4 nS into 1 pF crosses at 5 kHz, below the sweep.
+deck ptat_loop_low_gain ptat_loop --include bench_ptat_loop.spice --param "ota_gm=31.4n"
+fails ptat_loop_low_gain
+
+deck ptat_loop_dead_core ptat_loop --include bench_ptat_loop.spice --param "ea_level=0.2"
+fails ptat_loop_dead_core
+
+# PTAT TRIM STEPS
+# step_ratios CODE=RATIO ...: the 63 steps, each into its code, all 1 but those named
+step_ratios() {
+  local ratios=() pair
+  for (( index = 0; index < 63; index++ )); do
+    ratios+=(1)
+  done
+  for pair in "$@"; do
+    ratios[${pair%=*} - 1]=${pair#*=}
+  done
+  echo "${ratios[*]}"
+}
+
+deck steps_even ptat_steps
+expect steps_even step_ratio 0.002 "$(step_ratios)"
+expect steps_even step_low 0.002 "1"
+expect steps_even step_high 0.002 "1"
+
+# Steps of 1.7 and 0.3 units cancel, so the mean step stays one unit.
+deck steps_uneven ptat_steps --param "uneven_code1=16 uneven_step1=1.7 uneven_code2=32 uneven_step2=0.3"
+expect steps_uneven step_ratio 0.002 "$(step_ratios 16=1.7 32=0.3)"
+expect steps_uneven step_low 0.002 "0.3"
+expect steps_uneven step_high 0.002 "1.7"
+
+deck steps_uneven_ends ptat_steps --param "uneven_code1=1 uneven_step1=0.3 uneven_code2=63 uneven_step2=1.7"
+expect steps_uneven_ends step_ratio 0.002 "$(step_ratios 1=0.3 63=1.7)"
+expect steps_uneven_ends step_low 0.002 "0.3"
+expect steps_uneven_ends step_high 0.002 "1.7"
+
+deck steps_dead_core ptat_steps --param "dead_code=41"
+fails steps_dead_core
 
 # LOAD GM
 # gm.sh runs from a copy of the project root whose top level is a stand-in,

@@ -44,6 +44,17 @@
 .param moved0=0 moved1=0 moved2=0 moved3=0 moved4=0 moved5=0 moved6=0
 .param swapped_select=0 test_pd_current=0 test_pd_ptat_current=0
 
+* iptat against its temperature law: drift per kelvin from 27 C, and a
+* further drift per kelvin below 27 C only
+.param ptat_drift=0 ptat_cold=0
+
+* Trim steps: the step into uneven_code1 (or 2) is uneven_step1 (or 2) units
+.param uneven_code1=64 uneven_step1=1 uneven_code2=64 uneven_step2=1
+
+* Probed levels of the reference and the PTAT core's error amplifier. ea
+* falls to 0.1 V above dead_above (C) and at the trim code dead_code.
+.param nref_level=0.6 ea_level=0.6 dead_above=1000 dead_code=-1
+
 * Leaf cells on their own supplies in the power-down bench
 .param leak_beta_ref=1.1n leak_startup=2.2n leak_cascode_bias=3.3n
 .param leak_source_bank=4.4n leak_test_mux=5.5n leak_power_down=6.6n
@@ -65,6 +76,11 @@ vd0 avdd d0 {vsd0}
 vd1 avdd d1 {vsd1}
 vd2 avdd d2 {vsd2}
 .ends bench_drains
+
+* PTAT CORE PROBE
+.subckt bench_core avss code
+bea ea avss v = (temper > {dead_above} || abs(v(code, avss) - 80 - {dead_code}) < 0.5) ? 0.1 : {ea_level}
+.ends bench_core
 
 .subckt housekeeping_bias avdd avss pd tpd tsel0 tsel1 tsel2 tsel3 tsel4 tsel5 tsel6
 + ptrim0 ptrim1 ptrim2 ptrim3 ptrim4 ptrim5
@@ -123,6 +139,23 @@ bcode code avss v = 80 + min(max((v(ptrim0, avss) / dvdd - 0.1) / 0.1, 0), 1)
 + + 16 * min(max((v(ptrim4, avss) / dvdd - 0.1) / 0.1, 0), 1)
 + + 32 * min(max((v(ptrim5, avss) / dvdd - 0.1) / 0.1, 0), 1)
 
+* An uneven step moves its own code and every code above it.
+bunits units avss v = v(code) + ({uneven_step1} - 1) * u(v(code) - 79.5 - {uneven_code1})
++ + ({uneven_step2} - 1) * u(v(code) - 79.5 - {uneven_code2})
+
+* PTAT LAW
+* law is 1 at 27 C and follows T / R(T). R(T) is a kit resistor of the core's
+* segment size on 1 uA, so that the bench's own typed resistor law is checked
+* against the kit. Its drop at 27 C is 20.867146 mV.
+isegment avss segment 1u
+xsegment segment avss avss sky130_fd_pr__res_high_po_0p69 l=43.19
+blaw law avss v = (temper + 273.15) / 300.15 * 20.867146e-3 / v(segment, avss)
++ * (1 + {ptat_drift} * (temper - 27) + {ptat_cold} * max(27 - temper, 0))
+
+* PROBED NODES
+vnref nref avss {nref_level}
+xptat avss code bench_core
+
 * OUTPUT LEVELS
 * Each level node holds its output current in uA.
 blevel0 level0 avss v = {current0 * 1e6} * (1 - v(gate0)) * (1 + ({after0} - 1) * v(hold))
@@ -156,7 +189,7 @@ blevel5 level5 avss v = {current5 * 1e6} * (1 - v(gate5)) * (1 + ({after5} - 1) 
 + * (1 + pwl(min(max(v(isrc1, avss), 0), 1.45), 0, 0, 0.725, {middle5}, 1.45, {high5}))
 + + {overshoot5} * v(overshoot) + {late5} * v(late) + {asleep} * v(asleep)
 blevel6 level6 avss v = {current6 * 1e6} * (1 - v(gate6)) * (1 + ({after6} - 1) * v(hold))
-+ * (1 + {drift6} * v(drift)) * (1 - {dip6} * v(dip)) * v(powered) * v(code) / 112
++ * (1 + {drift6} * v(drift)) * (1 - {dip6} * v(dip)) * v(powered) * v(units) / 112 * v(law)
 + * (1 + {supply6} * (v(avdd, avss) - 1.8) / 0.36)
 + * (1 + pwl(min(max(v(iptat, avss), 0), 1.45), 0, 0, 0.725, {middle6}, 1.45, {high6}))
 + + {overshoot6} * v(overshoot) + {late6} * v(late) + {asleep} * v(asleep)
