@@ -1,6 +1,6 @@
 # Housekeeping bias datasheet
 
-Housekeeping bias is the bias generator of a SKY130 wearable biopotential chip. It delivers four cascoded 1 uA NMOS sinks and two cascoded 1 uA PMOS sources to the front-end OTAs, and wakes from power-down to settled currents within a few microseconds so that the front ends can be duty-cycled. It runs from one analog supply of 1.62 V to 1.98 V, from -20 C to 85 C, and has no trim.
+Housekeeping bias is the bias generator of a SKY130 wearable biopotential chip. It delivers four cascoded 1 uA NMOS sinks and two cascoded 1 uA PMOS sources to the front-end OTAs, and wakes from power-down to settled currents within a few microseconds so that the front ends can be duty-cycled. A seventh output, `iptat`, is a PTAT current for the chip's temperature sensor, trimmed to 1.00 uA at 27 C by a 6-bit code. It runs from one analog supply of 1.62 V to 1.98 V, from -20 C to 85 C.
 
 ## Circuit
 
@@ -12,7 +12,9 @@ The source bank holds three identical cascoded PMOS units on pref and pcas: the 
 
 The start-up circuit compares nref with a weak pull-up (about 0.27 uA at tt). While nref is near ground, its node s is high and two long kick devices pull pref and pcas low. Every PMOS copy then drives its own line (nref, ncas, nbias) with several times its steady current, which is also the wake slew. Once the reference runs, s falls and the kick devices are off. The circuit senses a level, so it starts from a supply ramp of any speed.
 
-The test mux has, for each output, a transmission gate to its pin and one to atest, with inverters on avdd. In power-down (pd or tpd high) every gate line is clamped to its rail, the start-up is disabled and no branch conducts.
+The PTAT core and its trim are described in their own section below. The start-up's node s also pulls their gate lines `pptat` and `pcas_t` on wake.
+
+The test mux has, for each output, a transmission gate to its pin and one to atest, with inverters on avdd. In power-down (pd or tpd high) every gate line is clamped to its rail, the start-ups are disabled and no branch conducts.
 
 ## Ports
 
@@ -21,12 +23,14 @@ The test mux has, for each output, a transmission gate to its pin and one to ate
 | `avdd`, `avss` | supply | 1.62 V to 1.98 V |
 | `pd` | input | power-down, active high, CMOS levels from the chip's logic |
 | `tpd` | input | power-down from the test sequencer |
-| `tsel0` .. `tsel5` | input | one-hot test select, in order isnk0..3, isrc0..1, all low in normal operation |
+| `tsel0` .. `tsel6` | input | one-hot test select, in order isnk0..3, isrc0..1, iptat, all low in normal operation |
+| `ptrim0` .. `ptrim5` | input | trim code of `iptat` from the chip's registers, dvdd levels, reset to 32 |
 | `isnk0` .. `isnk3` | output | 1 uA sinks, compliance 0.25 V to 0.9 V |
 | `isrc0`, `isrc1` | output | 1 uA sources, compliance 0 V to avdd - 0.35 V |
+| `iptat` | output | PTAT source, 1.00 uA at 27 C after trim, compliance 0 V to avdd - 0.35 V |
 | `atest` | output | the selected output's current, at a voltage forced by the tester |
 
-The test sequencer (`rtl/test_sequencer.sv`) sits in the chip's digital domain dvdd. It has inputs `strobe` and `test_en` and outputs `tsel[5:0]`, `tpd` and `done`.
+The test sequencer (`rtl/test_sequencer.sv`) sits in the chip's digital domain dvdd. It has inputs `strobe` and `test_en` and outputs `tsel[6:0]`, `tpd` and `done`.
 
 ## Operating conditions
 
@@ -47,14 +51,16 @@ While `test_en` is low every sequencer flip-flop is cleared asynchronously and e
 |---|---|---|---|---|
 | 1 to 4 | isnk0 .. isnk3 | 0 | 0 | the sink's current, into atest |
 | 5, 6 | isrc0, isrc1 | 0 | 0 | the source's current, out of atest |
-| 7 | isnk0 | 1 | 0 | the clamped sink, about 1 nA 5 us after the strobe |
-| 8 and later | none | 0 | 1 | nothing |
+| 7 | iptat | 0 | 0 | the PTAT current at the code set, out of atest |
+| 8 | isnk0 | 1 | 0 | the clamped sink, about 1 nA 5 us after the strobe |
+| 9 | iptat | 1 | 0 | the clamped PTAT output, a few pA |
+| 10 and later | none | 0 | 1 | nothing |
 
 `done` holds until `test_en` falls.
 
 ## Sizing
 
-The sizes come from `make sizing`. It sweeps nfet_01v8 and pfet_01v8 in ngspice at the locked corners, fits the EKV specific current and slope factor of each length, takes the Pelgrom coefficient from a mismatch run of the kit's models (A_VT 3.89 mV um for nfet_01v8), and sizes every role of `sizing/devices.tcl`. The sink main device is picked by a scan of the inversion coefficient: the least area that gives a pair sigma of 0.71 % and still leaves the output 0.25 V of compliance at the slow, low-resistance corner, with the five bank mains under 4.5 pF of gate load. `make sizing-trace` holds every schematic device to the table.
+The sizes come from `make sizing`. It sweeps nfet_01v8, nfet_01v8_lvt and pfet_01v8 in ngspice at the locked corners, fits the EKV specific current and slope factor of each length, takes the Pelgrom coefficient from a mismatch run of the kit's models (A_VT 3.89 mV um for nfet_01v8), and sizes every role of `sizing/devices.tcl`. The sink main device is picked by a scan of the inversion coefficient: the least area that gives a pair sigma of 0.71 % and still leaves the output 0.25 V of compliance at the slow, low-resistance corner, with the five bank mains under 4.5 pF of gate load. `make sizing-trace` holds every schematic device to the table.
 
 | Role | Type | W (um) | L (um) | IC | gm/ID (1/V) |
 |---|---|---|---|---|---|
@@ -67,53 +73,112 @@ The sizes come from `make sizing`. It sweeps nfet_01v8 and pfet_01v8 in ngspice 
 | sink_main | nfet_01v8 | 2 x 6.955 | 11.695 | 0.95 | 16.5 |
 | ncas_bias | nfet_01v8 | 1.84 | 8 | 4.9 | 9.5 |
 | pcas_bias | pfet_01v8 | 2.99 | 8 | 9.4 | 6.6 |
+| ptat_unit | pfet_01v8 | 0.42 | 4 | 0.30 | 19.2 |
+| ptat_pair | nfet_01v8_lvt | 16.005 | 16 | 0.89 | 20.4 |
+| ptat_load | pfet_01v8 | 12.41 | 14.2 | 2.0 | 11.8 |
+| ptat_ncasc | nfet_01v8_lvt | 8 | 1 | 0.088 | 27.3 |
+| ptat_pcasc | pfet_01v8 | 5 | 0.5 | 0.21 | 21.4 |
+| ptat_res | res_high_po_0p69 | 0.69 | 4 x 43.19 | | |
 
 The resistor length includes a centring ratio of 1.015, the operating bench's output current at tt over the EKV estimate, because the script's model of the beta multiplier leaves out the cascodes and the mirror's drain voltages.
 
+The PTAT roles follow short rules in the same script. The unit source is the longest L at the minimum width whose 367 gates on `pptat` stay within 2.5 pF at the wake corners. The pair and the load take their area from a mismatch target (0.31 mV and 0.47 mV a device) and their W/L from their inversion coefficient at half the reference current. N = 24 is the smallest ratio with UT ln N of at least 80 mV that fills a square array around Q1. The trim base B = 80 keeps every step at or below 1.25 %, and the script checks that codes 0 and 63 reach past the resistor's spread at 27 C (+17.3 % and -12.1 %, with 5 % more for process) by a step. The resistor is UT ln 24 over 1 uA, with a centring ratio of 1.0154 from the `ptat` bench, in four equal segments. These records are written to `build/sizing/ptat.tsv`.
+
 ## Electrical characteristics
 
-The reference, the start-up, the cascode bias cell and the sink bank are figures of their extracted layouts (capacitance only). The source bank, the test mux and the power-down cell are still schematics with junction areas, and the nets between cells carry the top level's estimated wire loads. Both columns come from `.ci/run` on a clean clone of commit 6a445f3 (`signoff run`, the locked corners). Each extracted figure is the worst over its corners and outputs. The model column is the `model` bench of the same run: the real-number model with its parameters from block simulations of the same extracted cells at tt, slow and fast. The extracted figures are those of commit 8c40bb4 to every printed digit, as no circuit has changed since.
+The reference, the start-up, the cascode bias cell and the sink bank are figures of their extracted layouts (capacitance only). The source bank, the test mux, the power-down cell and the PTAT core and trim are still schematics with junction areas, and the nets between cells carry the top level's estimated wire loads. Both columns come from `.ci/run` on a clean clone of commit 6ef3894 (`signoff run`, the locked corners). Each figure is the worst over its corners and outputs. The model column is the `model` bench of the same run: the real-number model with its parameters from block simulations of the same cells at tt, slow and fast. `iptat` runs at the mid code except in the trim search.
 
-| Figure | Limit | Extracted (6a445f3) | Model (6a445f3), tt / slow / fast |
+| Figure | Limit | Transistors (6ef3894) | Model (6ef3894), tt / slow / fast |
 |---|---|---|---|
-| Output current at tt (uA) | 0.97 to 1.03 | 0.99741 to 0.99843 | 0.99777 to 0.99828 |
+| Output current at tt (uA) | 0.97 to 1.03 | 0.9974 to 0.99843 | 0.99777 to 0.99828 |
 | Output current over corners (uA) | 0.6 to 1.6 | 0.7546 at slow to 1.356 at fast | 0.7552 at slow to 1.3556 at fast |
-| Supply current, active, at tt (uA) | 15 | 7.2229 | 7.2226 |
-| Supply current, power-down, at fast (nA) | 50 | 9.2985, of which 9.05 is the sequencer on dvdd | 0.243 on avdd; the sequencer is not in the model |
-| Wake-up to 2 % (us) | 5 | 1.63 / 2.49 / 1.23 | 1.69 / 2.33 / 1.17 |
-| Model wake-up against the transistors (%) | 15 | | 3.4 / 6.6 / 5.0 |
-| Start-up, 10 us and 1 ms ramps, 20 samples (uA) | 0.6 to 1.6 | 0.685 least (slow) to 1.447 most (fast) | not modelled, the model wakes from power-down only |
-| Reference loop gain, peak (dB) | -3 | -8.53 / -7.92 / -8.55 | not modelled |
+| Supply current, active, at tt (uA) | 15 | 12.40 | 12.40 |
+| Supply current, power-down, at fast (nA) | 50 | 10.72, of which 10.16 is the sequencer on dvdd | 0.47 on avdd; the sequencer is not in the model |
+| Wake-up to 2 % (us) | 5 | 3.59 / 4.23 / 3.03 | 3.64 / 4.68 / 3.02 |
+| Model wake-up against the transistors (%) | 15 | | 1.3 / 10.7 / 0.5 |
+| Start-up, 10 us and 1 ms ramps, 20 samples (uA) | 0.6 to 1.6 | 0.697 least (slow) to 1.478 most (fast) | not modelled, the model wakes from power-down only |
+| Reference loop gain, peak (dB) | -3 | -8.63 to -8.49 | not modelled |
 | Sink change, 0.9 V to 0.25 V, at slow (%) | 1 | 0.45 (0.37 with low-resistance poly) | not modelled, the outputs do not depend on their voltage |
-| Sink pair mismatch, sigma of 30 samples (%) | 1 | 0.62 (sinks 0 and 1), 0.71 (worst pair, sinks 0 and 2) | not modelled, the model takes the block's nominal currents |
-| Test-pin error (%) | 2 | 0.11 / 0.18 / 0.06 | 0 by construction |
-| Power-down step at atest (nA) | 5 | 0.17 to 0.21 | -0.004 / -0.003 / 0.019 |
+| Source change, 0 V to avdd - 0.35 V, at slow (%) | 1 | 0.24 (0.17 with low-resistance poly), iptat included | not modelled |
+| Sink pair mismatch, sigma of 30 samples (%) | 1 | 0.62 (sinks 0 and 1), 0.72 (worst pair, sinks 1 and 3) | not modelled, the model takes the block's nominal currents |
+| Test-pin error (%) | 2 | 0.18 at most, iptat included | 0 by construction |
+| Power-down steps at atest, isnk0 and iptat (nA) | 5 | 0.17 to 0.21, and 0.017 to 0.019 | -0.005 / -0.003 / 0.020, and 0.015 / 0.011 / 0.009 |
+| PTAT output at the mid code (uA) | 0.97 to 1.03 at tt, 0.6 to 1.6 | 0.998 at tt, 0.768 at slow to 1.332 at fast | 0.998 / 0.768 / 1.331 |
+| PTAT output after the trim search at 27 C, error (%) | 1 | 0.19 / 0.28 / 0.20 / 0.24 at tt, slow, slow_res_low, fast | not modelled |
+| PTAT output against its law, -20 C to 85 C (C) | 1 | 0.27 / 0.18 / 0.29 / 0.43 | not modelled |
+| PTAT law at 85 C, sigma of 30 trimmed samples (C) | 1 | 0.94 | not modelled |
+| PTAT loop phase margin (degrees) | 45 | 56.4 / 58.6 / 53.8 | not modelled |
+| PTAT trim steps against the nominal step, 27 C | 0.5 to 1.5 | 0.958 to 1.005 | 1 by construction |
+| PTAT output change over 1.62 V to 1.98 V (%) | 0.5 | 0.020 / 0.022 / 0.047 | not modelled |
 | Output change over 1.62 V to 1.98 V (%) | 2 (stretch) | 0.41 / 0.72 / 0.22 | not modelled |
-| Load pair gm against tt, -20 C and 85 C (%) | 15 (stretch, missed) | 1.4 / 12.9 / 16.9 at -20 C | not modelled |
+| Load pair gm against tt, -20 C and 85 C (%) | 15 (stretch, missed) | 16.9 at fast, -20 C | not modelled |
 
-The power-down current at fast is almost all the routed sequencer's leakage on dvdd (9.05 nA). The analog cells draw 0.25 nA, of which the test mux takes 0.12 nA, the source bank 0.05 nA and the reference 0.04 nA. The transistors' power-down step is averaged 15 to 20 us after the step in the `testpin` transient, while the model takes the DC leakage of the blocks. Both are far inside the 5 nA window.
+The power-down current at fast is almost all the routed sequencer's leakage on dvdd (10.16 nA). The analog cells draw 0.56 nA, of which the test mux takes 0.14 nA, the PTAT trim 0.12 nA and the PTAT core 0.09 nA. The transistors' power-down step is averaged 15 to 20 us after the step in the `testpin` transient, while the model takes the DC leakage of the blocks. Both are far inside the 5 nA window.
 
 ## Duty-cycled operation
 
-A front end that wakes the bias generator, works for 20 us and powers it down again draws the average supply current below from avdd. The figures are computed by the model from the extracted block parameters (the `model` bench of `.ci/run` on 6a445f3, `benches/model/tb_wake.sv`): the charge of the first 20 us after each wake, wake-up included, plus the power-down current for the rest of the period.
+A front end that wakes the bias generator, works for 20 us and powers it down again draws the average supply current below from avdd. The figures are computed by the model from the block parameters (the `model` bench of `.ci/run` on 6ef3894, `benches/model/tb_wake.sv`): the charge of the first 20 us after each wake, wake-up included, plus the power-down current for the rest of the period.
 
 | Duty cycle (20 us active per period) | tt (uA) | slow (uA) | fast (uA) |
 |---|---|---|---|
-| 1 % (period 2 ms) | 0.0742 | 0.0554 | 0.1012 |
-| 10 % (period 200 us) | 0.741 | 0.554 | 1.010 |
-| 100 % | 7.22 | 5.40 | 9.88 |
+| 1 % (period 2 ms) | 0.124 | 0.092 | 0.169 |
+| 10 % (period 200 us) | 1.237 | 0.919 | 1.687 |
+| 100 % | 12.40 | 9.29 | 16.89 |
 
-The wake-up costs about 3 % more charge than 20 us of steady current at tt. The sequencer's leakage on dvdd (9.05 nA at fast) comes on top, in the chip's digital domain.
+The sequencer's leakage on dvdd (10.16 nA at fast) comes on top, in the chip's digital domain.
 
 ## Wake-up and compliance
 
-The wake-up plot shows the extracted transistors and the model at the slow corner (`make plots` on commit fbcdadc). Nothing moves for the first 0.35 us while the start-up's pull-up stack fills and its node rises. The kick then pulls pref about 150 mV below its operating voltage, every PMOS copy drives its line with several microamperes, and the sources overshoot. The sinks' gate line nbias has the largest capacitance and settles last, from below. Each sink conducts only once its own main device has pulled back its internal node, which ncas bootstraps on the way up, so the transistors' sinks start about 0.3 us after the model's. Every output is in its 2 % band 2.49 us after pd falls (2.33 us in the model).
+Nothing moves for the first 0.35 us after pd falls (slow) while the start-up's pull-up stack fills and its node rises. The kick then pulls pref, pcas, pptat and pcas_t down, every PMOS copy drives its line with several microamperes, and the sources overshoot. The sinks' gate line nbias settles last among the reference's outputs, from below. `iptat` is the last output at every corner: its core wakes once nref has risen, its own start-up pulls `pptat` while the Q1 emitter is low, and its loop (crossover 240 to 360 kHz) then settles with one overshoot, which at slow lies close to the 2 % edge. The `wake` bench of `.ci/run` on 6ef3894 gives:
+
+| | tt | slow | fast |
+|---|---|---|---|
+| Wake-up to 2 %, every output (us) | 3.59 | 4.23 | 3.03 |
+| Wake-up of the sinks and sources (us) | 1.67 | 2.25 | 1.59 |
+| Peak of a sink during wake (uA) | 1.02 | 0.75 | 1.43 |
+| Peak of a source during wake (uA) | 6.70 | 4.06 | 9.02 |
+| Peak of iptat during wake (uA) | 3.96 | 3.36 | 4.32 |
+| avdd charge of one wake, over the steady current, first 10 us (pC) | 8.56 | 6.79 | 8.89 |
+
+The sources overshoot to 4 to 9 times their current for about 1 us while pref is kicked. Each source is the tail of a load OTA's PMOS input pair, so during that time the pair's transconductance and the OTA's slew rate rise several times, its folded branches can run out of current and its output can hit a rail. A front end must be treated as unsettled until the wake-up time and its own settling after it. The sinks do not overshoot. The extra charge of one wake is what the model's duty-cycled figures include.
+
+The wake-up plot shows the transistors and the model at slow (`make plots` on commit 6ef3894, drawn cells extracted, the other cells schematic); it clips the sources' overshoot at 2 uA, whose peaks the table above gives. The sinks keep their current to well below 0.25 V at the slow corner (`make plots` on the same commit):
 
 ![Wake-up at the slow corner, transistors and model](wake.png)
 
-The sinks keep their current to well below 0.25 V at the slow corner (`make plots` on commit fbcdadc):
-
 ![Sink compliance](headroom.png)
+
+The sources, `iptat` among them, keep their current within 0.24 % from 0 V up to avdd - 0.35 V at slow (0.17 % with low-resistance poly), the `source_headroom` bench.
+
+## PTAT output
+
+Two vertical PNPs (sky130_fd_pr__pnp_05v5_W3p40L3p40, collectors and bases on avss) carry equal emitter currents. Q1 is one unit and Q2 is 24 units around it, so their base-emitter voltages differ by UT ln 24, 82.2 mV at 27 C. The resistor sits in Q2's emitter, and an OTA holds Q1's emitter and the resistor's top at one voltage, so each branch carries UT ln 24 / R, 1 uA at tt. The OTA drives `pptat`, the gate line of every PMOS unit source. Each core branch is 112 units in parallel, and the trim adds units on the same line:
+
+| Quantity | Value |
+|---|---|
+| Output | iptat = I_core (80 + code) / 112, code on ptrim5..ptrim0 |
+| Mid code | 32, where iptat equals the core current |
+| Step | 1 / (80 + code) of the output, 1.25 % at most |
+| Range | 0.714 to 1.277 of the mid-code output, codes 0 and 63 |
+| Untrimmed spread at 27 C | 0.891 uA (ss, high resistance) to 1.189 uA (ss, low resistance) |
+| Resistor | four segments of res_high_po, W 0.69 um, L 43.19 um, about 83.5 kOhm |
+| Core supply current | 2 uA in the branches, 1 uA in the OTA, 1 uA for `pcas_t`, 0.1 uA of start-up residue |
+
+The OTA is telescopic: an nfet_01v8_lvt pair whose cascodes sit one lvt diode above the tail, and a pfet_01v8 mirror load cascoded from `pcas_t`. The cascodes keep the drains of both sides equal, so the OTA has no systematic offset at any corner. A 95 kOhm resistor in series with a MOS capacitor on `pptat` places a zero near the pole of Q2's emitter node. The core's own start-up pulls `pptat` down while Q1's emitter is near ground, and power-down holds that emitter low so the start-up acts at once on wake.
+
+Every device on `pptat` is the same unit, W 0.42 um L 4 um, repeated as a separate instance. A geometry of its own would give the output a ratio to the core current that drifts with temperature. The units carry 8.9 nA each and sit in weak inversion, because the 367 gates must stay within about 2.5 pF.
+
+The trimmed output follows
+
+I(T) = I(27 C) (T / 300.15 K) / r(T),   r(T) = (R_head + R_body b(T)) / (R_head + R_body b(27 C)),   b(T) = 1 + 0.514e-3 (T - 30 C) + 1.22e-6 (T - 30 C)^2
+
+where R_head = 409 ohm and R_body = 20.2 kOhm for each segment (the kit's model: the head has no temperature coefficient, the body has tc1 and tc2 about 30 C). The heads are 2 % of the resistor. The law is the same at every process corner, so the sensor's back end can use one fixed curve. The sensor must read the current against its own absolute reference. Converting it in a resistor matched to ours would put back the 1/R spread that the trim removes.
+
+Production trims at 27 C: read `iptat` at the mid code, set code = 32 + round((1 uA / I_mid - 1) 112), and read it again. The output moves about 0.28 % per kelvin, so the die temperature must be known to about 1 K. The `ptat` bench does the same search at each corner's process, supply and resistor, then holds the code at six temperatures from -20 C to 85 C:
+
+![Trimmed iptat against temperature at tt, slow and fast](ptat.png)
+
+The plot is made by `make plots` on commit 6ef3894 (schematic of the PTAT cells, drawn cells extracted). The trimmed output leaves its law by at most 0.43 C at the four corners, and by 0.94 C sigma at 85 C over 30 samples. The spread comes mostly from the units' mismatch, whose ratio errors change with temperature in weak inversion, and from the OTA's offset (`doc/design_notes.md`).
 
 ## Real-number model
 
@@ -122,34 +187,37 @@ The sinks keep their current to well below 0.25 V at the slow corner (`make plot
 | Port | Direction | Description |
 |---|---|---|
 | `pd`, `tpd` | input | power-down, either clamps every line and sets every current to zero |
-| `tsel0` .. `tsel5` | input | test select, as on the top level |
-| `isnk0` .. `isnk3`, `isrc0`, `isrc1` | output, real | output currents (A), zero on a selected pin |
-| `atest` | output, real | the selected output's current, or a clamped sink's leakage in power-down |
+| `tsel0` .. `tsel6` | input | test select, as on the top level |
+| `ptrim[5:0]` | input | trim code of `iptat`, 32 when left open |
+| `isnk0` .. `isnk3`, `isrc0`, `isrc1`, `iptat` | output, real | output currents (A), zero on a selected pin |
+| `atest` | output, real | the selected output's current, or a clamped output's leakage in power-down |
 | `iavdd` | output, real | avdd current, the power-down value when clamped |
 
 | Block run | Parameters |
 |---|---|
 | `core`: reference, start-up and cascode bias cell | line voltages, slopes of M1 and M2, supply current |
 | `bank`: source and sink banks on those lines | nbias, the six output currents, the feed into nbias, the slopes of the sinks and PMOS copies |
-| `lines`: every cell on the lines, with the top level's wire loads | the capacitance of each line at 0 to 120 % of its swing |
-| `startup` and `fill`: the start-up cell alone | kick currents and turn-on voltage, pull-up and fill currents, node capacitance, the stack's channel charge |
-| `loop`: the reference with its lines loaded | the loop's time constant (0.24 us at tt), for the cascode lines |
-| `powerdown`: every cell clamped | power-down current, a clamped sink at atest |
+| `lines`: every cell on the lines, with the top level's wire loads | the capacitance of each line, `pptat` included, at 0 to 120 % of its swing |
+| `startup` and `fill`: the start-up cell alone | kick currents (pref, pcas, pptat) and turn-on voltage, pull-up and fill currents, node capacitance, the stack's channel charge |
+| `loop`: the reference with its lines loaded | the loop's time constant (0.27 us at tt), for the cascode lines |
+| `powerdown`: every cell clamped | power-down current, a clamped sink and a clamped `iptat` at atest |
+| `ptat`: the PTAT core and trim on the held reference lines, the loop opened at its operating point | `pptat`, the unit current, the OTA's transconductance and slew currents, the compensation network's resistance and capacitance, the OTA's pole, the core's current and supply current, the core start-up's kick current |
+| `ptat_start`: the PTAT core waking alone | the charge into Q1's emitter until the core's start-up lets go |
 
-On wake the pull-up stack fills its channels, then the start-up node rises through the stack and turns the kick on. pref is the node where the PMOS diode meets the kick and M2, and nref, nbias and ncas are each charged by a PMOS copy of pref against their own diode. Every copy follows an exponential law in its gate voltage, limited by the kick. The sinks follow nbias and the sources follow pref. The same bench simulates the transistors' wake-up and prints the model's error, held to 15 % by `model_wake_agreement`.
+On wake the pull-up stack fills its channels, then the start-up node rises through the stack and turns the kick on. pref is the node where the PMOS diode meets the kick and M2, and nref, nbias and ncas are each charged by a PMOS copy of pref against their own diode. Every copy follows an exponential law in its gate voltage, limited by the kick. The sinks follow nbias and the sources follow pref. On wake `pptat` is pulled by the start-up's kick and then by the core's own start-up until Q1's emitter has taken its charge, after which the OTA drives it through one pole, clipped to its slew currents, against the line's capacitance and the compensation network. `iptat` is the unit current times (80 + code), following `pptat` by the units' exponential law. The same bench simulates the transistors' wake-up and prints the model's error, held to 15 % by `model_wake_agreement`.
 
 ## Production test
 
-`make testmode` writes the tester's procedure (`testmode/write_procedure.tcl`) from the extracted run's results in `testmode/extracted_results.csv` (collected from `.ci/run` on 6a445f3), and plays it on the sequencer RTL and the model at tt, slow and fast. Each read passes within 0.7419 to 1.3787 uA for an output and within 5 nA of zero in the power-down step, 5 us after its strobe. The power-down step's current decays after its strobe (15 nA at 0.5 us, 1.0 nA at 5 us and 0.19 nA at 19 us on the transistors at tt and fast), so it must not be read sooner. `testmode/README.md` gives the window formula.
+`make testmode` writes the tester's procedure (`testmode/write_procedure.tcl`) from the run's results in `testmode/extracted_results.csv` (collected from the sign-off run on e446e1e, which has the circuits of 6ef3894), and plays it on the sequencer RTL and the model at tt, slow and fast. Each read passes within 0.7418 to 1.3791 uA for a sink or source, within 0.7549 to 1.3544 uA for `iptat` at the mid code, and within 5 nA of zero in both power-down steps, 9 us after its strobe. The wait is twice the worst wake-up, rounded up, because `iptat` settles after the other outputs. The first power-down step's current decays after its strobe (15 nA at 0.5 us and 1.0 nA at 5 us on the transistors at tt and fast), so it must not be read sooner. `testmode/README.md` gives the window formula. The trim step of the procedure (read at the mid code, compute, set and read again) comes with the drawn macro.
 
 ## Layout
 
-The four analog cells that set the matching are drawn by Magic Tcl scripts in `layout/`, with the kit's device generators. All pass DRC with the kit's KLayout deck and Magic's rules, and LVS against their schematics.
+The four analog cells that set the reference's matching are drawn by Magic Tcl scripts in `layout/`, with the kit's device generators. All pass DRC with the kit's KLayout deck and Magic's rules, and LVS against their schematics.
 
 | Cell | Area (um2) | Matching |
 |---|---|---|
 | `beta_ref` | 1901.5 | M1 at the centre of one row of the eight M2 units (D 2 2 2 2 1 2 2 2 2 D), MP1 and MP2 between dummies, four res_high_po segments between two dummy segments |
-| `startup` | 190.1 | the sense device drawn as a copy of M1 in M1's orientation |
+| `startup` | 176.5 | the sense device drawn as a copy of M1 in M1's orientation, the four kick devices stacked on it |
 | `cascode_bias` | 254.0 | its copies of M1 and MP2 in their orientation |
 | `sink_bank` | 2227.0 | two rows, D 0 1 I 2 3 D over D 3 2 I 1 0 D, each output's two fingers symmetric about the centre, and the five cascodes in a row of their own between dummies |
 
@@ -157,14 +225,14 @@ The four analog cells that set the matching are drawn by Magic Tcl scripts in `l
 
 ## Crossings
 
-`make crossings` ran the shortest benches once at the crossings of the specification's ranges, outside continuous integration, on commit 0395de2, on the schematics before the cells were drawn. Every row that applies was met.
+`make crossings` ran the shortest benches once at the crossings of the specification's ranges, outside continuous integration, on commit bc8895a, with the four drawn cells extracted and the PTAT cells as schematics. It prints the figures without judging them. Every row that applies was met, and the PTAT core started and held its law at each crossing.
 
-| Corner | Output current (uA) | Wake-up (us) | Loop gain (dB) | Sink change (%) |
-|---|---|---|---|---|
-| ff, 85 C, 1.62 V, low resistance | 1.353 to 1.354 | 1.72 | -8.56 | 0.37 |
-| ff, 85 C, 1.98 V, high resistance | 0.981 to 0.982 | 1.39 | -8.87 | 0.37 |
-| tt, 27 C, 1.8 V, low resistance | 1.197 to 1.198 | 1.48 | -8.45 | 0.33 |
-| tt, 27 C, 1.8 V, high resistance | 0.861 to 0.862 | 1.66 | -8.54 | 0.38 |
-| ss, -20 C, 1.62 V, low resistance | 1.057 to 1.059 | 2.06 | -8.18 | 0.37 |
+| Corner | Output current (uA) | iptat, mid code (uA) | Wake-up (us) | Loop gain (dB) | Sink change (%) | PTAT law (C) | PTAT phase margin (degrees) |
+|---|---|---|---|---|---|---|---|
+| ff, 85 C, 1.62 V, low resistance | 1.353 | 1.333 | 2.60 | -8.56 | 0.37 | 0.38 | 53.7 |
+| ff, 85 C, 1.98 V, high resistance | 0.981 | 0.998 | 3.88 | -8.87 | 0.37 | 0.18 | 53.2 |
+| tt, 27 C, 1.8 V, low resistance | 1.196 to 1.197 | 1.170 | 3.11 | -8.46 | 0.33 | 0.39 | 56.5 |
+| tt, 27 C, 1.8 V, high resistance | 0.861 to 0.862 | 0.877 | 4.07 | -8.77 | 0.38 | 0.16 | 56.4 |
+| ss, -20 C, 1.62 V, low resistance | 1.056 to 1.058 | 1.024 | 2.98 | -8.35 | 0.37 | 0.29 | 58.0 |
 
-With dvdd rising 90 us after avdd, and the routed sequencer in transistors holding `test_en` and `strobe` low, no output dipped by more than 0.05 % at tt, slow or fast, and `tpd` and `tsel0` rose no higher than 0.37 V while dvdd ramped.
+With dvdd rising 90 us after avdd, and the routed sequencer in transistors holding `test_en` and `strobe` low, no output dipped by more than 0.23 % at tt, slow or fast, and `tpd` and `tsel0` rose no higher than 0.37 V while dvdd ramped. `iptat` starts at code 0 until the trim's buffers on dvdd come up, so its dip is taken against that current.
