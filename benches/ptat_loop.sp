@@ -12,10 +12,18 @@ vdigital dvdd 0 {dvdd}
 vlow low 0 0
 xdpd low pd dvdd drive
 xdtpd low tpd dvdd drive
+xdsel0 low tsel0 dvdd drive
+xdsel1 low tsel1 dvdd drive
+xdsel2 low tsel2 dvdd drive
+xdsel3 low tsel3 dvdd drive
+xdsel4 low tsel4 dvdd drive
+xdsel5 low tsel5 dvdd drive
+xdsel6 low tsel6 dvdd drive
 xcode ptrim0 ptrim1 ptrim2 ptrim3 ptrim4 ptrim5 dvdd trim_code
 
 * PTAT CORE WITH THE LOOP BROKEN
-* The cells are wired as in the top level, except that the OTA output (ota)
+* The cells, the test mux and the estimated wire loads are as in the top
+* level (spice/housekeeping_bias.spice), except that the OTA output (ota)
 * reaches pptat through a large inductor: closed at DC, open in AC. The OTA's
 * output resistance is far above the impedance of pptat's gates and
 * compensation, so the loop is broken in current: a test current drives
@@ -27,11 +35,23 @@ iinject 0 pptat dc 0 ac 1
 xref avdd 0 nref nref pref ncas pcas beta_ref
 xstart avdd 0 pdi nref pref pcas pptat pcas_t startup
 xcas avdd 0 nref pref ncas pcas cascode_bias
-xsrc avdd pref pcas isrc0 isrc1 nbias source_bank
-xsnk 0 nbias ncas isnk0 isnk1 isnk2 isnk3 sink_bank
+xsrc avdd pref pcas src0 src1 nbias source_bank
+xsnk 0 nbias ncas snk0 snk1 snk2 snk3 sink_bank
 xptat avdd 0 pdi nref ncas pref pptat pcas_t ota ptat_core
-xtrim avdd 0 pptat pcas_t ptrim0 ptrim1 ptrim2 ptrim3 ptrim4 ptrim5 iptat ptat_trim
+xtrim avdd 0 pptat pcas_t ptrim0 ptrim1 ptrim2 ptrim3 ptrim4 ptrim5 ptat ptat_trim
+xmux avdd 0 tsel0 tsel1 tsel2 tsel3 tsel4 tsel5 tsel6 snk0 snk1 snk2 snk3 src0 src1 ptat
++ isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 iptat atest test_mux
 xpd avdd 0 pd tpd pdi pdib nref pref ncas pcas nbias pptat pcas_t power_down
+cwnref nref 0 15f
+cwpref pref 0 30f
+cwncas ncas 0 30f
+cwpcas pcas 0 30f
+cwnbias nbias 0 20f
+cwpdi pdi 0 20f
+cwatest atest 0 40f
+cwpptat pptat 0 30f
+cwpcas_t pcas_t 0 20f
+cwptat ptat 0 20f
 
 * LOADS
 vdrain drain 0 1.8
@@ -45,6 +65,8 @@ xload3 isnk3 drain gaten nload
 xloadp0 isrc0 drainp gatep pload
 xloadp1 isrc1 drainp gatep pload
 xloadp2 iptat drainp gatep pload
+vtester tester 0 0.6
+rtester tester atest 1k
 
 .control
 op
