@@ -24,7 +24,7 @@ Housekeeping bias is the SKY130 bias generator of a wearable biopotential chip. 
 
 ## Results
 
-The reference, the start-up, the cascode bias cell and the sink bank are drawn in Magic (`layout/`), and every row below runs on their extracted netlists (capacitance only) with the schematics of the source bank, the test mux, the power-down cell and the PTAT core and trim, which stay schematic with junction areas and the top level's estimated wire loads. signoff names such a mixed run "on the schematic", because not every cell in it is extracted. The figures were made by `.ci/run` (`make check`) on a clean clone of commit 6ef3894, whose main configuration ended `SIGNOFF PASS` with its five planted faults caught. The model column is the real-number model in the same run, its parameters from block simulations of the same cells (the `model` bench). The sequencer rows come from Icarus and the routed block, and the stretch rows gate nothing.
+The reference, the start-up, the cascode bias cell and the sink bank are drawn in Magic (`layout/`), and every row below runs on their extracted netlists (capacitance only) with the schematics of the source bank, the test mux, the power-down cell and the PTAT core and trim, which stay schematic with junction areas and the top level's estimated wire loads. signoff names such a mixed run "on the schematic", because not every cell in it is extracted. The figures were made by `.ci/run` (`make check`) on a clean clone of commit dadf098, whose main configuration ended `SIGNOFF PASS` with its five planted faults caught. The model column is the real-number model in the same run, its parameters from block simulations of the same cells (the `model` bench). The sequencer rows come from Icarus and the routed block, and the stretch rows gate nothing.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Model, tt / slow / fast |
 |---|---|---|---|---|---|---|---|---|
@@ -47,7 +47,7 @@ The reference, the start-up, the cascode bias cell and the sink bank are drawn i
 | PTAT output after the trim search at 27 C, error against 1.00 uA | at most 1 | 0.28391 | % | slow | 0.18955 | 0.28391 | met | not modelled |
 | Deviation of the trimmed PTAT output from its temperature law, in C, worst from -20 C to 85 C | at most 1 | 0.42603 | C | fast | 0.18216 | 0.42603 | met | not modelled |
 | Sigma of the PTAT output's deviation from its law at 85 C, in C, each sample trimmed at 27 C | at most 1 | 0.94277 | C | tt, sigma of 30 samples | 0.94277 | 0.94277 | met | not modelled |
-| Phase margin of the PTAT core's OTA loop | at least 45 | 53.765 | deg | fast | 53.765 | 58.554 | met | not modelled |
+| Phase margin of the PTAT core's OTA loop | at least 45 | 53.893 | deg | fast | 53.893 | 58.677 | met | not modelled |
 | Output change over the full supply range, 1.62 V to 1.98 V | at most 2 | 0.72143 | % | slow | 0.050414 | 0.72143 | met (stretch) | not modelled |
 | Transconductance of the load OTA's input pair against typical | at most 15 | 16.87 | % | fast temp=-20 | 0.1963 | 16.87 | missed (stretch) | not modelled |
 | Test-pin current in the power-down step of the test sequence | at most 5 | 0.21305 | nA | fast | 0.16866 | 0.21305 | met | -0.005 / -0.003 / 0.020 |
@@ -74,7 +74,7 @@ The four cells take 4,559 um2 together. The start-up cell gained the two kick de
 
 ![The four drawn cells](doc/layout.png)
 
-The whole of `.ci/run` took 15.5 (931 s) minutes on 8 cores. The main configuration's rows took 561 s and its five planted faults 90 s. The faults are caught as follows: `swapped_test_select` by `test_pin_match` (100 %), `short_resistor_segments` by `output_current_typical` (1.1004 uA), `synchronous_clear` by `sequencer_bench_failures` (708), `weak_sink_feed`, a feed unit at a quarter width, by `wake_time` (5.897 us at slow), and `short_ptat_segments`, the PTAT resistor as sixteen short segments whose heads carry no temperature coefficient, by `ptat_temperature_error` (2.196 C at fast, while the trim still reaches 1.00 uA).
+The whole of `.ci/run` on dadf098 took 19.7 minutes (1184 s) on 8 cores. The main configuration's rows took 769 s and its five planted faults 100 s. The faults are caught as follows: `swapped_test_select` by `test_pin_match` (100 %), `short_resistor_segments` by `output_current_typical` (1.1004 uA), `synchronous_clear` by `sequencer_bench_failures` (708), `weak_sink_feed`, a feed unit at a quarter width, by `wake_time` (5.897 us at slow), and `short_ptat_segments`, the PTAT resistor as sixteen short segments whose heads carry no temperature coefficient, by `ptat_temperature_error` (2.196 C at fast, while the trim still reaches 1.00 uA).
 
 ## Set-up
 

@@ -86,9 +86,9 @@ The PTAT roles follow short rules in the same script. The unit source is the lon
 
 ## Electrical characteristics
 
-The reference, the start-up, the cascode bias cell and the sink bank are figures of their extracted layouts (capacitance only). The source bank, the test mux, the power-down cell and the PTAT core and trim are still schematics with junction areas, and the nets between cells carry the top level's estimated wire loads. Both columns come from `.ci/run` on a clean clone of commit 6ef3894 (`signoff run`, the locked corners). Each figure is the worst over its corners and outputs. The model column is the `model` bench of the same run: the real-number model with its parameters from block simulations of the same cells at tt, slow and fast. `iptat` runs at the mid code except in the trim search.
+The reference, the start-up, the cascode bias cell and the sink bank are figures of their extracted layouts (capacitance only). The source bank, the test mux, the power-down cell and the PTAT core and trim are still schematics with junction areas, and the nets between cells carry the top level's estimated wire loads. Both columns come from `.ci/run` on a clean clone of commit dadf098 (`signoff run`, the locked corners). Each figure is the worst over its corners and outputs. The model column is the `model` bench of the same run: the real-number model with its parameters from block simulations of the same cells at tt, slow and fast. `iptat` runs at the mid code except in the trim search.
 
-| Figure | Limit | Transistors (6ef3894) | Model (6ef3894), tt / slow / fast |
+| Figure | Limit | Transistors (dadf098) | Model (dadf098), tt / slow / fast |
 |---|---|---|---|
 | Output current at tt (uA) | 0.97 to 1.03 | 0.9974 to 0.99843 | 0.99777 to 0.99828 |
 | Output current over corners (uA) | 0.6 to 1.6 | 0.7546 at slow to 1.356 at fast | 0.7552 at slow to 1.3556 at fast |
@@ -107,7 +107,7 @@ The reference, the start-up, the cascode bias cell and the sink bank are figures
 | PTAT output after the trim search at 27 C, error (%) | 1 | 0.19 / 0.28 / 0.20 / 0.24 at tt, slow, slow_res_low, fast | not modelled |
 | PTAT output against its law, -20 C to 85 C (C) | 1 | 0.27 / 0.18 / 0.29 / 0.43 | not modelled |
 | PTAT law at 85 C, sigma of 30 trimmed samples (C) | 1 | 0.94 | not modelled |
-| PTAT loop phase margin (degrees) | 45 | 56.4 / 58.6 / 53.8 | not modelled |
+| PTAT loop phase margin (degrees) | 45 | 56.5 / 58.7 / 53.9 | not modelled |
 | PTAT trim steps against the nominal step, 27 C | 0.5 to 1.5 | 0.958 to 1.005 | 1 by construction |
 | PTAT output change over 1.62 V to 1.98 V (%) | 0.5 | 0.020 / 0.022 / 0.047 | not modelled |
 | Output change over 1.62 V to 1.98 V (%) | 2 (stretch) | 0.41 / 0.72 / 0.22 | not modelled |
@@ -117,7 +117,7 @@ The power-down current at fast is almost all the routed sequencer's leakage on d
 
 ## Duty-cycled operation
 
-A front end that wakes the bias generator, works for 20 us and powers it down again draws the average supply current below from avdd. The figures are computed by the model from the block parameters (the `model` bench of `.ci/run` on 6ef3894, `benches/model/tb_wake.sv`): the charge of the first 20 us after each wake, wake-up included, plus the power-down current for the rest of the period.
+A front end that wakes the bias generator, works for 20 us and powers it down again draws the average supply current below from avdd. The figures are computed by the model from the block parameters (the `model` bench of `.ci/run` on dadf098, `benches/model/tb_wake.sv`): the charge of the first 20 us after each wake, wake-up included, plus the power-down current for the rest of the period.
 
 | Duty cycle (20 us active per period) | tt (uA) | slow (uA) | fast (uA) |
 |---|---|---|---|
@@ -129,7 +129,7 @@ The sequencer's leakage on dvdd (10.16 nA at fast) comes on top, in the chip's d
 
 ## Wake-up and compliance
 
-Nothing moves for the first 0.35 us after pd falls (slow) while the start-up's pull-up stack fills and its node rises. The kick then pulls pref, pcas, pptat and pcas_t down, every PMOS copy drives its line with several microamperes, and the sources overshoot. The sinks' gate line nbias settles last among the reference's outputs, from below. `iptat` is the last output at every corner: its core wakes once nref has risen, its own start-up pulls `pptat` while the Q1 emitter is low, and its loop (crossover 240 to 360 kHz) then settles with one overshoot, which at slow lies close to the 2 % edge. The `wake` bench of `.ci/run` on 6ef3894 gives:
+Nothing moves for the first 0.35 us after pd falls (slow) while the start-up's pull-up stack fills and its node rises. The kick then pulls pref, pcas, pptat and pcas_t down, every PMOS copy drives its line with several microamperes, and the sources overshoot. The sinks' gate line nbias settles last among the reference's outputs, from below. `iptat` is the last output at every corner: its core wakes once nref has risen, its own start-up pulls `pptat` while the Q1 emitter is low, and its loop (crossover 240 to 360 kHz) then settles with one overshoot, which at slow lies close to the 2 % edge. The `wake` bench of `.ci/run` on dadf098 gives:
 
 | | tt | slow | fast |
 |---|---|---|---|
@@ -208,7 +208,7 @@ On wake the pull-up stack fills its channels, then the start-up node rises throu
 
 ## Production test
 
-`make testmode` writes the tester's procedure (`testmode/write_procedure.tcl`) from the run's results in `testmode/extracted_results.csv` (collected from the sign-off run on e446e1e, which has the circuits of 6ef3894), and plays it on the sequencer RTL and the model at tt, slow and fast. Each read passes within 0.7418 to 1.3791 uA for a sink or source, within 0.7549 to 1.3544 uA for `iptat` at the mid code, and within 5 nA of zero in both power-down steps, 9 us after its strobe. The wait is twice the worst wake-up, rounded up, because `iptat` settles after the other outputs. The first power-down step's current decays after its strobe (15 nA at 0.5 us and 1.0 nA at 5 us on the transistors at tt and fast), so it must not be read sooner. `testmode/README.md` gives the window formula. The trim step of the procedure (read at the mid code, compute, set and read again) comes with the drawn macro.
+`make testmode` writes the tester's procedure (`testmode/write_procedure.tcl`) from the run's results in `testmode/extracted_results.csv` (collected from the sign-off run on e446e1e, which has the circuits of dadf098), and plays it on the sequencer RTL and the model at tt, slow and fast. Each read passes within 0.7418 to 1.3791 uA for a sink or source, within 0.7549 to 1.3544 uA for `iptat` at the mid code, and within 5 nA of zero in both power-down steps, 9 us after its strobe. The wait is twice the worst wake-up, rounded up, because `iptat` settles after the other outputs. The first power-down step's current decays after its strobe (15 nA at 0.5 us and 1.0 nA at 5 us on the transistors at tt and fast), so it must not be read sooner. `testmode/README.md` gives the window formula. The trim step of the procedure (read at the mid code, compute, set and read again) comes with the drawn macro.
 
 ## Layout
 
@@ -234,5 +234,7 @@ The four analog cells that set the reference's matching are drawn by Magic Tcl s
 | tt, 27 C, 1.8 V, low resistance | 1.196 to 1.197 | 1.170 | 3.11 | -8.46 | 0.33 | 0.39 | 56.5 |
 | tt, 27 C, 1.8 V, high resistance | 0.861 to 0.862 | 0.877 | 4.07 | -8.77 | 0.38 | 0.16 | 56.4 |
 | ss, -20 C, 1.62 V, low resistance | 1.056 to 1.058 | 1.024 | 2.98 | -8.35 | 0.37 | 0.29 | 58.0 |
+
+The phase margins in this table come from the `ptat_loop` bench as it stood on bc8895a, before it carried the test mux and the estimated wire loads of the top level (dadf098). At tt, slow and fast that change moved the margin by 0.1 degrees (`.ci/run` on 6ef3894 against dadf098), and the crossings were not run again.
 
 With dvdd rising 90 us after avdd, and the routed sequencer in transistors holding `test_en` and `strobe` low, no output dipped by more than 0.23 % at tt, slow or fast, and `tpd` and `tsel0` rose no higher than 0.37 V while dvdd ramped. `iptat` starts at code 0 until the trim's buffers on dvdd come up, so its dip is taken against that current.
