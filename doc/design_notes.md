@@ -174,6 +174,12 @@ The notes below were met while designing `ptat_core` and `ptat_trim`. Unless nam
 - Cause: two poles near the crossover. The emitter node of Q2 carries the input pair's gate (about 1.2 pF) through R + 1/gm (about 108 kOhm), and the load mirror's node carries the load gates.
 - Fix: 95 kOhm of res_high_po in series with a MOS capacitor on `pptat` (pfet W 70 L 10, about 2.3 pF at its operating point). The `ptat_loop` bench reads 56, 59 and 54 degrees at tt, slow and fast on the schematic (signoff sim on 37ae126).
 
+### The loop bench left out the top level's mux and wire loads
+
+- Seen: reading the `ptat_loop` deck again, its cells were wired without the test mux and without the estimated wire loads of `spice/housekeeping_bias.spice`, though its comment said "as in the top level".
+- Cause: the deck was written from the cell list and the break, not from the top level's netlist.
+- Fix: the deck now carries the mux channels and the ten wire loads, so only the break differs. The margin moved from 56.4, 58.6 and 53.8 degrees (`.ci/run` on 6ef3894) to 56.5, 58.7 and 53.9 degrees (`.ci/run` on dadf098), at tt, slow and fast on the schematic.
+
 ### The start-up kicks drove `pptat` too far
 
 - Seen: on wake the core's current overshot to 6.6 uA at slow and the output took 5.9 us to enter its band.
