@@ -72,6 +72,12 @@ let src0 = 1e6 * isrc0
 let src1 = 1e6 * isrc1
 echo "i_out_ua = $&src0"
 echo "i_out_ua = $&src1"
+echo "i_isnk0_ua = $&snk0"
+echo "i_isnk1_ua = $&snk1"
+echo "i_isnk2_ua = $&snk2"
+echo "i_isnk3_ua = $&snk3"
+echo "i_isrc0_ua = $&src0"
+echo "i_isrc1_ua = $&src1"
 let ptat = 1e6 * iptat
 echo "i_ptat_ua = $&ptat"
 let supply = -1e6 * isupply
