@@ -7,9 +7,13 @@
 # file, a crash or no value printed.
 SIM_CONFIG := benches/sim.toml
 SIM_OUT := $(BUILD)/sim
-SIM_BENCHES := operating powerdown wake startup loop headroom source_headroom mismatch testpin gm ptat ptat_loop ptat_steps
+SIM_BENCHES := operating powerdown wake startup loop headroom source_headroom mismatch testpin gm ptat ptat_loop
 # The supply bench sweeps avdd over the whole range itself, so it takes no VDD.
 SIM_SWEPT := supply
+# The trim's steps are read at 27 C at the corner's process and supply, as
+# production trims, so this bench takes no TEMP. It is the longest single run
+# and starts first, beside the others.
+SIM_TRIMMED := ptat_steps
 SIM_CORNER_tt := tt
 SIM_CORNER_ss := slow
 SIM_CORNER_ff := fast
@@ -30,13 +34,19 @@ sim: sch rtl-cosim rtl-netlist
 	  if (t !~ /^-?[0-9]+(\.[0-9]+)?$$/ || v !~ /^[0-9]+(\.[0-9]+)?$$/) { print "make sim: TEMP and VDD must be numbers"; exit 2 } \
 	  if (t < -20 || t > 85) { print "make sim: TEMP " t " C is outside -20 to 85 C"; exit 2 } \
 	  if (v < 1.62 || v > 1.98) { print "make sim: VDD " v " V is outside 1.62 to 1.98 V"; exit 2 } }' || exit 2; \
-	echo "make sim: $(SIM_BENCHES) $(SIM_SWEPT) at $(CORNER), $$temp C, $$vdd V"; \
+	echo "make sim: $(SIM_BENCHES) $(SIM_SWEPT) at $(CORNER), $$temp C, $$vdd V, and $(SIM_TRIMMED) at 27 C"; \
+	mkdir -p $(SIM_OUT); \
+	signoff sim $(SIM_CONFIG) $(SIM_TRIMMED) --corner $(SIM_CORNER_$(CORNER)) \
+	  --at vdd=$$vdd --at dvdd=$$vdd -j 1 --out $(SIM_OUT)/$(CORNER)_trimmed \
+	  > $(SIM_OUT)/$(CORNER)_trimmed.log 2>&1 & trimmed=$$!; \
 	signoff sim $(SIM_CONFIG) $(SIM_BENCHES) --corner $(SIM_CORNER_$(CORNER)) \
 	  --at temp=$$temp --at vdd=$$vdd --at dvdd=$$vdd -j $(JOBS) \
 	  --out $(SIM_OUT)/$(CORNER); status=$$?; \
 	signoff sim $(SIM_CONFIG) $(SIM_SWEPT) --corner $(SIM_CORNER_$(CORNER)) \
 	  --at temp=$$temp --at dvdd=$$vdd -j $(JOBS) --out $(SIM_OUT)/$(CORNER)_swept \
 	  || status=$$?; \
+	wait $$trimmed || status=$$?; \
+	cat $(SIM_OUT)/$(CORNER)_trimmed.log; \
 	test $$status -eq 0 || echo "make sim: a bench above could not run"; \
 	exit $$status
 

@@ -43,14 +43,14 @@ xbias avdd pd tpd tsel0 tsel1 tsel2 tsel3 tsel4 tsel5 tsel6
 save i(vdrainp2) v(xbias.xdut.xptat.ea) v(xbias.xdut.nref)
 
 * EVERY CODE
-* reset puts the corner's temperature back, so 27 C is set after it.
+* The deck sets no temperature of its own, so every row on it must run at
+* 27 C, where production trims.
 set readings = ( )
 let code = 0
 while code le 63
   set code = "$&code"
   alterparam code = $code
   reset
-  set temp = 27
   op
   let alive = v(xbias.xdut.nref) gt 0.3 and v(xbias.xdut.xptat.ea) gt 0.3
   if alive = 0

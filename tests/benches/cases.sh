@@ -6,6 +6,12 @@
 deck operating_known operating
 expect operating_known i_out_ua 0.002 "1.01 0.98 1.03 0.96 1.02 0.97"
 expect operating_known i_ptat_ua 0.002 "1.05"
+expect operating_known i_isnk0_ua 0.002 "1.01"
+expect operating_known i_isnk1_ua 0.002 "0.98"
+expect operating_known i_isnk2_ua 0.002 "1.03"
+expect operating_known i_isnk3_ua 0.002 "0.96"
+expect operating_known i_isrc0_ua 0.002 "1.02"
+expect operating_known i_isrc1_ua 0.002 "0.97"
 expect operating_known i_supply_ua 0.002 "5.54"
 expect operating_known vsd_src0_v 0.001 "0.31"
 expect operating_known vsd_src1_v 0.001 "0.42"
