@@ -5,7 +5,7 @@ root=$(cd "$(dirname "$0")/../.." && pwd)
 cd "$root"
 work=$root/build/bench-test
 cases=$root/tests/cases
-jobs=$(nproc)
+jobs=${BENCH_TEST_JOBS:-$(nproc)}
 
 : "${PDK_ROOT:?PDK_ROOT is not set}"
 models=$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice
