@@ -51,6 +51,11 @@
 * Trim steps: the step into uneven_code1 (or 2) is uneven_step1 (or 2) units
 .param uneven_code1=64 uneven_step1=1 uneven_code2=64 uneven_step2=1
 
+* Trim writes: iptat follows a new code with the time constant trim_tau, and
+* trim_kick weighs a faster path (trim_kick_tau) against it, so that a kick
+* above 1 overshoots the new value
+.param trim_tau=1n trim_kick=0 trim_kick_tau=1u
+
 * Probed levels of the reference and the PTAT core's error amplifier. ea
 * falls to 0.1 V above dead_above (C) and at the trim code dead_code.
 .param nref_level=0.6 ea_level=0.6 dead_above=1000 dead_code=-1
@@ -140,8 +145,16 @@ bcode code avss v = 80 + min(max((v(ptrim0, avss) / dvdd - 0.1) / 0.1, 0), 1)
 + + 32 * min(max((v(ptrim5, avss) / dvdd - 0.1) / 0.1, 0), 1)
 
 * An uneven step moves its own code and every code above it.
-bunits units avss v = v(code) + ({uneven_step1} - 1) * u(v(code) - 79.5 - {uneven_code1})
+bunits units_set avss v = v(code) + ({uneven_step1} - 1) * u(v(code) - 79.5 - {uneven_code1})
 + + ({uneven_step2} - 1) * u(v(code) - 79.5 - {uneven_code2})
+
+* TRIM RESPONSE
+* Both paths are plain RC lags, so the operating point sees units_set.
+rslow units_set units_slow 1k
+cslow units_slow avss {trim_tau / 1k}
+rfast units_set units_fast 1k
+cfast units_fast avss {trim_kick_tau / 1k}
+bresponse units avss v = v(units_slow) + {trim_kick} * (v(units_fast) - v(units_slow))
 
 * PTAT LAW
 * law is 1 at 27 C and follows T / R(T). R(T) is a kit resistor of the core's
