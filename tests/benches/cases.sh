@@ -358,6 +358,34 @@ expect steps_uneven_ends step_high 0.002 "1.7"
 deck steps_dead_core ptat_steps --param "dead_code=41"
 fails steps_dead_core
 
+# TRIM WRITES
+# The stand-in's iptat follows each write with a lag of 5 us. A step of one
+# unit into 112 units leaves the 0.1 % band after 5 us ln(1000 / 112), and
+# one into 111 units after 5 us ln(1000 / 111), the worse.
+deck trim_write_lag trim_write --param "trim_tau=5u"
+expect trim_write_lag settle_up_us 0.15 "10.946"
+expect trim_write_lag settle_down_us 0.15 "10.991"
+expect trim_write_lag settle_us 0.15 "10.991"
+expect trim_write_lag glitch_pct 0.01 "0"
+
+# A kick of 2 through a 1 us path puts iptat at the new value plus the step
+# times exp(-t / 5u) - 2 exp(-t / 1u), which peaks 0.8 exp(-ln(10) / 4) =
+# 0.44987 of a unit beyond the new code at 2.88 us, 0.4053 % of 111 units on
+# the way down.
+deck trim_write_kick trim_write --param "trim_tau=5u trim_kick=2"
+expect trim_write_kick settle_us 0.15 "10.991"
+expect trim_write_kick glitch_pct 0.005 "0.4053"
+
+# With a lag of 300 us code 31 does not come back before the run ends.
+deck trim_write_slow trim_write --param "trim_tau=300u"
+fails trim_write_slow
+
+deck trim_write_no_ptat trim_write --standin bench_bias_no_ptat.spice
+fails trim_write_no_ptat
+
+deck trim_write_short_run trim_write --edit 's/^\.tran 10n 300u 0 100n$/.tran 10n 250u 0 100n/'
+fails trim_write_short_run
+
 # LOAD GM
 # gm.sh runs from a copy of the project root whose top level is a stand-in,
 # and the reference deck takes the same pair's gm by a DC difference.
@@ -542,3 +570,49 @@ fails kick_stuck
 # The same with a kick during the supply ramp, which falls at about 5 us
 deck kick_stuck_ramp_kick kick --include cell_startup.spice --param "release_level=1 ramp_kick=1"
 fails kick_stuck_ramp_kick
+
+# PTAT STATE
+# ptat_state.sh runs from a copy of the project root whose top level is a
+# stand-in with a second state 9 % low, which a sweep from -20 C carries to
+# 43 C and an operating point from zero does not find.
+state_case() {
+  local name=$1
+  local dir=$work/$name
+  script "$name" "bash steps.sh"
+
+  mkdir -p "$dir/copy/benches/include" "$dir/copy/spice" "$dir/signoff"
+  cp benches/ptat_state.sp "$dir/copy/benches/"
+  cp benches/include/harness.spice "$dir/copy/benches/include/"
+  cp "$cases/bench_ptat_state.spice" "$dir/copy/spice/housekeeping_bias.spice"
+  shift
+  for param in "$@"; do
+    echo ".param $param" >> "$dir/copy/spice/housekeeping_bias.spice"
+  done
+  printf '.lib %s tt\n.temp -20\n.param vdd=1.8 dvdd=1.8\n' "$models" > "$dir/header.spice"
+  echo ".include $cells" > "$dir/netlist.spice"
+
+  cat > "$dir/steps.sh" <<EOF
+set -eo pipefail
+export SIGNOFF_DIR='$dir/signoff' SIGNOFF_CORNER=bench SIGNOFF_HEADER='$dir/header.spice'
+export SIGNOFF_NETLIST='$dir/netlist.spice'
+cd copy && bash '$root/benches/ptat_state.sh'
+EOF
+}
+
+# The sweep's state holds through the transient.
+state_case state_stays
+expect state_stays swept_ratio 0.002 "0.91"
+expect state_stays state_ratio 0.002 "0.91"
+expect state_stays fresh_ua 0.002 "1.05"
+
+# The transient leaves the sweep's state for the fresh one.
+state_case state_returns "state_release=1"
+expect state_returns swept_ratio 0.002 "0.91"
+expect state_returns state_ratio 0.002 "1"
+
+state_case state_dead_core "ea_level=0.2"
+fails state_dead_core
+
+state_case state_missing_header
+rm "$work/state_missing_header/header.spice"
+fails state_missing_header
