@@ -191,6 +191,18 @@ The notes below were met while designing `ptat_core` and `ptat_trim`. Unless nam
 - Seen: at slow_res_low the ptat bench read a 40.9 K temperature error, with the output 9 % low from 25 C upwards, while an operating point at 85 C on its own gave the law within 0.3 K.
 - Cause: in signoff's HSPICE-compatible mode each point of the sweep started from the previous one and settled in another solution of the netlist, with the Q2 emitter 6 mV high. We did not find which element allows it.
 - Fix: the bench takes an operating point of its own at each of eight temperatures, and checks each for a live reference and core. The sweep is not used.
+- Result: the state does not come back on the current netlist. The `ptat_state` bench sweeps temperature at code 32 from -20 C up in steps of 21 C, writes every node of the 43 C point as an `.ic`, and runs 200 us at 43 C from it (Gear, no `uic`, a 10 mV avdd step at 100 us to nudge the core). `signoff sim signoff/housekeeping_bias.toml ptat_state --corner slow_res_low -j 1 --out build/runs/ptat_state` (nominal, no samples, drawn cells extracted, PTAT cells as schematics) reads 1.24205 uA from the fresh operating point, and 1 for both the swept point and the end of the transient over it (to the six digits printed). The row `ptat_single_state` holds that ratio within 0.5 %.
+- Attempts to bring the state back, each by hand in ngspice with the header and cells of a signoff run at slow_res_low and signoff's HSPICE-compatible settings:
+  1. Code 32, `dc temp -20 43 1`, and `dc temp -20 85 15`, `-20 85 21` and `85 -20 -21`: every point lies on the fresh law (1.24205 uA at 43 C, eb 650.45 mV in both).
+  2. The same with `itl2=400`, in steps of 21 C and 3 C: the same values.
+  3. The old bench's order, an operating point at 27 C, then code 14 (0.998 uA at 27 C) by alterparam and reset, then `dc temp -20 85 15`: a smooth law from 0.860 to 1.154 uA.
+- In every run, Newton's iteration from the previous point failed at each point of the sweep (even with 400 iterations and steps of 3 C), and ngspice fell back to a full operating point with gmin stepping, which starts from the devices' junction guesses. Each point is then solved as a fresh operating point is, which is why the sweep cannot carry a state along here. The core's devices have not changed since it was typed, so the state must have come from another part of the netlist at the time, or from the sweep in signoff's run then. We did not find which element held it.
+
+### A trim write kicks iptat for a few nanoseconds
+
+- Seen: the `trim_write` bench steps the code 31 to 32 and back through the drive buffers while the generator runs. iptat stays within 0.1 % of its new value 1.09, 1.30 and 0.97 us after the worse write at tt, slow and fast (`signoff sim signoff/housekeeping_bias.toml trim_write --corner tt,slow,fast -j 3 --out build/runs/trim_write`, nominal, drawn cells extracted, PTAT cells as schematics). Before it settles, iptat jumps by 67, 67 and 73 % of its value at the write. At tt the peak is 1.67 uA, 4.9 ns after the write, and carries about 14 fC more than the settled current over the first 200 ns (the same deck rerun with added measures).
+- Cause: we take it to be the drains of the newly set units, which sit at avdd while their bit is clear and discharge through their cascode into iptat when it is set. Both writes set bits, and both kick iptat upwards. We did not split the charge device by device.
+- Fix: none. The glitch is too short to move the sensor's reading, and the row `trim_write_settle` holds the settling at 10 us, the wait that the test procedure takes after each step.
 
 ### Labels at one point shorted two nets in the typed sheets
 
