@@ -196,6 +196,7 @@ The notes below were met while designing `ptat_core` and `ptat_trim`. Unless nam
   1. Code 32, `dc temp -20 43 1`, and `dc temp -20 85 15`, `-20 85 21` and `85 -20 -21`: every point lies on the fresh law (1.24205 uA at 43 C, eb 650.45 mV in both).
   2. The same with `itl2=400`, in steps of 21 C and 3 C: the same values.
   3. The old bench's order, an operating point at 27 C, then code 14 (0.998 uA at 27 C) by alterparam and reset, then `dc temp -20 85 15`: a smooth law from 0.860 to 1.154 uA.
+  4. The bench's own transient deck from that run, with eb raised by 6 mV and `pptat` by 25 mV in its `.ic` lines: iptat starts 7.1 % low and is back within 0.001 % of the fresh value 10 us later.
 - In every run, Newton's iteration from the previous point failed at each point of the sweep (even with 400 iterations and steps of 3 C), and ngspice fell back to a full operating point with gmin stepping, which starts from the devices' junction guesses. Each point is then solved as a fresh operating point is, which is why the sweep cannot carry a state along here. The core's devices have not changed since it was typed, so the state must have come from another part of the netlist at the time, or from the sweep in signoff's run then. We did not find which element held it.
 
 ### A trim write kicks iptat for a few nanoseconds
