@@ -201,9 +201,9 @@ The notes below were met while designing `ptat_core` and `ptat_trim`. Unless nam
 
 ### A trim write kicks iptat for a few nanoseconds
 
-- Seen: the `trim_write` bench steps the code 31 to 32 and back through the drive buffers while the generator runs. iptat stays within 0.1 % of its new value 1.09, 1.30 and 0.97 us after the worse write at tt, slow and fast (`signoff sim signoff/housekeeping_bias.toml trim_write --corner tt,slow,fast -j 3 --out build/runs/trim_write`, nominal, drawn cells extracted, PTAT cells as schematics). Before it settles, iptat jumps by 67, 67 and 73 % of its value at the write. At tt the peak is 1.67 uA, 4.9 ns after the write, and carries about 14 fC more than the settled current over the first 200 ns (the same deck rerun with added measures).
+- Seen: the `trim_write` bench steps the code 31 to 32 and back through the drive buffers while the generator runs. iptat stays within 0.1 % of its new value 1.09, 1.30 and 0.97 us after the worse write at tt, slow and fast (`signoff sim signoff/housekeeping_bias.toml trim_write --corner tt,slow,fast -j 3 --out build/runs/trim_write`, nominal, drawn cells extracted, PTAT cells as schematics). Right after the write, iptat rises 67, 67 and 73 % above both codes' values. At tt the peak is 1.67 uA, 4.9 ns after the write, and carries about 14 fC more than the settled current over the first 200 ns (the same deck rerun with added measures).
 - Cause: we take it to be the drains of the newly set units, which sit at avdd while their bit is clear and discharge through their cascode into iptat when it is set. Both writes set bits, and both kick iptat upwards. We did not split the charge device by device.
-- Fix: none. A reading that averages iptat over 100 us sees the 14 fC as 0.014 % of 1 uA. The row `trim_write_settle` holds the settling at 10 us, the wait that the test procedure takes after each step.
+- Fix: none. A reading that averages iptat over 100 us sees the 14 fC as 0.014 % of 1 uA. The row `trim_write_settle` holds the settling within 10 us, twice the specification's wake-up limit, which bounds the wait that the test procedure takes after each step.
 
 ### Labels at one point shorted two nets in the typed sheets
 
