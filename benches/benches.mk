@@ -7,7 +7,7 @@
 # file, a crash or no value printed.
 SIM_CONFIG := benches/sim.toml
 SIM_OUT := $(BUILD)/sim
-SIM_BENCHES := operating powerdown wake startup loop headroom source_headroom mismatch testpin gm ptat ptat_loop
+SIM_BENCHES := operating powerdown wake startup loop headroom source_headroom mismatch testpin gm ptat ptat_loop ptat_state trim_write
 # The supply bench sweeps avdd over the whole range itself, so it takes no VDD.
 SIM_SWEPT := supply
 # The trim's steps are read at 27 C at the corner's process and supply, as
