@@ -20,9 +20,6 @@ for file in "$header" "$netlist"; do
   test -s "$file" || fail "missing $file"
 done
 
-# The decks run as signoff runs its own, in its HSPICE-compatible mode.
-printf 'set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n' > "$work/.spiceinit"
-
 simulate() {
   local name=$1
   (cd "$work" && ngspice -b "$name.sp" > "$name.log" 2>&1) \
