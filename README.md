@@ -88,6 +88,8 @@ The tests and the whole sign-off, as continuous integration runs them:
 
     make check
 
+`.ci/run` then runs `make sim CORNER=ss TEMP=-20 VDD=1.62` as typed, so that the first command a user types is tried on every landing.
+
 ## Make targets
 
 | Target | What it does |
@@ -95,7 +97,7 @@ The tests and the whole sign-off, as continuous integration runs them:
 | `make sch` | netlists the xschem leaf cells into `build/sch`, and checks that the four script-typed schematics equal what their scripts write |
 | `make sizing` | sweeps nfet_01v8, nfet_01v8_lvt and pfet_01v8 in ngspice and runs the gm/ID sizing script, writing `build/sizing/devices.tsv` and the PTAT records in `build/sizing/ptat.tsv` |
 | `make sizing-trace` | holds every gm/ID-sized device of the schematics to that table |
-| `make sim CORNER=ss TEMP=-20 VDD=1.62` | every bench at one corner (tt, ss or ff), temperature and supply inside the specification's ranges; it prints the figures and fails only when a bench cannot run, and the verdicts stay with `make check` |
+| `make sim CORNER=ss TEMP=-20 VDD=1.62` | every bench at one corner (tt, ss or ff), temperature and supply inside the specification's ranges, except the trim's steps, which are read at 27 C as production trims; it prints the figures and fails only when a bench cannot run, and the verdicts stay with `make check` |
 | `make crossings` | the shortest benches, the PTAT benches among them, at the crossings of the ranges, outside continuous integration |
 | `make rtl`, `make rtl-test` | the sequencer in Icarus, its reset test and its self-checking bench |
 | `make rtl-flow`, `make rtl-netlist` | the sequencer through the stock OpenROAD flow on sky130hd, and its routed netlist as kit cells |
