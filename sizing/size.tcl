@@ -698,6 +698,208 @@ proc size::size_sink {role spec} {
     record $role $type $w $l
 }
 
+# CURRENT AT A GATE VOLTAGE
+# Drain current per square from the swept curves, at the two lengths around l
+# and linear in ln L, so that devices of two lengths can be held to one gate
+# voltage. Unlike the EKV fit this keeps the threshold's shift with L.
+proc size::curve_square_current {fit vgs} {
+    set previous ""
+    foreach point [dict get $fit curve] {
+        lassign $point v id
+        if {$previous ne "" && $v >= $vgs} {
+            lassign $previous v0 id0
+            if {$id0 <= 0 || $id <= 0} {
+                break
+            }
+            set t [expr {($vgs - $v0) / ($v - $v0)}]
+            return [expr {exp(log($id0) + $t * (log($id) - log($id0))) * [dict get $fit l] / [dict get $fit w]}]
+        }
+        set previous [list $v $id]
+    }
+    fail [format "%s: no current at VGS %.4f V" [dict get $fit path] $vgs]
+}
+
+proc size::square_current {type corner l vgs} {
+    lassign [bracket $type $corner $l] low high weight
+    set a [curve_square_current $low $vgs]
+    set b [curve_square_current $high $vgs]
+    return [expr {exp((1 - $weight) * log($a) + $weight * log($b))}]
+}
+
+# The gate voltage at which a device of length l carries id_sq a square
+proc size::gate_voltage {type corner l id_sq} {
+    set low 0.0
+    set high 1.8
+    if {[square_current $type $corner $l $high] < $id_sq} {
+        fail [format "%s L %g um carries less than %.4g A a square at 1.8 V" $type $l $id_sq]
+    }
+    for {set step 0} {$step < 60} {incr step} {
+        set middle [expr {($low + $high) / 2.0}]
+        if {[square_current $type $corner $l $middle] < $id_sq} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {($low + $high) / 2.0}]
+}
+
+# RULE mirror_spread
+# Every output copies pref, so it carries the reference current's error as
+# well as its own copy's. With e1, e2 and ec the current errors of MP1, of the
+# diode MP2 and of the copy, d the VT of the M2 units against M1 and r the
+# resistor's error, an output moves by
+#   dI/I = c e1 - (1 + c) e2 + ec - d / (n D) - (I R / D) r,
+# where D = I R - a + b, c = a / D, and a and b are dVP/d(ln IC) of M1 and of
+# an M2 unit (UT each in weak inversion, where c = 1 / ln K). The diode's
+# error reaches every output both through pref and through the loop, so it
+# weighs most. The scan takes the shortest L whose spread meets the target at
+# every mismatch corner, within the gate budget of the copies on pref and the
+# source headroom. At each L the width makes the copy carry the reference
+# current at the gate voltage where the feed, a drawn device of another
+# length on the same gate, carries its own share at tt. The swept curves give
+# that width, and feed_centre takes out what the sweep's drain voltage leaves.
+proc size::loop_weights {ic1 k ut} {
+    foreach {name ic} [list a $ic1 b [expr {$ic1 / $k}]] {
+        set s [expr {sqrt($ic)}]
+        set $name [expr {$ut * $s * exp($s) / (exp($s) - 1.0)}]
+    }
+    set ir [source_voltage $ic1 $k $ut]
+    set d [expr {$ir - $a + $b}]
+    return [dict create ir $ir denominator $d mirror [expr {$a / $d}] resistor [expr {$ir / $d}]]
+}
+
+# copy and resistor are relative sigmas, offset is the sigma of d in volts
+proc size::output_spread {weights copy offset n resistor} {
+    set c [dict get $weights mirror]
+    set shared [expr {$copy * sqrt($c ** 2 + (1.0 + $c) ** 2)}]
+    set nmos [expr {$offset / ($n * [dict get $weights denominator])}]
+    set poly [expr {$resistor * [dict get $weights resistor]}]
+    return [dict create shared $shared copy $copy nmos $nmos resistor $poly \
+        total [expr {sqrt($shared ** 2 + $copy ** 2 + $nmos ** 2 + $poly ** 2)}]]
+}
+
+# Spread by corner of an output whose mirror devices are W by L at ic
+proc size::mirror_spreads {type w l diode source resistor} {
+    variable results
+    variable current
+    variable mismatch
+    set limits [design_value spread]
+    set m1 [dict get $results $diode]
+    set m2 [dict get $results $source]
+    set r [dict get $results $resistor]
+    set k [expr {double([dict get $m2 w]) / [dict get $m1 w]}]
+    set a_vt [dict get $mismatch [dict get $m1 type] a_vt]
+    set offset [expr {$a_vt * sqrt(1.0 / ([dict get $m1 w] * [dict get $m1 l]) + 1.0 / ([dict get $m2 w] * [dict get $m2 l]))}]
+    set poly [expr {[dict get $limits resistor_pelgrom] / sqrt([dict get $r w] * [dict get $r l])}]
+    set spreads [dict create]
+    foreach name [dict get $limits corners] {
+        set model [device_model $type $name $l]
+        set ic [ekv::inversion [dict get $current $name] [dict get $model ispec_sq] $w $l]
+        set gm_over_id [ekv::gm_over_id $ic [dict get $model n] [dict get $model ut]]
+        set copy [expr {$gm_over_id * [dict get $mismatch $type a_vt] / sqrt($w * $l)}]
+        set diode_model [device_model [dict get $m1 type] $name [dict get $m1 l]]
+        set ic1 [ekv::inversion [dict get $current $name] [dict get $diode_model ispec_sq] [dict get $m1 w] [dict get $m1 l]]
+        set weights [loop_weights $ic1 $k [dict get $diode_model ut]]
+        dict set spreads $name [output_spread $weights $copy $offset [dict get $diode_model n] $poly]
+    }
+    return $spreads
+}
+
+# Headroom slack by corner of a source: VX = VDsat(copy) + margin UT, then
+# VDsat(cascode), the gate drop and a margin below avdd less the headroom.
+# The margin is the one the cascode bias keeps above its main device, the
+# feed, whose pcas the copies share.
+proc size::source_headroom {type cascode w l margin_ut} {
+    variable current
+    set limits [design_value spread]
+    set slacks [dict create]
+    foreach name [dict get $limits headroom_corners] {
+        set model [device_model $type $name $l]
+        set ut [dict get $model ut]
+        set ic [ekv::inversion [dict get $current $name] [dict get $model ispec_sq] $w $l]
+        set need [expr {[ekv::vdsat $ic $ut] + $margin_ut * $ut + [ekv::vdsat [dict get [state $cascode $name] ic] $ut] \
+            + [dict get $limits gate_drop] + [dict get $limits margin]}]
+        dict set slacks $name [expr {[dict get $limits headroom] - $need}]
+    }
+    return $slacks
+}
+
+proc size::size_mirror_spread {role spec} {
+    variable results
+    set type [dict get $spec type]
+    need_currents $role
+    foreach key {diode source resistor cascode feed} {
+        if {![dict exists $spec $key]} {
+            fail "$role: no $key in sizing/devices.tcl"
+        }
+        need_role $role [dict get $spec $key]
+    }
+    set feed_role [dict get $spec feed]
+    set limits [design_value spread]
+    set target [expr {[dict get $limits sigma_pct] / 100.0}]
+    set budget [dict get $limits gate_budget]
+    set copies [parameter $role $spec copies]
+    set feed [dict get $results $feed_role]
+    set feed_current [expr {[dict get $feed share] * $::design::reference_current}]
+    set vgs [gate_voltage $type tt [dict get $feed l] [expr {$feed_current * [dict get $feed l] / [dict get $feed w]}]]
+    set centre [parameter $role $spec feed_centre 1.0]
+    set first [parameter $role $spec l_first]
+    set step [parameter $role $spec l_step]
+    set margin_ut [bias_margin $feed_role]
+    set longest [lindex [lengths $type [corner tt mos] [corner tt temp]] end]
+
+    set rows {}
+    set picked ""
+    for {set index 0} {$first + $index * $step <= $longest * 1.0001} {incr index} {
+        set l [snap [expr {$first + $index * $step}] $::design::grid]
+        set w [snap [expr {$centre * $::design::reference_current * $l / [square_current $type tt $l $vgs]}] $::design::grid]
+        set ic [ekv::inversion $::design::reference_current [dict get [device_model $type tt $l] ispec_sq] $w $l]
+        set spreads [mirror_spreads $type $w $l [dict get $spec diode] [dict get $spec source] [dict get $spec resistor]]
+        set totals [dict map {name spread} $spreads {dict get $spread total}]
+        set worst [most $totals]
+        set spread [dict get $spreads $worst]
+        set loads [unit_gate_load $type $w $l 1.0 $copies]
+        set heaviest [worst_gate_load $loads]
+        set slacks [source_headroom $type [dict get $spec cascode] $w $l $margin_ut]
+        set tightest [worst_headroom $slacks]
+
+        set reasons {}
+        if {$w < $::design::min_width} {
+            lappend reasons "W below minimum"
+        }
+        if {[dict get $spread total] > $target} {
+            lappend reasons "spread at $worst"
+        }
+        if {[dict get $loads $heaviest] > $budget} {
+            lappend reasons "gate load at $heaviest"
+        }
+        if {[dict get $slacks $tightest] < 0} {
+            lappend reasons "headroom at $tightest"
+        }
+        set verdict [join $reasons ", "]
+        if {$verdict eq "" && $picked eq ""} {
+            set picked [list $w $l]
+            set verdict picked
+        } elseif {$verdict eq ""} {
+            set verdict ok
+        }
+        lappend rows [list $l $w [format %.2f $ic] [format %.1f [expr {$w * $l}]] \
+            {*}[lmap key {copy shared nmos resistor total} {format %.2f [expr {[dict get $spread $key] * 100}]}] \
+            $worst [format %.2f [expr {[dict get $loads $heaviest] * 1e12}]] $heaviest \
+            [format %+.1f [expr {[dict get $slacks $tightest] * 1e3}]] $tightest $verdict]
+    }
+    puts [format "\nMirror L scan (%s on the gate of %s at %.4f V, %d gates on pref, output spread %g %% at %s, gate budget %g pF)" \
+        $role $feed_role $vgs $copies [dict get $limits sigma_pct] [join [dict get $limits corners] ", "] [expr {$budget * 1e12}]]
+    print_table {L_um W_um IC area_um2 copy_pct shared_pct nmos_pct res_pct total_pct worst load_pF at slack_mV at verdict} $rows
+    if {$picked eq ""} {
+        fail "$role: no L from $first um meets the output spread, the gate budget and the headroom"
+    }
+    lassign $picked w l
+    check_width $role $w
+    record $role $type $w $l
+}
+
 # RULE cascode_bias
 # The bias diode and the cascode share a gate, so the cascoded device's drain
 # sits at VX = 2 UT [ln(exp(sqrt(IC_b)) - 1) - ln(exp(sqrt(IC_casc)) - 1)].

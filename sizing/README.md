@@ -50,6 +50,7 @@ The kit's own A_VT (sw_mm_vth0) is 3.356, 5.456 and 5.856 mV um for nfet, nfet_l
 | `units` | a number of units of another role in parallel |
 | `beta_multiplier` | R from I R = 2 UT [ln(exp(sqrt(IC1)) - 1) - ln(exp(sqrt(IC1/K)) - 1)] at tt, then the current of every corner by bisection |
 | `sink` | scans IC, takes the area for the pair mismatch target, keeps the ICs that meet headroom at the headroom corners and the gate-load budget at the wake corners, and picks the least area |
+| `mirror_spread` | scans L at the given IC and takes the shortest whose output spread (the PMOS mirror's diode, its loop partner and the output's own copy, M1 against M2, and the resistor's body) meets the target at the mismatch corners, with the mirror's gates on pref within budget at the wake corners and the source's compliance at the headroom corners |
 | `cascode_bias` | solves the bias diode's IC so that the cascoded drain sits a few UT above VDsat of the main device at tt, then prints VX and VDsat at every corner |
 | `pnp_ratio` | the smallest emitter ratio N with UT ln N at tt of at least `dvbe_mv` and N + 1 a square |
 | `ptat_resistor` | R = centre UT ln N / I_core at tt, cut into equal segments, each length from the tt line |
