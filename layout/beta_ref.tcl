@@ -42,7 +42,7 @@ proc pin {name layer x1 y1 x2 y2} {
 # The generator centres the diffusion on the 5 nm grid, so a width of 9.005 um
 # is drawn as 9.01 um (and 5.945 um as 5.95 um), well inside the LVS tolerance.
 set nmos {nfet_01v8 w 9.005 l 4 nf 1 guard 0 topc 1 botc 0}
-set pmos {pfet_01v8 w 7.03 l 4 nf 1 guard 0 topc 0 botc 1}
+set pmos {pfet_01v8 w 15.955 l 8 nf 1 guard 0 topc 0 botc 1}
 
 # SUBSTRATE TAPS
 # The resistors' p+ implant stops 0.11 um past the poly, and the taps' 0.125 um
@@ -57,7 +57,7 @@ pin avss metal1 11400 1740 11600 1820
 set k 0
 foreach name {DR0 R4 R3 R2 R1 DR1} {
     box 0 [expr {240 + 240 * $k}] 0 [expr {240 + 240 * $k}]
-    magic::gencell sky130::sky130_fd_pr__res_high_po_0p69 $name l 35.58 guard 0
+    magic::gencell sky130::sky130_fd_pr__res_high_po_0p69 $name l 34.66 guard 0
     select cell $name
     rotate 90
     incr k
@@ -125,24 +125,24 @@ rect metal1 11328 2200 11700 2280
 pin ncas metal1 11600 2200 11700 2280
 
 # PMOS MIRROR
-# D 1 2 D, sources on the left and gates contacted below.
+# D 1 2 D to the right of the cascode, sources on the left and gates contacted
+# below. MP2 sits over the pref strap of MC2, which meets its gate contact.
 set i 0
 foreach name {DP0 MP1 MP2 DP1} {
-    set x [expr {1574 + 1020 * $i}]
-    device $name $x 4800 494 767 {*}$pmos
-    rect metal1 [expr {$x - 452}] 5520 [expr {$x - 406}] 6280
+    set x [expr {7813 + 1820 * $i}]
+    device $name $x 5693 894 1660 {*}$pmos
+    rect metal1 [expr {$x - 852}] 7290 [expr {$x - 806}] 7500
     switch -glob $name {
         DP* {
-            rect metal1 [expr {$x - 452}] 4046 [expr {$x + 452}] 4140
-            rect metal1 [expr {$x + 406}] 5520 [expr {$x + 452}] 6280
+            rect metal1 [expr {$x - 852}] 4046 [expr {$x + 852}] 4140
+            rect metal1 [expr {$x + 806}] 7290 [expr {$x + 852}] 7500
         }
         MP1 {
-            via [expr {$x + 429}] 4800
+            via [expr {$x + 829}] 4800
             via $x 4069
         }
         MP2 {
-            rect metal1 [expr {$x + 340}] 4046 [expr {$x + 452}] 4140
-            via $x 4069
+            rect metal1 [expr {$x + 740}] 4046 [expr {$x + 852}] 4140
         }
     }
     incr i
@@ -159,20 +159,20 @@ rect metal1 5456 4030 5502 4140
 rect metal1 5772 4030 5818 4140
 rect metal1 5456 4030 5818 4095
 
-# MOS CAPACITOR
-device MCP 7282 5097 1294 1064 pfet_01v8 w 10 l 12 nf 1 guard 0 topc 0 botc 1
-rect metal1 6030 6100 6076 6280
-rect metal1 8488 6100 8534 6280
-via 7282 4069
-
 # pref and dp1 tracks
-rect metal2 2560 4037 11482 4101
-rect metal2 2991 4768 5669 4832
+rect metal2 9601 4037 11485 4101
+rect metal2 5289 4768 10494 4832
 
-# N-WELL AND TAP
-rect nwell 1040 4000 8620 6440
-tap nsd nsc 1080 6260 8580 6380
-pin avdd metal1 1200 6280 1400 6360
+# N-WELL AND TAPS
+# The mirror's diffusion is 16 um tall, so taps run both above and below it
+# for the latch-up rule, the lower one in two pieces round the pref strap of
+# MC2. A strip also runs down beside the cascode.
+rect nwell 5200 3864 14220 7640
+tap nsd nsc 5240 7440 14180 7560
+tap nsd nsc 6040 4100 6160 7560
+tap nsd nsc 6880 3900 11380 4000
+tap nsd nsc 11530 3900 14180 4000
+pin avdd metal1 5400 7460 5600 7540
 
 writeall force
 gds write beta_ref

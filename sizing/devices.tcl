@@ -19,13 +19,39 @@ set sink {
     ic_points        121
 }
 
+# OUTPUT SPREAD
+# Sigma over mean of a source output at the mismatch corners, from the
+# reference and the output's own PMOS copy. A sink adds its own mirror, about
+# 0.5 %. The target leaves room for the 13 % scatter of a 30-sample sigma and
+# for the sinks. The body Pelgrom factor of res_high_po is the kit's. The gate
+# budget holds the five mirror gates on pref at the wake corners. They took
+# over the 1 pF MOS capacitor that pref once needed for the loop, and the
+# wake bench keeps the sources well inside 5 us with them.
+set spread {
+    sigma_pct        1.9
+    corners          {tt slow}
+    resistor_pelgrom 0.0317
+    headroom         0.35
+    gate_drop        0.010
+    margin           0.010
+    headroom_corners {slow slow_res_low}
+    gate_budget      3.2e-12
+}
+
 # PTAT
 set ptat_current 1e-6          ;# A at tt, each core source
 set pptat_gate_budget 2.5e-12  ;# F, every unit on pptat at a wake corner
 
 # ROLES
 # centre on ref_res is the operating bench's output current at tt over the EKV
-# estimate, 1.0146 uA with R = 140.2 um (schematic, signoff sim operating tt).
+# estimate, 0.989 uA with R = 140.2 um (schematic, signoff sim operating tt,
+# 0.9725 uA at 142.3 um scaled by the loop's dlnI/dlnR of -1.11).
+# pmirror shares pref with pfeed (cascode_bias/MPF, drawn at L 4), so its
+# width at each L makes it carry 1 uA where pfeed does. Longer pfets carry
+# less a square at the same gate voltage (0.88 at L 8 against L 4, tt), which
+# the swept curves show at |VDS| 0.9 V. feed_centre is what they leave: MPF
+# carried 1.1398 uA on the operating bench at tt with the mirror at W 14 L 8,
+# and 14 um times that is 1.0484 times the curves' 15.215 um.
 # centre on ptat_res is the ptat bench's untrimmed_ua at mid code and tt over
 # the UT ln N / R estimate (schematic, from an exploration run).
 # The trim needs the resistor for its spread and the unit needs the trim for
@@ -36,13 +62,15 @@ set pptat_gate_budget 2.5e-12  ;# F, every unit on pptat at a wake corner
 set roles {
     ref_m1    {type nfet rule fixed ic 0.5 l 4}
     ref_m2    {type nfet rule units of ref_m1 count 8}
-    ref_res   {type res_high_po_0p69 rule beta_multiplier diode ref_m1 source ref_m2 centre 1.015}
-    pmirror   {type pfet rule fixed ic 2 l 4}
+    ref_res   {type res_high_po_0p69 rule beta_multiplier diode ref_m1 source ref_m2 centre 0.989}
     ncasc     {type nfet rule fixed ic 0.1 l 0.5}
     pcasc     {type pfet rule fixed ic 0.1 l 0.5}
+    pfeed     {type pfet rule fixed ic 2 l 4}
+    pmirror   {type pfet rule mirror_spread diode ref_m1 source ref_m2 resistor ref_res cascode pcasc
+               feed pfeed feed_centre 1.0484 copies 5 l_first 4 l_step 0.5}
     sink_main {type nfet rule sink cascode ncasc}
     ncas_bias {type nfet rule cascode_bias main sink_main cascode ncasc margin_ut 1 l 8}
-    pcas_bias {type pfet rule cascode_bias main pmirror cascode pcasc margin_ut 2 l 8}
+    pcas_bias {type pfet rule cascode_bias main pfeed cascode pcasc margin_ut 2 l 8}
 
     ptat_pnp   {rule pnp_ratio dvbe_mv 80}
     ptat_res   {type res_high_po_0p69 rule ptat_resistor pnp ptat_pnp segments 4 centre 1.0154}

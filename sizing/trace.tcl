@@ -17,7 +17,8 @@ set trace::placed {
     ref_m1     {{beta_ref/M1} {startup/MSN} {cascode_bias/MNS} {ptat_core/MTAIL} {ptat_core/MPTS} {ptat_core/MSN}}
     ref_m2     {{beta_ref/M2A beta_ref/M2B beta_ref/M2C beta_ref/M2D beta_ref/M2E beta_ref/M2F beta_ref/M2G beta_ref/M2H}}
     ref_res    {{beta_ref/R1 beta_ref/R2 beta_ref/R3 beta_ref/R4}}
-    pmirror    {{beta_ref/MP1} {beta_ref/MP2} {cascode_bias/MPF} {source_bank/MM0} {source_bank/MM1} {source_bank/MM2}}
+    pmirror    {{beta_ref/MP1} {beta_ref/MP2} {source_bank/MM0} {source_bank/MM1} {source_bank/MM2}}
+    pfeed      {{cascode_bias/MPF}}
     ncasc      {{beta_ref/MC2} {cascode_bias/MNSC} {sink_bank/MCI} {sink_bank/MC0} {sink_bank/MC1} {sink_bank/MC2} {sink_bank/MC3}
                 {ptat_core/MPTC}}
     pcasc      {{beta_ref/MPC1} {cascode_bias/MPFC} {source_bank/MC0} {source_bank/MC1} {source_bank/MC2}

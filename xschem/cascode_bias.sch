@@ -19,7 +19,7 @@ C {lab_pin.sym} 420 -590 0 0 {name=l1 lab=avdd}
 C {lab_pin.sym} 380 -560 0 0 {name=l2 lab=pref}
 C {lab_pin.sym} 420 -530 0 0 {name=l3 lab=df}
 C {lab_pin.sym} 420 -560 0 0 {name=l4 lab=avdd}
-T {pmirror: W 7.03 L 4, IC 2} 440 -600 0 0 0.2 0.2 {}
+T {pfeed: W 7.03 L 4, IC 2, a feed that needs no precise match} 440 -600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -470 0 0 {name=MPFC W=20.555 L=0.5 model=pfet_01v8}
 C {lab_pin.sym} 420 -500 0 0 {name=l5 lab=df}
 C {lab_pin.sym} 380 -470 0 0 {name=l6 lab=pcas}
