@@ -43,15 +43,17 @@ set ptat_current 1e-6          ;# A at tt, each core source
 set pptat_gate_budget 2.5e-12  ;# F, every unit on pptat at a wake corner
 
 # ROLES
-# centre on ref_res is the operating bench's output current at tt over the EKV
-# estimate, 0.989 uA with R = 140.2 um (schematic, signoff sim operating tt,
-# 0.9725 uA at 142.3 um scaled by the loop's dlnI/dlnR of -1.11).
+# centre on ref_res sets the outputs to 0.993 uA at tt rather than 1 uA,
+# which holds the active supply at the 12.40 uA it drew before the mirror
+# grew. It comes from the operating bench at tt (extracted): 0.9883 uA and
+# 12.347 uA of supply with R = 138.64 um, 0.9950 uA and 12.407 uA with
+# 137.80 um.
 # pmirror shares pref with pfeed (cascode_bias/MPF, drawn at L 4), so its
 # width at each L makes it carry 1 uA where pfeed does. Longer pfets carry
 # less a square at the same gate voltage (0.88 at L 8 against L 4, tt), which
-# the swept curves show at |VDS| 0.9 V. feed_centre is what they leave: MPF
-# carried 1.1398 uA on the operating bench at tt with the mirror at W 14 L 8,
-# and 14 um times that is 1.0484 times the curves' 15.215 um.
+# the swept curves show only in part, at |VDS| 0.9 V. feed_centre is the
+# rest. MPF carried 1.1398 uA on the operating bench at tt with the mirror at
+# W 14 L 8, and 14 um times that is 1.0484 times the curves' 15.215 um.
 # centre on ptat_res is the ptat bench's untrimmed_ua at mid code and tt over
 # the UT ln N / R estimate (schematic, from an exploration run).
 # The trim needs the resistor for its spread and the unit needs the trim for
@@ -62,7 +64,7 @@ set pptat_gate_budget 2.5e-12  ;# F, every unit on pptat at a wake corner
 set roles {
     ref_m1    {type nfet rule fixed ic 0.5 l 4}
     ref_m2    {type nfet rule units of ref_m1 count 8}
-    ref_res   {type res_high_po_0p69 rule beta_multiplier diode ref_m1 source ref_m2 centre 0.989}
+    ref_res   {type res_high_po_0p69 rule beta_multiplier diode ref_m1 source ref_m2 centre 0.985}
     ncasc     {type nfet rule fixed ic 0.1 l 0.5}
     pcasc     {type pfet rule fixed ic 0.1 l 0.5}
     pfeed     {type pfet rule fixed ic 2 l 4}
