@@ -42,7 +42,7 @@ proc pin {name layer x1 y1 x2 y2} {
 # The generator centres the diffusion on the 5 nm grid, so a width of 9.005 um
 # is drawn as 9.01 um (and 5.945 um as 5.95 um), well inside the LVS tolerance.
 set nmos {nfet_01v8 w 9.005 l 4 nf 1 guard 0 topc 1 botc 0}
-set pmos {pfet_01v8 w 15.955 l 8 nf 1 guard 0 topc 0 botc 1}
+set pmos {pfet_01v8 w 13.75 l 7 nf 1 guard 0 topc 0 botc 1}
 
 # SUBSTRATE TAPS
 # The resistors' p+ implant stops 0.11 um past the poly, and the taps' 0.125 um
@@ -129,20 +129,20 @@ pin ncas metal1 11600 2200 11700 2280
 # below. MP2 sits over the pref strap of MC2, which meets its gate contact.
 set i 0
 foreach name {DP0 MP1 MP2 DP1} {
-    set x [expr {7813 + 1820 * $i}]
-    device $name $x 5693 894 1660 {*}$pmos
-    rect metal1 [expr {$x - 852}] 7290 [expr {$x - 806}] 7500
+    set x [expr {8213 + 1620 * $i}]
+    device $name $x 5472 794 1439 {*}$pmos
+    rect metal1 [expr {$x - 752}] 6850 [expr {$x - 706}] 7060
     switch -glob $name {
         DP* {
-            rect metal1 [expr {$x - 852}] 4046 [expr {$x + 852}] 4140
-            rect metal1 [expr {$x + 806}] 7290 [expr {$x + 852}] 7500
+            rect metal1 [expr {$x - 752}] 4046 [expr {$x + 752}] 4140
+            rect metal1 [expr {$x + 706}] 6850 [expr {$x + 752}] 7060
         }
         MP1 {
-            via [expr {$x + 829}] 4800
+            via [expr {$x + 729}] 4800
             via $x 4069
         }
         MP2 {
-            rect metal1 [expr {$x + 740}] 4046 [expr {$x + 852}] 4140
+            rect metal1 [expr {$x + 640}] 4046 [expr {$x + 752}] 4140
         }
     }
     incr i
@@ -160,19 +160,19 @@ rect metal1 5772 4030 5818 4140
 rect metal1 5456 4030 5818 4095
 
 # pref and dp1 tracks
-rect metal2 9601 4037 11485 4101
-rect metal2 5289 4768 10494 4832
+rect metal2 9801 4037 11485 4101
+rect metal2 5289 4768 10594 4832
 
 # N-WELL AND TAPS
-# The mirror's diffusion is 16 um tall, so taps run both above and below it
-# for the latch-up rule, the lower one in two pieces round the pref strap of
+# The mirror's diffusion is nearly 14 um tall, so taps run both above and
+# below it for the latch-up rule, the lower one in two pieces round the pref strap of
 # MC2. A strip also runs down beside the cascode.
-rect nwell 5200 3864 14220 7640
-tap nsd nsc 5240 7440 14180 7560
-tap nsd nsc 6040 4100 6160 7560
+rect nwell 5200 3864 13920 7200
+tap nsd nsc 5240 7000 13880 7120
+tap nsd nsc 6040 4100 6160 7120
 tap nsd nsc 6880 3900 11380 4000
-tap nsd nsc 11530 3900 14180 4000
-pin avdd metal1 5400 7460 5600 7540
+tap nsd nsc 11530 3900 13880 4000
+pin avdd metal1 5400 7020 5600 7100
 
 writeall force
 gds write beta_ref

@@ -25,17 +25,17 @@ set sink {
 # 0.5 %. The target leaves room for the 13 % scatter of a 30-sample sigma and
 # for the sinks. The body Pelgrom factor of res_high_po is the kit's. The gate
 # budget holds the five mirror gates on pref at the wake corners. They took
-# over the 1 pF MOS capacitor that pref once needed for the loop, and the
-# wake bench keeps the sources well inside 5 us with them.
+# over the 1 pF MOS capacitor that pref once needed for the loop. The wake
+# bench read 3.65 us at slow with 2.25 pF of them and 5.48 us with 2.98 pF.
 set spread {
-    sigma_pct        1.9
+    sigma_pct        2.05
     corners          {tt slow}
     resistor_pelgrom 0.0317
     headroom         0.35
     gate_drop        0.010
     margin           0.010
     headroom_corners {slow slow_res_low}
-    gate_budget      3.2e-12
+    gate_budget      2.35e-12
 }
 
 # PTAT

@@ -12,7 +12,7 @@ C {iopin.sym} 60 -380 0 0 {name=p3 lab=pcas}
 C {iopin.sym} 60 -350 0 0 {name=p4 lab=src0}
 C {iopin.sym} 60 -320 0 0 {name=p5 lab=src1}
 C {iopin.sym} 60 -290 0 0 {name=p6 lab=feed}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -360 0 0 {name=MM0 W=15.955 L=8 model=pfet_01v8}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -360 0 0 {name=MM0 W=13.75 L=7 model=pfet_01v8}
 C {lab_pin.sym} 320 -390 0 0 {name=l1 lab=avdd}
 C {lab_pin.sym} 280 -360 0 0 {name=l2 lab=pref}
 C {lab_pin.sym} 320 -330 0 0 {name=l3 lab=d0}
@@ -22,8 +22,8 @@ C {lab_pin.sym} 320 -290 0 0 {name=l5 lab=d0}
 C {lab_pin.sym} 280 -260 0 0 {name=l6 lab=pcas}
 C {lab_pin.sym} 320 -230 0 0 {name=l7 lab=src0}
 C {lab_pin.sym} 320 -260 0 0 {name=l8 lab=avdd}
-T {src0: pmirror W 15.955 L 8 IC 1.75, pcasc W 20.555 L 0.5 IC 0.1} 260 -190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 550 -360 0 0 {name=MM1 W=15.955 L=8 model=pfet_01v8}
+T {src0: pmirror W 13.75 L 7 IC 1.78, pcasc W 20.555 L 0.5 IC 0.1} 260 -190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 550 -360 0 0 {name=MM1 W=13.75 L=7 model=pfet_01v8}
 C {lab_pin.sym} 570 -390 0 0 {name=l9 lab=avdd}
 C {lab_pin.sym} 530 -360 0 0 {name=l10 lab=pref}
 C {lab_pin.sym} 570 -330 0 0 {name=l11 lab=d1}
@@ -33,8 +33,8 @@ C {lab_pin.sym} 570 -290 0 0 {name=l13 lab=d1}
 C {lab_pin.sym} 530 -260 0 0 {name=l14 lab=pcas}
 C {lab_pin.sym} 570 -230 0 0 {name=l15 lab=src1}
 C {lab_pin.sym} 570 -260 0 0 {name=l16 lab=avdd}
-T {src1: pmirror W 15.955 L 8 IC 1.75, pcasc W 20.555 L 0.5 IC 0.1} 510 -190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -360 0 0 {name=MM2 W=15.955 L=8 model=pfet_01v8}
+T {src1: pmirror W 13.75 L 7 IC 1.78, pcasc W 20.555 L 0.5 IC 0.1} 510 -190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -360 0 0 {name=MM2 W=13.75 L=7 model=pfet_01v8}
 C {lab_pin.sym} 820 -390 0 0 {name=l17 lab=avdd}
 C {lab_pin.sym} 780 -360 0 0 {name=l18 lab=pref}
 C {lab_pin.sym} 820 -330 0 0 {name=l19 lab=d2}
@@ -44,4 +44,4 @@ C {lab_pin.sym} 820 -290 0 0 {name=l21 lab=d2}
 C {lab_pin.sym} 780 -260 0 0 {name=l22 lab=pcas}
 C {lab_pin.sym} 820 -230 0 0 {name=l23 lab=feed}
 C {lab_pin.sym} 820 -260 0 0 {name=l24 lab=avdd}
-T {feed: pmirror W 15.955 L 8 IC 1.75, pcasc W 20.555 L 0.5 IC 0.1} 760 -190 0 0 0.2 0.2 {}
+T {feed: pmirror W 13.75 L 7 IC 1.78, pcasc W 20.555 L 0.5 IC 0.1} 760 -190 0 0 0.2 0.2 {}
