@@ -57,7 +57,7 @@ pin avss metal1 11400 1740 11600 1820
 set k 0
 foreach name {DR0 R4 R3 R2 R1 DR1} {
     box 0 [expr {240 + 240 * $k}] 0 [expr {240 + 240 * $k}]
-    magic::gencell sky130::sky130_fd_pr__res_high_po_0p69 $name l 34.52 guard 0
+    magic::gencell sky130::sky130_fd_pr__res_high_po_0p69 $name l 34.67 guard 0
     select cell $name
     rotate 90
     incr k

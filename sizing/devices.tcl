@@ -45,9 +45,9 @@ set pptat_gate_budget 2.5e-12  ;# F, every unit on pptat at a wake corner
 # ROLES
 # centre on ref_res sets the outputs to 0.993 uA at tt rather than 1 uA,
 # which holds the active supply at the 12.40 uA it drew before the mirror
-# grew. It comes from the operating bench at tt (extracted): 0.9883 uA and
-# 12.347 uA of supply with R = 138.64 um, 0.9950 uA and 12.407 uA with
-# 137.80 um.
+# grew. It comes from the operating bench at tt (extracted, mirror at L 7):
+# 0.9995 uA and 12.433 uA of supply with R = 138.08 um, where each percent
+# of output current costs about 0.09 uA of supply.
 # pmirror shares pref with pfeed (cascode_bias/MPF, drawn at L 4), so its
 # width at each L makes it carry 1 uA where pfeed does. Longer pfets carry
 # less a square at the same gate voltage (0.88 at L 8 against L 4, tt), which
@@ -64,7 +64,7 @@ set pptat_gate_budget 2.5e-12  ;# F, every unit on pptat at a wake corner
 set roles {
     ref_m1    {type nfet rule fixed ic 0.5 l 4}
     ref_m2    {type nfet rule units of ref_m1 count 8}
-    ref_res   {type res_high_po_0p69 rule beta_multiplier diode ref_m1 source ref_m2 centre 0.985}
+    ref_res   {type res_high_po_0p69 rule beta_multiplier diode ref_m1 source ref_m2 centre 0.9894}
     ncasc     {type nfet rule fixed ic 0.1 l 0.5}
     pcasc     {type pfet rule fixed ic 0.1 l 0.5}
     pfeed     {type pfet rule fixed ic 2 l 4}

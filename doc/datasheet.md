@@ -66,7 +66,7 @@ The sizes come from `make sizing`. It sweeps nfet_01v8, nfet_01v8_lvt and pfet_0
 |---|---|---|---|---|---|
 | ref_m1 | nfet_01v8 | 9.005 | 4 | 0.50 | 19.3 |
 | ref_m2 | nfet_01v8 | 8 x 9.005 | 4 | 0.063 | 24.9 |
-| ref_res | res_high_po_0p69 | 0.69 | 4 x 34.52 | | |
+| ref_res | res_high_po_0p69 | 0.69 | 4 x 34.67 | | |
 | pmirror | pfet_01v8 | 13.75 | 7 | 1.78 | 12.3 |
 | pfeed | pfet_01v8 | 7.03 | 4 | 2.0 | 11.9 |
 | ncasc | nfet_01v8 | 5.945 | 0.5 | 0.10 | 24.0 |
@@ -81,7 +81,7 @@ The sizes come from `make sizing`. It sweeps nfet_01v8, nfet_01v8_lvt and pfet_0
 | ptat_pcasc | pfet_01v8 | 5 | 0.5 | 0.21 | 21.4 |
 | ptat_res | res_high_po_0p69 | 0.69 | 4 x 43.19 | | |
 
-The resistor length includes a centring ratio of 0.985 from the operating bench at tt, because the script's model of the beta multiplier leaves out the cascodes and the mirror's drain voltages. It sets the outputs to 0.993 uA rather than 1 uA, which holds the active supply at the 12.40 uA it drew before the mirror grew. The PMOS mirror is picked by a scan of its length: the shortest that keeps each output's sigma over mean within 2.05 % at tt and slow, from the mirror, M1 against M2 and the resistor's body, with the five mirror gates under 2.35 pF on pref and the sources' compliance kept at the slow corners. At each length its width makes it carry 1 uA on the gate voltage where the cascode bias cell's feed (pfeed, W 7.03 L 4) carries 1 uA, which at L 7 puts it at IC 1.78.
+The resistor length includes a centring ratio of 0.9894 from the operating bench at tt, because the script's model of the beta multiplier leaves out the cascodes and the mirror's drain voltages. It sets the outputs to 0.993 uA rather than 1 uA, which holds the active supply at the 12.40 uA it drew before the mirror grew. The PMOS mirror is picked by a scan of its length: the shortest that keeps each output's sigma over mean within 2.05 % at tt and slow, from the mirror, M1 against M2 and the resistor's body, with the five mirror gates under 2.35 pF on pref and the sources' compliance kept at the slow corners. At each length its width makes it carry 1 uA on the gate voltage where the cascode bias cell's feed (pfeed, W 7.03 L 4) carries 1 uA, which at L 7 puts it at IC 1.78.
 
 The PTAT roles follow short rules in the same script. The unit source is the longest L at the minimum width whose 367 gates on `pptat` stay within 2.5 pF at the wake corners. The pair and the load take their area from a mismatch target (0.31 mV and 0.47 mV a device) and their W/L from their inversion coefficient at half the reference current. N = 24 is the smallest ratio with UT ln N of at least 80 mV that fills a square array around Q1. The trim base B = 80 keeps every step at or below 1.25 %, and the script checks that codes 0 and 63 reach past the resistor's spread at 27 C (+17.3 % and -12.1 %, with 5 % more for process) by a step. The resistor is UT ln 24 over 1 uA, with a centring ratio of 1.0154 from the `ptat` bench, in four equal segments. These records are written to `build/sizing/ptat.tsv`.
 
