@@ -140,6 +140,47 @@ The figures below come from the README's runs: the schematics on commit eb94ed4,
   3. M1 and the eight M2 units at a quarter of their width (4 times the inversion coefficient), resistor unchanged: 20.02 % at fast, 85 C. Nearer strong inversion the current picks up 1/(mu R^2), so the spread grows.
 - Result: out of reach with a res_high_po constant-gm reference. The row gates nothing, and it stays on `signoff/pending` with its best figure, 16.87 %.
 
+## Output spread from the reference's mismatch
+
+- Seen: the project rows `output_spread_isnk0` to `output_spread_isrc1` (sigma over mean of 30 samples, at most 3 %) read 2.80 to 3.14 % at tt and 3.45 to 3.85 % at slow, with `signoff sim signoff/housekeeping_bias.toml operating --corner tt,slow --samples 30 -j 3` on 7961739 (drawn cells extracted). In the same samples src0 against src1 had a sigma of 2.10 % at tt and 2.54 % at slow, and the mean of the sinks and that of the sources correlated by 0.72.
+- Cause: the PMOS mirror, through its diode. A first estimate took the reference's own error as the offset of M1 against M2 over I R plus the MP1/MP2 ratio error over ln K, about 1.4 %. It left out that MP2 is also the input of every copy on pref. Its error reaches each output once through pref and once more through MP1 and the loop, so with c = a/(I R - a + b) (0.60 at IC 0.5 and K 8, and 1/ln K in weak inversion) an output moves by c e1 - (1 + c) e2 + ec for current errors e1, e2 and ec of MP1, MP2 and its own copy. The PMOS devices then give 2.0 times one device's error (1.6 % at slow for W 7.03 L 4), M1 against M2 0.94 % and the resistor's body 0.36 %, 3.3 % in all at slow. The grouped check below agrees. Each group's mismatch was divided by 4 through the kit's `mult` instance parameter, which scales only the mismatch term, in the slow decks of the run above, rerun in ngspice with the transient cut to 100 us (unedited, the decks gave the run's own figures):
+
+| Group at a quarter of its mismatch | Worst output at slow (%) | Sources (%) |
+|---|---|---|
+| none | 3.85 | 3.51, 3.85 |
+| M1 and the eight M2 units | 3.68 | 3.49, 3.68 |
+| MP1 and MP2 | 2.57 | 1.89, 2.30 |
+| the four resistor segments | 3.86 | 3.51, 3.86 |
+| every device of the cascode bias and start-up cells | 3.86 | 3.60, 3.86 |
+| the source bank's three copies (24 of 30 samples) | 3.15 | 3.03, 3.15 |
+
+- Attempts, each on the extracted drawn cells with `signoff sim signoff/housekeeping_bias.toml operating --corner tt,slow --samples 30 -j 3` (CI's samples) unless named. The sizing rule `mirror_spread` sizes MP1, MP2 and the three copies together as one geometry, the shortest L whose modelled spread meets a target at tt and slow within a gate budget on pref. The 1 pF MOS capacitor on pref went in the first attempt, because the mirror's own gates now give pref that capacitance.
+  1. W 14 L 8 (IC 2 by the EKV fit, target 1.9 %), ref_res re-centred to 4 x 34.66 um. The spread fell to 1.59 to 1.98 % at tt and 1.96 to 2.40 % at slow, but the active supply rose from 12.40 to 12.60 uA at tt. cascode_bias/MPF, still W 7.03 L 4 on pref, carried 1.140 uA instead of 0.999 uA, and ptat_core/MVF 0.332 uA instead of 0.303 uA (read from the nominal tt deck). The kit's pfet carries 12 % less a square at L 8 than at L 4 on the same gate voltage, which the EKV fit of gm/ID does not see.
+  2. The rule now sets the copies' width so that they carry 1 uA on the gate voltage where MPF (role `pfeed`) carries 1 uA, from the swept curves and a residue measured on attempt 1 (`feed_centre`). W 15.955 L 8 (IC 1.75): MPF carried 0.998 uA. With ref_res at 4 x 34.52 um the outputs read 0.9923 to 0.9932 uA and the supply 12.387 uA at tt. The spread was 1.57 to 1.95 % at tt and 1.97 to 2.37 % at slow, and 1.91 to 2.13 % and 2.49 to 2.77 % with `--seed 7`. The loop gain peaked at -8.44 dB, the sinks moved 0.472 % and the sources 0.260 % at slow. But `wake --corner tt,slow,fast` read 5.48 us at slow, iptat last (sinks 3.55 us, sources 3.16 us). By the sizing script the five gates put 2.98 pF on pref at slow, against about 1.7 pF before (0.66 pF of gates and the 1 pF capacitor).
+  3. W 13.75 L 7 (IC 1.78), with a target of 2.05 % and a gate budget of 2.35 pF. `wake` read 3.65 us at slow (iptat; sinks 3.02 us, sources 2.68 us), and the spread 1.49 to 1.81 % at tt and 1.89 to 2.24 % at slow. The outputs rose to 0.9995 uA and the supply to 12.433 uA at tt, so ref_res went to 4 x 34.67 um.
+- Result: attempt 3 is kept. The outputs sit at 0.993 uA rather than 1 uA at tt, so that the supply stays within the 12.40 uA it drew before. Every figure below is from the extracted drawn cells on 1767288. The before column comes from the run named in Seen, from `wake --corner slow -j 3` on an export of 7961739, or from `.ci/run` on dadf098 (README).
+
+| Figure | Before | After | Command (`signoff sim signoff/housekeeping_bias.toml ...`) |
+|---|---|---|---|
+| Output spread at tt, CI's samples (%) | 2.80 to 3.14 | 1.49 to 1.82 | `operating --corner tt,slow --samples 30 -j 3` |
+| Output spread at slow, CI's samples (%) | 3.45 to 3.85 | 1.89 to 2.24 | same |
+| Output spread at tt, seed 7 (%) | not run | 1.69 to 2.00 | `operating --corner tt,slow --samples 30 --seed 7 -j 3` |
+| Output spread at slow, seed 7 (%) | not run | 2.13 to 2.49 | same |
+| Outputs at tt (uA) | 0.9974 to 0.9984 | 0.9937 to 0.9946 | `operating --corner tt -j 3` |
+| Active supply at tt (uA) | 12.400 | 12.390 | same |
+| Copies' source-drain voltage at tt and slow (V) | 0.320, 0.258 | 0.320, 0.256 | `operating`, nominal |
+| Wake-up at tt, slow, fast (us) | 4.226 at slow | 3.61, 3.66, 3.09 (iptat last) | `wake --corner tt,slow,fast -j 3` |
+| Sinks and sources' wake-up at slow (us) | 2.25, 2.15 | 3.03, 2.68 | same |
+| Loop gain peak at tt, slow, fast (dB) | -8.63 to -8.49 | -8.51, -8.52, -8.46 | `loop --corner tt,slow,fast -j 3` |
+| Sink change at slow, slow_res_low (%) | 0.447 at slow | 0.470, 0.399 | `headroom --corner slow,slow_res_low -j 3` |
+| Source change at slow, slow_res_low (%) | 0.237 at slow | 0.256, 0.226 | `source_headroom --corner slow,slow_res_low -j 3` |
+| Start-up, least output at slow, CI's samples (uA) | 0.697 | 0.706 (ramp 10 us, sample 14) | `startup --corner slow --samples 20 -j 3` |
+| Start-up, least output at slow, seed 7 (uA) | not run | 0.704 (ramp 10 us) | `startup --corner slow --samples 20 --seed 7 -j 3` |
+
+- The loop gain no longer peaks (peak and low-frequency value agree at every corner), so the mirror's gates do the MOS capacitor's work.
+- The sinks and sources wake later than before (3.03 and 2.68 us against 2.25 and 2.15 us at slow), while iptat wakes earlier (3.66 against 4.23 us). At L 8 iptat took 5.48 us, so the wake-up does not follow the load on pref in proportion. We did not trace iptat's path through pref.
+- The rule's model reads 2.01 % at slow for the kept design (copies 0.89 %, their shared part 1.51 %, M1 against M2 0.94 %, resistor 0.36 %). The sources read 2.05 to 2.24 % and the sinks up to 2.22 % on CI's samples, and M1 against M2 is now about a fifth of the variance.
+
 ## PTAT output
 
 The notes below were met while designing `ptat_core` and `ptat_trim`. Unless named, the figures come from ngspice runs of the core's netlist before it was typed as a schematic, with the reference, start-up and cascode bias cells as schematics.
