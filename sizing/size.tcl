@@ -779,7 +779,7 @@ proc size::output_spread {weights copy offset n resistor} {
         total [expr {sqrt($shared ** 2 + $copy ** 2 + $nmos ** 2 + $poly ** 2)}]]
 }
 
-# Spread by corner of an output whose mirror devices are W by L at ic
+# Spread by corner of an output whose mirror devices are W by L
 proc size::mirror_spreads {type w l diode source resistor} {
     variable results
     variable current
