@@ -166,6 +166,7 @@ The figures below come from the README's runs: the schematics on commit eb94ed4,
 | Output spread at slow, CI's samples (%) | 3.45 to 3.85 | 1.89 to 2.24 | same |
 | Output spread at tt, seed 7 (%) | not run | 1.69 to 2.00 | `operating --corner tt,slow --samples 30 --seed 7 -j 3` |
 | Output spread at slow, seed 7 (%) | not run | 2.13 to 2.49 | same |
+| Output spread at slow, 100 samples of seed 7 (%) | not run | 2.19 to 2.46 | `operating --corner slow --samples 100 --seed 7 -j 3` |
 | Outputs at tt (uA) | 0.9974 to 0.9984 | 0.9937 to 0.9946 | `operating --corner tt -j 3` |
 | Active supply at tt (uA) | 12.400 | 12.390 | same |
 | Copies' source-drain voltage at tt and slow (V) | 0.320, 0.258 | 0.320, 0.256 | `operating`, nominal |
