@@ -380,3 +380,67 @@ drawn cells extracted, from the run named in the README.
        temperature to about 1 K.
      - ``test_powerdown_ptat_step`` (``testpin.atest_pd_ptat_na``); the
        sequencer bench expects both steps.
+
+Built PTAT design
+-----------------
+
+The design as built with the PTAT output was read again for faults at limits,
+errors and mode changes, with extra runs at more samples, other seeds and
+other supplies. The rows below are the findings on the mismatch spreads, the
+core's states and the trim write. The wake-up findings (B1, B2, B6, B8) are
+taken with the wake-up itself.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - B3
+     - The trimmed ``iptat``'s spread at 85 C from mismatch was 0.943 C
+       sigma on CI's 30 samples and 0.99 C on 60 of another seed, against
+       1 C. The error followed the trim code, so it was an offset-type
+       voltage beside ΔVBE that the one-point trim turns into a slope error.
+     - serious
+     - B3_FIX
+     - ``ptat_temperature_mismatch`` (30 samples at tt); the runs with 100
+       samples of another seed and the code correlation in the design
+       notes.
+   * - B4
+     - Every output's absolute current moved with the reference's mismatch,
+       3.3 % sigma at tt and up to 5.8 % at slow, so the typical band held
+       on about two chips in three and the start-up row's low end rested on
+       a few sigma.
+     - serious
+     - The PMOS diode of the reference feeds every copy on ``pref`` and so
+       reaches each output twice. The sizing rule ``mirror_spread`` sizes the
+       reference's PMOS mirror and the three source-bank copies together for
+       the spread (W 13.75 L 7, IC 1.78), within a gate budget on ``pref``
+       set by the wake-up. The MOS capacitor on ``pref`` is gone, because the
+       larger gates give the loop the same damping.
+     - Rows ``output_spread_isnk0`` to ``output_spread_isrc1`` (30 samples
+       at tt, slow and fast, at most 3 %); ``startup_from_ramp``.
+   * - B5
+     - At slow_res_low a DC sweep of temperature settled in a solution with
+       ``iptat`` 9 % low, and the bench's liveness check would pass such a
+       core.
+     - serious until shown otherwise
+     - No second state was found. A sweep's solution at 43 C, started as a
+       200 us transient with a 10 mV supply step, stays on the fresh
+       operating point, and a state pushed 7 % low by hand returns within
+       10 us. The ``ptat`` bench keeps an operating point at each
+       temperature.
+     - Row ``ptat_single_state`` (``ptat_state`` bench at slow_res_low,
+       within 0.5 % of a fresh operating point).
+   * - B7
+     - The trim code is written while the loop runs, and from 31 to 32 every
+       bit flips and kicks ``pcas_t``. No bench stepped the code.
+     - minor
+     - None needed. ``iptat`` settles within 0.1 % about 1.3 us after the
+       worse write at slow. A write kicks ``iptat`` for a few nanoseconds
+       (about 14 fC), which a reading averaged over 100 us does not see.
+     - Row ``trim_write_settle`` (``trim_write`` bench at tt, slow and fast,
+       at most 10 us).
