@@ -4,9 +4,11 @@ source [file join [file dirname [info script]] lib sheet.tcl]
 set units 112         ;# unit sources in each core branch (D)
 set unit_w 0.42
 set unit_l 4
-set q2_units 24
+set q2_units 48
 set segments 4
-set segment_l 43.19
+set segment_l 52.85
+set zero_segments 3
+set cap_w 110
 
 # HEADER
 text -700 -1000 0.3 [header [info script]]
@@ -27,13 +29,14 @@ can break the loop there."
 
 # PNP CORE
 text 0 -1000 0.4 "DELTA VBE CORE"
-text 0 -960 0.25 "Q1 is one unit and Q2 twenty-four in parallel, with equal emitter currents,
-so dVBE = UT ln 24, 82 mV at 27 C. R = dVBE / I sets 1 uA in each branch.
+text 0 -960 0.25 "Q1 is one unit and Q2 forty-eight in parallel, with equal emitter currents,
+so dVBE = UT ln 48, 100 mV at 27 C. R = dVBE / I sets 1 uA in each branch.
+The larger dVBE shrinks the temperature error of every offset beside it.
 The resistor is four copies of one long segment, so its end resistance,
-which has no temperature coefficient in the kit, is 2 % of the total."
+which has no temperature coefficient in the kit, is 1.6 % of the total."
 pnp 100 -700 QA ea avss avss
 for {set i 0} {$i < $q2_units} {incr i} {
-    pnp [expr {300 + 160 * ($i % 12)}] [expr {-700 + 160 * ($i / 12)}] QB_$i qb avss avss
+    pnp [expr {300 + 160 * ($i % 24)}] [expr {-700 + 160 * ($i / 24)}] QB_$i qb avss avss
 }
 set upper eb
 for {set i 1} {$i <= $segments} {incr i} {
@@ -85,13 +88,13 @@ mos 6700 400 MVD nfet_01v8_lvt 0.42 1 "VGS 0.1 V above the\ncascodes' at this cu
 text 5400 1300 0.4 "COMPENSATION"
 text 5400 1340 0.25 "pptat is the dominant pole. The series resistor puts a zero near the
 emitter node's pole, for 54 to 59 degrees of phase margin."
-for {set i 1} {$i <= 5} {incr i} {
+for {set i 1} {$i <= $zero_segments} {incr i} {
     set upper [expr {$i == 1 ? "pptat" : "z[expr {$i - 1}]"}]
-    set lower [expr {$i == 5 ? "zc" : "z$i"}]
+    set lower [expr {$i == $zero_segments ? "zc" : "z$i"}]
     resistor [expr {5400 + 200 * ($i - 1)}] 1600 RZ$i res_high_po_0p69 50 \
         [expr {$i == 1 ? "five segments, 95 kOhm" : ""}] $upper $lower avss
 }
-mos 6600 1600 MCC pfet_01v8 70 10 "MOS capacitor, 2.3 pF at\nthe operating point" avdd zc avdd avdd
+mos [expr {5400 + 200 * $zero_segments}] 1600 MCC pfet_01v8 $cap_w 10 "MOS capacitor, 2.3 pF at\nthe operating point" avdd zc avdd avdd
 
 # CASCODE BIAS
 text 7400 -1000 0.4 "PCAS_T BIAS"
