@@ -44,7 +44,7 @@ set roles {
     ncas_bias {type nfet rule cascode_bias main sink_main cascode ncasc margin_ut 1 l 8}
     pcas_bias {type pfet rule cascode_bias main pmirror cascode pcasc margin_ut 2 l 8}
 
-    ptat_pnp   {rule pnp_ratio dvbe_mv 100}
+    ptat_pnp   {rule pnp_ratio dvbe_mv 113}
     ptat_res   {type res_high_po_0p69 rule ptat_resistor pnp ptat_pnp segments 4 centre 1.0154}
     ptat_trim  {rule trim resistor ptat_res bits 6 step_max 0.0125 margin 0.05}
     ptat_unit  {type pfet rule trim_unit trim ptat_trim l_first 1 l_step 0.5}

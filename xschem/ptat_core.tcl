@@ -4,11 +4,11 @@ source [file join [file dirname [info script]] lib sheet.tcl]
 set units 112         ;# unit sources in each core branch (D)
 set unit_w 0.42
 set unit_l 4
-set q2_units 48
+set q2_units 80
 set segments 4
-set segment_l 52.85
-set zero_segments 3
-set cap_w 110
+set segment_l 59.97
+set zero_segments 2
+set cap_w 140
 
 # HEADER
 text -700 -1000 0.3 [header [info script]]
@@ -29,19 +29,19 @@ can break the loop there."
 
 # PNP CORE
 text 0 -1000 0.4 "DELTA VBE CORE"
-text 0 -960 0.25 "Q1 is one unit and Q2 forty-eight in parallel, with equal emitter currents,
-so dVBE = UT ln 48, 100 mV at 27 C. R = dVBE / I sets 1 uA in each branch.
+text 0 -960 0.25 "Q1 is one unit and Q2 eighty in parallel, with equal emitter currents,
+so dVBE = UT ln 80, 113 mV at 27 C. R = dVBE / I sets 1 uA in each branch.
 The larger dVBE shrinks the temperature error of every offset beside it.
 The resistor is four copies of one long segment, so its end resistance,
-which has no temperature coefficient in the kit, is 1.6 % of the total."
+which has no temperature coefficient in the kit, is 1.4 % of the total."
 pnp 100 -700 QA ea avss avss
 for {set i 0} {$i < $q2_units} {incr i} {
-    pnp [expr {300 + 160 * ($i % 24)}] [expr {-700 + 160 * ($i / 24)}] QB_$i qb avss avss
+    pnp [expr {300 + 160 * ($i % 27)}] [expr {-700 + 160 * ($i / 27)}] QB_$i qb avss avss
 }
 set upper eb
 for {set i 1} {$i <= $segments} {incr i} {
     set lower [expr {$i == $segments ? "qb" : "r$i"}]
-    resistor [expr {300 + 220 * ($i - 1)}] -300 R$i res_high_po_0p69 $segment_l \
+    resistor [expr {300 + 220 * ($i - 1)}] -100 R$i res_high_po_0p69 $segment_l \
         [expr {$i == 1 ? "ptat_res, one of four\nequal segments" : ""}] $upper $lower avss
     set upper $lower
 }
