@@ -27,7 +27,8 @@ set pptat_gate_budget 2.5e-12  ;# F, every unit on pptat at a wake corner
 # centre on ref_res is the operating bench's output current at tt over the EKV
 # estimate, 1.0146 uA with R = 140.2 um (schematic, signoff sim operating tt).
 # centre on ptat_res is the ptat bench's untrimmed_ua at mid code and tt over
-# the UT ln N / R estimate (schematic, from an exploration run).
+# the UT ln N / R estimate (schematic, from an exploration run at N = 24; at
+# N = 80 it gives 0.9989 uA).
 # The trim needs the resistor for its spread and the unit needs the trim for
 # its count. sigma_mv of the OTA pair and load is per device. The ICs of
 # ptat_ncasc and ptat_pcasc put W on the 8 and 5 um of the simulated core.

@@ -744,9 +744,10 @@ proc size::size_cascode_bias {role spec} {
 }
 
 # RULE pnp_ratio
-# The OTA offset moves iptat by about 0.71 K per mV at 85 C, and that error
-# falls as 1/dVBE, so UT ln N at tt must reach dvbe_mv. N + 1 must also be a
-# square, so Q1 can sit in the middle of the array.
+# An offset beside dVBE (the OTA's, or a ratio error of the weak-inversion
+# sources) moves iptat at 85 C by about Vos x 58 K / dVBE, so UT ln N at tt
+# must reach dvbe_mv. N + 1 must also be a square, so Q1 can sit in the
+# middle of the array.
 proc size::pnp_count {ut dvbe} {
     set count [expr {max(2, int(ceil(exp($dvbe / $ut) - 1e-9)))}]
     while {1} {

@@ -87,14 +87,15 @@ mos 6700 400 MVD nfet_01v8_lvt 0.42 1 "VGS 0.1 V above the\ncascodes' at this cu
 # COMPENSATION
 text 5400 1300 0.4 "COMPENSATION"
 text 5400 1340 0.25 "pptat is the dominant pole. The series resistor puts a zero near the
-emitter node's pole, for 54 to 59 degrees of phase margin."
+emitter node's pole, for 55 to 59 degrees of phase margin. The loop gain
+follows the core resistor, so the capacitor is sized with it."
 for {set i 1} {$i <= $zero_segments} {incr i} {
     set upper [expr {$i == 1 ? "pptat" : "z[expr {$i - 1}]"}]
     set lower [expr {$i == $zero_segments ? "zc" : "z$i"}]
     resistor [expr {5400 + 200 * ($i - 1)}] 1600 RZ$i res_high_po_0p69 50 \
-        [expr {$i == 1 ? "five segments, 95 kOhm" : ""}] $upper $lower avss
+        [expr {$i == 1 ? "two segments, 38 kOhm" : ""}] $upper $lower avss
 }
-mos [expr {5400 + 200 * $zero_segments}] 1600 MCC pfet_01v8 $cap_w 10 "MOS capacitor, 2.3 pF at\nthe operating point" avdd zc avdd avdd
+mos [expr {5400 + 200 * $zero_segments}] 1600 MCC pfet_01v8 $cap_w 10 "MOS capacitor, about 4.6 pF\nat the operating point" avdd zc avdd avdd
 
 # CASCODE BIAS
 text 7400 -1000 0.4 "PCAS_T BIAS"

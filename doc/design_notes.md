@@ -172,7 +172,7 @@ The notes below were met while designing `ptat_core` and `ptat_trim`. Unless nam
 
 - Seen: with only a MOS capacitor on `pptat` the phase margin was 27 to 45 degrees, and a larger capacitor slowed the wake-up past 5 us.
 - Cause: two poles near the crossover. The emitter node of Q2 carries the input pair's gate (about 1.2 pF) through R + 1/gm (about 108 kOhm), and the load mirror's node carries the load gates.
-- Fix: 95 kOhm of res_high_po in series with a MOS capacitor on `pptat` (pfet W 70 L 10, about 2.3 pF at its operating point). The `ptat_loop` bench reads 56, 59 and 54 degrees at tt, slow and fast on the schematic (signoff sim on 37ae126).
+- Fix: 95 kOhm of res_high_po in series with a MOS capacitor on `pptat` (pfet W 70 L 10, about 2.3 pF at its operating point). The `ptat_loop` bench reads 56, 59 and 54 degrees at tt, slow and fast on the schematic (signoff sim on 37ae126). The network was later resized with the core resistor (Temperature spread from mismatch, attempts 4 and 5).
 
 ### The loop bench left out the top level's mux and wire loads
 
@@ -202,9 +202,13 @@ The notes below were met while designing `ptat_core` and `ptat_trim`. Unless nam
 
 - Seen: `ptat_temperature_mismatch` reads 0.956 C sigma of 30 samples at tt (signoff sim on 37ae126, schematic), against the limit of 1 C. Samples trimmed to codes 35 and 36 read 2.4 and 2.5 C at 85 C.
 - Cause: every mismatch that shifts the output by a ratio in weak inversion, or adds an offset, changes with temperature and is not trimmed out. A 1 mV shift on one device moved the 85 C error by 0.70 C for an input transistor, 0.51 C for a load transistor, 1.0 C for every unit of the Q2 branch together and 0.56 C for every base unit of the trim together. With the kit's coefficients that gives about 0.34 C from the pair, 0.34 C from the load and 0.6 C from the units.
-- Attempts, with 30 samples on the core's netlist (seeds 1 to 30):
-  1. As built: 0.69 C.
-  2. Units at L 8 (IC 0.6, 4.8 pF of gates) with a smaller compensation capacitor: 0.63 C, but iptat's wake-up grew to 5.4 us at slow.
-  3. Units at L 6: 0.65 C, wake-up 4.6 us at slow.
-  4. Pair 20 by 20 um and load 14.8 by 16.8 um: phase margin fell to 36 to 49 degrees.
-- Result: the design is kept as built. The row is met, but with little margin, and a change of netlist draws other samples. The units' gate budget, the wake-up and the loop's phase margin bound every remedy we tried.
+- First attempts, with 30 samples on the core's netlist (seeds 1 to 30), against 0.69 C as built:
+  1. Units at L 8 (IC 0.6, 4.8 pF of gates) with a smaller compensation capacitor: 0.63 C, but iptat's wake-up grew to 5.4 us at slow.
+  2. Units at L 6: 0.65 C, wake-up 4.6 us at slow.
+  3. Pair 20 by 20 um and load 14.8 by 16.8 um: phase margin fell to 36 to 49 degrees.
+- The design was kept as built, and `.ci/run` on 7ddcb1e read 0.943 C. The same design on 7961739 reads 0.943 C with `signoff sim signoff/housekeeping_bias.toml ptat --corner tt --samples 30 -j 3` (schematic, the specification's 30 samples). Each sample's error at 85 C follows its trim code at 0.56 C a step, with a correlation of 0.94, and 0.32 C is left once the code is accounted for. A step is 0.89 % of the current, which an offset of 0.73 mV beside dVBE (82 mV) also makes, and 0.73 mV gives 0.52 C at 85 C. So most of the spread is offset-type (the OTA's pair and load, and the weak-inversion ratio of the two core branches), and it falls as 1/dVBE. The ratio of the core's units to the trim's units is a gain that changes with temperature and does not fall with dVBE. We take it to be most of what is left, but no run separated it.
+- Attempts on the schematic, each read with the command above (30 samples) and with `ptat_loop` and `wake` at tt, slow and fast:
+  4. N = 48 in a 7 by 7 array (`dvbe_mv 100`, UT ln 48 = 100.1 mV), the resistor at four segments of L 52.85 um (101.7 kOhm): 0.750 C on 3d7f726, correlation with the code 0.84 at 0.46 C a step, 0.41 C left. With the old compensation (five zero segments, capacitor W 70) the larger R raised the loop gain, and the phase margin fell to 48.5, 51.4 and 45.2 degrees at tt, slow and fast, with iptat's wake-up at 4.49 us at slow. Three zero segments (57 kOhm) and a capacitor of W 110 gave 57.9, 59.6 and 55.9 degrees, and wake-up of 2.69, 3.58 and 2.25 us.
+  5. N = 80 in a 9 by 9 array (`dvbe_mv 113`, UT ln 80 = 113.3 mV), the resistor at four segments of L 59.97 um (115.1 kOhm), two zero segments (38 kOhm) and a capacitor of W 140: 0.688 C on 61212a2, correlation with the code 0.91 at 0.50 C a step, 0.30 C left. The phase margin is 57.1, 58.6 and 55.4 degrees, and the wake-up 2.75, 3.80 and 2.58 us at tt, slow and fast.
+- The wake-up at slow does not move smoothly with the compensation, because iptat rings after the start-up's kick and the figure is where the ringing last leaves the 2 % band. At N = 80 it read 4.52, 4.49, 4.58, 3.84, 3.87 and 3.80 us for (zero segments, capacitor W) of (3, 110), (3, 125), (4, 125), (3, 145), (2, 125) and (2, 140). A change of the loop should be checked at slow before it is kept.
+- Result: attempt 5 is kept. RESULT100
