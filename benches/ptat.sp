@@ -6,7 +6,7 @@ housekeeping bias: PTAT output, trim search at 27 C and its temperature law
 
 * LAW OF THE TRIMMED OUTPUT
 * I(T) = I(27 C) (T / 300.15 K) / r(T), r the core resistor's own temperature
-* factor. Each segment is L 59.97 um of res_high_po at W 0.69 um, whose body
+* factor. Each segment is L 43.19 um of res_high_po at W 0.69 um, whose body
 * has tc1 0.514e-3 and tc2 1.22e-6 about 30 C (kit model, rsh 325 ohm/sq,
 * width 0.689 um, length L + 0.247 um) and whose head, 345.83 ohm um over
 * W + 0.156 um, has none.
@@ -132,7 +132,7 @@ foreach celsius -20 1 22 43 64 85
   set readings = ( $readings "$&reading" )
 end
 compose current values $readings
-let body_ohm = 325 * (59.97 + 0.247) / 0.689
+let body_ohm = 325 * (43.19 + 0.247) / 0.689
 let head_ohm = 345.8312 / (0.689 + 0.1558)
 let celsius = vector(6) * 21 - 20
 let kelvin = celsius + 273.15

@@ -27,8 +27,7 @@ set pptat_gate_budget 2.5e-12  ;# F, every unit on pptat at a wake corner
 # centre on ref_res is the operating bench's output current at tt over the EKV
 # estimate, 1.0146 uA with R = 140.2 um (schematic, signoff sim operating tt).
 # centre on ptat_res is the ptat bench's untrimmed_ua at mid code and tt over
-# the UT ln N / R estimate (schematic, from an exploration run at N = 24; at
-# N = 80 it gives 0.9989 uA).
+# the UT ln N / R estimate (schematic, from an exploration run).
 # The trim needs the resistor for its spread and the unit needs the trim for
 # its count. sigma_mv of the OTA pair and load is per device. The ICs of
 # ptat_ncasc and ptat_pcasc put W on the 8 and 5 um of the simulated core.
@@ -45,7 +44,7 @@ set roles {
     ncas_bias {type nfet rule cascode_bias main sink_main cascode ncasc margin_ut 1 l 8}
     pcas_bias {type pfet rule cascode_bias main pmirror cascode pcasc margin_ut 2 l 8}
 
-    ptat_pnp   {rule pnp_ratio dvbe_mv 113}
+    ptat_pnp   {rule pnp_ratio dvbe_mv 80}
     ptat_res   {type res_high_po_0p69 rule ptat_resistor pnp ptat_pnp segments 4 centre 1.0154}
     ptat_trim  {rule trim resistor ptat_res bits 6 step_max 0.0125 margin 0.05}
     ptat_unit  {type pfet rule trim_unit trim ptat_trim l_first 1 l_step 0.5}

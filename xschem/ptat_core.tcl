@@ -4,11 +4,9 @@ source [file join [file dirname [info script]] lib sheet.tcl]
 set units 112         ;# unit sources in each core branch (D)
 set unit_w 0.42
 set unit_l 4
-set q2_units 80
+set q2_units 24
 set segments 4
-set segment_l 59.97
-set zero_segments 2
-set cap_w 140
+set segment_l 43.19
 
 # HEADER
 text -700 -1000 0.3 [header [info script]]
@@ -29,19 +27,18 @@ can break the loop there."
 
 # PNP CORE
 text 0 -1000 0.4 "DELTA VBE CORE"
-text 0 -960 0.25 "Q1 is one unit and Q2 eighty in parallel, with equal emitter currents,
-so dVBE = UT ln 80, 113 mV at 27 C. R = dVBE / I sets 1 uA in each branch.
-The larger dVBE shrinks the temperature error of every offset beside it.
+text 0 -960 0.25 "Q1 is one unit and Q2 twenty-four in parallel, with equal emitter currents,
+so dVBE = UT ln 24, 82 mV at 27 C. R = dVBE / I sets 1 uA in each branch.
 The resistor is four copies of one long segment, so its end resistance,
-which has no temperature coefficient in the kit, is 1.4 % of the total."
+which has no temperature coefficient in the kit, is 2 % of the total."
 pnp 100 -700 QA ea avss avss
 for {set i 0} {$i < $q2_units} {incr i} {
-    pnp [expr {300 + 160 * ($i % 27)}] [expr {-700 + 160 * ($i / 27)}] QB_$i qb avss avss
+    pnp [expr {300 + 160 * ($i % 12)}] [expr {-700 + 160 * ($i / 12)}] QB_$i qb avss avss
 }
 set upper eb
 for {set i 1} {$i <= $segments} {incr i} {
     set lower [expr {$i == $segments ? "qb" : "r$i"}]
-    resistor [expr {300 + 220 * ($i - 1)}] -100 R$i res_high_po_0p69 $segment_l \
+    resistor [expr {300 + 220 * ($i - 1)}] -300 R$i res_high_po_0p69 $segment_l \
         [expr {$i == 1 ? "ptat_res, one of four\nequal segments" : ""}] $upper $lower avss
     set upper $lower
 }
@@ -87,15 +84,14 @@ mos 6700 400 MVD nfet_01v8_lvt 0.42 1 "VGS 0.1 V above the\ncascodes' at this cu
 # COMPENSATION
 text 5400 1300 0.4 "COMPENSATION"
 text 5400 1340 0.25 "pptat is the dominant pole. The series resistor puts a zero near the
-emitter node's pole, for 55 to 59 degrees of phase margin. The loop gain
-follows the core resistor, so the capacitor is sized with it."
-for {set i 1} {$i <= $zero_segments} {incr i} {
+emitter node's pole, for 54 to 59 degrees of phase margin."
+for {set i 1} {$i <= 5} {incr i} {
     set upper [expr {$i == 1 ? "pptat" : "z[expr {$i - 1}]"}]
-    set lower [expr {$i == $zero_segments ? "zc" : "z$i"}]
+    set lower [expr {$i == 5 ? "zc" : "z$i"}]
     resistor [expr {5400 + 200 * ($i - 1)}] 1600 RZ$i res_high_po_0p69 50 \
-        [expr {$i == 1 ? "two segments, 38 kOhm" : ""}] $upper $lower avss
+        [expr {$i == 1 ? "five segments, 95 kOhm" : ""}] $upper $lower avss
 }
-mos [expr {5400 + 200 * $zero_segments}] 1600 MCC pfet_01v8 $cap_w 10 "MOS capacitor, about 4.6 pF\nat the operating point" avdd zc avdd avdd
+mos 6600 1600 MCC pfet_01v8 70 10 "MOS capacitor, 2.3 pF at\nthe operating point" avdd zc avdd avdd
 
 # CASCODE BIAS
 text 7400 -1000 0.4 "PCAS_T BIAS"

@@ -271,21 +271,21 @@ deck ptat_neighbour_down ptat --param "current6=0.91u uneven_code1=40 uneven_ste
 expect ptat_neighbour_down code 0 "42"
 expect ptat_neighbour_down trim_error_pct 0.005 "0.30625"
 
-# 0.2% per 10 K is 5.339 C high at 85 C and 2.644 C low at -20 C, where the
+# 0.2% per 10 K is 5.331 C high at 85 C and 2.643 C low at -20 C, where the
 # law is steeper.
 deck ptat_drift_up ptat --param "ptat_drift=2e-4"
-expect ptat_drift_up temp_error_c 0.01 "5.3391"
-expect ptat_drift_up temp_error_85_c 0.01 "5.3391"
+expect ptat_drift_up temp_error_c 0.01 "5.3311"
+expect ptat_drift_up temp_error_85_c 0.01 "5.3311"
 
 deck ptat_drift_down ptat --param "ptat_drift=-2e-4"
-expect ptat_drift_down temp_error_c 0.01 "5.3391"
-expect ptat_drift_down temp_error_85_c 0.01 "-5.3391"
+expect ptat_drift_down temp_error_c 0.01 "5.3311"
+expect ptat_drift_down temp_error_85_c 0.01 "-5.3311"
 
-# 0.1% per 10 K, and 0.4% per 10 K down below 27 C, is 6.610 C low at -20 C
-# and 2.670 C high at 85 C.
+# 0.1% per 10 K, and 0.4% per 10 K down below 27 C, is 6.606 C low at -20 C
+# and 2.666 C high at 85 C.
 deck ptat_cold_end ptat --param "ptat_drift=1e-4 ptat_cold=-4e-4"
-expect ptat_cold_end temp_error_c 0.01 "6.6105"
-expect ptat_cold_end temp_error_85_c 0.01 "2.6695"
+expect ptat_cold_end temp_error_c 0.01 "6.6064"
+expect ptat_cold_end temp_error_85_c 0.01 "2.6655"
 
 # A dead core at the mid code, at the first code tried by the search and
 # above 70 C, and a dead reference

@@ -146,10 +146,10 @@ bunits units avss v = v(code) + ({uneven_step1} - 1) * u(v(code) - 79.5 - {uneve
 * PTAT LAW
 * law is 1 at 27 C and follows T / R(T). R(T) is a kit resistor of the core's
 * segment size on 1 uA, so that the bench's own typed resistor law is checked
-* against the kit. Its drop at 27 C is 28.770122 mV.
+* against the kit. Its drop at 27 C is 20.867146 mV.
 isegment avss segment 1u
-xsegment segment avss avss sky130_fd_pr__res_high_po_0p69 l=59.97
-blaw law avss v = (temper + 273.15) / 300.15 * 28.770122e-3 / v(segment, avss)
+xsegment segment avss avss sky130_fd_pr__res_high_po_0p69 l=43.19
+blaw law avss v = (temper + 273.15) / 300.15 * 20.867146e-3 / v(segment, avss)
 + * (1 + {ptat_drift} * (temper - 27) + {ptat_cold} * max(27 - temper, 0))
 
 * PROBED NODES

@@ -1,6 +1,6 @@
 # Housekeeping bias
 
-Housekeeping bias is the SKY130 bias generator of a wearable biopotential chip. A constant-gm beta-multiplier reference with res_high_po sets 1 uA, a low-voltage cascode bias cell biases the cascodes of both polarities, and a distribution bank delivers four cascoded 1 uA NMOS sinks and two cascoded 1 uA PMOS sources to the front-end OTAs. A trimmed PTAT output, `iptat`, feeds the chip's temperature sensor: a PNP ΔVBE core with its OTA loop sets a current of UT ln 80 over R, and a 6-bit trim scales it to 1.00 uA at 27 C. A level-sensing start-up circuit also slews every gate line on wake, so that the outputs settle within a few microseconds of power-down ending. A transmission-gate mux steers any output to one analog test pin, power-down switches clamp every gate line to its rail, and a SystemVerilog sequencer steps the mux on each tester strobe. The devices are sized by gm/ID on the EKV inversion coefficient, by the Tcl script in `sizing/`. The circuit and its figures are described in `doc/datasheet.md`.
+Housekeeping bias is the SKY130 bias generator of a wearable biopotential chip. A constant-gm beta-multiplier reference with res_high_po sets 1 uA, a low-voltage cascode bias cell biases the cascodes of both polarities, and a distribution bank delivers four cascoded 1 uA NMOS sinks and two cascoded 1 uA PMOS sources to the front-end OTAs. A trimmed PTAT output, `iptat`, feeds the chip's temperature sensor: a PNP ΔVBE core with its OTA loop sets a current of UT ln 24 over R, and a 6-bit trim scales it to 1.00 uA at 27 C. A level-sensing start-up circuit also slews every gate line on wake, so that the outputs settle within a few microseconds of power-down ending. A transmission-gate mux steers any output to one analog test pin, power-down switches clamp every gate line to its rail, and a SystemVerilog sequencer steps the mux on each tester strobe. The devices are sized by gm/ID on the EKV inversion coefficient, by the Tcl script in `sizing/`. The circuit and its figures are described in `doc/datasheet.md`.
 
 ```
   pd  --+

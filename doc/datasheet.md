@@ -78,11 +78,11 @@ The sizes come from `make sizing`. It sweeps nfet_01v8, nfet_01v8_lvt and pfet_0
 | ptat_load | pfet_01v8 | 12.41 | 14.2 | 2.0 | 11.8 |
 | ptat_ncasc | nfet_01v8_lvt | 8 | 1 | 0.088 | 27.3 |
 | ptat_pcasc | pfet_01v8 | 5 | 0.5 | 0.21 | 21.4 |
-| ptat_res | res_high_po_0p69 | 0.69 | 4 x 59.97 | | |
+| ptat_res | res_high_po_0p69 | 0.69 | 4 x 43.19 | | |
 
 The resistor length includes a centring ratio of 1.015, the operating bench's output current at tt over the EKV estimate, because the script's model of the beta multiplier leaves out the cascodes and the mirror's drain voltages.
 
-The PTAT roles follow short rules in the same script. The unit source is the longest L at the minimum width whose 367 gates on `pptat` stay within 2.5 pF at the wake corners. The pair and the load take their area from a mismatch target (0.31 mV and 0.47 mV a device) and their W/L from their inversion coefficient at half the reference current. N = 80 is the smallest ratio with UT ln N of at least 113 mV that fills a square array around Q1. The trim base B = 80 keeps every step at or below 1.25 %, and the script checks that codes 0 and 63 reach past the resistor's spread at 27 C (+17.3 % and -12.1 %, with 5 % more for process) by a step. The resistor is UT ln 80 over 1 uA, with a centring ratio of 1.0154 from the `ptat` bench, in four equal segments. These records are written to `build/sizing/ptat.tsv`.
+The PTAT roles follow short rules in the same script. The unit source is the longest L at the minimum width whose 367 gates on `pptat` stay within 2.5 pF at the wake corners. The pair and the load take their area from a mismatch target (0.31 mV and 0.47 mV a device) and their W/L from their inversion coefficient at half the reference current. N = 24 is the smallest ratio with UT ln N of at least 80 mV that fills a square array around Q1. The trim base B = 80 keeps every step at or below 1.25 %, and the script checks that codes 0 and 63 reach past the resistor's spread at 27 C (+17.3 % and -12.1 %, with 5 % more for process) by a step. The resistor is UT ln 24 over 1 uA, with a centring ratio of 1.0154 from the `ptat` bench, in four equal segments. These records are written to `build/sizing/ptat.tsv`.
 
 ## Electrical characteristics
 
@@ -152,7 +152,7 @@ The sources, `iptat` among them, keep their current within 0.24 % from 0 V up to
 
 ## PTAT output
 
-Two vertical PNPs (sky130_fd_pr__pnp_05v5_W3p40L3p40, collectors and bases on avss) carry equal emitter currents. Q1 is one unit and Q2 is 80 units around it in a 9 by 9 array, so their base-emitter voltages differ by UT ln 80, 113.3 mV at 27 C. The resistor sits in Q2's emitter, and an OTA holds Q1's emitter and the resistor's top at one voltage, so each branch carries UT ln 80 / R, 1 uA at tt. The OTA drives `pptat`, the gate line of every PMOS unit source. Each core branch is 112 units in parallel, and the trim adds units on the same line:
+Two vertical PNPs (sky130_fd_pr__pnp_05v5_W3p40L3p40, collectors and bases on avss) carry equal emitter currents. Q1 is one unit and Q2 is 24 units around it, so their base-emitter voltages differ by UT ln 24, 82.2 mV at 27 C. The resistor sits in Q2's emitter, and an OTA holds Q1's emitter and the resistor's top at one voltage, so each branch carries UT ln 24 / R, 1 uA at tt. The OTA drives `pptat`, the gate line of every PMOS unit source. Each core branch is 112 units in parallel, and the trim adds units on the same line:
 
 | Quantity | Value |
 |---|---|
@@ -161,10 +161,10 @@ Two vertical PNPs (sky130_fd_pr__pnp_05v5_W3p40L3p40, collectors and bases on av
 | Step | 1 / (80 + code) of the output, 1.25 % at most |
 | Range | 0.714 to 1.277 of the mid-code output, codes 0 and 63 |
 | Untrimmed spread at 27 C | 0.891 uA (ss, high resistance) to 1.189 uA (ss, low resistance) |
-| Resistor | four segments of res_high_po, W 0.69 um, L 59.97 um, about 115 kOhm |
+| Resistor | four segments of res_high_po, W 0.69 um, L 43.19 um, about 83.5 kOhm |
 | Core supply current | 2 uA in the branches, 1 uA in the OTA, 1 uA for `pcas_t`, 0.1 uA of start-up residue |
 
-The OTA is telescopic: an nfet_01v8_lvt pair whose cascodes sit one lvt diode above the tail, and a pfet_01v8 mirror load cascoded from `pcas_t`. The cascodes keep the drains of both sides equal, so the OTA has no systematic offset at any corner. A 38 kOhm resistor in series with a MOS capacitor (pfet W 140 um L 10 um) on `pptat` places a zero near the pole of Q2's emitter node. The core's own start-up pulls `pptat` down while Q1's emitter is near ground, and power-down holds that emitter low so the start-up acts at once on wake.
+The OTA is telescopic: an nfet_01v8_lvt pair whose cascodes sit one lvt diode above the tail, and a pfet_01v8 mirror load cascoded from `pcas_t`. The cascodes keep the drains of both sides equal, so the OTA has no systematic offset at any corner. A 95 kOhm resistor in series with a MOS capacitor on `pptat` places a zero near the pole of Q2's emitter node. The core's own start-up pulls `pptat` down while Q1's emitter is near ground, and power-down holds that emitter low so the start-up acts at once on wake.
 
 Every device on `pptat` is the same unit, W 0.42 um L 4 um, repeated as a separate instance. A geometry of its own would give the output a ratio to the core current that drifts with temperature. The units carry 8.9 nA each and sit in weak inversion, because the 367 gates must stay within about 2.5 pF.
 
