@@ -212,7 +212,7 @@ The notes below were met while designing `ptat_core` and `ptat_trim`. Unless nam
   5. N = 80 in a 9 by 9 array (`dvbe_mv 113`, UT ln 80 = 113.3 mV), the resistor at four segments of L 59.97 um (115.1 kOhm), two zero segments (38 kOhm) and a capacitor of W 140: 0.688 C on 61212a2, correlation with the code 0.91 at 0.50 C a step, 0.30 C left. The phase margin is 57.1, 58.6 and 55.4 degrees, and the wake-up 2.75, 3.80 and 2.58 us at tt, slow and fast.
   6. Attempt 5's core with the old compensation and the OTA's tail cut from 1 uA to 0.7 uA (MTAIL W 6.3 um, on a working copy of 5ea9eb5), so that the loop gain returns to where it was: 53.4, 56.6 and 49.7 degrees, but `model_wake_agreement` read 7.9, 48.2 and 30.0 % (model 4.36, 5.81 and 4.24 us against the transistors' 4.04, 3.92 and 3.26 us). The mismatch was not run.
 - The wake-up at slow does not move smoothly with the compensation, because iptat rings after the start-up's kick and the figure is where the ringing last leaves the 2 % band. At N = 80 it read 4.52, 4.49, 4.58, 3.84, 3.87 and 3.80 us for (zero segments, capacitor W) of (3, 110), (3, 125), (4, 125), (3, 145), (2, 125) and (2, 140), and the loop's figures were checked for the last. At (2, 100) it read 5.05 us, with 45.1 degrees at fast. A change of the loop should be checked at slow before it is kept.
-- Attempt 5 on 100 samples of another seed (`signoff sim signoff/housekeeping_bias.toml ptat --corner tt --samples 100 --seed 7 -j 3`, schematic, 61212a2) reads 0.821 C, with a correlation of 0.93 between each sample's error at 85 C and its trim code (0.52 C a step, 0.31 C left). The present design was not run on that seed.
+- Attempt 5 on 100 samples of another seed (`signoff sim signoff/housekeeping_bias.toml ptat --corner tt --samples 100 --seed 7 -j 3`, schematic, 61212a2) reads 0.821 C, with a correlation of 0.93 between each sample's error at 85 C and its trim code (0.52 C a step, 0.31 C left). The present design reads 0.782 C on the same command (7961739), correlation 0.86 at 0.51 C a step, 0.40 C left. The two netlists draw different samples, but pooled over both runs the present design is about 0.82 C and attempt 5 about 0.79 C, so the gain of attempt 5 on the specification's 30 samples is mostly the draw. The slope against the code did not fall with dVBE on seed 7, so the offset-type share argued above is smaller than the 30-sample runs suggested, and the units' temperature-dependent gain, which dVBE does not reach, is likely the larger part.
 - Attempt 5 held `ptat_loop_phase_margin` (above), `ptat_temperature_error` (0.168, 0.355, 0.182 and 0.202 C) and `ptat_trimmed_current` (0.107, 0.390, 0.133 and 0.184 %) at tt, slow, slow_res_low and fast, `ptat_current_typical` (0.9989 uA), `ptat_output_corners` (0.769 to 1.332 uA), `ptat_trim_step` (0.958 to 1.005), `ptat_supply_change` (at most 0.034 %) and the power-down current at fast (10.7 nA), each from `signoff sim` on the schematic with `--samples 0`. The active supply at tt read 12.4021 uA against 12.3996 uA on 7961739, because iptat and the core sit 0.08 % nearer 1 uA at the mid code.
 - Attempt 5 fails `model_wake_agreement`: 56.2, 43 and 39 % at tt, slow and fast against the specification's 15 % (`signoff sim signoff/housekeeping_bias.toml model --corner tt,slow,fast --samples 0 -j 3`). The model takes the network as 52 kOhm and 4.2 pF at slow (127 kOhm and 2.1 pF before) and settles `pptat` through one pole, so it gives 4.30, 5.44 and 3.58 us, while the transistors ring and leave the band at 2.75, 3.80 and 2.58 us. On 7961739 the row reads 1.3, 10.7 and 0.5 %. A larger dVBE raises the loop gain with R, and each network tried that restores the phase margin slowed the model (5.47 us at slow with a capacitor of W 100, and attempt 6), so the model's PTAT path must follow the ringing before such a core can be kept.
-- Result: the design is kept as built (N = 24, 0.943 C on the specification's 30 samples). Attempt 5 (commit 61212a2) is the best figure, 0.688 C on 30 samples and 0.821 C on 100 samples of seed 7.
+- Result: the design is kept as built (N = 24, 0.943 C on the specification's 30 samples, 0.782 C on 100 samples of seed 7). Attempt 5 (commit 61212a2) gave the best 30-sample figure, 0.688 C, but 0.821 C on 100 samples of seed 7, and it fails the model's wake-up agreement. A next attempt should separate the units' share first, for example by moving the mean threshold of each unit group in turn.
