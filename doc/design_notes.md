@@ -258,9 +258,17 @@ The notes below were met while designing `ptat_core` and `ptat_trim`. Unless nam
 
 - Seen: `ptat_temperature_mismatch` reads 0.956 C sigma of 30 samples at tt (signoff sim on 37ae126, schematic), against the limit of 1 C. Samples trimmed to codes 35 and 36 read 2.4 and 2.5 C at 85 C.
 - Cause: every mismatch that shifts the output by a ratio in weak inversion, or adds an offset, changes with temperature and is not trimmed out. A 1 mV shift on one device moved the 85 C error by 0.70 C for an input transistor, 0.51 C for a load transistor, 1.0 C for every unit of the Q2 branch together and 0.56 C for every base unit of the trim together. With the kit's coefficients that gives about 0.34 C from the pair, 0.34 C from the load and 0.6 C from the units.
-- Attempts, with 30 samples on the core's netlist (seeds 1 to 30):
-  1. As built: 0.69 C.
-  2. Units at L 8 (IC 0.6, 4.8 pF of gates) with a smaller compensation capacitor: 0.63 C, but iptat's wake-up grew to 5.4 us at slow.
-  3. Units at L 6: 0.65 C, wake-up 4.6 us at slow.
-  4. Pair 20 by 20 um and load 14.8 by 16.8 um: phase margin fell to 36 to 49 degrees.
-- Result: the design is kept as built. The row is met, but with little margin, and a change of netlist draws other samples. The units' gate budget, the wake-up and the loop's phase margin bound every remedy we tried.
+- First attempts, with 30 samples on the core's netlist (seeds 1 to 30), against 0.69 C as built:
+  1. Units at L 8 (IC 0.6, 4.8 pF of gates) with a smaller compensation capacitor: 0.63 C, but iptat's wake-up grew to 5.4 us at slow.
+  2. Units at L 6: 0.65 C, wake-up 4.6 us at slow.
+  3. Pair 20 by 20 um and load 14.8 by 16.8 um: phase margin fell to 36 to 49 degrees.
+- The design was kept as built, and `.ci/run` on 7ddcb1e read 0.943 C. The same design on 7961739 reads 0.943 C with `signoff sim signoff/housekeeping_bias.toml ptat --corner tt --samples 30 -j 3` (schematic, the specification's 30 samples). Each sample's error at 85 C follows its trim code at 0.56 C a step, with a correlation of 0.94, and 0.32 C is left once the code is accounted for. A step is 0.89 % of the current, which an offset of 0.73 mV beside dVBE (82 mV) also makes, and 0.73 mV gives 0.52 C at 85 C. So most of the spread is offset-type (the OTA's pair and load, and the weak-inversion ratio of the two core branches), and it falls as 1/dVBE. The ratio of the core's units to the trim's units is a gain that changes with temperature and does not fall with dVBE. We take it to be most of what is left, but no run separated it.
+- Attempts on the schematic, each read with the command above (30 samples) and with `ptat_loop` and `wake` at tt, slow and fast:
+  4. N = 48 in a 7 by 7 array (`dvbe_mv 100`, UT ln 48 = 100.1 mV), the resistor at four segments of L 52.85 um (101.7 kOhm): 0.750 C on 3d7f726, correlation with the code 0.84 at 0.46 C a step, 0.41 C left. With the old compensation (five zero segments, capacitor W 70) the larger R raised the loop gain, and the phase margin fell to 48.5, 51.4 and 45.2 degrees at tt, slow and fast, with iptat's wake-up at 4.49 us at slow. Three zero segments (57 kOhm) and a capacitor of W 110 gave 57.9, 59.6 and 55.9 degrees, and wake-up of 2.69, 3.58 and 2.25 us.
+  5. N = 80 in a 9 by 9 array (`dvbe_mv 113`, UT ln 80 = 113.3 mV), the resistor at four segments of L 59.97 um (115.1 kOhm), two zero segments (38 kOhm) and a capacitor of W 140: 0.688 C on 61212a2, correlation with the code 0.91 at 0.50 C a step, 0.30 C left. The phase margin is 57.1, 58.6 and 55.4 degrees, and the wake-up 2.75, 3.80 and 2.58 us at tt, slow and fast.
+  6. Attempt 5's core with the old compensation and the OTA's tail cut from 1 uA to 0.7 uA (MTAIL W 6.3 um, on a working copy of 5ea9eb5), so that the loop gain returns to where it was: 53.4, 56.6 and 49.7 degrees, but `model_wake_agreement` read 7.9, 48.2 and 30.0 % (model 4.36, 5.81 and 4.24 us against the transistors' 4.04, 3.92 and 3.26 us). The mismatch was not run.
+- The wake-up at slow does not move smoothly with the compensation, because iptat rings after the start-up's kick and the figure is where the ringing last leaves the 2 % band. At N = 80 it read 4.52, 4.49, 4.58, 3.84, 3.87 and 3.80 us for (zero segments, capacitor W) of (3, 110), (3, 125), (4, 125), (3, 145), (2, 125) and (2, 140), and the loop's figures were checked for the last. At (2, 100) it read 5.05 us, with 45.1 degrees at fast. A change of the loop should be checked at slow before it is kept.
+- Attempt 5 on 100 samples of another seed (`signoff sim signoff/housekeeping_bias.toml ptat --corner tt --samples 100 --seed 7 -j 3`, schematic, 61212a2) reads 0.821 C, with a correlation of 0.93 between each sample's error at 85 C and its trim code (0.52 C a step, 0.31 C left). The present design reads 0.782 C on the same command (7961739), correlation 0.86 at 0.51 C a step, 0.40 C left. The two netlists draw different samples, but pooled over both runs the present design is about 0.82 C and attempt 5 about 0.79 C, so the gain of attempt 5 on the specification's 30 samples is mostly the draw. The slope against the code did not fall with dVBE on seed 7, so the offset-type share argued above is smaller than the 30-sample runs suggested, and the units' temperature-dependent gain, which dVBE does not reach, is likely the larger part.
+- Attempt 5 held `ptat_loop_phase_margin` (above), `ptat_temperature_error` (0.168, 0.355, 0.182 and 0.202 C) and `ptat_trimmed_current` (0.107, 0.390, 0.133 and 0.184 %) at tt, slow, slow_res_low and fast, `ptat_current_typical` (0.9989 uA), `ptat_output_corners` (0.769 to 1.332 uA), `ptat_trim_step` (0.958 to 1.005), `ptat_supply_change` (at most 0.034 %) and the power-down current at fast (10.7 nA), each from `signoff sim` on the schematic with `--samples 0`. The active supply at tt read 12.4021 uA against 12.3996 uA on 7961739, because iptat and the core sit 0.08 % nearer 1 uA at the mid code.
+- Attempt 5 fails `model_wake_agreement`: 56.2, 43 and 39 % at tt, slow and fast against the specification's 15 % (`signoff sim signoff/housekeeping_bias.toml model --corner tt,slow,fast --samples 0 -j 3`). The model takes the network as 52 kOhm and 4.2 pF at slow (127 kOhm and 2.1 pF before) and settles `pptat` through one pole, so it gives 4.30, 5.44 and 3.58 us, while the transistors ring and leave the band at 2.75, 3.80 and 2.58 us. On 7961739 the row reads 1.3, 10.7 and 0.5 %. A larger dVBE raises the loop gain with R, and each network tried that restores the phase margin slowed the model (5.47 us at slow with a capacitor of W 100, and attempt 6), so the model's PTAT path must follow the ringing before such a core can be kept.
+- Result: the design is kept as built (N = 24, 0.943 C on the specification's 30 samples, 0.782 C on 100 samples of seed 7). Attempt 5 (commit 61212a2) gave the best 30-sample figure, 0.688 C, but 0.821 C on 100 samples of seed 7, and it fails the model's wake-up agreement. A next attempt should separate the units' share first, for example by moving the mean threshold of each unit group in turn.
