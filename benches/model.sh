@@ -87,7 +87,7 @@ ptat=$(value ptat_a "$log"); ptat_supply=$(value ptat_supply_a "$log")
 ptat_slope=$(value ptat_slope_per_v "$log")
 ota_g=$(value ota_g_s "$log"); ota_tau=$(value ota_tau_s "$log")
 slew_up=$(value slew_up_a "$log"); slew_down=$(value slew_down_a "$log")
-comp_r=$(value comp_r_ohm "$log"); comp_c=$(value comp_c "$log")
+comp_r=$(value comp_r_ohm "$log")
 core_branch=$(value core_branch_a "$log"); kick_st=$(value kick_st_a "$log")
 awk -v shift="$(value open_shift "$log")" 'BEGIN {exit (shift < 1e-3 && shift > -1e-3) ? 0 : 1}' \
   || fail "opening the PTAT loop moved iptat by more than 0.1 %, so its slopes are not at the operating point"
@@ -98,9 +98,9 @@ ea_charge=$(value ea_charge_c "$work/ptat_start.log")
 
 # LINE CAPACITANCES
 simulate lines "nref_v=$nref_v" "pref_v=$pref_v" "ncas_v=$ncas_v" "pcas_v=$pcas_v" "nbias_v=$nbias_v" \
-  "pptat_v=$pptat_v" "pcas_t_v=$pcas_t_v" "sink_v=$sink_v" "source_v=$source_v" "code=$code"
+  "pptat_v=$pptat_v" "pcas_t_v=$pcas_t_v" "sink_v=$sink_v" "source_v=$source_v" "code=$code" "comp_r=$comp_r"
 log=$work/lines.log
-for line in nref pref ncas pcas nbias pptat; do
+for line in nref pref ncas pcas nbias pptat comp; do
   for percent in 0 50 75 90 100 120; do eval "cap_${line}_$percent=\$(value cap_${line}_$percent \"\$log\")"; done
 done
 line_caps() {
@@ -150,7 +150,7 @@ cat > "$work/model_params.svh" <<EOF
   .I_UNIT($unit), .V_PPTAT($pptat_v), .SLOPE_PTAT($ptat_slope), .I_CORE($core_branch), .Q_EA($ea_charge), \\
   .I_KICK_ST($kick_st), \\
   $(line_caps pptat PPTAT) \\
-  .R_COMP($comp_r), .C_COMP($comp_c), .G_OTA($ota_g), .TAU_OTA($ota_tau), \\
+  .R_COMP($comp_r), $(line_caps comp COMP) .G_OTA($ota_g), .TAU_OTA($ota_tau), \\
   .I_SLEW_UP($slew_up), .I_SLEW_DOWN($slew_down), \\
   .I_ACTIVE($active), .I_PTAT_SUPPLY($(calc "$ptat_supply - $ptat")), .I_POWERDOWN($powerdown), \\
   .I_CLAMPED($clamped), .I_PTAT_CLAMPED($clamped_ptat)

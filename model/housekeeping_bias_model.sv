@@ -49,16 +49,19 @@ module housekeeping_bias_model #(
 
   // PTAT SOURCE
   // pptat's capacitance is read over its swing from avdd, as for the lines,
-  // and the compensation network behind R_COMP comes on top.
+  // and the compensation network behind R_COMP comes on top. Its MOS
+  // capacitor is read over the same swing, because it holds a third less in
+  // depletion, which sets how far pptat rebounds after the kick.
   parameter real I_UNIT      = 8.91e-9,    // A, one unit source of the trim
   parameter real V_PPTAT     = 0.923,      // V
   parameter real SLOPE_PTAT  = 16.7,       // 1/V, relative slope of every unit source
   parameter real C_PPTAT_0 = 1.66e-12, C_PPTAT_50 = 1.25e-12, C_PPTAT_75 = 1.53e-12,
   parameter real C_PPTAT_90 = 2.09e-12, C_PPTAT_100 = 2.49e-12, C_PPTAT_120 = 3.57e-12,
-  parameter real R_COMP      = 118e3,      // Ohm, in series with C_COMP on pptat
-  parameter real C_COMP      = 2.22e-12,   // F
+  parameter real R_COMP      = 118e3,      // Ohm, in series with the capacitor on pptat
+  parameter real C_COMP_0 = 3.1e-12, C_COMP_50 = 1.4e-12, C_COMP_75 = 1.3e-12,
+  parameter real C_COMP_90 = 1.6e-12, C_COMP_100 = 2.2e-12, C_COMP_120 = 4.0e-12,
   parameter real G_OTA       = 9.52e-6,    // S, OTA output current per volt on pptat
-  parameter real TAU_OTA     = 0.219e-6,   // s, each of two poles, on the OTA's error and on its output
+  parameter real TAU_OTA     = 0.55e-6,    // s, the OTA's one pole
   parameter real I_SLEW_UP   = 0.686e-6,   // A, the OTA's output raising pptat
   parameter real I_SLEW_DOWN = 0.403e-6,
   parameter real I_CORE      = 0.998e-6,   // A, each branch of the core with ea low
@@ -97,7 +100,7 @@ module housekeeping_bias_model #(
   real cap_nref, cap_pref, cap_nbias;
   real sink0, sink1, sink2, sink3, source0, source1;
   real pptat, compensation, ea_charge, ptat_start, ota_error, ota;
-  real kick_ptat, cap_pptat, ptat_steady, ptat;
+  real kick_ptat, cap_pptat, cap_comp, ptat_steady, ptat;
   logic awake = 1'b0;
 
   // Exponential law of a copy against its gate, limited to what the kick
@@ -206,21 +209,19 @@ module housekeeping_bias_model #(
       kick_ptat = kick * I_KICK_PPTAT / I_KICK_PREF
                 + ((ptat_start > V_KICK_T) ? I_KICK_ST * ((ptat_start - V_KICK_T) / (AVDD - V_KICK_T)) ** 2 : 0.0);
 
-      // OTA: silent until ea is up. Its pair then already sees the whole
-      // error while its output stage starts from rest, so the error tracks
-      // pptat until then and only the output's pole starts from zero.
-      if (ea_charge < Q_EA)
-        ota_error = V_PPTAT - pptat;
-      else begin
-        ota_error = ota_error + (V_PPTAT - pptat - ota_error) * (1.0 - $exp(-STEP / TAU_OTA));
+      // OTA: silent until ea is up, then its output follows the error
+      // through its one pole from rest.
+      ota_error = V_PPTAT - pptat;
+      if (ea_charge >= Q_EA)
         ota = ota + (clip(G_OTA * ota_error, -I_SLEW_DOWN, I_SLEW_UP) - ota) * (1.0 - $exp(-STEP / TAU_OTA));
-      end
 
       // pptat: the OTA and the kicks on its gates, with the compensation in series
       cap_pptat = swing_cap((AVDD - pptat) / (AVDD - V_PPTAT), C_PPTAT_0, C_PPTAT_50, C_PPTAT_75, C_PPTAT_90,
                             C_PPTAT_100, C_PPTAT_120);
       pptat = clip(pptat + (ota - kick_ptat + (compensation - pptat) / R_COMP) * STEP / cap_pptat, 0.0, AVDD);
-      compensation = compensation + (pptat - compensation) / R_COMP * STEP / C_COMP;
+      cap_comp = swing_cap((AVDD - compensation) / (AVDD - V_PPTAT), C_COMP_0, C_COMP_50, C_COMP_75, C_COMP_90,
+                           C_COMP_100, C_COMP_120);
+      compensation = compensation + (pptat - compensation) / R_COMP * STEP / cap_comp;
     end
   end
 

@@ -9,8 +9,9 @@ housekeeping bias model: capacitance of each gate line against its voltage
 * to its operating voltage, and one at a time carries the AC test signal.
 * The imaginary part of its current is the line's capacitance to every other
 * node, all of which are at AC ground. pptat's compensation capacitor sits
-* behind its series resistor and does not show at 10 MHz, so the ptat block
-* gives it.
+* behind its series resistor and does not show at 10 MHz. It is a MOS
+* capacitor whose value falls by a third in depletion, so it is read over the
+* same swing from the divider it makes with comp_r at 300 kHz.
 vsupply avdd 0 {vdd}
 vdigital dvdd 0 {dvdd}
 vpd pd 0 0
@@ -44,6 +45,7 @@ vsrc1 src1 0 {source_v}
 vout ptat 0 {source_v}
 
 .ac lin 1 10meg 10meg
+.csparam comp_r = {comp_r}
 
 .control
 let omega = 2 * pi * 10meg
@@ -58,6 +60,12 @@ foreach percent 0 50 75 90 100 120
     echo "cap_{$line}_{$percent} = $&cap"
     alter v$line acmag = 0
   end
+
+  alter vpptat acmag = 1
+  ac lin 1 300k 300k
+  let comp = imag(v(pptat) / v(xptat.zc)) / (2 * pi * 300k * comp_r)
+  echo "cap_comp_{$percent} = $&comp"
+  alter vpptat acmag = 0
 end
 .endc
 .end

@@ -87,9 +87,10 @@ alter vhold dc = $pptat_0
 * PPTAT AND ITS COMPENSATION
 * At 10 MHz the series resistor hides the compensation capacitor, so pptat
 * shows its gates alone. At 300 kHz the admittance less the gates' is the
-* series branch, whose real and imaginary parts give the resistor and the
-* capacitor. The OTA's own lag is the phase of its output current there
-* against the inverted input, taken as two equal poles.
+* series branch, whose real part gives the resistor. The capacitor changes
+* over pptat's swing, so the lines block reads it. The OTA's own lag is the
+* phase of its output current there against the inverted input, taken as one
+* pole.
 alter vhold acmag = 1
 ac lin 1 10meg 10meg
 let gates = -imag(i(vhold)) / (2 * pi * 10meg)
@@ -98,11 +99,9 @@ ac lin 1 300k 300k
 let omega = 2 * pi * 300k
 let branch = 1 / (-i(vhold) - j(omega * $gates))
 let comp_r = real(branch)
-let comp_c = -1 / (omega * imag(branch))
 echo "comp_r_ohm = $&comp_r"
-echo "comp_c = $&comp_c"
 let lag = pi - cph(i(vota))
-let ota_tau = tan(lag / 2) / omega
+let ota_tau = tan(lag) / omega
 echo "ota_tau_s = $&ota_tau"
 alter vhold acmag = 0
 
