@@ -405,10 +405,15 @@ taken with the wake-up itself.
        1 C. The error followed the trim code, so it was an offset-type
        voltage beside ΔVBE that the one-point trim turns into a slope error.
      - serious
-     - B3_FIX
-     - ``ptat_temperature_mismatch`` (30 samples at tt); the runs with 100
-       samples of another seed and the code correlation in the design
-       notes.
+     - Not fixed. ΔVBE raised to 100 and 113 mV (N = 48 and 80) read 0.750
+       and 0.688 C on the 30 samples, but the larger core read 0.821 C on
+       100 samples of another seed against 0.782 C for the present one, so
+       most of the gain was the draw. The present core (N = 24) is kept, the
+       locked 1 C row is met, and the project row ``ptat_spread_margin``
+       (0.7 C) stays on ``signoff/pending`` with its best figure.
+     - ``ptat_temperature_mismatch`` and ``ptat_spread_margin`` (30
+       samples at tt); the runs with 100 samples of another seed and the
+       code correlation in the design notes.
    * - B4
      - Every output's absolute current moved with the reference's mismatch,
        3.3 % sigma at tt and up to 5.8 % at slow, so the typical band held

@@ -130,6 +130,12 @@ The figures below come from the README's runs: the schematics on commit eb94ed4,
 - Cause: the model charged nbias with a PMOS copy of the branch current and discharged it with a diode at the branch current, so it never saw the feed's own size.
 - Fix: the bank block reports the feed's current (the sink bank's ground current less its outputs), and the nbias equation uses it. Under the fault the model's wake-up is then 4.45 us at tt and 5.29 us at slow, against 4.78 and 5.86 us on the transistors.
 
+## The model's PTAT loop rang more than the transistors'
+
+- Seen: with the larger PMOS mirror of the reference (the note "Output spread from the reference's mismatch"), `model_wake_agreement` read 4.8, 17.8 and 2.0 % at tt, slow and fast (`signoff sim signoff/housekeeping_bias.toml model --corner slow -j 1` on f4cd87b and `--corner tt,fast -j 2` on 4236cfe, which has the same circuits). At slow the model's iptat overshot by 9 % and entered its band at 4.29 us, while the transistors' overshot by 1.9 % and entered at 3.64 us. After the start-up's kick the model's pptat rebounded 48 mV past its value, against 23 mV in the transistors (their waveform from the same run's wake deck, with a `wrdata` added by hand).
+- Cause: two simplifications of the PTAT path. The compensation capacitor is a MOS capacitor whose value falls from 2.2 pF at the operating point to 1.3 to 1.4 pF in depletion at slow, and the model took it as 2.2 pF over the whole swing. It stored too much charge while the kick pulled pptat down and gave it back after the kick. The OTA's lag at 300 kHz was also taken as two equal poles, which put the model's loop closer to ringing than the transistors' on the way back. Each change alone left the model at 4.27 us (capacitor) and 5.03 us (one pole) at slow.
+- Fix: the `lines` block reads the compensation capacitor at the same six points of pptat's swing as the gate lines, from the divider that it makes with the series resistor at 300 kHz, and the model integrates the capacitor's node with that table. The `ptat` block takes the OTA's lag as one pole. The row then reads 0.17, 2.77 and 0.55 % at tt, slow and fast (`signoff sim signoff/housekeeping_bias.toml model --corner tt,slow,fast -j 3` on 9f4a80a, schematic of the undrawn cells, drawn cells extracted). The transistors' overshoot at slow still lies 0.1 % inside the 2 % band, so their wake-up time can jump by about 0.6 us with a small change of the loop.
+
 ## The load pair's transconductance cannot stay within 15 % of typical
 
 - Seen: the stretch row `load_gm_tracking` reads 16.87 % at fast and -20 C, and 15.21 % at fast and 85 C, with the drawn cells extracted (.ci/run on 8c40bb4). At slow it reads 12.1 and 12.9 %, and temperature alone moves it by less than 1.4 % at tt.
@@ -180,7 +186,7 @@ The figures below come from the README's runs: the schematics on commit eb94ed4,
 
 - The loop gain no longer peaks (peak and low-frequency value agree at every corner), so the mirror's gates do the MOS capacitor's work.
 - The sinks and sources wake later than before (3.03 and 2.68 us against 2.25 and 2.15 us at slow), while iptat wakes earlier (3.66 against 4.23 us). At L 8 iptat took 5.48 us, so the wake-up does not follow the load on pref in proportion. We did not trace iptat's path through pref.
-- The real-number model no longer follows the transistors' wake-up at slow. `model --corner tt,slow,fast -j 3` reads 3.42, 4.38 and 2.99 us against the transistors' 3.61, 3.66 and 3.09 us, so the row `model_wake_agreement` (at most 15 %) reads 19.68 % at slow, against 10.74 % before (README). The model's wake-up at slow moved only from 4.68 to 4.38 us, while the transistors' moved from 4.23 to 3.66 us. We did not find why within this work, and the row is unmet.
+- The real-number model no longer follows the transistors' wake-up at slow. `model --corner tt,slow,fast -j 3` reads 3.42, 4.38 and 2.99 us against the transistors' 3.61, 3.66 and 3.09 us, so the row `model_wake_agreement` (at most 15 %) reads 19.68 % at slow, against 10.74 % before (README). The model's wake-up at slow moved only from 4.68 to 4.38 us, while the transistors' moved from 4.23 to 3.66 us. The model's PTAT loop rang more than the transistors' (the note "The model's PTAT loop rang more than the transistors'" gives the cause and the fix), and the row reads 2.77 % at slow after it.
 - The rule's model reads 2.01 % at slow for the kept design (copies 0.89 %, their shared part 1.51 %, M1 against M2 0.94 %, resistor 0.36 %). The sources read 2.05 to 2.24 % and the sinks up to 2.22 % on CI's samples, and M1 against M2 is now about a fifth of the variance.
 
 ## PTAT output
