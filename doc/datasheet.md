@@ -198,11 +198,11 @@ The plot is made by `make plots` on commit 6ef3894 (schematic of the PTAT cells,
 |---|---|
 | `core`: reference, start-up and cascode bias cell | line voltages, slopes of M1 and M2, supply current |
 | `bank`: source and sink banks on those lines | nbias, the six output currents, the feed into nbias, the slopes of the sinks and PMOS copies |
-| `lines`: every cell on the lines, with the top level's wire loads | the capacitance of each line, `pptat` included, at 0 to 120 % of its swing |
+| `lines`: every cell on the lines, with the top level's wire loads | the capacitance of each line, `pptat` and its MOS compensation capacitor included, at 0 to 120 % of its swing |
 | `startup` and `fill`: the start-up cell alone | kick currents (pref, pcas, pptat) and turn-on voltage, pull-up and fill currents, node capacitance, the stack's channel charge |
 | `loop`: the reference with its lines loaded | the loop's time constant (0.27 us at tt), for the cascode lines |
 | `powerdown`: every cell clamped | power-down current, a clamped sink and a clamped `iptat` at atest |
-| `ptat`: the PTAT core and trim on the held reference lines, the loop opened at its operating point | `pptat`, the unit current, the OTA's transconductance and slew currents, the compensation network's resistance and capacitance, the OTA's pole, the core's current and supply current, the core start-up's kick current |
+| `ptat`: the PTAT core and trim on the held reference lines, the loop opened at its operating point | `pptat`, the unit current, the OTA's transconductance and slew currents, the compensation network's resistance, the OTA's pole, the core's current and supply current, the core start-up's kick current |
 | `ptat_start`: the PTAT core waking alone | the charge into Q1's emitter until the core's start-up lets go |
 
 On wake the pull-up stack fills its channels, then the start-up node rises through the stack and turns the kick on. pref is the node where the PMOS diode meets the kick and M2, and nref, nbias and ncas are each charged by a PMOS copy of pref against their own diode. Every copy follows an exponential law in its gate voltage, limited by the kick. The sinks follow nbias and the sources follow pref. On wake `pptat` is pulled by the start-up's kick and then by the core's own start-up until Q1's emitter has taken its charge, after which the OTA drives it through one pole, clipped to its slew currents, against the line's capacitance and the compensation network. `iptat` is the unit current times (80 + code), following `pptat` by the units' exponential law. The same bench simulates the transistors' wake-up and prints the model's error, held to 15 % by `model_wake_agreement`.
