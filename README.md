@@ -24,40 +24,44 @@ Housekeeping bias is the SKY130 bias generator of a wearable biopotential chip. 
 
 ## Results
 
-The reference, the start-up, the cascode bias cell and the sink bank are drawn in Magic (`layout/`), and every row below runs on their extracted netlists (capacitance only) with the schematics of the source bank, the test mux, the power-down cell and the PTAT core and trim, which stay schematic with junction areas and the top level's estimated wire loads. signoff names such a mixed run "on the schematic", because not every cell in it is extracted. The figures were made by `.ci/run` (`make check`) on a clean clone of commit dadf098, whose main configuration ended `SIGNOFF PASS` with its five planted faults caught. The model column is the real-number model in the same run, its parameters from block simulations of the same cells (the `model` bench). The sequencer rows come from Icarus and the routed block, and the stretch rows gate nothing.
+The reference, the start-up, the cascode bias cell and the sink bank are drawn in Magic (`layout/`), and every row below runs on their extracted netlists (capacitance only) with the schematics of the source bank, the test mux, the power-down cell and the PTAT core and trim, which stay schematic with junction areas and the top level's estimated wire loads. signoff names such a mixed run "on the schematic", because not every cell in it is extracted. The figures were made by `.ci/run` (`make check`, then `make sim CORNER=ss TEMP=-20 VDD=1.62`) on a clean clone of commit 786c1a8 with an empty HOME. Its main configuration ended `SIGNOFF OPEN`, with one project row open (`ptat_spread_margin`, below) and its five planted faults caught. The model column is the real-number model in the same run, its parameters from block simulations of the same cells (the `model` bench). The sequencer rows come from Icarus and the routed block, and the stretch rows gate nothing.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Model, tt / slow / fast |
 |---|---|---|---|---|---|---|---|---|
-| Output current of each sink and source into its load, typical | at least 0.97, at most 1.03 | 0.9974 | uA | tt | 0.9974 | 0.99843 | met | 0.99777 to 0.99828 |
-| Output current of each sink and source into its load | at least 0.6, at most 1.6 | 0.7546 | uA | slow | 0.7546 | 1.356 | met | 0.7552 to 1.3556 |
-| Active supply current, both sources included, sink currents excluded | at most 15 | 12.4 | uA | tt | 12.4 | 12.4 | met | 12.40 |
-| Power-down supply current | at most 50 | 10.722 | nA | fast | 10.722 | 10.722 | met | 0.47, avdd alone |
-| Wake-up from power-down to all outputs within 2% of final | at most 5 | 4.226 | us | slow | 1.3662 | 4.226 | met | 3.64 / 4.68 / 3.02 |
-| Every output after supply ramps of 10 us and 1 ms, 20 mismatch samples | at least 0.6, at most 1.6 | 0.69718 | uA | slow ramp=1e-05 sample 2 | 0.69718 | 1.4782 | met | not modelled |
-| Peak loop gain of the self-biased reference loop | at most -3 | -8.4911 | dB | slow | -8.6307 | -8.4911 | met | not modelled |
-| Sink current change from 0.9 V down to 0.25 V output | at most 1 | 0.44725 | % | slow | 0.37122 | 0.44725 | met | not modelled |
-| Sink-to-sink mismatch, sigma of the difference of two sinks over their mean (sinks 0 and 1) | at most 1 | 0.6212 | % | tt, sigma of 30 samples | 0.6212 | 0.6212 | met | not modelled |
-| Test-pin current against the selected output | at most 2 | 0.18013 | % | slow | 0.051199 | 0.18013 | met | 0 by construction |
-| Wake-up time of the real-number model against the transistors | at most 15 | 10.74 | % | slow | 0.4719 | 10.74 | met |  |
+| Output current of each sink and source into its load, typical | at least 0.97, at most 1.03 | 0.99365 | uA | tt | 0.99365 | 0.99463 | met | 0.99403 to 0.99443 |
+| Output current of each sink and source into its load | at least 0.6, at most 1.6 | 0.73583 | uA | slow | 0.73583 | 1.3703 | met | 0.7365 to 1.3698 |
+| Active supply current, both sources included, sink currents excluded | at most 15 | 12.39 | uA | tt | 12.39 | 12.39 | met | 12.39 |
+| Power-down supply current | at most 50 | 10.723 | nA | fast | 10.723 | 10.723 | met | 0.47, avdd alone |
+| Wake-up from power-down to all outputs within 2% of final | at most 5 | 3.6597 | us | slow | 1.7821 | 3.6597 | met | 3.44 / 3.79 / 3.10 |
+| Every output after supply ramps of 10 us and 1 ms, 20 mismatch samples | at least 0.6, at most 1.6 | 0.7059 | uA | slow ramp=1e-05 sample 14 | 0.7059 | 1.4147 | met | not modelled |
+| Peak loop gain of the self-biased reference loop | at most -3 | -8.4605 | dB | fast | -8.5248 | -8.4605 | met | not modelled |
+| Sink current change from 0.9 V down to 0.25 V output | at most 1 | 0.47034 | % | slow | 0.39858 | 0.47034 | met | not modelled |
+| Sink-to-sink mismatch, sigma of the difference of two sinks over their mean (sinks 0 and 1) | at most 1 | 0.63642 | % | tt, sigma of 30 samples | 0.63642 | 0.63642 | met | not modelled |
+| Test-pin current against the selected output | at most 2 | 0.18962 | % | slow | 0.05066 | 0.18962 | met | 0 by construction |
+| Wake-up time of the real-number model against the transistors | at most 15 | 4.828 | % | tt | 0.2561 | 4.828 | met |  |
 | Failures of the self-checking sequencer bench and its reset test | at most 0 | 0 |  | tt | 0 | 0 | met |  |
 | Setup slack of the routed sequencer, slow and fast corners with 5% derate | at least 0 | 19.75 | ns | tt | 19.75 | 19.75 | met |  |
 | Hold slack of the routed sequencer, slow and fast corners with 5% derate | at least 0 | 0.2 | ns | tt | 0.2 | 0.2 | met |  |
 | Routing violations of the sequencer | at most 0 | 0 |  | tt | 0 | 0 | met |  |
-| PTAT output at the mid trim code, typical | at least 0.97, at most 1.03 | 0.9981 | uA | tt | 0.9981 | 0.9981 | met | 0.998 |
-| PTAT output after the trim search at 27 C, error against 1.00 uA | at most 1 | 0.28391 | % | slow | 0.18955 | 0.28391 | met | not modelled |
-| Deviation of the trimmed PTAT output from its temperature law, in C, worst from -20 C to 85 C | at most 1 | 0.42603 | C | fast | 0.18216 | 0.42603 | met | not modelled |
-| Sigma of the PTAT output's deviation from its law at 85 C, in C, each sample trimmed at 27 C | at most 1 | 0.94277 | C | tt, sigma of 30 samples | 0.94277 | 0.94277 | met | not modelled |
-| Phase margin of the PTAT core's OTA loop | at least 45 | 53.893 | deg | fast | 53.893 | 58.677 | met | not modelled |
-| Output change over the full supply range, 1.62 V to 1.98 V | at most 2 | 0.72143 | % | slow | 0.050414 | 0.72143 | met (stretch) | not modelled |
-| Transconductance of the load OTA's input pair against typical | at most 15 | 16.87 | % | fast temp=-20 | 0.1963 | 16.87 | missed (stretch) | not modelled |
-| Test-pin current in the power-down step of the test sequence | at most 5 | 0.21305 | nA | fast | 0.16866 | 0.21305 | met | -0.005 / -0.003 / 0.020 |
-| Source current change from 0 V up to avdd - 0.35 V output | at most 1 | 0.2369 | % | slow | 0.16806 | 0.2369 | met | not modelled |
-| Test-pin current in the power-down step with iptat selected | at most 5 | 0.018634 | nA | tt | 0.017279 | 0.018634 | met | 0.015 / 0.011 / 0.009 |
-| PTAT output at the mid trim code, every corner | at least 0.6, at most 1.6 | 0.76799 | uA | slow | 0.76799 | 1.3318 | met | 0.768 to 1.331 |
-| Change of iptat from 1.62 V to 1.98 V | at most 0.5 | 0.046976 | % | fast | 0.020053 | 0.046976 | met | not modelled |
-| Each of the 63 trim steps against the nominal step, 27 C | at least 0.5, at most 1.5 | 0.9577 |  | tt | 0.9577 | 1.0046 | met | 1 by construction |
+| PTAT output at the mid trim code, typical | at least 0.97, at most 1.03 | 0.99809 | uA | tt | 0.99809 | 0.99809 | met | 0.998 |
+| PTAT output after the trim search at 27 C, error against 1.00 uA | at most 1 | 0.28311 | % | slow | 0.19118 | 0.28311 | met | not modelled |
+| Deviation of the trimmed PTAT output from its temperature law, in C, worst from -20 C to 85 C | at most 1 | 0.40351 | C | fast | 0.18204 | 0.40351 | met | not modelled |
+| Sigma of the PTAT output's deviation from its law at 85 C, in C, each sample trimmed at 27 C | at most 1 | 0.94444 | C | tt, sigma of 30 samples | 0.94444 | 0.94444 | met | not modelled |
+| Phase margin of the PTAT core's OTA loop | at least 45 | 53.869 | deg | fast | 53.869 | 58.886 | met | not modelled |
+| Output change over the full supply range, 1.62 V to 1.98 V | at most 2 | 0.81913 | % | slow | 0.048712 | 0.81913 | met (stretch) | not modelled |
+| Transconductance of the load OTA's input pair against typical | at most 15 | 16.79 | % | fast temp=85 | 0.2361 | 16.79 | missed (stretch) | not modelled |
+| Test-pin current in the power-down step of the test sequence | at most 5 | 0.21304 | nA | fast | 0.16867 | 0.21304 | met | -0.005 / -0.003 / 0.020 |
+| Source current change from 0 V up to avdd - 0.35 V output | at most 1 | 0.25603 | % | slow | 0.16943 | 0.25603 | met | not modelled |
+| Test-pin current in the power-down step with iptat selected | at most 5 | 0.018634 | nA | tt | 0.01728 | 0.018634 | met | 0.015 / 0.011 / 0.009 |
+| Spread of each output from mismatch, sigma over mean, 30 samples (worst of `output_spread_isnk0` to `_isrc1`) | at most 0.03 | 0.02243 |  | slow, isrc0 | 0.01212 | 0.02243 | met | not modelled |
+| PTAT output at the mid trim code, every corner | at least 0.6, at most 1.6 | 0.76798 | uA | slow | 0.76798 | 1.3317 | met | 0.768 to 1.331 |
+| Change of iptat from 1.62 V to 1.98 V | at most 0.5 | 0.044129 | % | fast | 0.019282 | 0.044129 | met | not modelled |
+| Sigma of the PTAT output's deviation from its law at 85 C, 30 trimmed samples, with margin to the limit (`ptat_spread_margin`) | at most 0.7 | 0.94444 | C | tt, sigma of 30 samples | 0.94444 | 0.94444 | missed, pending | not modelled |
+| Each of the 63 trim steps against the nominal step, 27 C | at least 0.5, at most 1.5 | 0.9576 |  | tt | 0.9576 | 1.0046 | met | 1 by construction |
+| iptat 200 us after starting from a DC sweep's solution at 43 C, over a fresh operating point (`ptat_single_state`) | at least 0.995, at most 1.005 | 1 |  | slow_res_low | 1 | 1 | met | not modelled |
+| Time from a trim write, 31 to 32 and back, to iptat staying within 0.1 % of its new value (`trim_write_settle`) | at most 10 | 1.3091 | us | slow | 0.9672 | 1.3091 | met | not modelled |
 
-The sink pairs are held one by one by the project rows `sink_pair_01` to `sink_pair_23` (sigma of 0.536 % to 0.717 % in the same 30 samples). The PTAT rows hold the output at the mid code, the trim search at 27 C with its error against 1.00 uA, the trimmed output against its law from -20 C to 85 C at tt, slow, slow_res_low and fast, and the spread of that law at 85 C over 30 samples, each trimmed on its own. The mismatch row is met with little margin. `doc/design_notes.md` gives its budget and three attempts to widen it. The transconductance stretch row is out of reach by design. The constant-gm reference makes the load pair's gm follow 1/R of res_high_po, whose low corner is 14.8 % below nominal, so gm rises by about 17 % there whatever the temperature. It stays on `signoff/pending`.
+The output spreads read 1.49 to 1.82 % at tt, 1.89 to 2.24 % at slow and 1.21 to 1.49 % at fast, one row for each output, because a statistic over samples needs one value a sample. They come from the reference's PMOS mirror, whose diode feeds every copy on `pref`, and from each output's own copy; the mirror and the source bank's copies are sized for them by the gm/ID script (`doc/design_notes.md`). The sink pairs are held one by one by the project rows `sink_pair_01` to `sink_pair_23` (sigma of 0.636 % to 0.745 % in the same 30 samples). The PTAT rows hold the output at the mid code, the trim search at 27 C with its error against 1.00 uA, the trimmed output against its law from -20 C to 85 C at tt, slow, slow_res_low and fast, and the spread of that law at 85 C over 30 samples, each trimmed on its own. The locked spread row is met with little margin, and the project row `ptat_spread_margin` asks for 0.7 C on the same samples. Three recorded attempts with a larger ΔVBE did not reach it on more than one draw of samples, so it stays on `signoff/pending` with its best figure. The transconductance stretch row is out of reach by design. The constant-gm reference makes the load pair's gm follow 1/R of res_high_po, whose low corner is 14.8 % below nominal, so gm rises by about 17 % there whatever the temperature. It stays on `signoff/pending` too.
 
 The model's power-down figure is the avdd current alone, because the sequencer's dvdd leakage (10.16 of the 10.72 nA) is not in the model. `doc/datasheet.md` gives the model's duty-cycled supply current and the production test windows.
 
@@ -65,16 +69,16 @@ Each drawn cell also has a configuration of its own, with DRC (KLayout's deck an
 
 | Cell | Area (um2) | Wiring (fF) | Own row | Limit | Worst | Where |
 |---|---|---|---|---|---|---|
-| `beta_ref` | 1901.5 | 131.6 | branch current (uA) | 0.6 to 1.6 | 0.761 | slow |
+| `beta_ref` | 2521.5 | 163.9 | branch current (uA) | 0.6 to 1.6 | 0.758 | slow |
 | `startup` | 176.5 | 25.7 | kick release after nref starts rising (us) | at most 1.5 | 1.118 | slow |
 | `cascode_bias` | 254.0 | 40.2 | current change of a sink copy under ncas, 0.9 V to 0.25 V (%) | at most 1 | 0.488 | slow |
 | `sink_bank` | 2227.0 | 100.0 | spread of the four outputs, 30 samples (%) | at most 3 | 1.690 | tt, sample 10 |
 
-The four cells take 4,559 um2 together. The start-up cell gained the two kick devices on `pptat` and `pcas_t`. The layout plot (`make layout-plot` on commit 6ef3894) shows the cells in the order of the table:
+The four cells take 5,179 um2 together. `beta_ref` grew with its larger PMOS mirror (W 13.75 L 7) and the n-taps beside it. The layout plot (`make layout-plot` on commit 786c1a8) shows the cells in the order of the table:
 
 ![The four drawn cells](doc/layout.png)
 
-The whole of `.ci/run` on dadf098 took 19.7 minutes (1184 s) on 8 cores. The main configuration's rows took 769 s and its five planted faults 100 s. The faults are caught as follows: `swapped_test_select` by `test_pin_match` (100 %), `short_resistor_segments` by `output_current_typical` (1.1004 uA), `synchronous_clear` by `sequencer_bench_failures` (708), `weak_sink_feed`, a feed unit at a quarter width, by `wake_time` (5.897 us at slow), and `short_ptat_segments`, the PTAT resistor as sixteen short segments whose heads carry no temperature coefficient, by `ptat_temperature_error` (2.196 C at fast, while the trim still reaches 1.00 uA).
+The whole of `.ci/run` on 786c1a8 took 21.7 minutes (1302 s) on 8 cores, `make sim` at the end included. The main configuration's rows took 632 s and its five planted faults 113 s. The faults are caught as follows: `swapped_test_select` by `test_pin_match` (100 %), `short_resistor_segments` by `output_current_typical` (1.1006 uA), `synchronous_clear` by `sequencer_bench_failures` (708), `weak_sink_feed`, a feed unit at a quarter width, by `wake_time` (7.156 us at slow), and `short_ptat_segments`, the PTAT resistor as sixteen short segments whose heads carry no temperature coefficient, by `ptat_temperature_error` (2.173 C at fast, while the trim still reaches 1.00 uA).
 
 ## Set-up
 
@@ -123,13 +127,15 @@ The tests and the whole sign-off, as continuous integration runs them:
 | `model/` | the real-number SystemVerilog model |
 | `testmode/` | the production test writer, its results table and its notes |
 | `layout/` | one Magic Tcl script for each drawn cell, and the plot script |
-| `benches/` | one ngspice deck for each figure, the command benches `gm.sh` and `model.sh` (with its block decks in `benches/model/`), one deck for each drawn cell's own row, and `sim.toml`, the benches without rows for `make sim` and `make crossings` |
+| `benches/` | one ngspice deck for each figure, the command benches `gm.sh`, `ptat_state.sh` (with its deck `ptat_state.sp`) and `model.sh` (with its block decks in `benches/model/`), one deck for each drawn cell's own row, and `sim.toml`, the benches without rows for `make sim` and `make crossings` |
 | `signoff/` | the main configuration, one configuration for each drawn cell, the locked limits and the pending list |
 | `tests/` | the project's own tests, their cases, and the planted faults |
 | `doc/` | the datasheet, the design review table and the design notes |
 
 ## Open items
 
-`signoff/pending` holds one row, the transconductance stretch row, at its best figure of 16.87 %. The constant-gm reference makes the load pair's gm follow 1/R, and res_high_po's low corner is 14.8 % below nominal, so it is out of reach. `doc/design_notes.md` records the analysis and three attempts. The row gates nothing.
+`signoff/pending` holds two rows. The project row `ptat_spread_margin` asks for 0.7 C of PTAT spread at 85 C on the specification's 30 samples and reads 0.944 C (0.782 C on 100 samples of another seed), while the locked row's 1 C is met. Three attempts with a larger ΔVBE are recorded in `doc/design_notes.md`. The transconductance stretch row stays at its best figure of 16.79 %. The constant-gm reference makes the load pair's gm follow 1/R, and res_high_po's low corner is 14.8 % below nominal, so it is out of reach. `doc/design_notes.md` records the analysis and three attempts. The row gates nothing.
 
-The source bank, the test mux, the power-down cell and the PTAT core and trim are still schematics, with the top level's estimated wire loads between cells. Drawing them and the macro with its LEF is the next stage.
+The wake-up still kicks the sources and `iptat` to several times their current (up to 9.2 and 10.0 uA at fast), and `iptat`'s ringing after the kick ends 0.1 % inside its 2 % band at slow, so the wake-up time can jump with small changes of the loop. Both are the next work, before the layout.
+
+The source bank, the test mux, the power-down cell and the PTAT core and trim are still schematics, with the top level's estimated wire loads between cells. Drawing them and the macro with its LEF is the stage after that.

@@ -87,63 +87,67 @@ The PTAT roles follow short rules in the same script. The unit source is the lon
 
 ## Electrical characteristics
 
-The reference, the start-up, the cascode bias cell and the sink bank are figures of their extracted layouts (capacitance only). The source bank, the test mux, the power-down cell and the PTAT core and trim are still schematics with junction areas, and the nets between cells carry the top level's estimated wire loads. Both columns come from `.ci/run` on a clean clone of commit dadf098 (`signoff run`, the locked corners). Each figure is the worst over its corners and outputs. The model column is the `model` bench of the same run: the real-number model with its parameters from block simulations of the same cells at tt, slow and fast. `iptat` runs at the mid code except in the trim search.
+The reference, the start-up, the cascode bias cell and the sink bank are figures of their extracted layouts (capacitance only). The source bank, the test mux, the power-down cell and the PTAT core and trim are still schematics with junction areas, and the nets between cells carry the top level's estimated wire loads. Both columns come from `.ci/run` on a clean clone of commit 786c1a8 (`signoff run`, the locked corners). Each figure is the worst over its corners and outputs. The model column is the `model` bench of the same run: the real-number model with its parameters from block simulations of the same cells at tt, slow and fast. `iptat` runs at the mid code except in the trim search.
 
-| Figure | Limit | Transistors (dadf098) | Model (dadf098), tt / slow / fast |
+| Figure | Limit | Transistors (786c1a8) | Model (786c1a8), tt / slow / fast |
 |---|---|---|---|
-| Output current at tt (uA) | 0.97 to 1.03 | 0.9974 to 0.99843 | 0.99777 to 0.99828 |
-| Output current over corners (uA) | 0.6 to 1.6 | 0.7546 at slow to 1.356 at fast | 0.7552 at slow to 1.3556 at fast |
-| Supply current, active, at tt (uA) | 15 | 12.40 | 12.40 |
+| Output current at tt (uA) | 0.97 to 1.03 | 0.99365 to 0.99463 | 0.99403 to 0.99443 |
+| Output current over corners (uA) | 0.6 to 1.6 | 0.7358 at slow to 1.3703 at fast | 0.7365 at slow to 1.3698 at fast |
+| Output spread from mismatch, sigma over mean of 30 samples (%) | 3 (project row) | 1.49 to 1.82 / 1.89 to 2.24 / 1.21 to 1.49 | not modelled, the model takes the block's nominal currents |
+| Supply current, active, at tt (uA) | 15 | 12.39 | 12.39 |
 | Supply current, power-down, at fast (nA) | 50 | 10.72, of which 10.16 is the sequencer on dvdd | 0.47 on avdd; the sequencer is not in the model |
-| Wake-up to 2 % (us) | 5 | 3.59 / 4.23 / 3.03 | 3.64 / 4.68 / 3.02 |
-| Model wake-up against the transistors (%) | 15 | | 1.3 / 10.7 / 0.5 |
-| Start-up, 10 us and 1 ms ramps, 20 samples (uA) | 0.6 to 1.6 | 0.697 least (slow) to 1.478 most (fast) | not modelled, the model wakes from power-down only |
-| Reference loop gain, peak (dB) | -3 | -8.63 to -8.49 | not modelled |
-| Sink change, 0.9 V to 0.25 V, at slow (%) | 1 | 0.45 (0.37 with low-resistance poly) | not modelled, the outputs do not depend on their voltage |
-| Source change, 0 V to avdd - 0.35 V, at slow (%) | 1 | 0.24 (0.17 with low-resistance poly), iptat included | not modelled |
-| Sink pair mismatch, sigma of 30 samples (%) | 1 | 0.62 (sinks 0 and 1), 0.72 (worst pair, sinks 1 and 3) | not modelled, the model takes the block's nominal currents |
-| Test-pin error (%) | 2 | 0.18 at most, iptat included | 0 by construction |
+| Wake-up to 2 % (us) | 5 | 3.61 / 3.66 / 3.09 | 3.44 / 3.79 / 3.10 |
+| Model wake-up against the transistors (%) | 15 | | 4.8 / 3.6 / 0.3 |
+| Start-up, 10 us and 1 ms ramps, 20 samples (uA) | 0.6 to 1.6 | 0.706 least (slow) to 1.415 most (fast) | not modelled, the model wakes from power-down only |
+| Reference loop gain, peak (dB) | -3 | -8.52 to -8.46 | not modelled |
+| Sink change, 0.9 V to 0.25 V, at slow (%) | 1 | 0.47 (0.40 with low-resistance poly) | not modelled, the outputs do not depend on their voltage |
+| Source change, 0 V to avdd - 0.35 V, at slow (%) | 1 | 0.26 (0.17 with low-resistance poly), iptat included | not modelled |
+| Sink pair mismatch, sigma of 30 samples (%) | 1 | 0.64 (sinks 0 and 1), 0.75 (worst pair, sinks 0 and 2) | not modelled, the model takes the block's nominal currents |
+| Test-pin error (%) | 2 | 0.19 at most, iptat included | 0 by construction |
 | Power-down steps at atest, isnk0 and iptat (nA) | 5 | 0.17 to 0.21, and 0.017 to 0.019 | -0.005 / -0.003 / 0.020, and 0.015 / 0.011 / 0.009 |
 | PTAT output at the mid code (uA) | 0.97 to 1.03 at tt, 0.6 to 1.6 | 0.998 at tt, 0.768 at slow to 1.332 at fast | 0.998 / 0.768 / 1.331 |
-| PTAT output after the trim search at 27 C, error (%) | 1 | 0.19 / 0.28 / 0.20 / 0.24 at tt, slow, slow_res_low, fast | not modelled |
-| PTAT output against its law, -20 C to 85 C (C) | 1 | 0.27 / 0.18 / 0.29 / 0.43 | not modelled |
-| PTAT law at 85 C, sigma of 30 trimmed samples (C) | 1 | 0.94 | not modelled |
-| PTAT loop phase margin (degrees) | 45 | 56.5 / 58.7 / 53.9 | not modelled |
+| PTAT output after the trim search at 27 C, error (%) | 1 | 0.19 / 0.28 / 0.20 / 0.25 at tt, slow, slow_res_low, fast | not modelled |
+| PTAT output against its law, -20 C to 85 C (C) | 1 | 0.26 / 0.18 / 0.28 / 0.40 | not modelled |
+| PTAT law at 85 C, sigma of 30 trimmed samples (C) | 1 (0.7 project row, missed) | 0.94 | not modelled |
+| PTAT loop phase margin (degrees) | 45 | 56.6 / 58.9 / 53.9 | not modelled |
 | PTAT trim steps against the nominal step, 27 C | 0.5 to 1.5 | 0.958 to 1.005 | 1 by construction |
-| PTAT output change over 1.62 V to 1.98 V (%) | 0.5 | 0.020 / 0.022 / 0.047 | not modelled |
-| Output change over 1.62 V to 1.98 V (%) | 2 (stretch) | 0.41 / 0.72 / 0.22 | not modelled |
-| Load pair gm against tt, -20 C and 85 C (%) | 15 (stretch, missed) | 16.9 at fast, -20 C | not modelled |
+| PTAT output after a sweep's solution at 43 C, over a fresh operating point, slow_res_low | 0.995 to 1.005 (project row) | 1.000 | not modelled |
+| PTAT settling after a trim write 31, 32, 31, to 0.1 % (us) | 10 (project row) | 1.10 / 1.31 / 0.97 | not modelled |
+| PTAT output change over 1.62 V to 1.98 V (%) | 0.5 | 0.019 / 0.021 / 0.044 | not modelled |
+| Output change over 1.62 V to 1.98 V (%) | 2 (stretch) | 0.42 / 0.82 / 0.21 | not modelled |
+| Load pair gm against tt, -20 C and 85 C (%) | 15 (stretch, missed) | 16.8 at fast, 85 C | not modelled |
 
 The power-down current at fast is almost all the routed sequencer's leakage on dvdd (10.16 nA). The analog cells draw 0.56 nA, of which the test mux takes 0.14 nA, the PTAT trim 0.12 nA and the PTAT core 0.09 nA. The transistors' power-down step is averaged 15 to 20 us after the step in the `testpin` transient, while the model takes the DC leakage of the blocks. Both are far inside the 5 nA window.
 
 ## Duty-cycled operation
 
-A front end that wakes the bias generator, works for 20 us and powers it down again draws the average supply current below from avdd. The figures are computed by the model from the block parameters (the `model` bench of `.ci/run` on dadf098, `benches/model/tb_wake.sv`): the charge of the first 20 us after each wake, wake-up included, plus the power-down current for the rest of the period.
+A front end that wakes the bias generator, works for 20 us and powers it down again draws the average supply current below from avdd. The figures are computed by the model from the block parameters (the `model` bench of `.ci/run` on 786c1a8, `benches/model/tb_wake.sv`): the charge of the first 20 us after each wake, wake-up included, plus the power-down current for the rest of the period.
 
 | Duty cycle (20 us active per period) | tt (uA) | slow (uA) | fast (uA) |
 |---|---|---|---|
-| 1 % (period 2 ms) | 0.124 | 0.092 | 0.169 |
-| 10 % (period 200 us) | 1.237 | 0.919 | 1.687 |
-| 100 % | 12.40 | 9.29 | 16.89 |
+| 1 % (period 2 ms) | 0.125 | 0.092 | 0.173 |
+| 10 % (period 200 us) | 1.251 | 0.916 | 1.724 |
+| 100 % | 12.39 | 9.13 | 17.07 |
 
 The sequencer's leakage on dvdd (10.16 nA at fast) comes on top, in the chip's digital domain.
 
 ## Wake-up and compliance
 
-Nothing moves for the first 0.35 us after pd falls (slow) while the start-up's pull-up stack fills and its node rises. The kick then pulls pref, pcas, pptat and pcas_t down, every PMOS copy drives its line with several microamperes, and the sources overshoot. The sinks' gate line nbias settles last among the reference's outputs, from below. `iptat` is the last output at every corner: its core wakes once nref has risen, its own start-up pulls `pptat` while the Q1 emitter is low, and its loop (crossover 240 to 360 kHz) then settles with one overshoot, which at slow lies close to the 2 % edge. The `wake` bench of `.ci/run` on dadf098 gives:
+Nothing moves for the first 0.35 us after pd falls (slow) while the start-up's pull-up stack fills and its node rises. The kick then pulls pref, pcas, pptat and pcas_t down, every PMOS copy drives its line with several microamperes, and the sources overshoot. The sinks' gate line nbias settles last among the reference's outputs, from below. `iptat` is the last output at every corner: its core wakes once nref has risen, its own start-up pulls `pptat` while the Q1 emitter is low, and its loop (crossover 240 to 360 kHz) then settles with one overshoot, which at slow peaks 1.9 % above the final value, just inside the 2 % band. The `wake` bench of `.ci/run` on 786c1a8 gives:
 
 | | tt | slow | fast |
 |---|---|---|---|
-| Wake-up to 2 %, every output (us) | 3.59 | 4.23 | 3.03 |
-| Wake-up of the sinks and sources (us) | 1.67 | 2.25 | 1.59 |
-| Peak of a sink during wake (uA) | 1.02 | 0.75 | 1.43 |
-| Peak of a source during wake (uA) | 6.70 | 4.06 | 9.02 |
-| Peak of iptat during wake (uA) | 3.96 | 3.36 | 4.32 |
-| avdd charge of one wake, over the steady current, first 10 us (pC) | 8.56 | 6.79 | 8.89 |
+| Wake-up to 2 %, every output (us) | 3.61 | 3.66 | 3.09 |
+| Wake-up of the sinks (us) | 2.46 | 3.03 | 2.10 |
+| Wake-up of the sources (us) | 2.11 | 2.68 | 1.78 |
+| Peak of a sink during wake (uA) | 1.26 | 0.80 | 1.93 |
+| Peak of a source during wake (uA) | 6.95 | 4.23 | 9.24 |
+| Peak of iptat during wake (uA) | 7.00 | 5.26 | 9.96 |
+| avdd charge of one wake, over the steady current, first 10 us (pC) | 12.07 | 9.63 | 13.67 |
 
-The sources overshoot to 4 to 9 times their current for about 1 us while pref is kicked. Each source is the tail of a load OTA's PMOS input pair, so during that time the pair's transconductance and the OTA's slew rate rise several times, its folded branches can run out of current and its output can hit a rail. A front end must be treated as unsettled until the wake-up time and its own settling after it. The sinks do not overshoot. The extra charge of one wake is what the model's duty-cycled figures include.
+The sources overshoot to 6 to 7 times their current for about 1 us while pref is kicked, and `iptat` to 7 times. Each source is the tail of a load OTA's PMOS input pair, so during that time the pair's transconductance and the OTA's slew rate rise several times, its folded branches can run out of current and its output can hit a rail. A front end must be treated as unsettled until the wake-up time and its own settling after it. Since the PMOS mirror grew for the output spread, the sinks overshoot too, by 26 % at tt and 41 % at fast, and the wake's extra charge rose by about 40 %. The extra charge of one wake is what the model's duty-cycled figures include.
 
-The wake-up plot shows the transistors and the model at slow (`make plots` on commit 6ef3894, drawn cells extracted, the other cells schematic); it clips the sources' overshoot at 2 uA, whose peaks the table above gives. The sinks keep their current to well below 0.25 V at the slow corner (`make plots` on the same commit):
+The wake-up plot shows the transistors and the model at slow (`make plots` on commit 6ef3894, drawn cells extracted, the other cells schematic), before the PMOS mirror grew and the model's PTAT loop changed, so it does not show the figures above. It clips the sources' overshoot at 2 uA and leaves out `iptat`. The sinks keep their current to well below 0.25 V at the slow corner (`make plots` on the same commit):
 
 ![Wake-up at the slow corner, transistors and model](wake.png)
 
@@ -179,7 +183,9 @@ Production trims at 27 C: read `iptat` at the mid code, set code = 32 + round((1
 
 ![Trimmed iptat against temperature at tt, slow and fast](ptat.png)
 
-The plot is made by `make plots` on commit 6ef3894 (schematic of the PTAT cells, drawn cells extracted). The trimmed output leaves its law by at most 0.43 C at the four corners, and by 0.94 C sigma at 85 C over 30 samples. The spread comes mostly from the units' mismatch, whose ratio errors change with temperature in weak inversion, and from the OTA's offset (`doc/design_notes.md`).
+The plot is made by `make plots` on commit 6ef3894 (schematic of the PTAT cells, drawn cells extracted). In `.ci/run` on 786c1a8 the trimmed output leaves its law by at most 0.40 C at the four corners, and by 0.94 C sigma at 85 C over the specification's 30 samples (0.78 C on 100 samples of another seed). The spread comes mostly from the units' mismatch, whose ratio errors change with temperature in weak inversion, and from the OTA's offset. A larger ΔVBE did not narrow it on more than one draw of samples (`doc/design_notes.md`).
+
+The core has one operating state. A DC sweep of temperature once settled 9 % low at slow_res_low, but a transient started from a sweep's solution at 43 C stays on the fresh operating point, and a state pushed 7 % low returns within 10 us (`ptat_single_state`). The trim code can be written while the loop runs. After a write from 31 to 32 or back, `iptat` is within 0.1 % of its new value 1.1, 1.3 and 1.0 us later at tt, slow and fast (`trim_write_settle`). Each write kicks `iptat` for a few nanoseconds, about 14 fC at tt, which a reading averaged over 100 us does not see.
 
 ## Real-number model
 
@@ -205,11 +211,11 @@ The plot is made by `make plots` on commit 6ef3894 (schematic of the PTAT cells,
 | `ptat`: the PTAT core and trim on the held reference lines, the loop opened at its operating point | `pptat`, the unit current, the OTA's transconductance and slew currents, the compensation network's resistance, the OTA's pole, the core's current and supply current, the core start-up's kick current |
 | `ptat_start`: the PTAT core waking alone | the charge into Q1's emitter until the core's start-up lets go |
 
-On wake the pull-up stack fills its channels, then the start-up node rises through the stack and turns the kick on. pref is the node where the PMOS diode meets the kick and M2, and nref, nbias and ncas are each charged by a PMOS copy of pref against their own diode. Every copy follows an exponential law in its gate voltage, limited by the kick. The sinks follow nbias and the sources follow pref. On wake `pptat` is pulled by the start-up's kick and then by the core's own start-up until Q1's emitter has taken its charge, after which the OTA drives it through one pole, clipped to its slew currents, against the line's capacitance and the compensation network. `iptat` is the unit current times (80 + code), following `pptat` by the units' exponential law. The same bench simulates the transistors' wake-up and prints the model's error, held to 15 % by `model_wake_agreement`.
+On wake the pull-up stack fills its channels, then the start-up node rises through the stack and turns the kick on. pref is the node where the PMOS diode meets the kick and M2, and nref, nbias and ncas are each charged by a PMOS copy of pref against their own diode. Every copy follows an exponential law in its gate voltage, limited by the kick. The sinks follow nbias and the sources follow pref. On wake `pptat` is pulled by the start-up's kick and then by the core's own start-up until Q1's emitter has taken its charge, after which the OTA drives it through one pole, clipped to its slew currents, against the line's capacitance and the compensation network, whose MOS capacitor is taken over its swing like the lines. `iptat` is the unit current times (80 + code), following `pptat` by the units' exponential law. The same bench simulates the transistors' wake-up and prints the model's error, held to 15 % by `model_wake_agreement`.
 
 ## Production test
 
-`make testmode` writes the tester's procedure (`testmode/write_procedure.tcl`) from the run's results in `testmode/extracted_results.csv` (collected from the sign-off run on e446e1e, which has the circuits of dadf098), and plays it on the sequencer RTL and the model at tt, slow and fast. Each read passes within 0.7418 to 1.3791 uA for a sink or source, within 0.7549 to 1.3544 uA for `iptat` at the mid code, and within 5 nA of zero in both power-down steps, 9 us after its strobe. The wait is twice the worst wake-up, rounded up, because `iptat` settles after the other outputs. The first power-down step's current decays after its strobe (15 nA at 0.5 us and 1.0 nA at 5 us on the transistors at tt and fast), so it must not be read sooner. `testmode/README.md` gives the window formula. The trim step of the procedure (read at the mid code, compute, set and read again) comes with the drawn macro.
+`make testmode` writes the tester's procedure (`testmode/write_procedure.tcl`) from the run's results in `testmode/extracted_results.csv` (collected from `signoff sim signoff/housekeeping_bias.toml operating wake testpin mismatch -j 8`, each row at its own corners, on the circuits of 786c1a8), and plays it on the sequencer RTL and the model at tt, slow and fast. Each read passes within 0.7228 to 1.3946 uA for a sink or source, within 0.7544 to 1.3553 uA for `iptat` at the mid code, and within 5 nA of zero in both power-down steps, 8 us after its strobe. The wait is twice the worst wake-up, rounded up, because `iptat` settles after the other outputs. The first power-down step's current decays after its strobe (15 nA at 0.5 us and 1.0 nA at 5 us on the transistors at tt and fast, before the mirror change), so it must not be read sooner. `testmode/README.md` gives the window formula. After a trim write the procedure must wait at least the 1.3 us that `iptat` takes to settle at slow. The trim step of the procedure (read at the mid code, compute, set and read again) comes with the drawn macro.
 
 ## Layout
 
@@ -217,7 +223,7 @@ The four analog cells that set the reference's matching are drawn by Magic Tcl s
 
 | Cell | Area (um2) | Matching |
 |---|---|---|
-| `beta_ref` | 1901.5 | M1 at the centre of one row of the eight M2 units (D 2 2 2 2 1 2 2 2 2 D), MP1 and MP2 between dummies, four res_high_po segments between two dummy segments |
+| `beta_ref` | 2521.5 | M1 at the centre of one row of the eight M2 units (D 2 2 2 2 1 2 2 2 2 D), MP1 and MP2 (W 13.75 L 7) between dummies, four res_high_po segments between two dummy segments |
 | `startup` | 176.5 | the sense device drawn as a copy of M1 in M1's orientation, the four kick devices stacked on it |
 | `cascode_bias` | 254.0 | its copies of M1 and MP2 in their orientation |
 | `sink_bank` | 2227.0 | two rows, D 0 1 I 2 3 D over D 3 2 I 1 0 D, each output's two fingers symmetric about the centre, and the five cascodes in a row of their own between dummies |
