@@ -232,16 +232,16 @@ The four analog cells that set the reference's matching are drawn by Magic Tcl s
 
 ## Crossings
 
-`make crossings` ran the shortest benches once at the crossings of the specification's ranges, outside continuous integration, on commit bc8895a, with the four drawn cells extracted and the PTAT cells as schematics. It prints the figures without judging them. Every row that applies was met, and the PTAT core started and held its law at each crossing.
+`make crossings` ran the shortest benches once at the crossings of the specification's ranges, outside continuous integration, on commit 786c1a8 (the same circuits as the run above), with the four drawn cells extracted and the other cells as schematics. It prints the figures without judging them. Every row that applies was met, and the PTAT core started and held its law at each crossing.
 
 | Corner | Output current (uA) | iptat, mid code (uA) | Wake-up (us) | Loop gain (dB) | Sink change (%) | PTAT law (C) | PTAT phase margin (degrees) |
 |---|---|---|---|---|---|---|---|
-| ff, 85 C, 1.62 V, low resistance | 1.353 | 1.333 | 2.60 | -8.56 | 0.37 | 0.38 | 53.7 |
-| ff, 85 C, 1.98 V, high resistance | 0.981 | 0.998 | 3.88 | -8.87 | 0.37 | 0.18 | 53.2 |
-| tt, 27 C, 1.8 V, low resistance | 1.196 to 1.197 | 1.170 | 3.11 | -8.46 | 0.33 | 0.39 | 56.5 |
-| tt, 27 C, 1.8 V, high resistance | 0.861 to 0.862 | 0.877 | 4.07 | -8.77 | 0.38 | 0.16 | 56.4 |
-| ss, -20 C, 1.62 V, low resistance | 1.056 to 1.058 | 1.024 | 2.98 | -8.35 | 0.37 | 0.29 | 58.0 |
+| ff, 85 C, 1.62 V, low resistance | 1.367 to 1.368 | 1.333 | 2.92 | -8.46 | 0.36 | 0.35 | 53.8 |
+| ff, 85 C, 1.98 V, high resistance | 0.989 | 0.998 | 4.27 | -8.75 | 0.34 | 0.16 | 53.5 |
+| tt, 27 C, 1.8 V, low resistance | 1.195 to 1.196 | 1.170 | 2.58 | -8.34 | 0.33 | 0.37 | 56.6 |
+| tt, 27 C, 1.8 V, high resistance | 0.856 to 0.857 | 0.877 | 4.24 | -8.64 | 0.37 | 0.15 | 56.7 |
+| ss, -20 C, 1.62 V, low resistance | 1.038 to 1.040 | 1.024 | 3.18 | -8.21 | 0.40 | 0.28 | 58.2 |
 
-The phase margins in this table come from the `ptat_loop` bench as it stood on bc8895a, before it carried the test mux and the estimated wire loads of the top level (dadf098). At tt, slow and fast that change moved the margin by 0.1 degrees (`.ci/run` on 6ef3894 against dadf098), and the crossings were not run again.
+The high-resistance crossings wake slowest (4.27 us at ff, 1.98 V, 85 C, `iptat` last), and there `iptat` peaks at 12.4 uA and the sources at 9.2 uA during the wake. Both are taken up with the wake-up itself.
 
-With dvdd rising 90 us after avdd, and the routed sequencer in transistors holding `test_en` and `strobe` low, no output dipped by more than 0.23 % at tt, slow or fast, and `tpd` and `tsel0` rose no higher than 0.37 V while dvdd ramped. `iptat` starts at code 0 until the trim's buffers on dvdd come up, so its dip is taken against that current.
+With dvdd rising 90 us after avdd, and the routed sequencer in transistors holding `test_en` and `strobe` low, no output dipped by more than 0.24 % at tt, slow or fast, and `tpd` and `tsel0` rose no higher than 0.37 V while dvdd ramped. `iptat` starts at code 0 until the trim's buffers on dvdd come up, so its dip is taken against that current.
