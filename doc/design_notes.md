@@ -187,6 +187,7 @@ The figures below come from the README's runs: the schematics on commit eb94ed4,
 - The loop gain no longer peaks (peak and low-frequency value agree at every corner), so the mirror's gates do the MOS capacitor's work.
 - The sinks and sources wake later than before (3.03 and 2.68 us against 2.25 and 2.15 us at slow), while iptat wakes earlier (3.66 against 4.23 us). At L 8 iptat took 5.48 us, so the wake-up does not follow the load on pref in proportion. We did not trace iptat's path through pref.
 - The real-number model no longer follows the transistors' wake-up at slow. `model --corner tt,slow,fast -j 3` reads 3.42, 4.38 and 2.99 us against the transistors' 3.61, 3.66 and 3.09 us, so the row `model_wake_agreement` (at most 15 %) reads 19.68 % at slow, against 10.74 % before (README). The model's wake-up at slow moved only from 4.68 to 4.38 us, while the transistors' moved from 4.23 to 3.66 us. The model's PTAT loop rang more than the transistors' (the note "The model's PTAT loop rang more than the transistors'" gives the cause and the fix), and the row reads 2.77 % at slow after it.
+- The sink pairs draw other samples on the changed netlist: 0.636 to 0.745 % in `.ci/run` on 786c1a8 (the specification's 30 samples), and 0.610 to 0.705 % with `signoff sim signoff/housekeeping_bias.toml mismatch --samples 100 --seed 7 -j 8` on 951520e, so their margin does not rest on CI's own seeds.
 - The rule's model reads 2.01 % at slow for the kept design (copies 0.89 %, their shared part 1.51 %, M1 against M2 0.94 %, resistor 0.36 %). The sources read 2.05 to 2.24 % and the sinks up to 2.22 % on CI's samples, and M1 against M2 is now about a fifth of the variance.
 
 ## PTAT output
