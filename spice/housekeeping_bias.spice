@@ -7,7 +7,7 @@
 * REFERENCE AND START-UP
 * M2's gates are a port of beta_ref, so that the loop bench can break the loop there.
 xref avdd avss nref nref pref ncas pcas beta_ref
-xstart avdd avss pdi nref pref pcas pptat pcas_t startup
+xstart avdd avss pdi nref pref pcas pcas_t ncas nbias startup
 
 * CASCODE BIAS
 xcas avdd avss nref pref ncas pcas cascode_bias

@@ -103,15 +103,67 @@ mos 7500 -100 MPTS nfet_01v8 9.005 4 "ref_m1 copy" pts nref avss avss
 
 # START-UP
 text 7400 300 0.4 "START-UP"
-text 7400 340 0.25 "st is high while ea is near ground, and MKP then pulls pptat down.
-pdi holds st and ea low in power-down, so the core starts at once on wake."
+text 7400 340 0.25 "st is high until both nref and ea are up. MEF then lifts ea, clamped by the PNPs,
+so the OTA's inputs are near their operating point before the core conducts.
+pdi holds st, ea and eb low in power-down, so every wake starts from one state."
 mos 7500 600 MPU1 pfet_01v8 0.42 10 "4 in series: 0.1 uA" avdd pdi avdd pu1
 mos 7500 900 MPU2 pfet_01v8 0.42 10 "" pu1 pdi avdd pu2
 mos 7500 1200 MPU3 pfet_01v8 0.42 10 "" pu2 pdi avdd pu3
 mos 7500 1500 MPU4 pfet_01v8 0.42 10 "" pu3 pdi avdd st
-mos 8000 600 MSN nfet_01v8 9.005 4 "ref_m1 copy, sinks\nmicroamperes at VBE" st ea avss avss
-mos 8000 900 MSC nfet_01v8 0.42 1 "holds st low in power-down" st pdi avss avss
-mos 8000 1200 MEC nfet_01v8 0.42 1 "holds ea low in power-down" ea pdi avss avss
-mos 8000 1500 MKP nfet_01v8 0.42 16 "L 16: about 1 uA, so pptat\nis not driven far past its value" pptat st avss avss
+mos 8000 600 MSR nfet_01v8 9.005 4 "ref_m1 copy, senses nref" st nref avss stm
+mos 8000 900 MSN nfet_01v8 9.005 4 "ref_m1 copy, sinks\nmicroamperes at VBE" stm ea avss avss
+mos 8000 1200 MSC nfet_01v8 0.42 1 "holds st low in power-down" st pdi avss avss
+mos 8000 1500 MEC nfet_01v8 0.42 1 "holds ea low in power-down" ea pdi avss avss
+mos 8000 1800 MEB nfet_01v8 0.42 1 "holds eb low in power-down" eb pdi avss avss
+mos 8500 600 MEF nfet_01v8 0.42 1 "follower, a few uA into ea" avdd st avss ea
+
+# HOLD TIMER
+text 8800 -1000 0.4 "WAKE HOLD"
+text 8800 -960 0.25 "hd is high from wake until about 0.5 us after st falls. While it is high, ea and eb are
+shorted, zc follows pptat, and a buffer holds pptat at the replica r, so the OTA's
+inputs, its mirror and the compensation settle before the loop is closed.
+The replica and the comparator tail are switched on their drain side, because a
+gate on nref or pref that changes state there moves the reference by a few percent."
+mos 8900 -600 MTIP pfet_01v8 0.42 1 "" avdd st avdd stb
+mos 8900 -300 MTIN nfet_01v8 0.42 1 "" stb st avss avss
+mos 9400 -600 MTU pfet_01v8 0.42 0.5 "" avdd stb avdd sd
+mos 9400 -300 MTD nfet_01v8 0.42 4 "discharges sd once st falls,\nabout 40 nA from nref" sd nref avss avss
+mos 9400 0 MTC nfet_01v8 1.3 1.3 "MOS capacitor on sd,\nsets the hold after st" avss sd avss avss
+mos 9400 300 MTR nfet_01v8 0.42 1 "holds sd low in power-down" sd pdi avss avss
+mos 9900 -600 MTBP pfet_01v8 0.42 1 "" avdd sd avdd sdb
+mos 9900 -300 MTBN nfet_01v8 0.42 1 "" sdb sd avss avss
+mos 10400 -600 MTHP pfet_01v8 0.42 1 "" avdd sdb avdd hd
+mos 10400 -300 MTHN nfet_01v8 0.42 1 "" hd sdb avss avss
+mos 8900 300 MHE nfet_01v8_lvt 2 0.5 "lvt, on at VBE with 1.62 V" ea hd avss eb
+mos 8900 600 MHZ nfet_01v8_lvt 2 0.5 "lvt, zc follows pptat" pptat hd avss zc
+
+# REPLICA
+text 8800 1000 0.4 "REPLICA"
+text 8800 1040 0.25 "Seven unit sources carry the current that the core's units carry when iptat is
+at its operating point, drawn from a scaled copy of M1, so r is the gate voltage
+pptat needs at every corner and temperature."
+for {set i 0} {$i < 7} {incr i} {
+    mos [expr {8900 + 200 * $i}] 1300 MRU_$i pfet_01v8 $unit_w $unit_l "" avdd r avdd r
+}
+mos 10400 1600 MRS nfet_01v8 0.42 0.5 "" r hd avss rn
+mos 10400 1900 MRN nfet_01v8 0.9 4 "ref_m1 scaled to 7 units" rn nref avss avss
+
+# COMPARATOR AND BUFFER
+text 10800 -1000 0.4 "HOLD BUFFER"
+text 10800 -960 0.25 "A PMOS lvt pair drives a push-pull stage on pptat. With no tail current its
+output is low and both sides are off, so nothing moves pptat before pref is up.
+MWB is a tail of its own for speed, from avdd, so no reference line is loaded."
+mos 10900 -600 MWT pfet_01v8 0.42 7 "pref copy, about 30 nA" avdd pref avdd wtp
+mos 10900 -300 MWS pfet_01v8 0.42 0.5 "" wtp sdb avdd wt
+mos 11400 -600 MWB pfet_01v8 0.42 2 "about 1 uA while held" avdd sdb avdd wt
+mos 10900 0 MW1 pfet_01v8_lvt 2 1 "" wt pptat avdd wd
+mos 11400 0 MW2 pfet_01v8_lvt 2 1 "" wt r avdd wo
+mos 10900 300 MWL1 nfet_01v8 0.84 2 "" wd wd avss avss
+mos 11400 300 MWL2 nfet_01v8 0.84 2 "" wo wd avss avss
+mos 11900 300 MWR nfet_01v8 0.42 1 "holds wo low in power-down" wo pdi avss avss
+mos 11900 -600 MBPL pfet_01v8 0.42 2 "limits the pull-up" avdd sdb avdd bp
+mos 11900 -300 MBP pfet_01v8 0.42 0.5 "" bp wo avdd pptat
+mos 12400 -300 MBN nfet_01v8 0.42 0.5 "" pptat wo avss bn
+mos 12400 0 MBNL nfet_01v8 0.42 2 "limits the pull-down" bn hd avss avss
 
 finish
