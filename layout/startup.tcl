@@ -26,6 +26,12 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+proc via {x y} {
+    rect metal1 [expr {$x - 36}] [expr {$y - 36}] [expr {$x + 36}] [expr {$y + 36}]
+    rect metal2 [expr {$x - 36}] [expr {$y - 36}] [expr {$x + 36}] [expr {$y + 36}]
+    rect via1 [expr {$x - 26}] [expr {$y - 26}] [expr {$x + 26}] [expr {$y + 26}]
+}
+
 proc tap {diffusion contact x1 y1 x2 y2} {
     rect $diffusion $x1 $y1 $x2 $y2
     rect $contact [expr {$x1 + 24}] [expr {$y1 + 24}] [expr {$x2 - 24}] [expr {$y2 - 24}]
@@ -34,70 +40,114 @@ proc tap {diffusion contact x1 y1 x2 y2} {
     rect metal1 $x1 $y1 $x2 $y2
 }
 
-proc pin {name x1 y1 x2 y2} {
-    rect metal1 $x1 $y1 $x2 $y2
-    label $name c metal1
+proc pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
 }
 
-# SENSE DEVICE
+# SENSE AND CLEAR
 place MSN nfet_01v8 989 608 turn 90 w 9.005 l 4 nf 1
+place MSC nfet_01v8 2300 600 w 0.42 l 1 nf 1 botc 0
 
-# KICK DEVICES
-# Neighbours share one gate contact strip. MK2 is drawn without a bottom
-# strip and its poly lands on the top strip of the longer MK3, because two
-# overlapping strips of different lengths cut their contacts out of step.
-place MK3 nfet_01v8 898 1218 w 0.42 l 8 nf 1
-place MK2 nfet_01v8 498 1443 w 0.42 l 4 nf 1 botc 0
-place MK1 nfet_01v8 498 1606 w 0.42 l 4 nf 1
-place MK4 nfet_01v8 498 1800 w 0.42 l 4 nf 1
+# FOLLOWERS AND SHORT KICKS
+# One row with its channels at y 1225. The row has no top gate strips: its
+# poly lands on the bottom strip of MK1, 0.19 um clear of the row's
+# diffusion, so both rows share node s without a strip of another length.
+place MFN nfet_01v8 268 1194 w 0.42 l 0.5 nf 1 topc 0
+place MFB nfet_01v8 564 1194 w 0.42 l 0.5 nf 1 topc 0
+place MFC nfet_01v8 860 1194 w 0.42 l 0.5 nf 1 topc 0
+place MK4 nfet_01v8 1206 1194 w 0.42 l 1 nf 1 topc 0
+place MK2 nfet_01v8 1602 1194 w 0.42 l 1 nf 1 topc 0
 
-# CLEAR DEVICE
-# MSC is drawn without gate strips, and a poly patch joins its gate to the
-# bottom strip of MPU4 (both on pdi).
-place MSC nfet_01v8 1994 1859 w 0.42 l 1 nf 1 topc 0 botc 0
-rect poly 1944 1920 2044 1980
+# PREF KICK
+place MK1 nfet_01v8 1300 1419 w 0.42 l 12 nf 1
 
 # PULL-UP STACK
 # Neighbours overlap on one shared gate contact strip.
-place MPU4 pfet_01v8 1094 2111 w 0.42 l 10 nf 1
-place MPU3 pfet_01v8 1094 2323 w 0.42 l 10 nf 1
-place MPU2 pfet_01v8 1094 2535 w 0.42 l 10 nf 1
-place MPU1 pfet_01v8 1094 2747 w 0.42 l 10 nf 1
+place MPU4 pfet_01v8 1300 1736 w 0.42 l 10 nf 1
+place MPU3 pfet_01v8 1300 1948 w 0.42 l 10 nf 1
+place MPU2 pfet_01v8 1300 2160 w 0.42 l 10 nf 1
+place MPU1 pfet_01v8 1300 2372 w 0.42 l 10 nf 1
 
 # RAILS AND WELL
-tap psd psc 0 0 2200 96
-tap nsd nsc 0 2931 2200 3027
-rect nwell -40 1969 2240 3071
+tap psd psc 0 0 2600 96
+tap nsd nsc 40 2556 2560 2652
+rect metal1 0 2556 2600 2692
+rect nwell 0 1594 2600 2692
 
 # AVSS
 rect metal1 88 96 1890 202
-rect metal1 2100 96 2146 1901
-rect metal1 1704 1176 2146 1260
-rect metal1 922 1370 968 1842
-rect metal1 922 1564 2146 1648
+rect metal1 2530 96 2600 1461
+rect metal1 2506 1377 2600 1461
+rect metal1 2406 527 2530 611
+rect metal1 1708 1183 2530 1267
+via 1335 1225
+via 1731 1225
+rect metal2 1307 1225 1363 1447
+rect metal2 1703 1225 1759 1447
+rect metal2 1307 1391 1759 1447
 
 # NODE S
-# The sense drain reaches the rest of node s through the kick gates' poly,
-# which carries only the pull-up's current (about 0.1 uA).
-rect metal1 102 1014 1694 1144
-rect metal1 18 1874 1888 1920
-rect metal1 18 1874 64 2153
+# MSN's drain, the row's gate strips and MSC's drain share one plate. A
+# strap at the left edge joins it to MK1's bottom strip.
+rect metal1 40 1040 2166 1151
+rect metal1 2120 527 2166 1151
+rect metal1 40 1040 86 1345
+rect metal1 40 1299 104 1345
+rect metal1 224 1493 270 1778
 
-# AVDD AND SERIES NODES
-rect metal1 2124 2069 2170 2365
-rect metal1 18 2281 64 2577
-rect metal1 2124 2493 2170 2789
-rect metal1 18 2705 64 3027
+# AVDD
+rect metal1 324 1183 508 1267
+via 416 1225
+via 939 1225
+via 600 2604
+rect metal2 388 1225 444 1447
+rect metal2 911 1225 967 1447
+rect metal2 388 1391 967 1447
+rect metal2 572 1391 628 2604
+
+# PULL-UP SERIES NODES
+rect metal1 2330 1694 2376 1990
+rect metal1 224 1906 270 2202
+rect metal1 2330 2118 2376 2414
+rect metal1 224 2330 270 2556
+
+# PDI
+rect metal1 2296 1607 2600 1653
+rect metal1 2264 643 2336 806
+via 2560 1630
+via 2300 770
+rect metal2 2300 742 2588 798
+rect metal2 2532 742 2588 1630
+
+# GATE LINES
+via 189 1225
+via 36 900
+via 643 1225
+via 781 1225
+via 1077 1225
+via 1473 1225
+rect metal2 161 872 217 1225
+rect metal2 36 872 217 928
+rect metal2 615 772 671 1225
+rect metal2 0 772 671 828
+rect metal2 753 672 809 1225
+rect metal2 0 672 809 728
+rect metal2 1049 572 1105 1225
+rect metal2 0 572 1105 628
+rect metal2 1445 472 1501 1225
+rect metal2 0 472 1501 528
 
 # PORTS
-pin avss 0 0 2200 96
-pin avdd 0 2931 2200 3027
-pin pdi 2080 1982 2200 2028
-pin nref 0 508 56 708
-pin pptat 0 1176 92 1260
-pin pcas 0 1370 92 1454
-pin pref 0 1564 92 1648
-pin pcas_t 0 1758 92 1842
+pin avss metal1 0 0 2600 96
+pin avdd metal1 0 2652 2600 2692
+pin pdi metal1 2480 1607 2600 1653
+pin nref metal1 0 250 56 400
+pin pref metal1 0 1377 94 1461
+pin nbias metal2 0 772 100 828
+pin ncas metal2 0 672 100 728
+pin pcas_t metal2 0 572 100 628
+pin pcas metal2 0 472 100 528
 
 writeall force
 gds write startup
