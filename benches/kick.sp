@@ -1,5 +1,5 @@
 startup alone: release of the kick once the reference is up
-.param vdd=1.8 nref_v=0.574 pref_v=0.653 pcas_v=0.51
+.param vdd=1.8 nref_v=0.574 pref_v=0.653 pcas_v=0.51 ncas_v=0.73 nbias_v=0.597
 .option method=gear
 
 * SUPPLIES
@@ -13,26 +13,24 @@ rsupply supply avdd 10
 vpdi pdi_source 0 pwl(0 0 10u {vdd} 30u {vdd} 30.002u 0)
 rpdi pdi_source pdi 1k
 
-vnref nref_source 0 pwl(0 0 32u 0 33u {nref_v})
-rnref nref_source nref 100k
-
 * KICKED LINES
-* pref and pcas held at their operating values, so the kick's current is read
-* in their sources.
+* Every line the kick drives is held by a source, so its current is read
+* there. nref has no series resistance because MFN would otherwise lift it
+* and hold the sense device on early.
+vnref nref 0 pwl(0 0 32u 0 33u {nref_v})
 vpref pref 0 pwl(0 0 10u {pref_v})
 vpcas pcas 0 pwl(0 0 10u {pcas_v})
+vnbias nbias 0 pwl(0 0 10u {nbias_v})
+vncas ncas 0 pwl(0 0 10u {ncas_v})
 
-* PTAT LINES
-* pptat and pcas_t are left to the kick, as in the top level. Each has a
-* diode to avdd, so it returns near avdd - |Vt| when the kick lets go, and a
-* pfet gate load of the top level's size (about 2.5 pF on pptat and 0.3 pF
-* on pcas_t).
-xpptat pptat pptat avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* PTAT CASCODE LINE
+* pcas_t is left to the kick, as in the top level. A diode to avdd returns it
+* near avdd - |Vt| when the kick lets go, and a pfet gate of the top level's
+* size loads it with about 0.3 pF.
 xpcas_t pcas_t pcas_t avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xload_pptat avdd pptat avdd avdd sky130_fd_pr__pfet_01v8 w=20 l=17 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xload_pcas_t avdd pcas_t avdd avdd sky130_fd_pr__pfet_01v8 w=6 l=7 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-xdut avdd 0 pdi nref pref pcas pptat pcas_t startup
+xdut avdd 0 pdi nref pref pcas pcas_t ncas nbias startup
 
 .tran 5n 60u
 .control
@@ -41,7 +39,8 @@ let run_end = time[length(time) - 1]
 if run_end < 60u - 1n
   echo "Error: the run ends at $&run_end s, before the measure windows end at 60u"
 end
-let kick = -(i(vpref) + i(vpcas))
+* MK1 and MK2 sink from their lines, and the followers source into theirs.
+let kick = i(vnref) + i(vnbias) + i(vncas) - i(vpref) - i(vpcas)
 meas tran kick_on avg kick from=31u to=32u
 let kick_off = kick - 0.01 * kick_on
 meas tran t_release when kick_off=0 td=32u fall=last
