@@ -551,14 +551,17 @@ deck margin_short_run margin --include cell_cascode_bias.spice "${margin_copies[
 fails margin_short_run
 
 # START-UP KICK
-# nref rises at 0.574 V/us from 32 us. The kick of 5 uA falls below 1% at
-# 0.99 * 0.287 V, at 0.495 us. A hump of 0.2 at 0.8 us, 0.1 us wide, falls
-# below 1% at 0.8 + 0.95 * 0.1 us.
+# nref rises at 0.574 V/us from 32 us. The kick of 5 uA is the sum of its
+# five lines whatever the split, without the 1.5 uA on pcas_t, and falls
+# below 1% at 0.99 * 0.287 V, at 0.495 us. A hump of 0.2 at 0.8 us, 0.1 us
+# wide, falls below 1% at 0.8 + 0.95 * 0.1 us. The late hump's split puts
+# most of the kick on the followers.
 deck kick_known kick --include cell_startup.spice
 expect kick_known kick_ua 0.002 "5"
 expect kick_known release_us 0.005 "0.495"
 
-deck kick_late_hump kick --include cell_startup.spice --param "hump=0.2 kick_current=3u pref_share=0.2"
+deck kick_late_hump kick --include cell_startup.spice \
+  --param "hump=0.2 kick_current=3u pref_share=0.1 pcas_share=0 nref_share=0.5"
 expect kick_late_hump kick_ua 0.002 "3"
 expect kick_late_hump release_us 0.005 "0.895"
 

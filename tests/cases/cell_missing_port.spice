@@ -12,6 +12,6 @@ vncas ncas avss 0.73
 vdf df avss 1.35
 .ends cascode_bias
 
-.subckt startup avdd avss pdi nref pref pcas pptat
+.subckt startup avdd avss pdi nref pref pcas pcas_t ncas
 bpref pref avss i = 5u
 .ends startup
