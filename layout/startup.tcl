@@ -50,9 +50,9 @@ place MSN nfet_01v8 989 608 turn 90 w 9.005 l 4 nf 1
 place MSC nfet_01v8 2300 600 w 0.42 l 1 nf 1 botc 0
 
 # FOLLOWERS AND SHORT KICKS
-# One row with its channels at y 1225. The row has no top gate strips: its
-# poly lands on the bottom strip of MK1, 0.19 um clear of the row's
-# diffusion, so both rows share node s without a strip of another length.
+# The row is drawn without top gate strips, and its poly lands on the bottom
+# strip of MK1, 0.19 um clear of the row's diffusion. Overlapping strips of
+# different lengths would cut their contacts out of step.
 place MFN nfet_01v8 268 1194 w 0.42 l 0.5 nf 1 topc 0
 place MFB nfet_01v8 564 1194 w 0.42 l 0.5 nf 1 topc 0
 place MFC nfet_01v8 860 1194 w 0.42 l 0.5 nf 1 topc 0
@@ -81,6 +81,7 @@ rect metal1 2530 96 2600 1461
 rect metal1 2506 1377 2600 1461
 rect metal1 2406 527 2530 611
 rect metal1 1708 1183 2530 1267
+# MK4's source reaches MK2's over MK1
 via 1335 1225
 via 1731 1225
 rect metal2 1307 1225 1363 1447
@@ -89,7 +90,8 @@ rect metal2 1307 1391 1759 1447
 
 # NODE S
 # MSN's drain, the row's gate strips and MSC's drain share one plate. A
-# strap at the left edge joins it to MK1's bottom strip.
+# strap at the left edge joins it to MK1's bottom strip in metal, beside the
+# path through the row's poly.
 rect metal1 40 1040 2166 1151
 rect metal1 2120 527 2166 1151
 rect metal1 40 1040 86 1345
@@ -121,6 +123,8 @@ rect metal2 2300 742 2588 798
 rect metal2 2532 742 2588 1630
 
 # GATE LINES
+# The row is boxed in by node s below and MK1 above, so its lines leave on
+# metal2 to pins on the left edge. MFN's source also lands on MSN's gate strip.
 via 189 1225
 via 36 900
 via 643 1225
