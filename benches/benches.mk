@@ -7,7 +7,7 @@
 # file, a crash or no value printed.
 SIM_CONFIG := benches/sim.toml
 SIM_OUT := $(BUILD)/sim
-SIM_BENCHES := operating powerdown wake startup loop headroom source_headroom mismatch testpin gm ptat ptat_loop ptat_state trim_write
+SIM_BENCHES := operating powerdown wake wake_history startup loop headroom source_headroom mismatch testpin gm ptat ptat_loop ptat_state trim_write
 # The supply bench sweeps avdd over the whole range itself, so it takes no VDD.
 SIM_SWEPT := supply
 # The trim's steps are read at 27 C at the corner's process and supply, as
@@ -66,7 +66,7 @@ check: sch sizing sizing-trace rtl rtl-cosim rtl-netlist layout
 # The shortest benches once at the crossings of the ranges, outside CI. They
 # run on the benches-only configuration, so a figure is printed, not judged,
 # and the target fails only when a bench cannot run.
-CROSSING_CORNERS := slow fast_low_supply fast_res_high typical_res_low typical_res_high slow_res_low
+CROSSING_CORNERS := slow slow_high_supply fast_low_supply fast_res_high typical_res_low typical_res_high slow_res_low
 .PHONY: crossings
 crossings: sch rtl-cosim rtl-netlist
 	@status=0; for corner in $(CROSSING_CORNERS); do \

@@ -24,7 +24,7 @@ cinject inject ngate 1
 vinject inject 0 dc 0 ac 1
 xref avdd 0 nref ngate pref ncas pcas beta_ref
 xdummy avdd 0 dummy_n nref dummy_p ncas pcas beta_ref
-xstart avdd 0 pdi nref pref pcas pptat pcas_t startup
+xstart avdd 0 pdi nref pref pcas pcas_t ncas nbias startup
 xcas avdd 0 nref pref ncas pcas cascode_bias
 xsrc avdd pref pcas isrc0 isrc1 nbias source_bank
 xsnk 0 nbias ncas isnk0 isnk1 isnk2 isnk3 sink_bank

@@ -56,7 +56,7 @@ vbmux bmux 0 {vdd}
 vbpd bpd 0 {vdd}
 vline_high line_high 0 {vdd}
 xbref bref 0 0 0 bref 0 bref beta_ref
-xbstart bstart 0 bstart 0 bstart bstart bstart bstart startup
+xbstart bstart 0 bstart 0 bstart bstart bstart 0 0 startup
 xbcas bcas 0 0 bcas 0 bcas cascode_bias
 xbsrc bsrc bsrc bsrc bsrc_out0 bsrc_out1 0 source_bank
 rbsrc0 bsrc_out0 0 1meg

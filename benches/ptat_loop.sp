@@ -33,7 +33,7 @@ vsense ota short 0
 cshort short 0 1
 iinject 0 pptat dc 0 ac 1
 xref avdd 0 nref nref pref ncas pcas beta_ref
-xstart avdd 0 pdi nref pref pcas pptat pcas_t startup
+xstart avdd 0 pdi nref pref pcas pcas_t ncas nbias startup
 xcas avdd 0 nref pref ncas pcas cascode_bias
 xsrc avdd pref pcas src0 src1 nbias source_bank
 xsnk 0 nbias ncas snk0 snk1 snk2 snk3 sink_bank

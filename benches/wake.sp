@@ -78,6 +78,36 @@ foreach output -i(vdrain0) -i(vdrain1) -i(vdrain2) -i(vdrain3) i(vdrainp0) i(vdr
   meas tran peak max current from=t_pd to=run_end
   let peak_ua = peak * 1e6
   echo "peak_ua = $&peak_ua"
+  let peak_ratio = peak / before
+  echo "peak_ratio = $&peak_ratio"
+
+  * Time to 1%, as for 2%
+  meas tran t_in_fine when band=0.01 cross=last
+  if band_end < 0.01
+    let t_wake_fine = (t_in_fine - t_pd) * 1e6
+  else
+    let t_wake_fine = 1000
+  end
+  echo "t_wake_1pct_us = $&t_wake_fine"
+
+  * Ringing: once the output has entered its 2% band for good, its largest
+  * swing past the settled value on the far side from where it entered.
+  let ring = 100
+  if band_end < 0.02
+    meas tran settled avg current from=115u to=120u
+    meas tran entry find current at=t_in
+    meas tran low min current from=t_in to=run_end
+    meas tran high max current from=t_in to=run_end
+    if entry > settled
+      let ring = (settled - low) / settled * 100
+    else
+      let ring = (high - settled) / settled * 100
+    end
+    if ring < 0
+      let ring = 0
+    end
+  end
+  echo "ring_pct = $&ring"
 end
 
 * WAKE CHARGE

@@ -115,6 +115,7 @@ mos 8000 900 MSN nfet_01v8 9.005 4 "ref_m1 copy, sinks\nmicroamperes at VBE" stm
 mos 8000 1200 MSC nfet_01v8 0.42 1 "holds st low in power-down" st pdi avss avss
 mos 8000 1500 MEC nfet_01v8 0.42 1 "holds ea low in power-down" ea pdi avss avss
 mos 8000 1800 MEB nfet_01v8 0.42 1 "holds eb low in power-down" eb pdi avss avss
+mos 8000 2100 MXL nfet_01v8 0.42 1 "holds xa low in power-down" xa pdi avss avss
 mos 8500 600 MEF nfet_01v8 0.42 1 "follower, a few uA into ea" avdd st avss ea
 
 # HOLD TIMER
@@ -128,7 +129,7 @@ mos 8900 -600 MTIP pfet_01v8 0.42 1 "" avdd st avdd stb
 mos 8900 -300 MTIN nfet_01v8 0.42 1 "" stb st avss avss
 mos 9400 -600 MTU pfet_01v8 0.42 0.5 "" avdd stb avdd sd
 mos 9400 -300 MTD nfet_01v8 0.42 4 "discharges sd once st falls,\nabout 40 nA from nref" sd nref avss avss
-mos 9400 0 MTC nfet_01v8 1.3 1.3 "MOS capacitor on sd,\nsets the hold after st" avss sd avss avss
+mos 9400 0 MTC nfet_01v8 1.1 1.1 "MOS capacitor on sd,\nsets the hold after st" avss sd avss avss
 mos 9400 300 MTR nfet_01v8 0.42 1 "holds sd low in power-down" sd pdi avss avss
 mos 9900 -600 MTBP pfet_01v8 0.42 1 "" avdd sd avdd sdb
 mos 9900 -300 MTBN nfet_01v8 0.42 1 "" sdb sd avss avss

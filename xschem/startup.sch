@@ -54,7 +54,7 @@ C {lab_pin.sym} 720 -120 0 0 {name=l23 lab=avss}
 C {lab_pin.sym} 720 -150 0 0 {name=l24 lab=avss}
 T {W 0.42 L 1: holds s low in power-down} 660 -90 0 0 0.2 0.2 {}
 T {Kick devices} 900 -640 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -560 0 0 {name=MK1 W=0.42 L=12 model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -560 0 0 {name=MK1 W=0.42 L=14 model=nfet_01v8}
 C {lab_pin.sym} 1020 -590 0 0 {name=l25 lab=pref}
 C {lab_pin.sym} 980 -560 0 0 {name=l26 lab=s}
 C {lab_pin.sym} 1020 -530 0 0 {name=l27 lab=avss}

@@ -41,6 +41,9 @@ expect operating_code_full i_ptat_ua 0.002 "1.340625"
 deck wake_order wake --param "settle1=3u settle2=2u after3=1.3 settle4=2.5u drift5=0.05 settle6=3.5u"
 expect wake_order t_wake_us 0.05 "1.5 3 2 1000 2.5 1000 3.5"
 expect wake_order peak_ua 0.005 "1.01 0.98 1.03 1.248 1.02 1.0185 1.05"
+expect wake_order peak_ratio 0.005 "1 1 1 1.3 1 1.05 1"
+expect wake_order t_wake_1pct_us 0.05 "1.766 3.532 2.354 1000 2.943 1000 4.12"
+expect wake_order ring_pct 0.05 "0 0 0 100 0 100 0"
 
 # Output 2 is still settling at the end of the run, from 0.54 of the way into
 # power-down, output 4 wakes 30% low, iptat settles first.
@@ -48,11 +51,16 @@ deck wake_reversed wake \
   --param "settle0=3u settle1=1.5u settle2=100u settle3=2.5u after4=0.7 settle5=2u settle6=1u"
 expect wake_reversed t_wake_us 0.05 "3 1.5 1000 2.5 1000 2 1"
 expect wake_reversed peak_ua 0.005 "1.01 0.98 0.9131 0.96 0.714 0.97 1.05"
+expect wake_reversed peak_ratio 0.005 "1 1 0.8865 1 0.7 1 1"
+expect wake_reversed t_wake_1pct_us 0.05 "3.532 1.766 1000 2.943 1000 2.354 1.177"
+expect wake_reversed ring_pct 0.05 "0 0 100 0 100 0 0"
 
 # iptat wakes 30% high, and only its own band fails.
 deck wake_ptat_high wake --param "after6=1.3"
 expect wake_ptat_high t_wake_us 0.05 "1.5 1.5 1.5 1.5 1.5 1.5 1000"
 expect wake_ptat_high peak_ua 0.005 "1.01 0.98 1.03 0.96 1.02 0.97 1.365"
+expect wake_ptat_high peak_ratio 0.005 "1 1 1 1 1 1 1.3"
+expect wake_ptat_high ring_pct 0.05 "0 0 0 0 0 0 100"
 
 # Output 0 overshoots by 2 uA at 85 us and by 1 uA at 118 us, output 1 by
 # 0.5 uA and then 1.5 uA, iptat by 0.4 uA and then 1.2 uA. The 5 uA on every
@@ -61,6 +69,40 @@ deck wake_peaks wake \
   --param "overshoot0=2 late0=1 overshoot1=0.5 late1=1.5 overshoot3=1 overshoot4=3 late5=0.7 asleep=5" \
   --param "overshoot6=0.4 late6=1.2"
 expect wake_peaks peak_ua 0.005 "3.01 2.48 1.03 1.96 4.02 1.67 2.25"
+expect wake_peaks peak_ratio 0.005 "2.9802 2.5306 1 2.0417 3.9412 1.7216 2.1429"
+
+# Outputs 0, 1, 5 and 6 end the run outside their bands (100). Outputs 3 and
+# 4 enter their bands for good after their overshoots, and the loads' tails
+# dip below the settled value by less than 0.7% as they recover.
+expect wake_peaks ring_pct 0.7 "100 100 0 0 0 100 100"
+
+# Output 3 is in its band when an overshoot of 0.015 uA comes at 85 us, 1.56%
+# past its settled 0.96 uA and so inside the band, and it falls back inside 1%
+# at 85.68 us.
+# Output 1 settles 1.5% high, which is no swing past its settled value.
+deck wake_ring wake --param "overshoot3=0.015 after1=1.015"
+expect wake_ring ring_pct 0.02 "0 0 0 1.5625 0 0 0"
+expect wake_ring t_wake_1pct_us 0.05 "1.766 1000 1.766 5.68 1.766 1.766 1.766"
+
+# WAKE HISTORIES
+# Every output of the stand-in settles 1.5 us after pd falls. The aborted wake
+# leaves the wake filter at 0.932 of the way into power-down, so the last
+# wake takes 0.383 us * ln(0.932 / 0.02). Output 2 wakes 30% high after the
+# first wake only, against its own end of that wake.
+deck wake_history_known wake_history
+expect wake_history_known t_ramp_us 0.05 "1.5 1.5 1.5 1.5 1.5 1.5 1.5"
+expect wake_history_known peak_ramp_ratio 0.005 "1 1 1 1 1 1 1"
+expect wake_history_known t_abort_us 0.05 "1.473 1.473 1.473 1.473 1.473 1.473 1.473"
+expect wake_history_known peak_abort_ratio 0.005 "1 1 1 1 1 1 1"
+
+deck wake_history_slow wake_history --param "settle3=3u settle6=2.5u"
+expect wake_history_slow t_ramp_us 0.05 "1.5 1.5 1.5 3 1.5 1.5 2.5"
+
+deck wake_history_short_run wake_history --edit 's/^\.tran 5n 85u 0 50n$/.tran 5n 70u 0 50n/'
+fails wake_history_short_run
+
+deck wake_history_no_abort wake_history --edit 's/ 61u 0 61.002u {dvdd} 62u {dvdd} 62.002u 0)$/)/'
+fails wake_history_no_abort
 
 # The stand-in's supply current settles with a time constant of 1 us over
 # ln 50, and the sources and iptat with 1.5 us, so a plain wake draws

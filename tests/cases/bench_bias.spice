@@ -237,7 +237,7 @@ xsrc avdd bench_drains
 bleak avdd avss i = {leak_beta_ref}
 .ends beta_ref
 
-.subckt startup avdd avss pdi nref pref pcas pptat pcas_t
+.subckt startup avdd avss pdi nref pref pcas pcas_t ncas nbias
 bleak avdd avss i = {leak_startup}
 .ends startup
 

@@ -15,7 +15,7 @@ eout nref avss filtered avss 1
 rpref avdd pref 1meg
 .ends beta_ref
 
-.subckt startup avdd avss pdi nref pref pcas pptat pcas_t
+.subckt startup avdd avss pdi nref pref pcas pcas_t ncas nbias
 rstart avdd avss 1meg
 .ends startup
 

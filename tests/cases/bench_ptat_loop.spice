@@ -12,7 +12,7 @@ vnref nref avss {nref_level}
 rpref avdd pref 1meg
 .ends beta_ref
 
-.subckt startup avdd avss pdi nref pref pcas pptat pcas_t
+.subckt startup avdd avss pdi nref pref pcas pcas_t ncas nbias
 rstart avdd avss 1meg
 .ends startup
 
