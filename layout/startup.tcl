@@ -47,7 +47,7 @@ proc pin {name layer x1 y1 x2 y2} {
 
 # SENSE AND CLEAR
 place MSN nfet_01v8 989 608 turn 90 w 9.005 l 4 nf 1
-place MSC nfet_01v8 2300 600 w 0.42 l 1 nf 1 botc 0
+place MSC nfet_01v8 2700 600 w 0.42 l 1 nf 1 botc 0
 
 # FOLLOWERS AND SHORT KICKS
 # The row is drawn without top gate strips, and its poly lands on the bottom
@@ -60,27 +60,27 @@ place MK4 nfet_01v8 1206 1194 w 0.42 l 1 nf 1 topc 0
 place MK2 nfet_01v8 1602 1194 w 0.42 l 1 nf 1 topc 0
 
 # PREF KICK
-place MK1 nfet_01v8 1300 1419 w 0.42 l 12 nf 1
+place MK1 nfet_01v8 1500 1419 w 0.42 l 14 nf 1
 
 # PULL-UP STACK
 # Neighbours overlap on one shared gate contact strip.
-place MPU4 pfet_01v8 1300 1736 w 0.42 l 10 nf 1
-place MPU3 pfet_01v8 1300 1948 w 0.42 l 10 nf 1
-place MPU2 pfet_01v8 1300 2160 w 0.42 l 10 nf 1
-place MPU1 pfet_01v8 1300 2372 w 0.42 l 10 nf 1
+place MPU4 pfet_01v8 1500 1736 w 0.42 l 10 nf 1
+place MPU3 pfet_01v8 1500 1948 w 0.42 l 10 nf 1
+place MPU2 pfet_01v8 1500 2160 w 0.42 l 10 nf 1
+place MPU1 pfet_01v8 1500 2372 w 0.42 l 10 nf 1
 
 # RAILS AND WELL
-tap psd psc 0 0 2600 96
-tap nsd nsc 40 2556 2560 2652
-rect metal1 0 2556 2600 2692
-rect nwell 0 1594 2600 2692
+tap psd psc 0 0 3000 96
+tap nsd nsc 40 2556 2960 2652
+rect metal1 0 2556 3000 2692
+rect nwell 0 1594 3000 2692
 
 # AVSS
 rect metal1 88 96 1890 202
-rect metal1 2530 96 2600 1461
-rect metal1 2506 1377 2600 1461
-rect metal1 2406 527 2530 611
-rect metal1 1708 1183 2530 1267
+rect metal1 2930 96 3000 1461
+rect metal1 2906 1377 3000 1461
+rect metal1 2806 527 2930 611
+rect metal1 1708 1183 2930 1267
 # MK4's source reaches MK2's over MK1
 via 1335 1225
 via 1731 1225
@@ -92,11 +92,11 @@ rect metal2 1307 1391 1759 1447
 # MSN's drain, the row's gate strips and MSC's drain share one plate. A
 # strap at the left edge joins it to MK1's bottom strip in metal, beside the
 # path through the row's poly.
-rect metal1 40 1040 2166 1151
-rect metal1 2120 527 2166 1151
+rect metal1 40 1040 2566 1151
+rect metal1 2520 527 2566 1151
 rect metal1 40 1040 86 1345
 rect metal1 40 1299 104 1345
-rect metal1 224 1493 270 1778
+rect metal1 424 1493 470 1778
 
 # AVDD
 rect metal1 324 1183 508 1267
@@ -109,18 +109,18 @@ rect metal2 388 1391 967 1447
 rect metal2 572 1391 628 2604
 
 # PULL-UP SERIES NODES
-rect metal1 2330 1694 2376 1990
-rect metal1 224 1906 270 2202
-rect metal1 2330 2118 2376 2414
-rect metal1 224 2330 270 2556
+rect metal1 2530 1694 2576 1990
+rect metal1 424 1906 470 2202
+rect metal1 2530 2118 2576 2414
+rect metal1 424 2330 470 2556
 
 # PDI
-rect metal1 2296 1607 2600 1653
-rect metal1 2264 643 2336 806
-via 2560 1630
-via 2300 770
-rect metal2 2300 742 2588 798
-rect metal2 2532 742 2588 1630
+rect metal1 2496 1607 3000 1653
+rect metal1 2664 643 2736 806
+via 2960 1630
+via 2700 770
+rect metal2 2700 742 2988 798
+rect metal2 2932 742 2988 1630
 
 # GATE LINES
 # The row is boxed in by node s below and MK1 above, so its lines leave on
@@ -143,9 +143,9 @@ rect metal2 1445 472 1501 1225
 rect metal2 0 472 1501 528
 
 # PORTS
-pin avss metal1 0 0 2600 96
-pin avdd metal1 0 2652 2600 2692
-pin pdi metal1 2480 1607 2600 1653
+pin avss metal1 0 0 3000 96
+pin avdd metal1 0 2652 3000 2692
+pin pdi metal1 2880 1607 3000 1653
 pin nref metal1 0 250 56 400
 pin pref metal1 0 1377 94 1461
 pin nbias metal2 0 772 100 828
