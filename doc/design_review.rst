@@ -387,8 +387,7 @@ Built PTAT design
 The design as built with the PTAT output was read again for faults at limits,
 errors and mode changes, with extra runs at more samples, other seeds and
 other supplies. The rows below are the findings on the mismatch spreads, the
-core's states and the trim write. The wake-up findings (B1, B2, B6, B8) are
-taken with the wake-up itself.
+core's states, the trim write and the wake-up.
 
 .. list-table::
    :header-rows: 1
@@ -399,6 +398,58 @@ taken with the wake-up itself.
      - Severity
      - Fix, or reason for none
      - Covered by
+   * - B1
+     - On every wake the kick pulled ``pref``, ``pcas``, ``pptat`` and
+       ``pcas_t`` to avss until ``nref`` rose, so the sources peaked at 5 to
+       7 times their current (12 times at ss, -20 C, 1.98 V) and ``iptat``
+       at 3 to 7 times, for about 1 us. A source is the tail of a front
+       end's input pair.
+     - serious
+     - Fixed. Followers on the start-up node park ``nref``, ``nbias`` and
+       ``ncas`` below their operating points, so the kick on ``pref`` stops
+       near its value, and the PTAT core holds its loop open on wake with
+       ``pptat`` buffered to a replica of its operating gate voltage. Every
+       output peaks at most WAKE_PEAK times its current at tt, slow,
+       slow_res_low and fast (CI_RUN), and the sources CROSS_PEAK times at
+       ss, -20 C, 1.98 V (``make crossings``).
+     - Row ``wake_peak`` (``wake`` at tt, slow, slow_res_low and fast, at
+       most 1.5); ``make crossings`` with ss, -20 C, 1.98 V.
+   * - B2
+     - ``iptat`` settled with one overshoot at the edge of its 2 % band, so
+       the wake-up time jumped with the power-down history (3.3 to 4.2 us
+       at slow), with 15 % left to the specification's 5 us.
+     - serious
+     - Partly fixed. ``iptat`` no longer rings at the band's edge: the PTAT
+       loop closes from a held state near its operating point. But the goal
+       of 3.5 us at slow is not reached (WAKE_SLOW us, ``iptat`` last, on
+       CI_RUN), and the swing past the settled value once in the band is
+       RING_SLOW % at slow against 1 %. Both project rows stay on
+       ``signoff/pending`` with three recorded attempts each (design notes,
+       "Wake-up without overshoot"). The locked 5 us is met.
+     - Rows ``wake_time``, ``wake_margin`` (3.5 us at slow) and
+       ``wake_ringing`` (1 % at slow); the ``wake`` bench prints each
+       output's time to 2 % and to 1 %.
+   * - B6
+     - The wake bench ran one history. An aborted wake and the first wake
+       after a supply ramp with pd held high were not run, and the PTAT
+       core's ``eb`` and the start-up's pull-up stack keep what power-down
+       leaves them.
+     - minor
+     - Both histories run on one short deck at slow. Power-down now clamps
+       ``eb`` and the OTA's mirror node as well, so every wake starts from
+       one state: the first wake after the ramp reads RAMP_T us and the
+       wake after the abort ABORT_T us, with peaks of RAMP_P and ABORT_P
+       times (CI_RUN).
+     - Rows ``wake_after_ramp``, ``wake_after_abort`` (5 us) and
+       ``wake_history_peak_ramp``, ``wake_history_peak_abort`` (1.5), on
+       the ``wake_history`` bench at slow.
+   * - B8
+     - If dvdd is lost while avdd stays, pd, tsel and ptrim fall, the
+       generator wakes and ``iptat`` goes to code 0 (0.71 of the mid-code
+       value).
+     - minor
+     - Stated in the datasheet ("Duty-cycled operation").
+     - None needed.
    * - B3
      - The trimmed ``iptat``'s spread at 85 C from mismatch was 0.943 C
        sigma on CI's 30 samples and 0.99 C on 60 of another seed, against

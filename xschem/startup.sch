@@ -69,7 +69,7 @@ C {lab_pin.sym} 1020 -350 0 0 {name=l33 lab=pcas_t}
 C {lab_pin.sym} 980 -320 0 0 {name=l34 lab=s}
 C {lab_pin.sym} 1020 -290 0 0 {name=l35 lab=avss}
 C {lab_pin.sym} 1020 -320 0 0 {name=l36 lab=avss}
-T {MK1 W 0.42 L 12: a few uA with s at its parked level, so pref
+T {MK1 W 0.42 L 14: a few uA with s at its parked level, so pref
 crosses its dead band in under a microsecond and stops within
 about 50 mV of its value once MP1 lifts nref and s falls.
 MK2, MK4 W 0.42 L 1: the cascode gates may go to ground,

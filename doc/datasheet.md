@@ -10,9 +10,9 @@ A low-voltage cascode bias cell makes ncas and pcas from two 1 uA branches. Each
 
 The source bank holds three identical cascoded PMOS units on pref and pcas: the two sources and the feed of the sink bank. The sink bank is a low-voltage cascode mirror whose input stack ends on nbias, so that input and outputs see the same drain voltage. All six outputs therefore carry the same PMOS mirror error, and the resistor value centres them together.
 
-The start-up circuit compares nref with a weak pull-up (about 0.27 uA at tt). While nref is near ground, its node s is high and two long kick devices pull pref and pcas low. Every PMOS copy then drives its own line (nref, ncas, nbias) with several times its steady current, which is also the wake slew. Once the reference runs, s falls and the kick devices are off. The circuit senses a level, so it starts from a supply ramp of any speed.
+The start-up circuit compares nref with a weak pull-up (about 0.27 uA at tt). While nref is near ground, its node s is high. Three source followers on s lift nref, nbias and ncas to about a threshold below s, and s settles where its sense device, a copy of M1, sinks the pull-up's current, so nref parks at 20 to 30 % of its current and no line is driven past its operating point. A long kick device pulls pref down through its dead band meanwhile, and short ones pull the cascode gates pcas and pcas_t low. Once pref reaches the copies' conduction, MP1 lifts nref past its parked level, s falls, and the followers and kicks let go; M2 and the loop take the lines the rest of the way. The circuit senses a level, so it starts from a supply ramp of any speed.
 
-The PTAT core and its trim are described in their own section below. The start-up's node s also pulls their gate lines `pptat` and `pcas_t` on wake.
+The PTAT core and its trim are described in their own section below. The core holds its own loop open on wake until the reference has been up for about half a microsecond, with its gate line `pptat` held at a replica of its operating voltage, and then closes it.
 
 The test mux has, for each output, a transmission gate to its pin and one to atest, with inverters on avdd. In power-down (pd or tpd high) every gate line is clamped to its rail, the start-ups are disabled and no branch conducts.
 
@@ -130,6 +130,8 @@ A front end that wakes the bias generator, works for 20 us and powers it down ag
 | 100 % | 12.39 | 9.13 | 17.07 |
 
 The sequencer's leakage on dvdd (10.16 nA at fast) comes on top, in the chip's digital domain.
+
+If dvdd is lost while avdd stays, the inputs driven from the chip's logic fall: pd and tpd go low and the generator wakes, every tsel goes low so the outputs go to their own pins, and ptrim goes to code 0, so `iptat` settles at 80 of its 112 units, 0.71 of its mid-code current. The trim's input inverters run on avdd and read the fallen ptrim as code 0.
 
 ## Wake-up and compliance
 

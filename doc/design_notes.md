@@ -279,3 +279,16 @@ The notes below were met while designing `ptat_core` and `ptat_trim`. Unless nam
 - Attempt 5 held `ptat_loop_phase_margin` (above), `ptat_temperature_error` (0.168, 0.355, 0.182 and 0.202 C) and `ptat_trimmed_current` (0.107, 0.390, 0.133 and 0.184 %) at tt, slow, slow_res_low and fast, `ptat_current_typical` (0.9989 uA), `ptat_output_corners` (0.769 to 1.332 uA), `ptat_trim_step` (0.958 to 1.005), `ptat_supply_change` (at most 0.034 %) and the power-down current at fast (10.7 nA), each from `signoff sim` on the schematic with `--samples 0`. The active supply at tt read 12.4021 uA against 12.3996 uA on 7961739, because iptat and the core sit 0.08 % nearer 1 uA at the mid code.
 - Attempt 5 fails `model_wake_agreement`: 56.2, 43 and 39 % at tt, slow and fast against the specification's 15 % (`signoff sim signoff/housekeeping_bias.toml model --corner tt,slow,fast --samples 0 -j 3`). The model takes the network as 52 kOhm and 4.2 pF at slow (127 kOhm and 2.1 pF before) and settles `pptat` through one pole, so it gives 4.30, 5.44 and 3.58 us, while the transistors ring and leave the band at 2.75, 3.80 and 2.58 us. On 7961739 the row reads 1.3, 10.7 and 0.5 %. A larger dVBE raises the loop gain with R, and each network tried that restores the phase margin slowed the model (5.47 us at slow with a capacitor of W 100, and attempt 6), so the model's PTAT path must follow the ringing before such a core can be kept.
 - Result: the design is kept as built (N = 24, 0.943 C on the specification's 30 samples, 0.782 C on 100 samples of seed 7). Attempt 5 (commit 61212a2) gave the best 30-sample figure, 0.688 C, but 0.821 C on 100 samples of seed 7, and it fails the model's wake-up agreement. A next attempt should separate the units' share first, for example by moving the mean threshold of each unit group in turn.
+
+## Wake-up without overshoot
+
+- Seen: on every wake the start-up's kick devices pulled `pref`, `pcas`, `pptat` and `pcas_t` to avss until `nref` rose, so each PMOS copy drove its line with several microamperes. In the `wake` bench of `.ci/run` on 786c1a8 the sources peaked at 6.95 / 4.23 / 9.24 uA at tt / slow / fast, `iptat` at 7.00 / 5.26 / 9.96 uA and the sinks at 1.26 / 0.80 / 1.93 uA. `iptat` settled last, with one overshoot at the edge of its 2 % band (3.61 / 3.66 / 3.09 us).
+- Cause, reference: `nref` carries the gates of M1, the eight M2 units and five more copies (about 1.3 pF near its operating point) and was charged only by MP1, so it lagged `pref`. The kick stops only when MSN sees `nref` rise, and by then `pref` was far below its operating point.
+- Cause, PTAT: the core's own start-up and the kick on `pptat` slewed `pptat` and its compensation network until the Q1 emitter rose, again late, and the OTA then integrated from an unbalanced state. Its mirror node (`xa`, about 3 pF of gate on the load pair) is the slowest state of the loop, and it winds up while the OTA's inputs are low or its tail runs at a fraction of its current.
+- Fix, reference: three source followers on the start-up node s lift `nref`, `nbias` and `ncas` to about a threshold below s. s then settles where MSN sinks the pull-up stack's current, so `nref` parks below its operating point (20 to 30 % of its current), and the kick on `pref` (MK1, L 14) stops within some tens of millivolts of its value once MP1 lifts `nref` past the parked level. The small gates of the followers and of the cascode kicks keep s fast.
+- Fix, PTAT: the core holds its loop open on wake. st stays high until `nref` and `ea` are both up, a follower lifts `ea` meanwhile, and a timer holds `hd` high until about 0.5 to 0.7 us after st falls. While `hd` is high, `ea` and `eb` are shorted, `zc` follows `pptat`, and a small buffer (PMOS lvt comparator and a push-pull stage) holds `pptat` at the replica voltage r, the gate voltage at which seven unit sources carry a scaled copy of the reference current. The OTA's mirror node is clamped low in power-down, so every wake starts from one state. The replica and the comparator's tail are switched on their drain side and the tail is small, because a device on `nref` or `pref` that changes state moved the reference's outputs by up to 5 % when the hold ended (found with the PTAT cell's reference lines driven from buffers in a scratch deck, where the step vanished).
+- Attempts at the wake-up goal of 3.5 us at slow, each read with `signoff sim` of `wake` and `wake_history` at tt, slow, slow_res_low and fast on the schematic cells (the start-up's own configuration was rerun after each change to its layout):
+  1. Followers and the kick on `pref` at L 12, with the PTAT core's old start-up: the sources peaked at 1.48 times their current at slow, but `iptat` at 4.2 times, and `iptat` woke at 3.95 us at slow (scratch decks from the slow run folder of the `wake` bench on a27925e, the start-up replaced).
+  2. The hold with its replica buffer and timer, kick at L 12: every peak within 1.35 times at the four corners, but `iptat` at 3.81 us at slow and the sources at 1.61 times at ss, -20 C, 1.98 V. With the single kick device the sources read 1.52 times at slow (wake_peak missed), so MK1 went to L 14 (1.39 times), which delays the reference by about 0.1 us.
+  3. The OTA's mirror node also clamped low until st falls, so that it settles from below with the full tail current: `iptat` at 3.65 us at slow, peaks within 1.09 times, but the ringing past the settled value rose to 1.24 % at slow against the project row's 1 %, so it was not kept. A replica 4 % stronger (MRN W 0.94) gave 3.71 us and 1.02 % of ringing.
+- Result: RESULT_PLACEHOLDER
