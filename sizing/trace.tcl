@@ -14,8 +14,7 @@ namespace eval trace {
 # held to the role on its own, and there must be exactly count of them. The
 # count is a number or a record of ptat.tsv, read next to the table.
 set trace::placed {
-    ref_m1     {{beta_ref/M1} {startup/MSN} {cascode_bias/MNS} {ptat_core/MTAIL} {ptat_core/MPTS} {ptat_core/MSN}
-                {ptat_core/MSR}}
+    ref_m1     {{beta_ref/M1} {startup/MSN} {cascode_bias/MNS} {ptat_core/MTAIL} {ptat_core/MPTS} {ptat_core/MSN}}
     ref_m2     {{beta_ref/M2A beta_ref/M2B beta_ref/M2C beta_ref/M2D beta_ref/M2E beta_ref/M2F beta_ref/M2G beta_ref/M2H}}
     ref_res    {{beta_ref/R1 beta_ref/R2 beta_ref/R3 beta_ref/R4}}
     pmirror    {{beta_ref/MP1} {beta_ref/MP2} {source_bank/MM0} {source_bank/MM1} {source_bank/MM2}}
@@ -29,7 +28,7 @@ set trace::placed {
     ncas_bias  {{cascode_bias/MNB}}
     pcas_bias  {{cascode_bias/MPB} {ptat_core/MPTB}}
     ptat_res   {{ptat_core/R1} {ptat_core/R2} {ptat_core/R3} {ptat_core/R4}}
-    ptat_unit  {{ptat_core/MSA_* core_units} {ptat_core/MSB_* core_units} {ptat_core/MRU_* 7} {ptat_trim/MBASE_* trim_base}
+    ptat_unit  {{ptat_core/MSA_* core_units} {ptat_core/MSB_* core_units} {ptat_trim/MBASE_* trim_base}
                 {ptat_trim/MBIT0_* 1} {ptat_trim/MBIT1_* 2} {ptat_trim/MBIT2_* 4} {ptat_trim/MBIT3_* 8}
                 {ptat_trim/MBIT4_* 16} {ptat_trim/MBIT5_* 32}}
     ptat_pair  {{ptat_core/MPA} {ptat_core/MPB}}
