@@ -43,7 +43,7 @@ simulate() {
     sed "1d; s#\$ROOT#$root#g" "$root/benches/model/$name.sp"
   } > "$work/$name.sp"
   (cd "$work" && ngspice -b "$name.sp" > "$name.log" 2> "$name.err") \
-    || { tail -5 "$work/$name.log" "$work/$name.err"; fail "ngspice failed on $name.sp"; }
+    || { tail -n 5 "$work/$name.log" "$work/$name.err"; fail "ngspice failed on $name.sp"; }
   if grep -Eqi '^(error|fatal)|simulation\(s\) aborted|Timestep too small' "$work/$name.log" "$work/$name.err"; then
     grep -hEi '^(error|fatal)' "$work/$name.log" "$work/$name.err" | head -3
     fail "errors in $name.log"
@@ -85,16 +85,20 @@ log=$work/ptat.log
 pptat_v=$(value pptat_v "$log"); pcas_t_v=$(value pcas_t_v "$log")
 ptat=$(value ptat_a "$log"); ptat_supply=$(value ptat_supply_a "$log")
 ptat_slope=$(value ptat_slope_per_v "$log")
-ota_g=$(value ota_g_s "$log"); ota_tau=$(value ota_tau_s "$log")
+ota_g=$(value ota_g_s "$log"); input_tau=$(value input_tau_s "$log")
 slew_up=$(value slew_up_a "$log"); slew_down=$(value slew_down_a "$log")
 comp_r=$(value comp_r_ohm "$log")
-core_branch=$(value core_branch_a "$log"); kick_st=$(value kick_st_a "$log")
+xa_v=$(value xa_v "$log"); cap_xa=$(value cap_xa "$log")
+mirror_slope=$(calc "$(value mirror_g_s "$log") / (0.5 * $branch)")
 awk -v shift="$(value open_shift "$log")" 'BEGIN {exit (shift < 1e-3 && shift > -1e-3) ? 0 : 1}' \
   || fail "opening the PTAT loop moved iptat by more than 0.1 %, so its slopes are not at the operating point"
 unit=$(calc "$ptat / ($trim_base + $code)")
-simulate ptat_start "nref_v=$nref_v" "pref_v=$pref_v" "ncas_v=$ncas_v" "source_v=$source_v" "code=$code" \
-  "pptat_v=$pptat_v" "core_branch_a=$core_branch"
-ea_charge=$(value ea_charge_c "$work/ptat_start.log")
+
+# WAKE HOLD
+simulate hold "nref_v=$nref_v" "pref_v=$pref_v" "ncas_v=$ncas_v" "source_v=$source_v" "code=$code" "ptat_a=$ptat"
+log=$work/hold.log
+hold_ratio=$(value hold_ratio "$log"); replica_tau=$(value replica_tau_s "$log"); buffer_g=$(value buffer_g_s "$log")
+buffer_up=$(value buffer_up_a "$log"); buffer_down=$(value buffer_down_a "$log")
 
 # LINE CAPACITANCES
 simulate lines "nref_v=$nref_v" "pref_v=$pref_v" "ncas_v=$ncas_v" "pcas_v=$pcas_v" "nbias_v=$nbias_v" \
@@ -109,18 +113,25 @@ line_caps() {
 }
 
 # START-UP
-simulate startup "pref_v=$pref_v" "pcas_v=$pcas_v" "pptat_v=$pptat_v" "pcas_t_v=$pcas_t_v" "branch_a=$branch"
+# The parked lines first, then the start-up cell alone at the parked level.
+simulate park "sink_v=$sink_v" "source_v=$source_v" "code=$code"
+log=$work/park.log
+s_park=$(value s_park_v "$log"); nref_park=$(value nref_park_v "$log"); ncas_park=$(value ncas_park_v "$log")
+st_park=$(value st_park_v "$log")
+simulate startup "pref_v=$pref_v" "pcas_v=$pcas_v" "pcas_t_v=$pcas_t_v" "s_park_v=$s_park" "nref_park_v=$nref_park"
 log=$work/startup.log
-kick_on=$(value kick_on_v "$log"); kick_pref=$(value kick_pref_a "$log"); kick_pcas=$(value kick_pcas_a "$log")
-kick_pptat=$(value kick_pptat_a "$log")
-pullup=$(value pullup_a "$log"); cap_start=$(value cap_start "$log")
-fill_current=$(value fill_current_a "$log")
-simulate fill "pref_v=$pref_v" "pcas_v=$pcas_v" "pptat_v=$pptat_v" "pcas_t_v=$pcas_t_v" "kick_on_v=$kick_on"
-stack_charge=$(calc "$(value fill_charge_c "$work/fill.log") - $cap_start * $kick_on")
+stack=$(value stack_a "$log"); cap_start=$(value cap_start "$log"); fill_current=$(value fill_current_a "$log")
+kick_pref=$(value kick_park_a "$log"); kick_low=$(value kick_low_a "$log"); kick_low_v=$(value kick_low_v "$log") kick_pcas=$(value kick_pcas_a "$log")
+follow=$(value follow_a "$log"); follow_park=$(value follow_park_a "$log")
+simulate fill "pref_v=$pref_v" "pcas_v=$pcas_v" "pcas_t_v=$pcas_t_v" "s_park_v=$s_park"
+stack_charge=$(calc "$(value fill_charge_c "$work/fill.log") - $cap_start * $s_park / 2")
 
-# LOOP
+# LOOP AND WAKE HOLD
 simulate loop "branch_a=$branch" "sink_v=$sink_v" "source_v=$source_v" "code=$code"
 tau_loop=$(value loop_tau_s "$work/loop.log")
+simulate hold_time "nref_v=$nref_v" "pref_v=$pref_v" "ncas_v=$ncas_v" "source_v=$source_v" "code=$code" \
+  "nref_park_v=$nref_park"
+hold_time=$(value hold_time_s "$work/hold_time.log")
 
 # POWER-DOWN
 simulate powerdown "code=$code"
@@ -144,14 +155,17 @@ cat > "$work/model_params.svh" <<EOF
   .C_NCAS($cap_ncas_100), .C_PCAS($cap_pcas_100), \\
   .SLOPE_NREF($nref_slope), .SLOPE_M2($m2_slope), .SLOPE_NBIAS($sink_slope), .SLOPE_PREF($source_slope), \\
   .TAU_LOOP($tau_loop), \\
-  .C_START($cap_start), .Q_STACK($stack_charge), .I_FILL($fill_current), .I_PULLUP($pullup), \\
-  .V_KICK_ON($kick_on), \\
-  .I_KICK_PREF($kick_pref), .I_KICK_PCAS($kick_pcas), .I_KICK_PPTAT($kick_pptat), \\
-  .I_UNIT($unit), .V_PPTAT($pptat_v), .SLOPE_PTAT($ptat_slope), .I_CORE($core_branch), .Q_EA($ea_charge), \\
-  .I_KICK_ST($kick_st), \\
+  .C_START($cap_start), .Q_STACK($stack_charge), .I_FILL($fill_current), \\
+  .V_PARK($s_park), .I_STACK($stack), .V_NREF_PARK($nref_park), .V_NCAS_PARK($ncas_park), \\
+  .I_FOLLOW($follow), .I_FOLLOW_PARK($follow_park), \\
+  .I_KICK_PREF($kick_pref), .V_KICK_LOW($kick_low_v), .I_KICK_LOW($kick_low), .I_KICK_PCAS($kick_pcas), \\
+  .I_UNIT($unit), .V_PPTAT($pptat_v), .SLOPE_PTAT($ptat_slope), \\
   $(line_caps pptat PPTAT) \\
-  .R_COMP($comp_r), $(line_caps comp COMP) .G_OTA($ota_g), .TAU_OTA($ota_tau), \\
+  .R_COMP($comp_r), $(line_caps comp COMP) .G_OTA($ota_g), .TAU_INPUT($input_tau), \\
   .I_SLEW_UP($slew_up), .I_SLEW_DOWN($slew_down), \\
+  .V_XA($xa_v), .C_XA($cap_xa), .SLOPE_MIRROR($mirror_slope), \\
+  .HOLD_RATIO($hold_ratio), .TAU_REPLICA($replica_tau), .G_BUFFER($buffer_g), .I_BUFFER_UP($buffer_up), .I_BUFFER_DOWN($buffer_down), \\
+  .V_ST_PARK($st_park), .T_HOLD($hold_time), \\
   .I_ACTIVE($active), .I_PTAT_SUPPLY($(calc "$ptat_supply - $ptat")), .I_POWERDOWN($powerdown), \\
   .I_CLAMPED($clamped), .I_PTAT_CLAMPED($clamped_ptat)
 EOF
@@ -160,7 +174,7 @@ EOF
 (cd "$work" && iverilog -g2012 -Wall -I. -o model_wake.vvp \
   "$root/model/housekeeping_bias_model.sv" "$root/benches/model/tb_wake.sv" > iverilog.log 2>&1) \
   || { cat "$work/iverilog.log"; fail "the model does not compile"; }
-(cd "$work" && vvp -n model_wake.vvp +wave > model_wake.log 2>&1) || { tail -5 "$work/model_wake.log"; fail "the model run failed"; }
+(cd "$work" && vvp -n model_wake.vvp +wave > model_wake.log 2>&1) || { tail -n 5 "$work/model_wake.log"; fail "the model run failed"; }
 grep -q '^Error' "$work/model_wake.log" && { grep '^Error' "$work/model_wake.log"; fail "the model run reports an error"; }
 model_wake=$(value model_wake_us "$work/model_wake.log")
 
@@ -175,16 +189,24 @@ grep -q "^\.param vdd=1.8 dvdd=1.8 code=$code\$" "$root/benches/wake.sp" \
   sed "1d; s/^\.param vdd=1.8 dvdd=1.8 code=$code\$/.param code=$code/; s#\$ROOT#$root#g" "$root/benches/wake.sp"
 } > "$work/wake.sp"
 (cd "$work" && ngspice -b wake.sp > wake.log 2> wake.err) \
-  || { tail -5 "$work/wake.log" "$work/wake.err"; fail "ngspice failed on wake.sp"; }
+  || { tail -n 5 "$work/wake.log" "$work/wake.err"; fail "ngspice failed on wake.sp"; }
 grep -Eqi '^(error|fatal)|simulation\(s\) aborted|Timestep too small' "$work/wake.log" "$work/wake.err" \
   && fail "errors in wake.log"
 count=$(grep -c '^t_wake_us = ' "$work/wake.log" || true)
 test "$count" -eq 7 || fail "wake.log has $count wake-up times, not 7"
 transistor_wake=$(awk '$1 == "t_wake_us" && $2 == "=" {if ($3 > w) w = $3} END {print w}' "$work/wake.log")
 
+# Each output's peak after the wake over its current before power-down, the worst of the seven
+count=$(grep -c '^before  *= ' "$work/wake.log" || true)
+test "$count" -eq 7 || fail "wake.log has $count currents before power-down, not 7"
+transistor_peak=$(awk '$1 == "before" && $2 == "=" {before = $3}
+  $1 == "peak" && $2 == "=" {if (before <= 0) exit 1; ratio = $3 / before; if (ratio > worst) worst = ratio}
+  END {printf "%.4f", worst}' "$work/wake.log") || fail "an output of wake.log carries no current before power-down"
+
 # FIGURES
 cat "$work/model_wake.log" | grep -E '^[a-z_0-9]+ = '
 echo "transistor_wake_us = $transistor_wake"
+echo "transistor_peak_ratio = $transistor_peak"
 echo "loop_tau_us = $(calc "$tau_loop * 1e6")"
 echo "nbias_tau_us = $(calc "$cap_nbias_100 / ($sink_slope * $sink0) * 1e6")"
 awk -v m="$model_wake" -v t="$transistor_wake" 'BEGIN {

@@ -38,35 +38,58 @@ module housekeeping_bias_model #(
   parameter real TAU_LOOP    = 0.237e-6,   // s, the reference loop near its operating point
 
   // START-UP
-  parameter real C_START     = 28e-15,     // F, start-up node
-  parameter real Q_STACK     = 128e-15,    // C, channels of the pull-up stack
-  parameter real I_FILL      = 1.11e-6,    // A, the stack's top device while it fills
-  parameter real I_PULLUP    = 0.272e-6,   // A, the whole stack, node at half V_KICK_ON
-  parameter real V_KICK_ON   = 0.848,      // V, node voltage where the kick draws I_BRANCH
-  parameter real I_KICK_PREF = 11.4e-6,    // A, node at avdd
-  parameter real I_KICK_PCAS = 9.75e-6,
-  parameter real I_KICK_PPTAT = 6.76e-6,
+  // The node rises through the pull-up stack and settles where its copy of
+  // M1 sinks the stack's current. Its followers then park nref, nbias and
+  // ncas below their operating points, and MK1 pulls pref down.
+  parameter real C_START     = 61e-15,     // F, start-up node
+  parameter real Q_STACK     = 94e-15,     // C, channels of the pull-up stack
+  parameter real I_FILL      = 1.12e-6,    // A, the stack's top device while it fills
+  parameter real V_PARK      = 1.223,      // V, node's parked level
+  parameter real I_STACK     = 0.253e-6,   // A, the whole stack, node parked
+  parameter real V_NREF_PARK = 0.508,      // V, nref parked
+  parameter real V_NCAS_PARK = 0.556,
+  parameter real I_FOLLOW    = 30.2e-6,    // A, a follower, node parked, line at ground
+  parameter real I_FOLLOW_PARK = 0.237e-6, // A, the nref follower, node and line parked
+  parameter real I_KICK_PREF = 1.51e-6,    // A, MK1 on pref, node parked
+  parameter real V_KICK_LOW  = 1.023,      // V, node voltage of a second point on MK1
+  parameter real I_KICK_LOW  = 0.794e-6,   // A, MK1 at V_KICK_LOW
+  parameter real I_KICK_PCAS = 16.1e-6,    // A, MK2 on pcas, node parked
 
   // PTAT SOURCE
   // pptat's capacitance is read over its swing from avdd, as for the lines,
   // and the compensation network behind R_COMP comes on top. Its MOS
   // capacitor is read over the same swing, because it holds a third less in
-  // depletion, which sets how far pptat rebounds after the kick.
+  // depletion.
   parameter real I_UNIT      = 8.91e-9,    // A, one unit source of the trim
   parameter real V_PPTAT     = 0.923,      // V
   parameter real SLOPE_PTAT  = 16.7,       // 1/V, relative slope of every unit source
   parameter real C_PPTAT_0 = 1.66e-12, C_PPTAT_50 = 1.25e-12, C_PPTAT_75 = 1.53e-12,
   parameter real C_PPTAT_90 = 2.09e-12, C_PPTAT_100 = 2.49e-12, C_PPTAT_120 = 3.57e-12,
-  parameter real R_COMP      = 118e3,      // Ohm, in series with the capacitor on pptat
+  parameter real R_COMP      = 114e3,      // Ohm, in series with the capacitor on pptat
   parameter real C_COMP_0 = 3.1e-12, C_COMP_50 = 1.4e-12, C_COMP_75 = 1.3e-12,
   parameter real C_COMP_90 = 1.6e-12, C_COMP_100 = 2.2e-12, C_COMP_120 = 4.0e-12,
-  parameter real G_OTA       = 9.52e-6,    // S, OTA output current per volt on pptat
-  parameter real TAU_OTA     = 0.55e-6,    // s, the OTA's one pole
-  parameter real I_SLEW_UP   = 0.686e-6,   // A, the OTA's output raising pptat
-  parameter real I_SLEW_DOWN = 0.403e-6,
-  parameter real I_CORE      = 0.998e-6,   // A, each branch of the core with ea low
-  parameter real Q_EA        = 0.393e-12,  // C, into ea until st falls
-  parameter real I_KICK_ST   = 3.43e-6,    // A, st's pull-down on pptat, st at avdd
+  // The OTA is its input pair, whose currents follow pptat's error through
+  // one pole, and its PMOS mirror, whose gate xa lags them. The mirror
+  // carries half the tail, a copy of M1, at V_XA.
+  parameter real G_OTA       = 9.42e-6,    // S, OTA output current per volt on pptat
+  parameter real TAU_INPUT   = 0.29e-6,    // s, from pptat to the pair's currents
+  parameter real I_SLEW_UP   = 0.606e-6,   // A, the OTA's output raising pptat
+  parameter real I_SLEW_DOWN = 0.331e-6,
+  parameter real V_XA        = 0.675,      // V
+  parameter real C_XA        = 1.34e-12,   // F
+  parameter real SLOPE_MIRROR = 9.33,      // 1/V, relative slope of the mirror against xa
+
+  // WAKE HOLD
+  // st has the same stack as the start-up node, against MSR and MSN in
+  // series, which sink a fixed share of what MSN alone would. The hold ends
+  // T_HOLD after st falls, with nref at its operating point.
+  parameter real V_ST_PARK   = 1.355,      // V, st parked
+  parameter real HOLD_RATIO  = 1.147,      // iptat on the replica over its operating value
+  parameter real TAU_REPLICA = 35e-9,      // s, the replica's node near its held voltage
+  parameter real G_BUFFER    = 0.70e-3,    // S, hold buffer on pptat
+  parameter real I_BUFFER_UP = 4.19e-6,    // A, the buffer slewing pptat
+  parameter real I_BUFFER_DOWN = 16.1e-6,
+  parameter real T_HOLD      = 0.53e-6,    // s
 
   // SUPPLY CURRENT AND POWER-DOWN
   parameter real I_ACTIVE    = 7.22e-6,    // A, avdd awake outside the PTAT cells, sources included
@@ -90,26 +113,44 @@ module housekeeping_bias_model #(
   localparam real STEP_NS = STEP * 1e9;
   localparam int  TRIM_BASE = 80;  // unit sources of the trim outside the code
 
-  // Threshold of the kick devices, from a square law through their two
-  // measured points.
-  localparam real KICK_RATIO = $sqrt(I_BRANCH / I_KICK_PREF);
-  localparam real V_KICK_T = (V_KICK_ON - KICK_RATIO * AVDD) / (1.0 - KICK_RATIO);
+  // Thresholds of MK1 and of the followers, from a square law through
+  // their two measured points.
+  localparam real KICK_RATIO = $sqrt(I_KICK_LOW / I_KICK_PREF);
+  localparam real V_KICK_T = (V_KICK_LOW - KICK_RATIO * V_PARK) / (1.0 - KICK_RATIO);
+  localparam real FOLLOW_RATIO = $sqrt(I_FOLLOW_PARK / I_FOLLOW);
+  localparam real V_FOLLOW_T = (V_PARK - V_NREF_PARK - FOLLOW_RATIO * V_PARK) / (1.0 - FOLLOW_RATIO);
 
-  real stack, start_node, nref, pref, ncas, pcas, nbias;
-  real kick, copy;
+  localparam real V_REPLICA = V_PPTAT - $ln(HOLD_RATIO) / SLOPE_PTAT;
+  localparam real ST_SHARE = (AVDD - V_ST_PARK) / (AVDD - V_PARK);  // st's pull-down over the start-up node's
+
+  real stack, start_node, start_ptat, nref, pref, ncas, pcas, nbias;
+  real kick, copy, m1_copy;
   real cap_nref, cap_pref, cap_nbias;
   real sink0, sink1, sink2, sink3, source0, source1;
-  real pptat, compensation, ea_charge, ptat_start, ota_error, ota;
-  real kick_ptat, cap_pptat, cap_comp, ptat_steady, ptat;
-  logic awake = 1'b0;
+  real pptat, compensation, pair, xa, mirror, ota, replica, cap_hold;
+  real cap_pptat, cap_comp, ptat_steady, ptat;
+  real hold_left;
+  logic awake = 1'b0, started, holding;
 
-  // Exponential law of a copy against its gate, limited to what the kick
-  // can force through the diode that sets the gate.
+  // Exponential law of a copy against its gate, limited to what a diode
+  // line can carry while the kick pulls it.
   function automatic real device(input real steady, input real slope, input real shift);
     real ceiling;
     ceiling = steady + I_KICK_PREF;
     if (slope * shift > $ln(ceiling / steady)) return ceiling;
     return steady * $exp(slope * shift);
+  endfunction
+
+  // Pull-up stack, read as a resistor from its parked point
+  function automatic real stack_current(input real level);
+    return I_STACK * (AVDD - level) / (AVDD - V_PARK);
+  endfunction
+
+  // Square law through a device's parked point, zero below its threshold.
+  function automatic real square(input real drive, input real threshold, input real parked_drive,
+                                 input real parked);
+    if (drive <= threshold) return 0.0;
+    return parked * ((drive - threshold) / (parked_drive - threshold)) ** 2;
   endfunction
 
   // Piecewise-linear capacitance over the fraction of a line's swing.
@@ -128,17 +169,22 @@ module housekeeping_bias_model #(
     return (value < low) ? low : (value > high) ? high : value;
   endfunction
 
-  // A line that slews at rate until its error decays faster with tau.
-  function automatic real settle(input real value, input real target, input real rate, input real tau);
+  // A line that slews at its rates until its error decays faster with tau.
+  function automatic real settle(input real value, input real target, input real rate_up, input real rate_down,
+                                 input real tau);
     real step_linear;
     step_linear = (target - value) * (1.0 - $exp(-STEP / tau));
-    return value + clip(step_linear, -rate * STEP, rate * STEP);
+    return value + clip(step_linear, -rate_down * STEP, rate_up * STEP);
   endfunction
 
   // CLAMPED STATE
+  // xa floats in power-down and keeps its operating voltage over a
+  // power-down of tens of microseconds, so it is put back there. The
+  // replica's node is not clamped and keeps rising on its own units.
   task automatic clamp();
     stack = 0.0;
     start_node = 0.0;
+    start_ptat = 0.0;
     nref = 0.0;
     ncas = 0.0;
     nbias = 0.0;
@@ -148,14 +194,17 @@ module housekeeping_bias_model #(
     copy = 0.0;
     pptat = AVDD;
     compensation = AVDD;
-    ea_charge = 0.0;
-    ptat_start = 0.0;
-    ota_error = 0.0;
-    ota = 0.0;
-    kick_ptat = 0.0;
+    pair = 0.0;
+    xa = V_XA;
+    started = 1'b0;
+    holding = 1'b0;
+    hold_left = T_HOLD;
   endtask
 
-  initial clamp();
+  initial begin
+    clamp();
+    replica = V_REPLICA;
+  end
 
   // EQUATIONS
   always #(STEP_NS) begin
@@ -163,14 +212,17 @@ module housekeeping_bias_model #(
     if (!awake) begin
       clamp();
     end else begin
-      // Start-up: the stack fills, then the node rises against a copy of M1.
-      // The stack conducts like a resistor, read at half the turn-on voltage.
-      if (stack < Q_STACK)
+      m1_copy = device(I_BRANCH, SLOPE_NREF, nref - V_NREF);
+
+      // Start-up node and st: each stack fills, then conducts like a
+      // resistor against the copies of M1 on nref.
+      if (stack < Q_STACK) begin
         stack = stack + I_FILL * STEP;
-      else
-        start_node = clip(start_node + (I_PULLUP * (AVDD - start_node) / (AVDD - 0.5 * V_KICK_ON)
-                                        - device(I_BRANCH, SLOPE_NREF, nref - V_NREF)) * STEP / C_START, 0.0, AVDD);
-      kick = (start_node > V_KICK_T) ? I_KICK_PREF * ((start_node - V_KICK_T) / (AVDD - V_KICK_T)) ** 2 : 0.0;
+      end else begin
+        start_node = clip(start_node + (stack_current(start_node) - m1_copy) * STEP / C_START, 0.0, AVDD);
+        start_ptat = clip(start_ptat + (stack_current(start_ptat) - ST_SHARE * m1_copy) * STEP / C_START, 0.0, AVDD);
+      end
+      kick = square(start_node, V_KICK_T, V_PARK, I_KICK_PREF);
 
       cap_nref = swing_cap(nref / V_NREF, C_NREF_0, C_NREF_50, C_NREF_75, C_NREF_90, C_NREF_100, C_NREF_120);
       cap_pref = swing_cap((AVDD - pref) / (AVDD - V_PREF), C_PREF_0, C_PREF_50, C_PREF_75, C_PREF_90, C_PREF_100,
@@ -181,47 +233,61 @@ module housekeeping_bias_model #(
       // Every PMOS copy carries what the diode on pref carries
       copy = device(I_BRANCH, SLOPE_PREF, V_PREF - pref);
 
-      // pref: the diode against M2 and the kick
+      // pref: the diode against M2 and MK1
       pref = clip(pref + (copy - kick - device(I_BRANCH, SLOPE_M2, nref - V_NREF)) * STEP / cap_pref, 0.0, AVDD);
 
-      // NMOS lines: each a diode charged by a PMOS copy
-      nref = clip(nref + (copy - device(I_BRANCH, SLOPE_NREF, nref - V_NREF)) * STEP / cap_nref, 0.0, AVDD);
-      nbias = clip(nbias + (I_FEED / I_BRANCH * copy - device(I_FEED, SLOPE_NBIAS, nbias - V_NBIAS)) * STEP / cap_nbias,
-                   0.0, AVDD);
+      // NMOS lines: each a diode charged by a PMOS copy and a follower
+      nref = clip(nref + (copy - m1_copy + square(start_node - nref, V_FOLLOW_T, V_PARK - V_NREF_PARK, I_FOLLOW_PARK))
+                         * STEP / cap_nref, 0.0, AVDD);
+      nbias = clip(nbias + (I_FEED / I_BRANCH * copy - device(I_FEED, SLOPE_NBIAS, nbias - V_NBIAS)
+                            + square(start_node - nbias, V_FOLLOW_T, V_PARK - V_NREF_PARK, I_FOLLOW_PARK))
+                           * STEP / cap_nbias, 0.0, AVDD);
 
-      // Cascode lines: pcas kicked with pref, ncas slewed by a copy
-      if (kick > 0.0)
-        pcas = clip(pcas - kick * I_KICK_PCAS / I_KICK_PREF * STEP / C_PCAS, 0.0, AVDD);
-      else if (nref > 0.5 * V_NREF)
-        pcas = settle(pcas, V_PCAS, I_KICK_PCAS / C_PCAS, TAU_LOOP);
-      ncas = settle(ncas, V_NCAS, copy / C_NCAS, TAU_LOOP);
+      // Cascode lines: pcas pulled by MK2 while the node is high, ncas slewed
+      // by a copy and held up by its follower
+      if (start_node > V_KICK_T)
+        pcas = clip(pcas - square(start_node, V_KICK_T, V_PARK, I_KICK_PCAS) * STEP / C_PCAS, 0.0, AVDD);
+      else
+        pcas = settle(pcas, V_PCAS, copy / C_PCAS, copy / C_PCAS, TAU_LOOP);
+      ncas = settle(ncas, V_NCAS, copy / C_NCAS, copy / C_NCAS, TAU_LOOP);
+      if (ncas < start_node - (V_PARK - V_NCAS_PARK)) ncas = start_node - (V_PARK - V_NCAS_PARK);
 
-      // PTAT core: each branch charges ea, and st pulls pptat down until ea
-      // holds Q_EA. st has the start-up cell's pull-up stack, so it is taken
-      // as that cell's node with nref low.
-      if (ea_charge < Q_EA)
-        ea_charge = ea_charge + device(I_CORE, SLOPE_PTAT, V_PPTAT - pptat) * STEP;
-      if (ea_charge >= Q_EA)
-        ptat_start = 0.0;
-      else if (stack >= Q_STACK)
-        ptat_start = clip(ptat_start + I_PULLUP * (AVDD - ptat_start) / (AVDD - 0.5 * V_KICK_ON) * STEP / C_START,
-                          0.0, AVDD);
-      kick_ptat = kick * I_KICK_PPTAT / I_KICK_PREF
-                + ((ptat_start > V_KICK_T) ? I_KICK_ST * ((ptat_start - V_KICK_T) / (AVDD - V_KICK_T)) ** 2 : 0.0);
+      // Hold timer: hd rises with st. Once st falls, the timer's node is
+      // discharged by MTD, a copy of M1 on nref.
+      if (start_ptat > 0.5 * AVDD) started = 1'b1;
+      if (started && start_ptat < 0.5 * AVDD) hold_left = hold_left - STEP * m1_copy / I_BRANCH;
+      holding = started && hold_left > 0.0;
 
-      // OTA: silent until ea is up, then its output follows the error
-      // through its one pole from rest.
-      ota_error = V_PPTAT - pptat;
-      if (ea_charge >= Q_EA)
-        ota = ota + (clip(G_OTA * ota_error, -I_SLEW_DOWN, I_SLEW_UP) - ota) * (1.0 - $exp(-STEP / TAU_OTA));
+      // OTA: the pair splits the tail, a copy of M1 on nref. The diode side
+      // and the mirror set xa, and the output is the mirror against the
+      // other side.
+      mirror = 0.5 * I_BRANCH * $exp(clip(-SLOPE_MIRROR * (xa - V_XA), -30.0, 3.0));
+      xa = clip(xa + (mirror - 0.5 * (m1_copy + pair)) * STEP / C_XA, 0.0, AVDD);
+      ota = mirror - 0.5 * (m1_copy - pair);
 
-      // pptat: the OTA and the kicks on its gates, with the compensation in series
       cap_pptat = swing_cap((AVDD - pptat) / (AVDD - V_PPTAT), C_PPTAT_0, C_PPTAT_50, C_PPTAT_75, C_PPTAT_90,
                             C_PPTAT_100, C_PPTAT_120);
-      pptat = clip(pptat + (ota - kick_ptat + (compensation - pptat) / R_COMP) * STEP / cap_pptat, 0.0, AVDD);
       cap_comp = swing_cap((AVDD - compensation) / (AVDD - V_PPTAT), C_COMP_0, C_COMP_50, C_COMP_75, C_COMP_90,
                            C_COMP_100, C_COMP_120);
-      compensation = compensation + (pptat - compensation) / R_COMP * STEP / cap_comp;
+      // Replica: seven units as a diode, against MRN, a copy of M1 on nref,
+      // while held. At the held voltage they carry HOLD_RATIO times their
+      // share of the copy.
+      replica = clip(replica + ($exp(clip(SLOPE_PTAT * (V_REPLICA - replica), -30.0, 1.0))
+                                - (holding ? m1_copy / I_BRANCH : 0.0)) * STEP / (SLOPE_PTAT * TAU_REPLICA), 0.0, AVDD);
+
+      if (holding) begin
+        // Held: the buffer drives pptat and zc to the replica, and ea and eb
+        // are shorted, so the OTA's pair is balanced.
+        cap_hold = cap_pptat + cap_comp;
+        pptat = settle(pptat, replica, I_BUFFER_UP / cap_hold, I_BUFFER_DOWN / cap_hold, cap_hold / G_BUFFER);
+        compensation = pptat;
+        pair = 0.0;
+      end else if (started) begin
+        // Released: the OTA drives pptat, with the compensation in series
+        pair = pair + (clip(G_OTA * (V_PPTAT - pptat), -I_SLEW_DOWN, I_SLEW_UP) - pair) * (1.0 - $exp(-STEP / TAU_INPUT));
+        pptat = clip(pptat + (ota + (compensation - pptat) / R_COMP) * STEP / cap_pptat, 0.0, AVDD);
+        compensation = compensation + (pptat - compensation) / R_COMP * STEP / cap_comp;
+      end
     end
   end
 

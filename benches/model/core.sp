@@ -7,16 +7,18 @@ vsupply avdd 0 {vdd}
 * REFERENCE, START-UP AND CASCODE BIAS
 * The start-up cell is enabled, so the loop leaves its zero-current state.
 * M2's gates reach nref through rloop, and a held copy of nref through rhold,
-* so that the loop can be opened at its operating point. The start-up's PTAT
-* kick devices are off once nref is up, so their lines are tied to avdd here
-* and the PTAT core has a block run of its own.
+* so that the loop can be opened at its operating point. The start-up's
+* devices on pcas_t and nbias are off once nref is up, so pcas_t is tied to
+* avdd here and nbias has only rnbias, and the PTAT core and the banks have
+* block runs of their own.
 vpdi pdi 0 0
 rloop nref ngate 1
 vhold held 0 0
 rhold held ngate 1e15
 inref 0 nref dc 0
 xref avdd 0 nref ngate pref ncas pcas beta_ref
-xstart avdd 0 pdi nref pref pcas avdd avdd startup
+xstart avdd 0 pdi nref pref pcas avdd ncas nbias startup
+rnbias nbias 0 1g
 xcas avdd 0 nref pref ncas pcas cascode_bias
 
 .control

@@ -29,7 +29,7 @@ xcode ptrim0 ptrim1 ptrim2 ptrim3 ptrim4 ptrim5 dvdd trim_code
 * The PTAT core and trim load nref, pref and ncas, and the OTA's output is on
 * pptat, as in the top level.
 xref avdd 0 nref nref pref ncas pcas beta_ref
-xstart avdd 0 pdi nref pref pcas pptat pcas_t startup
+xstart avdd 0 pdi nref pref pcas pcas_t ncas nbias startup
 xcas avdd 0 nref pref ncas pcas cascode_bias
 xsrc avdd pref pcas src0 src1 nbias source_bank
 xsnk 0 nbias ncas snk0 snk1 snk2 snk3 sink_bank

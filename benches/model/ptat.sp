@@ -18,14 +18,15 @@ xcode ptrim0 ptrim1 ptrim2 ptrim3 ptrim4 ptrim5 dvdd trim_code
 * PTAT CORE AND TRIM
 * The OTA's output reaches pptat through rloop, and a held copy of pptat
 * through rhold, so that the loop can be opened at its operating point. The
-* opened output can then be held through rota, and ea through rea.
+* opened output can then be held through rota, and the OTA's mirror node
+* through rxa.
 rloop ota pptat 1
 vhold held 0 0
 rhold held pptat 1e15
 vota ota_held 0 0
 rota ota_held ota 1e15
-vea ea_held 0 0
-rea ea_held xptat.ea 1e15
+vxa xa_held 0 0
+rxa xa_held xptat.xa 1e15
 xptat avdd 0 pdi nref ncas pref pptat pcas_t ota ptat_core
 xtrim avdd 0 pptat pcas_t ptrim0 ptrim1 ptrim2 ptrim3 ptrim4 ptrim5 ptat ptat_trim
 
@@ -62,8 +63,11 @@ echo "ptat_slope_per_v = $&slope"
 
 * OTA OUTPUT
 * The output is held at its operating voltage. Its current for one
-* millivolt on pptat is the loop's transconductance, and with pptat 100 mV
-* off either way the pair is switched and the output slews.
+* millivolt on pptat is the loop's transconductance, and with pptat 60 mV
+* off either way the pair is nearly switched and the output slews. Each side
+* is swept from the operating point, because a jump there lands on another
+* solution at fast. Further up, ea falls far enough for st and the hold to
+* come back on, which shorts the OTA's inputs.
 alter vota dc = $pptat_0
 alter rota r = 1
 alter vhold dc = $pptat_0
@@ -73,14 +77,17 @@ alter vhold dc = $pptat_low
 op
 let ota_g = (i(vota) - $ota_0) / 1m
 echo "ota_g_s = $&ota_g"
-let pptat_off = $pptat_0 - 100m
-alter vhold dc = $&pptat_off
-op
-echo "slew_up_a = $&i(vota)"
-let pptat_off = $pptat_0 + 100m
-alter vhold dc = $&pptat_off
-op
-let slew_down = -i(vota)
+let below = $pptat_0 - 60m
+let above = $pptat_0 + 60m
+set below = $&below
+set above = $&above
+dc vhold $pptat_0 $below -5m
+let last = length(v(pptat)) - 1
+let slew_up = i(vota)[last]
+echo "slew_up_a = $&slew_up"
+dc vhold $pptat_0 $above 5m
+let last = length(v(pptat)) - 1
+let slew_down = -i(vota)[last]
 echo "slew_down_a = $&slew_down"
 alter vhold dc = $pptat_0
 
@@ -88,9 +95,7 @@ alter vhold dc = $pptat_0
 * At 10 MHz the series resistor hides the compensation capacitor, so pptat
 * shows its gates alone. At 300 kHz the admittance less the gates' is the
 * series branch, whose real part gives the resistor. The capacitor changes
-* over pptat's swing, so the lines block reads it. The OTA's own lag is the
-* phase of its output current there against the inverted input, taken as one
-* pole.
+* over pptat's swing, so the lines block reads it.
 alter vhold acmag = 1
 ac lin 1 10meg 10meg
 let gates = -imag(i(vhold)) / (2 * pi * 10meg)
@@ -100,20 +105,36 @@ let omega = 2 * pi * 300k
 let branch = 1 / (-i(vhold) - j(omega * $gates))
 let comp_r = real(branch)
 echo "comp_r_ohm = $&comp_r"
-let lag = pi - cph(i(vota))
-let ota_tau = tan(lag) / omega
-echo "ota_tau_s = $&ota_tau"
 alter vhold acmag = 0
 
-* CORE BRANCH AND START-UP KICK
-* With ea held low, Q1 carries nothing and the branch's whole current goes
-* to ea. st then rises, and its pull-down on pptat draws from the held source.
-alter rota r = 1e15
-alter rea r = 1
-alter vea dc = 0.1
+* OTA MIRROR
+* With the output still held, xa, the gate of the OTA's PMOS mirror, is
+* forced at its own voltage through rxa. One millivolt lower gives the
+* mirror's conductance, and 10 MHz its capacitance. With xa held, the
+* output's lag at 300 kHz is the lag from pptat to the pair's currents, taken
+* as one pole, and the mirror adds its own through xa.
 op
-echo "core_branch_a = $&i(vea)"
-let kick = -i(vhold)
-echo "kick_st_a = $&kick"
+set xa_0 = $&v(xptat.xa)
+echo "xa_v = $xa_0"
+alter vxa dc = $xa_0
+alter rxa r = 1
+op
+set mirror_0 = $&i(vxa)
+let xa_low = $xa_0 - 1m
+alter vxa dc = $&xa_low
+op
+let mirror_g = (i(vxa) - $mirror_0) / 1m
+echo "mirror_g_s = $&mirror_g"
+alter vxa dc = $xa_0
+alter vxa acmag = 1
+ac lin 1 10meg 10meg
+let cap = -imag(i(vxa)) / (2 * pi * 10meg)
+echo "cap_xa = $&cap"
+alter vxa acmag = 0
+alter vhold acmag = 1
+ac lin 1 300k 300k
+let lag = pi - cph(i(vota))
+let input_tau = tan(lag) / (2 * pi * 300k)
+echo "input_tau_s = $&input_tau"
 .endc
 .end

@@ -11,8 +11,8 @@ module tb_wake;
 
   logic pd = 1'b0;
   real isnk0, isnk1, isnk2, isnk3, isrc0, isrc1, iptat, atest, iavdd;
-  real steady[7], now[7];
-  real t_last_out, charge, wave_step, least, greatest;
+  real steady[7], now[7], peak[7];
+  real t_last_out, charge, wave_step, least, greatest, worst;
   integer wave, k;
   logic outside;
 
@@ -50,13 +50,16 @@ module tb_wake;
     pd = 1'b0;
     t_last_out = 0.0;
     charge = 0.0;
+    foreach (peak[k]) peak[k] = 0.0;
     wave_step = 10.0;
     repeat (int'(ACTIVE / wave_step)) begin
       #(wave_step);
       charge = charge + iavdd * wave_step * 1e-9;
       outside = 1'b0;
-      for (k = 0; k < 7; k = k + 1)
+      for (k = 0; k < 7; k = k + 1) begin
+        if (now[k] > peak[k]) peak[k] = now[k];
         if (now[k] < steady[k] * (1.0 - BAND) || now[k] > steady[k] * (1.0 + BAND)) outside = 1'b1;
+      end
       if (outside) t_last_out = $realtime - SETTLE - ASLEEP;
       if (wave != 0)
         $fdisplay(wave, "%g %g %g %g %g %g %g %g", ($realtime - SETTLE - ASLEEP) * 1e-3,
@@ -75,6 +78,12 @@ module tb_wake;
       if (steady[k] < least) least = steady[k];
       if (steady[k] > greatest) greatest = steady[k];
     end
+    worst = 0.0;
+    for (k = 0; k < 7; k = k + 1) begin
+      $display("model_peak_ratio_%s = %.4f", name(k), peak[k] / steady[k]);
+      if (peak[k] / steady[k] > worst) worst = peak[k] / steady[k];
+    end
+    $display("model_peak_ratio = %.4f", worst);
     $display("output_least_ua = %.5f", least * 1e6);
     $display("output_greatest_ua = %.5f", greatest * 1e6);
     $display("ptat_ua = %.5f", steady[6] * 1e6);
@@ -86,6 +95,18 @@ module tb_wake;
     if (wave != 0) $fclose(wave);
     $finish;
   end
+
+  function automatic string name(input integer index);
+    case (index)
+      0: return "isnk0";
+      1: return "isnk1";
+      2: return "isnk2";
+      3: return "isnk3";
+      4: return "isrc0";
+      5: return "isrc1";
+      default: return "iptat";
+    endcase
+  endfunction
 
   // Average supply current when each wake is followed by ACTIVE awake and
   // the rest of the period is spent in power-down.
