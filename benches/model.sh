@@ -85,8 +85,13 @@ log=$work/ptat.log
 pptat_v=$(value pptat_v "$log"); pcas_t_v=$(value pcas_t_v "$log")
 ptat=$(value ptat_a "$log"); ptat_supply=$(value ptat_supply_a "$log")
 ptat_slope=$(value ptat_slope_per_v "$log")
-ota_g=$(value ota_g_s "$log"); input_tau=$(value input_tau_s "$log")
-slew_up=$(value slew_up_a "$log"); slew_down=$(value slew_down_a "$log")
+input_tau=$(value input_tau_s "$log")
+transfer=""
+for side in up down; do
+  for millivolts in 5 10 20 40 60; do
+    transfer="$transfer.I_OTA_$(echo $side | tr a-z A-Z)_$millivolts($(value ota_${side}_${millivolts}_a "$log")), "
+  done
+done
 comp_r=$(value comp_r_ohm "$log")
 xa_v=$(value xa_v "$log"); cap_xa=$(value cap_xa "$log")
 mirror_slope=$(calc "$(value mirror_g_s "$log") / (0.5 * $branch)")
@@ -117,12 +122,13 @@ line_caps() {
 simulate park "sink_v=$sink_v" "source_v=$source_v" "code=$code"
 log=$work/park.log
 s_park=$(value s_park_v "$log"); nref_park=$(value nref_park_v "$log"); ncas_park=$(value ncas_park_v "$log")
-st_park=$(value st_park_v "$log")
 simulate startup "pref_v=$pref_v" "pcas_v=$pcas_v" "pcas_t_v=$pcas_t_v" "s_park_v=$s_park" "nref_park_v=$nref_park"
 log=$work/startup.log
 stack=$(value stack_a "$log"); cap_start=$(value cap_start "$log"); fill_current=$(value fill_current_a "$log")
 kick_pref=$(value kick_park_a "$log"); kick_low=$(value kick_low_a "$log"); kick_low_v=$(value kick_low_v "$log") kick_pcas=$(value kick_pcas_a "$log")
 follow=$(value follow_a "$log"); follow_park=$(value follow_park_a "$log")
+m2_park=$(calc "$(value pref_pull_a "$work/park.log") - $kick_pref")
+awk -v m2="$m2_park" 'BEGIN {exit (m2 > 0) ? 0 : 1}' || fail "M2 draws no current with nref parked"
 simulate fill "pref_v=$pref_v" "pcas_v=$pcas_v" "pcas_t_v=$pcas_t_v" "s_park_v=$s_park"
 stack_charge=$(calc "$(value fill_charge_c "$work/fill.log") - $cap_start * $s_park / 2")
 
@@ -153,7 +159,7 @@ cat > "$work/model_params.svh" <<EOF
   $(line_caps pref PREF) \\
   $(line_caps nbias NBIAS) \\
   .C_NCAS($cap_ncas_100), .C_PCAS($cap_pcas_100), \\
-  .SLOPE_NREF($nref_slope), .SLOPE_M2($m2_slope), .SLOPE_NBIAS($sink_slope), .SLOPE_PREF($source_slope), \\
+  .SLOPE_NREF($nref_slope), .SLOPE_M2($m2_slope), .I_M2_PARK($m2_park), .SLOPE_NBIAS($sink_slope), .SLOPE_PREF($source_slope), \\
   .TAU_LOOP($tau_loop), \\
   .C_START($cap_start), .Q_STACK($stack_charge), .I_FILL($fill_current), \\
   .V_PARK($s_park), .I_STACK($stack), .V_NREF_PARK($nref_park), .V_NCAS_PARK($ncas_park), \\
@@ -161,11 +167,11 @@ cat > "$work/model_params.svh" <<EOF
   .I_KICK_PREF($kick_pref), .V_KICK_LOW($kick_low_v), .I_KICK_LOW($kick_low), .I_KICK_PCAS($kick_pcas), \\
   .I_UNIT($unit), .V_PPTAT($pptat_v), .SLOPE_PTAT($ptat_slope), \\
   $(line_caps pptat PPTAT) \\
-  .R_COMP($comp_r), $(line_caps comp COMP) .G_OTA($ota_g), .TAU_INPUT($input_tau), \\
-  .I_SLEW_UP($slew_up), .I_SLEW_DOWN($slew_down), \\
+  .R_COMP($comp_r), $(line_caps comp COMP) .TAU_INPUT($input_tau), \\
+  $transfer\\
   .V_XA($xa_v), .C_XA($cap_xa), .SLOPE_MIRROR($mirror_slope), \\
   .HOLD_RATIO($hold_ratio), .TAU_REPLICA($replica_tau), .G_BUFFER($buffer_g), .I_BUFFER_UP($buffer_up), .I_BUFFER_DOWN($buffer_down), \\
-  .V_ST_PARK($st_park), .T_HOLD($hold_time), \\
+  .T_HOLD($hold_time), \\
   .I_ACTIVE($active), .I_PTAT_SUPPLY($(calc "$ptat_supply - $ptat")), .I_POWERDOWN($powerdown), \\
   .I_CLAMPED($clamped), .I_PTAT_CLAMPED($clamped_ptat)
 EOF

@@ -3,100 +3,103 @@
 
 module housekeeping_bias_model #(
   // SUPPLY
-  parameter real AVDD        = 1.8,        // V
+  parameter real AVDD        = 1.8,      // V
 
   // STEADY STATE
-  parameter real I_BRANCH    = 0.998e-6,   // A, each PMOS copy of pref
-  parameter real I_FEED      = 0.998e-6,   // A, the source bank's feed into nbias
-  parameter real I_SINK0     = 0.998e-6,   // A
-  parameter real I_SINK1     = 0.998e-6,
-  parameter real I_SINK2     = 0.998e-6,
-  parameter real I_SINK3     = 0.998e-6,
-  parameter real I_SOURCE0   = 0.998e-6,
-  parameter real I_SOURCE1   = 0.998e-6,
-  parameter real V_NREF      = 0.574,      // V
-  parameter real V_PREF      = 0.653,
-  parameter real V_NCAS      = 0.730,
-  parameter real V_PCAS      = 0.511,
-  parameter real V_NBIAS     = 0.597,
+  parameter real I_BRANCH    = 0.994e-6, // A, each PMOS copy of pref
+  parameter real I_FEED      = 0.995e-6, // A, the source bank's feed into nbias
+  parameter real I_SINK0     = 0.994e-6, // A
+  parameter real I_SINK1     = 0.994e-6,
+  parameter real I_SINK2     = 0.994e-6,
+  parameter real I_SINK3     = 0.994e-6,
+  parameter real I_SOURCE0   = 0.994e-6,
+  parameter real I_SOURCE1   = 0.994e-6,
+  parameter real V_NREF      = 0.5734,   // V
+  parameter real V_PREF      = 0.6534,
+  parameter real V_NCAS      = 0.7301,
+  parameter real V_PCAS      = 0.5111,
+  parameter real V_NBIAS     = 0.5966,
 
   // LINES
   // Capacitance of each line, cells and wiring, at 0, 50, 75, 90, 100 and
   // 120% of its way from the clamp's rail to its operating voltage.
-  parameter real C_NREF_0 = 0.93e-12, C_NREF_50 = 0.95e-12, C_NREF_75 = 1.03e-12,
-  parameter real C_NREF_90 = 1.13e-12, C_NREF_100 = 1.29e-12, C_NREF_120 = 1.6e-12,
-  parameter real C_PREF_0 = 0.98e-12, C_PREF_50 = 0.55e-12, C_PREF_75 = 0.81e-12,
-  parameter real C_PREF_90 = 1.25e-12, C_PREF_100 = 1.52e-12, C_PREF_120 = 1.9e-12,
-  parameter real C_NBIAS_0 = 1.88e-12, C_NBIAS_50 = 2.11e-12, C_NBIAS_75 = 2.69e-12,
-  parameter real C_NBIAS_90 = 3.51e-12, C_NBIAS_100 = 4.46e-12, C_NBIAS_120 = 6.0e-12,
-  parameter real C_NCAS      = 0.16e-12,   // F, at the operating voltage
-  parameter real C_PCAS      = 0.21e-12,
-  parameter real SLOPE_NREF  = 20.6,       // 1/V, relative slope of M1 and its copies
-  parameter real SLOPE_M2    = 7.6,        // 1/V, of M2 with its degeneration
-  parameter real SLOPE_NBIAS = 17.4,       // 1/V, of the sinks
-  parameter real SLOPE_PREF  = 12.7,       // 1/V, of every PMOS copy
-  parameter real TAU_LOOP    = 0.237e-6,   // s, the reference loop near its operating point
+  parameter real C_NREF_0 = 1.13e-12, C_NREF_50 = 1.11e-12, C_NREF_75 = 0.987e-12,
+  parameter real C_NREF_90 = 1.67e-12, C_NREF_100 = 1.93e-12, C_NREF_120 = 2.13e-12,
+  parameter real C_PREF_0 = 1.77e-12, C_PREF_50 = 0.97e-12, C_PREF_75 = 1.31e-12,
+  parameter real C_PREF_90 = 1.95e-12, C_PREF_100 = 2.35e-12, C_PREF_120 = 2.74e-12,
+  parameter real C_NBIAS_0 = 1.78e-12, C_NBIAS_50 = 2.12e-12, C_NBIAS_75 = 2.7e-12,
+  parameter real C_NBIAS_90 = 3.53e-12, C_NBIAS_100 = 4.48e-12, C_NBIAS_120 = 4.98e-12,
+  parameter real C_NCAS      = 0.168e-12, // F, at the operating voltage
+  parameter real C_PCAS      = 0.205e-12,
+  parameter real SLOPE_NREF  = 20.5,     // 1/V, relative slope of M1 and its copies
+  parameter real SLOPE_M2    = 7.69,     // 1/V, of M2 with its degeneration
+  parameter real I_M2_PARK   = 0.38e-6,  // A, M2 with nref parked
+  parameter real SLOPE_NBIAS = 17.4,     // 1/V, of the sinks
+  parameter real SLOPE_PREF  = 13.1,     // 1/V, of every PMOS copy
+  parameter real TAU_LOOP    = 0.376e-6, // s, the reference loop near its operating point
 
   // START-UP
   // The node rises through the pull-up stack and settles where its copy of
   // M1 sinks the stack's current. Its followers then park nref, nbias and
   // ncas below their operating points, and MK1 pulls pref down.
-  parameter real C_START     = 61e-15,     // F, start-up node
-  parameter real Q_STACK     = 94e-15,     // C, channels of the pull-up stack
-  parameter real I_FILL      = 1.12e-6,    // A, the stack's top device while it fills
-  parameter real V_PARK      = 1.223,      // V, node's parked level
-  parameter real I_STACK     = 0.253e-6,   // A, the whole stack, node parked
-  parameter real V_NREF_PARK = 0.508,      // V, nref parked
+  parameter real C_START     = 61.1e-15, // F, start-up node
+  parameter real Q_STACK     = 93.7e-15, // C, channels of the pull-up stack
+  parameter real I_FILL      = 1.12e-6,  // A, the stack's top device while it fills
+  parameter real V_PARK      = 1.22,     // V, node's parked level
+  parameter real I_STACK     = 0.253e-6, // A, the whole stack, node parked
+  parameter real V_NREF_PARK = 0.5083,   // V, nref parked
   parameter real V_NCAS_PARK = 0.556,
-  parameter real I_FOLLOW    = 30.2e-6,    // A, a follower, node parked, line at ground
-  parameter real I_FOLLOW_PARK = 0.237e-6, // A, the nref follower, node and line parked
-  parameter real I_KICK_PREF = 1.51e-6,    // A, MK1 on pref, node parked
-  parameter real V_KICK_LOW  = 1.023,      // V, node voltage of a second point on MK1
-  parameter real I_KICK_LOW  = 0.794e-6,   // A, MK1 at V_KICK_LOW
-  parameter real I_KICK_PCAS = 16.1e-6,    // A, MK2 on pcas, node parked
+  parameter real I_FOLLOW    = 30.3e-6,  // A, a follower, node parked, line at ground
+  parameter real I_FOLLOW_PARK = 0.239e-6, // A, the nref follower, node and line parked
+  parameter real I_KICK_PREF = 1.51e-6,  // A, MK1 on pref, node parked
+  parameter real V_KICK_LOW  = 1.02,     // V, node voltage of a second point on MK1
+  parameter real I_KICK_LOW  = 0.796e-6, // A, MK1 at V_KICK_LOW
+  parameter real I_KICK_PCAS = 16.1e-6,  // A, MK2 on pcas, node parked
 
   // PTAT SOURCE
   // pptat's capacitance is read over its swing from avdd, as for the lines,
   // and the compensation network behind R_COMP comes on top. Its MOS
   // capacitor is read over the same swing, because it holds a third less in
   // depletion.
-  parameter real I_UNIT      = 8.91e-9,    // A, one unit source of the trim
-  parameter real V_PPTAT     = 0.923,      // V
-  parameter real SLOPE_PTAT  = 16.7,       // 1/V, relative slope of every unit source
+  parameter real I_UNIT      = 8.91e-9,  // A, one unit source of the trim
+  parameter real V_PPTAT     = 0.9234,   // V
+  parameter real SLOPE_PTAT  = 16.7,     // 1/V, relative slope of every unit source
   parameter real C_PPTAT_0 = 1.66e-12, C_PPTAT_50 = 1.25e-12, C_PPTAT_75 = 1.53e-12,
-  parameter real C_PPTAT_90 = 2.09e-12, C_PPTAT_100 = 2.49e-12, C_PPTAT_120 = 3.57e-12,
-  parameter real R_COMP      = 114e3,      // Ohm, in series with the capacitor on pptat
-  parameter real C_COMP_0 = 3.1e-12, C_COMP_50 = 1.4e-12, C_COMP_75 = 1.3e-12,
-  parameter real C_COMP_90 = 1.6e-12, C_COMP_100 = 2.2e-12, C_COMP_120 = 4.0e-12,
+  parameter real C_PPTAT_90 = 2.04e-12, C_PPTAT_100 = 2.5e-12, C_PPTAT_120 = 3.57e-12,
+  parameter real R_COMP      = 114e3,    // Ohm, in series with the capacitor on pptat
+  parameter real C_COMP_0 = 2.49e-12, C_COMP_50 = 1.4e-12, C_COMP_75 = 1.44e-12,
+  parameter real C_COMP_90 = 1.82e-12, C_COMP_100 = 2.33e-12, C_COMP_120 = 3.78e-12,
   // The OTA is its input pair, whose currents follow pptat's error through
   // one pole, and its PMOS mirror, whose gate xa lags them. The mirror
-  // carries half the tail, a copy of M1, at V_XA.
-  parameter real G_OTA       = 9.42e-6,    // S, OTA output current per volt on pptat
-  parameter real TAU_INPUT   = 0.29e-6,    // s, from pptat to the pair's currents
-  parameter real I_SLEW_UP   = 0.606e-6,   // A, the OTA's output raising pptat
-  parameter real I_SLEW_DOWN = 0.331e-6,
-  parameter real V_XA        = 0.675,      // V
-  parameter real C_XA        = 1.34e-12,   // F
-  parameter real SLOPE_MIRROR = 9.33,      // 1/V, relative slope of the mirror against xa
+  // carries half the tail, a copy of M1, at V_XA. The pair's transfer is
+  // read with pptat 5, 10, 20, 40 and 60 mV below its operating voltage (up)
+  // and above it (down).
+  parameter real I_OTA_UP_5 = 48.8e-9, I_OTA_UP_10 = 0.101e-6, I_OTA_UP_20 = 0.214e-6,
+  parameter real I_OTA_UP_40 = 0.444e-6, I_OTA_UP_60 = 0.606e-6,
+  parameter real I_OTA_DOWN_5 = 45.1e-9, I_OTA_DOWN_10 = 86.4e-9, I_OTA_DOWN_20 = 0.158e-6,
+  parameter real I_OTA_DOWN_40 = 0.263e-6, I_OTA_DOWN_60 = 0.331e-6,
+  parameter real TAU_INPUT   = 0.292e-6, // s, from pptat to the pair's currents
+  parameter real V_XA        = 0.6749,   // V
+  parameter real C_XA        = 1.34e-12, // F
+  parameter real SLOPE_MIRROR = 9.33,    // 1/V, relative slope of the mirror against xa
 
   // WAKE HOLD
-  // st has the same stack as the start-up node, against MSR and MSN in
-  // series, which sink a fixed share of what MSN alone would. The hold ends
-  // T_HOLD after st falls, with nref at its operating point.
-  parameter real V_ST_PARK   = 1.355,      // V, st parked
-  parameter real HOLD_RATIO  = 1.147,      // iptat on the replica over its operating value
-  parameter real TAU_REPLICA = 35e-9,      // s, the replica's node near its held voltage
-  parameter real G_BUFFER    = 0.70e-3,    // S, hold buffer on pptat
-  parameter real I_BUFFER_UP = 4.19e-6,    // A, the buffer slewing pptat
+  // st has the same stack as the start-up node against another copy of M1
+  // on nref (MSR, with MSN on ea fully on), so it is taken as that node. The
+  // hold ends T_HOLD after st falls, with nref at its operating point.
+  parameter real HOLD_RATIO  = 1.15,     // iptat on the replica over its operating value
+  parameter real TAU_REPLICA = 34.8e-9,  // s, the replica's node near its held voltage
+  parameter real G_BUFFER    = 700e-6,   // S, hold buffer on pptat
+  parameter real I_BUFFER_UP = 4.19e-6,  // A, the buffer slewing pptat
   parameter real I_BUFFER_DOWN = 16.1e-6,
-  parameter real T_HOLD      = 0.53e-6,    // s
+  parameter real T_HOLD      = 0.529e-6, // s
 
   // SUPPLY CURRENT AND POWER-DOWN
-  parameter real I_ACTIVE    = 7.22e-6,    // A, avdd awake outside the PTAT cells, sources included
-  parameter real I_PTAT_SUPPLY = 4.18e-6,  // A, avdd of the PTAT core and trim, iptat excluded
-  parameter real I_POWERDOWN = 0.187e-9,   // A, avdd with every line clamped
-  parameter real I_CLAMPED   = -0.005e-9,  // A, a clamped sink read at atest
-  parameter real I_PTAT_CLAMPED = 0.015e-9 // A, the clamped PTAT source read at atest
+  parameter real I_ACTIVE    = 7.22e-6,  // A, avdd awake outside the PTAT cells, sources included
+  parameter real I_PTAT_SUPPLY = 4.17e-6, // A, avdd of the PTAT core and trim, iptat excluded
+  parameter real I_POWERDOWN = 0.213e-9, // A, avdd with every line clamped
+  parameter real I_CLAMPED   = -4.54e-12, // A, a clamped sink read at atest
+  parameter real I_PTAT_CLAMPED = 14.5e-12 // A, the clamped PTAT source read at atest
 ) (
   input  logic pd,
   input  logic tpd,
@@ -120,10 +123,13 @@ module housekeeping_bias_model #(
   localparam real FOLLOW_RATIO = $sqrt(I_FOLLOW_PARK / I_FOLLOW);
   localparam real V_FOLLOW_T = (V_PARK - V_NREF_PARK - FOLLOW_RATIO * V_PARK) / (1.0 - FOLLOW_RATIO);
 
-  localparam real V_REPLICA = V_PPTAT - $ln(HOLD_RATIO) / SLOPE_PTAT;
-  localparam real ST_SHARE = (AVDD - V_ST_PARK) / (AVDD - V_PARK);  // st's pull-down over the start-up node's
+  // M2's exponent bends down below the operating point, as its
+  // degeneration lets go, so that it passes through its parked current.
+  localparam real M2_BEND = clip(($ln(I_M2_PARK / I_BRANCH) - SLOPE_M2 * (V_NREF_PARK - V_NREF))
+                                 / ((V_NREF_PARK - V_NREF) ** 2), -1e6, 0.0);
 
-  real stack, start_node, start_ptat, nref, pref, ncas, pcas, nbias;
+  localparam real V_REPLICA = V_PPTAT - $ln(HOLD_RATIO) / SLOPE_PTAT;
+  real stack, start_node, nref, pref, ncas, pcas, nbias;
   real kick, copy, m1_copy;
   real cap_nref, cap_pref, cap_nbias;
   real sink0, sink1, sink2, sink3, source0, source1;
@@ -141,6 +147,11 @@ module housekeeping_bias_model #(
     return steady * $exp(slope * shift);
   endfunction
 
+  function automatic real m2(input real shift);
+    if (shift < 0.0) return I_BRANCH * $exp(SLOPE_M2 * shift + M2_BEND * shift * shift);
+    return device(I_BRANCH, SLOPE_M2, shift);
+  endfunction
+
   // Pull-up stack, read as a resistor from its parked point
   function automatic real stack_current(input real level);
     return I_STACK * (AVDD - level) / (AVDD - V_PARK);
@@ -151,6 +162,24 @@ module housekeeping_bias_model #(
                                  input real parked);
     if (drive <= threshold) return 0.0;
     return parked * ((drive - threshold) / (parked_drive - threshold)) ** 2;
+  endfunction
+
+  // OTA output against pptat's error, piecewise linear through its swept
+  // points and flat beyond them.
+  function automatic real transfer(input real error);
+    real x, i5, i10, i20, i40, i60;
+    x = (error < 0.0) ? -error : error;
+    if (error >= 0.0) begin
+      i5 = I_OTA_UP_5; i10 = I_OTA_UP_10; i20 = I_OTA_UP_20; i40 = I_OTA_UP_40; i60 = I_OTA_UP_60;
+    end else begin
+      i5 = -I_OTA_DOWN_5; i10 = -I_OTA_DOWN_10; i20 = -I_OTA_DOWN_20; i40 = -I_OTA_DOWN_40; i60 = -I_OTA_DOWN_60;
+    end
+    if (x < 5e-3) return i5 * x / 5e-3;
+    if (x < 10e-3) return i5 + (i10 - i5) * (x - 5e-3) / 5e-3;
+    if (x < 20e-3) return i10 + (i20 - i10) * (x - 10e-3) / 10e-3;
+    if (x < 40e-3) return i20 + (i40 - i20) * (x - 20e-3) / 20e-3;
+    if (x < 60e-3) return i40 + (i60 - i40) * (x - 40e-3) / 20e-3;
+    return i60;
   endfunction
 
   // Piecewise-linear capacitance over the fraction of a line's swing.
@@ -184,7 +213,6 @@ module housekeeping_bias_model #(
   task automatic clamp();
     stack = 0.0;
     start_node = 0.0;
-    start_ptat = 0.0;
     nref = 0.0;
     ncas = 0.0;
     nbias = 0.0;
@@ -214,14 +242,12 @@ module housekeeping_bias_model #(
     end else begin
       m1_copy = device(I_BRANCH, SLOPE_NREF, nref - V_NREF);
 
-      // Start-up node and st: each stack fills, then conducts like a
-      // resistor against the copies of M1 on nref.
-      if (stack < Q_STACK) begin
+      // Start-up node: the stack fills, then conducts like a resistor
+      // against MSN, a copy of M1 on nref.
+      if (stack < Q_STACK)
         stack = stack + I_FILL * STEP;
-      end else begin
+      else
         start_node = clip(start_node + (stack_current(start_node) - m1_copy) * STEP / C_START, 0.0, AVDD);
-        start_ptat = clip(start_ptat + (stack_current(start_ptat) - ST_SHARE * m1_copy) * STEP / C_START, 0.0, AVDD);
-      end
       kick = square(start_node, V_KICK_T, V_PARK, I_KICK_PREF);
 
       cap_nref = swing_cap(nref / V_NREF, C_NREF_0, C_NREF_50, C_NREF_75, C_NREF_90, C_NREF_100, C_NREF_120);
@@ -234,7 +260,7 @@ module housekeeping_bias_model #(
       copy = device(I_BRANCH, SLOPE_PREF, V_PREF - pref);
 
       // pref: the diode against M2 and MK1
-      pref = clip(pref + (copy - kick - device(I_BRANCH, SLOPE_M2, nref - V_NREF)) * STEP / cap_pref, 0.0, AVDD);
+      pref = clip(pref + (copy - kick - m2(nref - V_NREF)) * STEP / cap_pref, 0.0, AVDD);
 
       // NMOS lines: each a diode charged by a PMOS copy and a follower
       nref = clip(nref + (copy - m1_copy + square(start_node - nref, V_FOLLOW_T, V_PARK - V_NREF_PARK, I_FOLLOW_PARK))
@@ -254,8 +280,8 @@ module housekeeping_bias_model #(
 
       // Hold timer: hd rises with st. Once st falls, the timer's node is
       // discharged by MTD, a copy of M1 on nref.
-      if (start_ptat > 0.5 * AVDD) started = 1'b1;
-      if (started && start_ptat < 0.5 * AVDD) hold_left = hold_left - STEP * m1_copy / I_BRANCH;
+      if (start_node > 0.5 * AVDD) started = 1'b1;
+      if (started && start_node < 0.5 * AVDD) hold_left = hold_left - STEP * m1_copy / I_BRANCH;
       holding = started && hold_left > 0.0;
 
       // OTA: the pair splits the tail, a copy of M1 on nref. The diode side
@@ -284,7 +310,7 @@ module housekeeping_bias_model #(
         pair = 0.0;
       end else if (started) begin
         // Released: the OTA drives pptat, with the compensation in series
-        pair = pair + (clip(G_OTA * (V_PPTAT - pptat), -I_SLEW_DOWN, I_SLEW_UP) - pair) * (1.0 - $exp(-STEP / TAU_INPUT));
+        pair = pair + (transfer(V_PPTAT - pptat) - pair) * (1.0 - $exp(-STEP / TAU_INPUT));
         pptat = clip(pptat + (ota + (compensation - pptat) / R_COMP) * STEP / cap_pptat, 0.0, AVDD);
         compensation = compensation + (pptat - compensation) / R_COMP * STEP / cap_comp;
       end

@@ -36,6 +36,11 @@ xsnk 0 nbias ncas snk0 snk1 snk2 snk3 sink_bank
 xptat avdd 0 pdi nref ncas pref pptat pcas_t pptat ptat_core
 xtrim avdd 0 pptat pcas_t ptrim0 ptrim1 ptrim2 ptrim3 ptrim4 ptrim5 ptat ptat_trim
 xpd avdd 0 pd pd pdi pdib nref pref ncas pcas nbias pptat pcas_t power_down
+
+* Far from its operating point pptat starves the core, st comes on and the
+* wake hold would short zc to pptat. The hold timer's node is held low, so
+* the compensation capacitor is read through its resistor at every point.
+rsd xptat.sd 0 1
 vsnk0 snk0 0 {sink_v}
 vsnk1 snk1 0 {sink_v}
 vsnk2 snk2 0 {sink_v}

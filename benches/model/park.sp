@@ -8,8 +8,8 @@ housekeeping bias model: lines parked by the start-up's followers
 * pref is held at avdd, in the PMOS diode's dead band, so no copy conducts.
 * pd falls at 100 ns, the start-up node settles where its copy of M1 sinks
 * the stack's current, and its followers hold nref, nbias and ncas a
-* threshold below it. The PTAT core's st parks as well, on the same stack
-* against MSR and MSN in series. The parked state is read at the end of a transient,
+* threshold below it. pref's source then carries what MK1 and M2 draw. The
+* parked state is read at the end of a transient,
 * because the operating point finds no start at some corners.
 vsupply avdd 0 {vdd}
 vdigital dvdd 0 {dvdd}
@@ -54,11 +54,12 @@ end
 meas tran nref_park find v(nref) at = 6u
 meas tran nbias_park find v(nbias) at = 6u
 meas tran ncas_park find v(ncas) at = 6u
-meas tran st_park find v(xptat.st) at = 6u
+meas tran pref_pull find i(vpref) at = 6u
 echo "s_park_v = $&s_park"
 echo "nref_park_v = $&nref_park"
 echo "nbias_park_v = $&nbias_park"
 echo "ncas_park_v = $&ncas_park"
-echo "st_park_v = $&st_park"
+let pref_pull = -pref_pull
+echo "pref_pull_a = $&pref_pull"
 .endc
 .end

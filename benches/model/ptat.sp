@@ -62,33 +62,41 @@ let slope = (i(vout) - $ptat_0) / $ptat_0 / 1m
 echo "ptat_slope_per_v = $&slope"
 
 * OTA OUTPUT
-* The output is held at its operating voltage. Its current for one
-* millivolt on pptat is the loop's transconductance, and with pptat 60 mV
-* off either way the pair is nearly switched and the output slews. Each side
-* is swept from the operating point, because a jump there lands on another
-* solution at fast. Further up, ea falls far enough for st and the hold to
-* come back on, which shorts the OTA's inputs.
+* The output is held at its operating voltage, and pptat is swept 60 mV
+* either way from its own. The output current at 5, 10, 20, 40 and 60 mV
+* off is the OTA's transfer, which is steeper raising pptat than lowering it.
+* Each side is swept from the operating point, because a jump there lands
+* on another solution at fast. Further up, ea falls far enough for st and
+* the hold to come back on, which shorts the OTA's inputs.
 alter vota dc = $pptat_0
 alter rota r = 1
 alter vhold dc = $pptat_0
-op
-set ota_0 = $&i(vota)
-alter vhold dc = $pptat_low
-op
-let ota_g = (i(vota) - $ota_0) / 1m
-echo "ota_g_s = $&ota_g"
 let below = $pptat_0 - 60m
 let above = $pptat_0 + 60m
 set below = $&below
 set above = $&above
 dc vhold $pptat_0 $below -5m
-let last = length(v(pptat)) - 1
-let slew_up = i(vota)[last]
-echo "slew_up_a = $&slew_up"
+let current = i(vota)[1]
+echo "ota_up_5_a = $&current"
+let current = i(vota)[2]
+echo "ota_up_10_a = $&current"
+let current = i(vota)[4]
+echo "ota_up_20_a = $&current"
+let current = i(vota)[8]
+echo "ota_up_40_a = $&current"
+let current = i(vota)[12]
+echo "ota_up_60_a = $&current"
 dc vhold $pptat_0 $above 5m
-let last = length(v(pptat)) - 1
-let slew_down = -i(vota)[last]
-echo "slew_down_a = $&slew_down"
+let current = -i(vota)[1]
+echo "ota_down_5_a = $&current"
+let current = -i(vota)[2]
+echo "ota_down_10_a = $&current"
+let current = -i(vota)[4]
+echo "ota_down_20_a = $&current"
+let current = -i(vota)[8]
+echo "ota_down_40_a = $&current"
+let current = -i(vota)[12]
+echo "ota_down_60_a = $&current"
 alter vhold dc = $pptat_0
 
 * PPTAT AND ITS COMPENSATION
