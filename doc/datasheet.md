@@ -204,14 +204,18 @@ The core has one operating state. A DC sweep of temperature once settled 9 % low
 |---|---|
 | `core`: reference, start-up and cascode bias cell | line voltages, slopes of M1 and M2, supply current |
 | `bank`: source and sink banks on those lines | nbias, the six output currents, the feed into nbias, the slopes of the sinks and PMOS copies |
-| `lines`: every cell on the lines, with the top level's wire loads | the capacitance of each line, `pptat` and its MOS compensation capacitor included, at 0 to 120 % of its swing |
-| `startup` and `fill`: the start-up cell alone | kick currents (pref, pcas, pptat) and turn-on voltage, pull-up and fill currents, node capacitance, the stack's channel charge |
-| `loop`: the reference with its lines loaded | the loop's time constant (0.27 us at tt), for the cascode lines |
+| `lines`: every cell on the lines, with the top level's wire loads | the capacitance of each line, `pptat` and its MOS compensation capacitor included, at 0 to 120 % of its swing, with the PTAT core's wake hold kept off |
+| `park`: every cell, pref held at avdd | the start-up node's, nref's and ncas's parked levels, and M2's current with nref parked |
+| `startup` and `fill`: the start-up cell alone, its node forced | the stack's current and the node's capacitance at the parked level, MK1's current at two node voltages, MK2's current, a follower's current with its line at ground and parked, the fill current and the stack's channel charge |
+| `loop`: the reference with its lines loaded | the loop's time constant, for the cascode lines |
 | `powerdown`: every cell clamped | power-down current, a clamped sink and a clamped `iptat` at atest |
-| `ptat`: the PTAT core and trim on the held reference lines, the loop opened at its operating point | `pptat`, the unit current, the OTA's transconductance and slew currents, the compensation network's resistance, the OTA's pole, the core's current and supply current, the core start-up's kick current |
-| `ptat_start`: the PTAT core waking alone | the charge into Q1's emitter until the core's start-up lets go |
+| `ptat`: the PTAT core and trim on the held reference lines, the loop opened at its operating point | `pptat`, the unit current, the OTA's output with `pptat` 5 to 60 mV either side, the compensation network's resistance, the lag from `pptat` to the pair's currents, the mirror node's voltage, capacitance and conductance, the supply current |
+| `hold`: the same, with the wake hold forced on | `iptat` on the replica over its operating value, the replica's time constant, the hold buffer's conductance and slew currents |
+| `hold_time`: the PTAT core waking, nref stepped from its parked level | the hold after st falls |
 
-On wake the pull-up stack fills its channels, then the start-up node rises through the stack and turns the kick on. pref is the node where the PMOS diode meets the kick and M2, and nref, nbias and ncas are each charged by a PMOS copy of pref against their own diode. Every copy follows an exponential law in its gate voltage, limited by the kick. The sinks follow nbias and the sources follow pref. On wake `pptat` is pulled by the start-up's kick and then by the core's own start-up until Q1's emitter has taken its charge, after which the OTA drives it through one pole, clipped to its slew currents, against the line's capacitance and the compensation network, whose MOS capacitor is taken over its swing like the lines. `iptat` is the unit current times (80 + code), following `pptat` by the units' exponential law. The same bench simulates the transistors' wake-up and prints the model's error, held to 15 % by `model_wake_agreement`.
+On wake the pull-up stack fills its channels, then the start-up node rises through the stack against MSN, a copy of M1 on nref. Its three followers lift nref, nbias and ncas by a square law through their measured points, so the node settles where MSN sinks the stack's current and the lines park below their operating points. MK1 pulls pref down by a square law in the node's voltage, and MK2 pulls pcas. pref is the node where the PMOS diode meets MK1 and M2, and nref, nbias and ncas are each charged by a PMOS copy of pref against their own diode. Every copy follows an exponential law in its gate voltage. M2's exponent bends down below the operating point so that it passes through its parked current. Once the copies lift nref past its parked level, MSN pulls the node down and the kick and the followers let go. The sinks follow nbias and the sources follow pref.
+
+The PTAT core's st is taken as the start-up node, because it has the same stack against another copy of M1 on nref. While the wake hold is on, the buffer holds `pptat` on the replica, whose node is a diode of seven units against a copy of M1 on nref, so `iptat` follows nref at its measured ratio to its operating value. The hold ends the measured hold time after st falls, scaled by MTD's current, a copy of M1 on nref. The OTA's pair then follows the error of `pptat` through its swept transfer and one pole. One side of the pair drives the mirror's gate xa, whose capacitance and conductance give it its own lag, and the output is the mirror against the other side. The mirror still lags the tail, which rose with nref during the hold, so `pptat` first dips after the release. `pptat` carries the line's capacitance and the compensation network, whose MOS capacitor is taken over its swing like the lines. `iptat` is the unit current times (80 + code), following `pptat` by the units' exponential law. The same bench simulates the transistors' wake-up and prints the model's error, held to 15 % by `model_wake_agreement`, and each output's peak over its settled current for the model and the worst of the transistors.
 
 ## Production test
 
