@@ -29,13 +29,18 @@ xcode ptrim0 ptrim1 ptrim2 ptrim3 ptrim4 ptrim5 dvdd trim_code
 * The PTAT core and trim load nref, pref and ncas, and the OTA's output is on
 * pptat, as in the top level.
 xref avdd 0 nref nref pref ncas pcas beta_ref
-xstart avdd 0 pdi nref pref pcas pptat pcas_t startup
+xstart avdd 0 pdi nref pref pcas pcas_t ncas nbias startup
 xcas avdd 0 nref pref ncas pcas cascode_bias
 xsrc avdd pref pcas src0 src1 nbias source_bank
 xsnk 0 nbias ncas snk0 snk1 snk2 snk3 sink_bank
 xptat avdd 0 pdi nref ncas pref pptat pcas_t pptat ptat_core
 xtrim avdd 0 pptat pcas_t ptrim0 ptrim1 ptrim2 ptrim3 ptrim4 ptrim5 ptat ptat_trim
 xpd avdd 0 pd pd pdi pdib nref pref ncas pcas nbias pptat pcas_t power_down
+
+* Far from its operating point pptat starves the core, st comes on and the
+* wake hold would short zc to pptat. The hold timer's node is held low, so
+* the compensation capacitor is read through its resistor at every point.
+rsd xptat.sd 0 1
 vsnk0 snk0 0 {sink_v}
 vsnk1 snk1 0 {sink_v}
 vsnk2 snk2 0 {sink_v}
