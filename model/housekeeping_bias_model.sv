@@ -207,9 +207,8 @@ module housekeeping_bias_model #(
   endfunction
 
   // CLAMPED STATE
-  // xa floats in power-down and keeps its operating voltage over a
-  // power-down of tens of microseconds, so it is put back there. The
-  // replica's node is not clamped and keeps rising on its own units.
+  // Power-down holds xa low, so every wake starts the mirror from ground.
+  // The replica's node is not clamped and keeps rising on its own units.
   task automatic clamp();
     stack = 0.0;
     start_node = 0.0;
@@ -223,7 +222,7 @@ module housekeeping_bias_model #(
     pptat = AVDD;
     compensation = AVDD;
     pair = 0.0;
-    xa = V_XA;
+    xa = 0.0;
     started = 1'b0;
     holding = 1'b0;
     hold_left = T_HOLD;
