@@ -136,12 +136,12 @@ The figures below come from the README's runs: the schematics on commit eb94ed4,
 - Cause: two simplifications of the PTAT path. The compensation capacitor is a MOS capacitor whose value falls from 2.2 pF at the operating point to 1.3 to 1.4 pF in depletion at slow, and the model took it as 2.2 pF over the whole swing. It stored too much charge while the kick pulled pptat down and gave it back after the kick. The OTA's lag at 300 kHz was also taken as two equal poles, which put the model's loop closer to ringing than the transistors' on the way back. Each change alone left the model at 4.27 us (capacitor) and 5.03 us (one pole) at slow.
 - Fix: the `lines` block reads the compensation capacitor at the same six points of pptat's swing as the gate lines, from the divider that it makes with the series resistor at 300 kHz, and the model integrates the capacitor's node with that table. The `ptat` block takes the OTA's lag as one pole. The row then reads 0.17, 2.77 and 0.55 % at tt, slow and fast (`signoff sim signoff/housekeeping_bias.toml model --corner tt,slow,fast -j 3` on 9f4a80a, schematic of the undrawn cells, drawn cells extracted). The transistors' overshoot at slow still lies 0.1 % inside the 2 % band, so their wake-up time can jump by about 0.6 us with a small change of the loop.
 
-## The model misses the transistors' wake at fast after the wake hold
+## The model missed the transistors' wake at fast after the wake hold
 
 - Seen: with the parked start-up and the PTAT core's wake hold, `model_wake_agreement` reads 2.17, 12.21 and 21.44 % at tt, slow and fast, so it fails at fast. The model wakes in 2.84, 3.15 and 3.19 us against the transistors' 2.90, 3.59 and 2.63 us (`signoff sim build/tmp_sch.toml model --corner tt,slow,fast -j 3` on 0e1dade, where `build/tmp_sch.toml` is `signoff/housekeeping_bias.toml` without the startup's layout block, because the drawn startup still has the old ports).
 - Cause: both come from `iptat` after the hold ends. At fast the transistors' `iptat` undershoots to 0.981 of its value about 3.0 us after pd falls, 0.1 % inside the band. The model's reaches 0.979 and leaves the band until 3.19 us. From the hold's end on, the model's `pptat` stays within 1 mV of the transistors' (the same run's wake deck with a `wrdata` added by hand), but its last overshoot decays over about 0.8 us against 0.3 us. At slow the transistors' `iptat` rises 14 % after the release, because their mirror node xa rises later and more slowly on wake than the model's and still lags the tail when the hold ends. The model's rises by 1 %.
 - Steps that helped, in the same runs: the OTA as a pair and a mirror instead of one pole (tt from 34 to 5 %), M2's current bent down through its parked value (the model's nref, pref and `pptat` at fast then follow the transistors' within a few mV through the kick), and the OTA's transfer read from a sweep. The slow-down sweep of the old `ptat` block jumped to another solution at fast and read 4 nA, and past 95 mV the hold comes back on, so the sweep stops at 60 mV.
-- Fix: none yet.
+- Fix: the PTAT core now clamps the OTA's mirror node xa low in power-down (after the runs above), and the model starts xa from ground as well instead of from its operating voltage. `signoff sim signoff/housekeeping_bias.toml model --corner tt,slow,fast -j 3` on 7efc5c8 then reads 3.76, 10.31 and 3.46 % (model 2.94, 3.39 and 2.69 us against the transistors' 3.05, 3.78 and 2.79 us), with the drawn start-up extracted. The model still dips to 0.981 of `iptat`'s value at tt against the transistors' 0.988, so its figure at tt and fast sits near the band's edge.
 
 ## The load pair's transconductance cannot stay within 15 % of typical
 
