@@ -409,8 +409,8 @@ core's states, the trim write and the wake-up.
        ``ncas`` below their operating points, so the kick on ``pref`` stops
        near its value, and the PTAT core holds its loop open on wake with
        ``pptat`` buffered to a replica of its operating gate voltage. Every
-       output peaks at most WAKE_PEAK times its current at tt, slow,
-       slow_res_low and fast (CI_RUN), and the sources CROSS_PEAK times at
+       output peaks at most 1.44 times its current at tt, slow,
+       slow_res_low and fast (``.ci/run`` on 030e41a), and the sources 1.69 times at
        ss, -20 C, 1.98 V (``make crossings``).
      - Row ``wake_peak`` (``wake`` at tt, slow, slow_res_low and fast, at
        most 1.5); ``make crossings`` with ss, -20 C, 1.98 V.
@@ -421,9 +421,9 @@ core's states, the trim write and the wake-up.
      - serious
      - Partly fixed. ``iptat`` no longer rings at the band's edge: the PTAT
        loop closes from a held state near its operating point. But the goal
-       of 3.5 us at slow is not reached (WAKE_SLOW us, ``iptat`` last, on
-       CI_RUN), and the swing past the settled value once in the band is
-       RING_SLOW % at slow against 1 %. Both project rows stay on
+       of 3.5 us at slow is not reached (3.78 us, ``iptat`` last, on
+       ``.ci/run`` on 030e41a), and the swing past the settled value once in the band is
+       1.02 % at slow against 1 %. Both project rows stay on
        ``signoff/pending`` with three recorded attempts each (design notes,
        "Wake-up without overshoot"). The locked 5 us is met.
      - Rows ``wake_time``, ``wake_margin`` (3.5 us at slow) and
@@ -436,10 +436,11 @@ core's states, the trim write and the wake-up.
        leaves them.
      - minor
      - Both histories run on one short deck at slow. Power-down now clamps
-       ``eb`` and the OTA's mirror node as well, so every wake starts from
-       one state: the first wake after the ramp reads RAMP_T us and the
-       wake after the abort ABORT_T us, with peaks of RAMP_P and ABORT_P
-       times (CI_RUN).
+       ``eb`` and the OTA's mirror node as well, so the PTAT core starts
+       every wake from one state. The start-up's pull-up stack still starts
+       empty after a ramp, so that wake is the slowest: 4.49 us, against
+       3.71 us after the abort, with peaks of 1.45 and 1.42 times
+       (``.ci/run`` on 030e41a).
      - Rows ``wake_after_ramp``, ``wake_after_abort`` (5 us) and
        ``wake_history_peak_ramp``, ``wake_history_peak_abort`` (1.5), on
        the ``wake_history`` bench at slow.

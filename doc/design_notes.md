@@ -298,4 +298,19 @@ The notes below were met while designing `ptat_core` and `ptat_trim`. Unless nam
   1. Followers and the kick on `pref` at L 12, with the PTAT core's old start-up: the sources peaked at 1.48 times their current at slow, but `iptat` at 4.2 times, and `iptat` woke at 3.95 us at slow (scratch decks from the slow run folder of the `wake` bench on a27925e, the start-up replaced).
   2. The hold with its replica buffer and timer, kick at L 12: every peak within 1.35 times at the four corners, but `iptat` at 3.81 us at slow and the sources at 1.61 times at ss, -20 C, 1.98 V. With the single kick device the sources read 1.52 times at slow (wake_peak missed), so MK1 went to L 14 (1.39 times), which delays the reference by about 0.1 us.
   3. The OTA's mirror node also clamped low until st falls, so that it settles from below with the full tail current: `iptat` at 3.65 us at slow, peaks within 1.09 times, but the ringing past the settled value rose to 1.24 % at slow against the project row's 1 %, so it was not kept. A replica 4 % stronger (MRN W 0.94) gave 3.71 us and 1.02 % of ringing.
-- Result: RESULT_PLACEHOLDER
+- Result: the followers, MK1 at L 14 and the hold with its timer are kept (MTC W 1.1 L 1.1, the replica's MRN W 0.9). Figures from `.ci/run` on 030e41a (drawn cells extracted, the other cells schematic), against `.ci/run` on 786c1a8:
+
+| Figure | Before (786c1a8) | After |
+|---|---|---|
+| Wake-up to 2 % at tt / slow / fast (us) | 3.61 / 3.66 / 3.09 | 3.05 / 3.78 / 2.79 |
+| Wake-up to 2 % at slow_res_low (us) | not run | 3.51 |
+| Worst peak over the current before power-down, tt / slow / slow_res_low / fast | 7.0 / 6.8 / not run / 7.5 | 1.24 / 1.44 / 1.25 / 1.24 |
+| Sources' peak at ss, -20 C, 1.98 V (`make crossings`) | 12 times (9.3 uA) | 1.69 times (1.26 uA) |
+| Swing past the settled value once in the 2 % band, slow (%) | not measured | 1.02 |
+| First wake after a supply ramp in power-down, slow (us) | not run | 4.49 |
+| Wake after an aborted wake, slow (us) | not run | 3.71 |
+| Active supply at tt (uA) | 12.390 | 12.390 |
+| `model_wake_agreement` at tt / slow / fast (%) | 4.8 / 3.6 / 0.3 | 3.8 / 10.3 / 3.5 |
+
+- The followers make the sinks' wake depend little on the feed unit, so the planted fault `weak_sink_feed` (the feed at a quarter width) now wakes in 3.88 us at slow and is no longer caught by `wake_time`. It stays in, listed on `signoff/pending`, and the new fault `long_wake_hold` (the hold timer's capacitor at sixteen times its area, 9.16 us at slow) guards the hold.
+- The goal of 3.5 us at slow and the 1 % ringing goal are not reached. `iptat`'s last approach is set by the OTA's loop after the hold (its mirror node settles over about 1 us at slow) and by the replica's accuracy, which differs over the corners by about ±15 % (the model's `hold` block reads 1.15, 0.96 and 1.35 times the settled `iptat` at tt, slow and fast). A replica of more units on a wider copy of M1 would be more accurate, but switching a larger device on `nref` at the end of the hold moved the reference's outputs by up to 5 %. Both project rows stay on `signoff/pending` with these three attempts.
