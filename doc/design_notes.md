@@ -309,7 +309,7 @@ The notes below were met while designing `ptat_core` and `ptat_trim`. Unless nam
 | Swing past the settled value once in the 2 % band, slow (%) | not measured | 1.02 |
 | First wake after a supply ramp in power-down, slow (us) | not run | 4.49 |
 | Wake after an aborted wake, slow (us) | not run | 3.71 |
-| Active supply at tt (uA) | 12.3902 (the wake bench on a27925e) | 12.3903, the new devices' leakage |
+| Active supply at tt (uA) | 12.39025 (the wake bench's average before power-down, on a27925e) | 12.39025 (the operating bench) |
 | `model_wake_agreement` at tt / slow / fast (%) | 4.8 / 3.6 / 0.3 | 3.8 / 10.3 / 3.5 |
 
 - The followers make the sinks' wake depend little on the feed unit, so the planted fault `weak_sink_feed` (the feed at a quarter width) now wakes in 3.88 us at slow and is no longer caught by `wake_time`. It stays in, listed on `signoff/pending`, and the new fault `long_wake_hold` (the hold timer's capacitor at sixteen times its area, 9.16 us at slow) guards the hold.
