@@ -313,5 +313,5 @@ The notes below were met while designing `ptat_core` and `ptat_trim`. Unless nam
 | `model_wake_agreement` at tt / slow / fast (%) | 4.8 / 3.6 / 0.3 | 3.8 / 10.3 / 3.5 |
 
 - The followers make the sinks' wake depend little on the feed unit, so the planted fault `weak_sink_feed` (the feed at a quarter width) now wakes in 3.88 us at slow and is no longer caught by `wake_time`. It stays in, listed on `signoff/pending`, and the new fault `long_wake_hold` (the hold timer's capacitor at sixteen times its area, 9.16 us at slow) guards the hold.
-- The new devices change the draw of mismatch samples, so the mismatch rows were run once more on another seed (`signoff sim signoff/housekeeping_bias.toml mismatch operating --corner tt,slow --samples 30 --seed 7 -j 6` on 023d821): the output spreads read 1.58 to 1.83 % at tt and 2.01 to 2.30 % at slow (limit 3 %), and the sink pairs 0.39 to 0.67 % (limit 1 %).
+- The new devices change the draw of mismatch samples, so the mismatch rows were run once more on another seed (`signoff sim signoff/housekeeping_bias.toml mismatch operating --corner tt,slow --samples 30 --seed 7 -j 6` on 023d821): the output spreads read 1.58 to 1.83 % at tt and 2.01 to 2.30 % at slow (limit 3 %), and the sink pairs 0.39 to 0.67 % (limit 1 %). With 100 samples of the same seed at slow (`... mismatch operating --corner slow --samples 100 --seed 7 -j 8` on cc192db) the output spreads read 2.18 to 2.41 % and the six sink pairs 0.66 to 0.82 %, the pairs at slow rather than at the specification's tt.
 - The goal of 3.5 us at slow and the 1 % ringing goal are not reached. `iptat`'s last approach is set by the OTA's loop after the hold (its mirror node settles over about 1 us at slow) and by the replica's accuracy, which differs over the corners by about ±15 % (the model's `hold` block reads 1.15, 0.96 and 1.35 times the settled `iptat` at tt, slow and fast). A replica of more units on a wider copy of M1 would be more accurate, but switching a larger device on `nref` at the end of the hold moved the reference's outputs by up to 5 %. Both project rows stay on `signoff/pending` with these three attempts.
