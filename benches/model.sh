@@ -1,6 +1,7 @@
 #!/bin/bash
 # Real-number model against the transistors: block parameters at the corner,
 # the model's wake-up in Icarus, and the transistors' wake-up in ngspice.
+# The argument is the power-down before the wake, in microseconds.
 set -euo pipefail
 
 root=$(pwd)
@@ -8,6 +9,7 @@ work=${SIGNOFF_DIR:?}
 header=${SIGNOFF_HEADER:?}
 netlist=${SIGNOFF_NETLIST:?}
 corner=${SIGNOFF_CORNER:?}
+down_us=${1:-20}
 
 # Output pins held about where the loads' tails sit when awake, and the
 # trim code of the block runs with the trim's fixed unit sources.
@@ -17,6 +19,8 @@ code=32
 trim_base=80
 
 fail() { echo "model: $*" >&2; exit 1; }
+
+[[ $down_us =~ ^[0-9]+$ ]] && (( down_us >= 1 )) || fail "the power-down must be a whole number of microseconds, not '$down_us'"
 
 value() {
   awk -v name="$1" '$1 == name && $2 == "=" {found = $3} END {if (found == "") exit 1; print found}' "$2" \
@@ -180,19 +184,23 @@ EOF
 (cd "$work" && iverilog -g2012 -Wall -I. -o model_wake.vvp \
   "$root/model/housekeeping_bias_model.sv" "$root/benches/model/tb_wake.sv" > iverilog.log 2>&1) \
   || { cat "$work/iverilog.log"; fail "the model does not compile"; }
-(cd "$work" && vvp -n model_wake.vvp +wave > model_wake.log 2>&1) || { tail -n 5 "$work/model_wake.log"; fail "the model run failed"; }
+(cd "$work" && vvp -n model_wake.vvp +wave +asleep_us=$down_us > model_wake.log 2>&1) || { tail -n 5 "$work/model_wake.log"; fail "the model run failed"; }
 grep -q '^Error' "$work/model_wake.log" && { grep '^Error' "$work/model_wake.log"; fail "the model run reports an error"; }
 model_wake=$(value model_wake_us "$work/model_wake.log")
 
 # TRANSISTOR WAKE-UP
-# The wake bench itself; its own supply parameters give way to the corner's.
+# The wake bench itself; its own supply parameters give way to the corner's,
+# and its power-down to the argument's.
 grep -q "^\.param vdd=1.8 dvdd=1.8 code=$code\$" "$root/benches/wake.sp" \
   || fail "benches/wake.sp no longer sets its supplies and code as expected"
+grep -q '^\.param down=20u$' "$root/benches/wake.sp" \
+  || fail "benches/wake.sp no longer sets its power-down as expected"
 {
-  echo "* transistor wake-up at $corner"
+  echo "* transistor wake-up at $corner after ${down_us} us of power-down"
   cat "$header"
   cat "$netlist"
-  sed "1d; s/^\.param vdd=1.8 dvdd=1.8 code=$code\$/.param code=$code/; s#\$ROOT#$root#g" "$root/benches/wake.sp"
+  sed "1d; s/^\.param vdd=1.8 dvdd=1.8 code=$code\$/.param code=$code/; s/^\.param down=20u\$/.param down=${down_us}u/; s#\$ROOT#$root#g" \
+    "$root/benches/wake.sp"
 } > "$work/wake.sp"
 (cd "$work" && ngspice -b wake.sp > wake.log 2> wake.err) \
   || { tail -n 5 "$work/wake.log" "$work/wake.err"; fail "ngspice failed on wake.sp"; }
@@ -211,6 +219,7 @@ transistor_peak=$(awk '$1 == "before" && $2 == "=" {before = $3}
 
 # FIGURES
 cat "$work/model_wake.log" | grep -E '^[a-z_0-9]+ = '
+echo "power_down_us = $down_us"
 echo "transistor_wake_us = $transistor_wake"
 echo "transistor_peak_ratio = $transistor_peak"
 echo "loop_tau_us = $(calc "$tau_loop * 1e6")"

@@ -2,6 +2,7 @@ housekeeping bias: wake-up from power-down to every output in its 2% band
 .include $ROOT/spice/housekeeping_bias.spice
 .include $ROOT/benches/include/harness.spice
 .param vdd=1.8 dvdd=1.8 code=32
+.param down=20u
 .option method=gear
 
 * SUPPLIES
@@ -10,10 +11,11 @@ rsupply supply avdd 10
 vdigital dvdd 0 pwl(0 0 10u {dvdd})
 
 * CONTROLS
-* Settle with pd low, power down at 60 us, wake at 80 us. The band is taken
-* around the currents before power-down, so a wake to a wrong current fails.
+* Settle with pd low, power down at 60 us for {down}, then wake. The band is
+* taken around the currents before power-down, so a wake to a wrong current
+* fails.
 vlow low 0 0
-vpd pd_pattern 0 pwl(0 0 60u 0 60.002u {dvdd} 80u {dvdd} 80.002u 0)
+vpd pd_pattern 0 pwl(0 0 60u 0 60.002u {dvdd} {60u + down} {dvdd} {60.002u + down} 0)
 xdpd pd_pattern pd dvdd drive
 xdtpd low tpd dvdd drive
 xdsel0 low tsel0 dvdd drive
@@ -42,21 +44,24 @@ xbias avdd pd tpd tsel0 tsel1 tsel2 tsel3 tsel4 tsel5 tsel6
 + ptrim0 ptrim1 ptrim2 ptrim3 ptrim4 ptrim5 drain0 drain1 drain2 drain3
 + drainp0 drainp1 drainp2 gaten gatep atest loaded_bias
 
-.tran 5n 120u 0 50n
+.tran 5n {down + 100u} 0 50n
 
 .control
 run
-* A window past the end of the run would average to zero, so stop here.
-let run_end = time[length(time) - 1]
-if run_end < 120u - 1n
-  echo "Error: the run ends at $&run_end s, before the measure windows end at 120u"
-  quit 1
-end
 let half = dvdd / 2
 let t_pd = -1
 meas tran t_pd when v(pd)=half fall=last
 if t_pd < 60u
   echo "Error: pd does not fall after the power-down at 60 us"
+  quit 1
+end
+
+* The settled windows are the last 5 us of the run, which must end at least
+* 35 us after the wake, or a window could average part of the wake.
+let run_end = time[length(time) - 1]
+let t_settled = run_end - 5u
+if t_settled < t_pd + 30u
+  echo "Error: the run ends at $&run_end s, less than 35 us after pd falls at $&t_pd s"
   quit 1
 end
 
@@ -67,7 +72,7 @@ foreach output -i(vdrain0) -i(vdrain1) -i(vdrain2) -i(vdrain3) i(vdrainp0) i(vdr
   let before = 0
   meas tran before avg current from=50u to=60u
   let band = abs(current / before - 1)
-  meas tran band_end max band from=115u to=120u
+  meas tran band_end max band from=t_settled to=run_end
   meas tran t_in when band=0.02 cross=last
   if band_end < 0.02
     let t_wake = (t_in - t_pd) * 1e6
@@ -94,7 +99,7 @@ foreach output -i(vdrain0) -i(vdrain1) -i(vdrain2) -i(vdrain3) i(vdrainp0) i(vdr
   * swing past the settled value on the far side from where it entered.
   let ring = 100
   if band_end < 0.02
-    meas tran settled avg current from=115u to=120u
+    meas tran settled avg current from=t_settled to=run_end
     meas tran entry find current at=t_in
     meas tran low min current from=t_in to=run_end
     meas tran high max current from=t_in to=run_end

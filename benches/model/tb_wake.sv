@@ -5,7 +5,6 @@
 module tb_wake;
 
   localparam real SETTLE = 30e3;   // ns awake before power-down
-  localparam real ASLEEP = 10e3;   // ns in power-down
   localparam real ACTIVE = 20e3;   // ns awake after each wake, for the duty cycle
   localparam real BAND = 0.02;
 
@@ -13,7 +12,8 @@ module tb_wake;
   real isnk0, isnk1, isnk2, isnk3, isrc0, isrc1, iptat, atest, iavdd;
   real steady[7], now[7], peak[7];
   real t_last_out, charge, wave_step, least, greatest, worst;
-  integer wave, k;
+  real asleep = 20e3;              // ns in power-down, +asleep_us= sets it
+  integer wave, k, asleep_us;
   logic outside;
 
   housekeeping_bias_model #(`MODEL_PARAMETERS) dut (
@@ -32,6 +32,11 @@ module tb_wake;
   initial begin
     wave = 0;
     if ($test$plusargs("wave")) wave = $fopen("model_wake.dat", "w");
+    if ($value$plusargs("asleep_us=%d", asleep_us)) asleep = asleep_us * 1e3;
+    if (asleep <= 0.0) begin
+      $display("Error: the power-down must be longer than zero, not %0g ns", asleep);
+      $finish;
+    end
 
     // SETTLE, THEN POWER DOWN
     #(SETTLE);
@@ -42,7 +47,7 @@ module tb_wake;
         $finish;
       end
     pd = 1'b1;
-    #(ASLEEP);
+    #(asleep);
 
     // WAKE
     // The last step at which any output is outside its band around the
@@ -60,9 +65,9 @@ module tb_wake;
         if (now[k] > peak[k]) peak[k] = now[k];
         if (now[k] < steady[k] * (1.0 - BAND) || now[k] > steady[k] * (1.0 + BAND)) outside = 1'b1;
       end
-      if (outside) t_last_out = $realtime - SETTLE - ASLEEP;
+      if (outside) t_last_out = $realtime - SETTLE - asleep;
       if (wave != 0)
-        $fdisplay(wave, "%g %g %g %g %g %g %g %g", ($realtime - SETTLE - ASLEEP) * 1e-3,
+        $fdisplay(wave, "%g %g %g %g %g %g %g %g", ($realtime - SETTLE - asleep) * 1e-3,
                   isnk0 * 1e6, isnk1 * 1e6, isnk2 * 1e6, isnk3 * 1e6, isrc0 * 1e6, isrc1 * 1e6, iptat * 1e6);
     end
     if (outside) begin

@@ -84,6 +84,12 @@ deck wake_ring wake --param "overshoot3=0.015 after1=1.015"
 expect wake_ring ring_pct 0.02 "0 0 0 1.5625 0 0 0"
 expect wake_ring t_wake_1pct_us 0.05 "1.766 1000 1.766 5.68 1.766 1.766 1.766"
 
+# A power-down of 2 ms moves the wake and the settled windows with it, and
+# every output still settles 1.5 us after pd falls.
+deck wake_long_down wake --param "down=2m"
+expect wake_long_down t_wake_us 0.05 "1.5 1.5 1.5 1.5 1.5 1.5 1.5"
+expect wake_long_down peak_ratio 0.005 "1 1 1 1 1 1 1"
+
 # WAKE HISTORIES
 # Every output of the stand-in settles 1.5 us after pd falls. The aborted wake
 # leaves the wake filter at 0.932 of the way into power-down, so the last
@@ -115,7 +121,8 @@ expect wake_charge_settling q_wake_pc 0.02 "-1.802"
 deck wake_charge_drawn wake --param "wake_charge=3p overshoot4=2 late_charge=4p"
 expect wake_charge_drawn q_wake_pc 0.02 "3.198"
 
-deck wake_short_run wake --edit 's/^\.tran 5n 120u 0 50n$/.tran 5n 88u 0 50n/'
+# A run that ends 8 us after the wake leaves no settled window clear of it.
+deck wake_short_run wake --edit 's/^\.tran 5n {down + 100u} 0 50n$/.tran 5n {down + 68u} 0 50n/'
 fails wake_short_run
 
 deck wake_no_pd_fall wake --edit 's/80\.002u 0)$/80.002u {dvdd})/'
