@@ -105,7 +105,11 @@ mos 7500 -100 MPTS nfet_01v8 9.005 4 "ref_m1 copy" pts nref avss avss
 text 7400 300 0.4 "START-UP"
 text 7400 340 0.25 "st is high until both nref and ea are up. MEF then lifts ea, clamped by the PNPs,
 so the OTA's inputs are near their operating point before the core conducts.
-pdi holds st, ea and eb low in power-down, so every wake starts from one state."
+pdi holds st, ea, eb, xa and the input pair's nodes low in power-down, so every wake
+starts from one state, whatever the length of the power-down.
+MTP is a second tail while st is high. The pair's channel then forms from avss as
+ea rises, and not from its drains, which float until vnc is up and were lifted
+above avdd when cs started from avss."
 mos 7500 600 MPU1 pfet_01v8 0.42 10 "4 in series: 0.1 uA" avdd pdi avdd pu1
 mos 7500 900 MPU2 pfet_01v8 0.42 10 "" pu1 pdi avdd pu2
 mos 7500 1200 MPU3 pfet_01v8 0.42 10 "" pu2 pdi avdd pu3
@@ -116,6 +120,10 @@ mos 8000 1200 MSC nfet_01v8 0.42 1 "holds st low in power-down" st pdi avss avss
 mos 8000 1500 MEC nfet_01v8 0.42 1 "holds ea low in power-down" ea pdi avss avss
 mos 8000 1800 MEB nfet_01v8 0.42 1 "holds eb low in power-down" eb pdi avss avss
 mos 8000 2100 MXL nfet_01v8 0.42 1 "holds xa low in power-down" xa pdi avss avss
+mos 8000 2400 MYC nfet_01v8 0.42 1 "holds cs low in power-down" cs pdi avss avss
+mos 8000 2700 MYA nfet_01v8 0.42 1 "holds ya low in power-down" ya pdi avss avss
+mos 8000 3000 MYB nfet_01v8 0.42 1 "holds yb low in power-down" yb pdi avss avss
+mos 8500 900 MTP nfet_01v8 0.42 16 "about 0.5 uA from cs\nwhile st is high" cs st avss avss
 mos 8500 600 MEF nfet_01v8 0.42 1 "follower, a few uA into ea" avdd st avss ea
 
 # HOLD TIMER
