@@ -125,7 +125,7 @@ expect wake_charge_drawn q_wake_pc 0.02 "3.198"
 deck wake_short_run wake --edit 's/^\.tran 5n {down + 100u} 0 50n$/.tran 5n {down + 68u} 0 50n/'
 fails wake_short_run
 
-deck wake_no_pd_fall wake --edit 's/80\.002u 0)$/80.002u {dvdd})/'
+deck wake_no_pd_fall wake --edit 's/{60\.002u + down} 0)$/{60.002u + down} {dvdd})/'
 fails wake_no_pd_fall
 
 # START-UP
