@@ -409,9 +409,9 @@ core's states, the trim write and the wake-up.
        ``ncas`` below their operating points, so the kick on ``pref`` stops
        near its value, and the PTAT core holds its loop open on wake with
        ``pptat`` buffered to a replica of its operating gate voltage. Every
-       output peaks at most 1.44 times its current at tt, slow,
-       slow_res_low and fast (``.ci/run`` on 030e41a), and the sources 1.69 times at
-       ss, -20 C, 1.98 V (``make crossings``).
+       output peaks at most 1.45 times its current at tt, slow,
+       slow_res_low and fast (``.ci/run`` on b11b6f4), and the sources 1.69
+       times at ss, -20 C, 1.98 V (``wake`` at that crossing on b11b6f4).
      - Row ``wake_peak`` (``wake`` at tt, slow, slow_res_low and fast, at
        most 1.5); ``make crossings`` with ss, -20 C, 1.98 V.
    * - B2
@@ -420,12 +420,12 @@ core's states, the trim write and the wake-up.
        at slow), with 15 % left to the specification's 5 us.
      - serious
      - Partly fixed. ``iptat`` no longer rings at the band's edge: the PTAT
-       loop closes from a held state near its operating point. But the goal
-       of 3.5 us at slow is not reached (3.78 us, ``iptat`` last, on
-       ``.ci/run`` on 030e41a), and the swing past the settled value once in the band is
-       1.02 % at slow against 1 %. Both project rows stay on
-       ``signoff/pending`` with three recorded attempts each (design notes,
-       "Wake-up without overshoot"). The locked 5 us is met.
+       loop closes from a held state near its operating point, and its swing
+       past the settled value once in the band is 0.57 % at slow. But the
+       goal of 3.5 us at slow is not reached (3.59 us, ``iptat`` last, on
+       ``.ci/run`` on b11b6f4). That row stays on ``signoff/pending`` with
+       four recorded attempts (design notes, "Wake-up without overshoot" and
+       "A long power-down woke the PTAT core late"). The locked 5 us is met.
      - Rows ``wake_time``, ``wake_margin`` (3.5 us at slow) and
        ``wake_ringing`` (1 % at slow); the ``wake`` bench prints each
        output's time to 2 % and to 1 %.
@@ -436,14 +436,21 @@ core's states, the trim write and the wake-up.
        leaves them.
      - minor
      - Both histories run on one short deck at slow. Power-down now clamps
-       ``eb`` and the OTA's mirror node as well, so the PTAT core starts
-       every wake from one state. The start-up's pull-up stack still starts
-       empty after a ramp, so that wake is the slowest: 4.49 us, against
-       3.71 us after the abort, with peaks of 1.45 and 1.42 times
-       (``.ci/run`` on 030e41a).
+       ``eb``, the OTA's mirror node and its input pair's nodes as well, so
+       the PTAT core starts every wake from one state. The start-up's
+       pull-up stack still starts empty after a ramp, so that wake is the
+       slowest: 3.77 us, against 3.53 us after the abort, with peaks of 1.45
+       and 1.38 times (``.ci/run`` on b11b6f4).
      - Rows ``wake_after_ramp``, ``wake_after_abort`` (5 us) and
        ``wake_history_peak_ramp``, ``wake_history_peak_abort`` (1.5), on
        the ``wake_history`` bench at slow.
+   * - B10
+     - After 2 ms of power-down ``iptat`` woke up to 0.74 us later, and the
+       model was 22 % off at tt.
+     - serious
+     - Fixed. The OTA's pair nodes are clamped in power-down, with a second
+       tail while st is high.
+     - ``model_wake_agreement_long``
    * - B8
      - If dvdd is lost while avdd stays, pd, tsel and ptrim fall, the
        generator wakes and ``iptat`` goes to code 0 (0.71 of the mid-code

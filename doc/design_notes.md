@@ -315,3 +315,31 @@ The notes below were met while designing `ptat_core` and `ptat_trim`. Unless nam
 - The followers make the sinks' wake depend little on the feed unit, so the planted fault `weak_sink_feed` (the feed at a quarter width) now wakes in 3.88 us at slow and is no longer caught by `wake_time`. It stays in, listed on `signoff/pending`, and the new fault `long_wake_hold` (the hold timer's capacitor at sixteen times its area, 9.16 us at slow) guards the hold.
 - The new devices change the draw of mismatch samples, so the mismatch rows were run once more on another seed (`signoff sim signoff/housekeeping_bias.toml mismatch operating --corner tt,slow --samples 30 --seed 7 -j 6` on 023d821): the output spreads read 1.58 to 1.83 % at tt and 2.01 to 2.30 % at slow (limit 3 %), and the sink pairs 0.39 to 0.67 % (limit 1 %). With 100 samples of the same seed at slow (`... mismatch operating --corner slow --samples 100 --seed 7 -j 8` on cc192db) the output spreads read 2.18 to 2.41 % and the six sink pairs 0.66 to 0.82 %, the pairs at slow rather than at the specification's tt.
 - The goal of 3.5 us at slow and the 1 % ringing goal are not reached. `iptat`'s last approach is set by the OTA's loop after the hold (its mirror node settles over about 1 us at slow) and by the replica's accuracy, which differs over the corners by about ±15 % (the model's `hold` block reads 1.15, 0.96 and 1.35 times the settled `iptat` at tt, slow and fast). A replica of more units on a wider copy of M1 would be more accurate, but switching a larger device on `nref` at the end of the hold moved the reference's outputs by up to 5 %. Both project rows stay on `signoff/pending` with these three attempts.
+
+## A long power-down woke the PTAT core late
+
+- Seen: the wake, wake history and model benches never powered down for more than 20 us, while the duty cycle of the datasheet has 2 ms. After 2 ms of power-down the transistors woke in 3.79 / 3.94 / 3.29 us at tt / slow / fast against 3.05 / 3.78 / 2.79 us after 20 us, and the model, which clamps every state in power-down, stayed at 2.94 / 3.39 / 2.69 us, 22.4 / 13.9 / 18.2 % off (`signoff sim signoff/housekeeping_bias.toml model_long --corner tt,slow,fast -j 3` on 18491cd, drawn cells extracted). Only `iptat` was slower.
+- Cause: power-down pulls `ea` and `eb` to avss, and the input pair's channel charge (W 16 L 16 each) is pushed into `cs`, `ya` and `yb`. They sat near -0.19 V 20 us later and leak back to avss over milliseconds. From the leaked state the channel that forms as MEF lifts `ea` draws its charge from the pair's drains, which float until `vnc` is up. They rose above avdd (3.4 V at tt from the DC state with pd high), the cascodes stayed off, and the OTA's load pulled `pptat` against the hold buffer. The hold then released a loop far from balance: `iptat` carried 5 % of its current 1.5 us after the wake and rose to 1.37 times it after the hold. In scratch decks at tt started from the DC state with pd high, `.ic` on `cs`, `ya` and `yb` at their values after 20 us gave back the short wake (3.10 against 3.84 us), while the floating PMOS-side nodes (the unit drains, `wtp`, the pull-up stack) and the replica node moved it by less than 0.02 us.
+- Attempts, on scratch decks from the `wake` bench's run folders at tt, each after 20 us of power-down and from the DC state with pd high:
+  1. `cs`, `ya`, `yb` and `vnc` clamped to avss in power-down: both wakes became the slow one (3.79 and 3.78 us).
+  2. The clamps, with the pair's drains shorted to `cs` while `hd` is high, or with `vnc` pulled up while held: 4.8 us, because the cascodes then pulled `pptat` and `iptat` peaked at 1.6 to 1.9 times.
+  3. The clamps and a pull-down on `cs` while st is high, W 0.42 at L 1, 2, 4, 8 and 16: 3.6 to 3.7 us at L 1 to 4, 2.8 us at L 8 and 16 (the sinks last at L 16), the same after both histories. A clamp on `vnc` as well raised the sources' peak at slow from 1.453 to 1.483 times, so `vnc` is left unclamped.
+- Fix: MYC, MYA and MYB hold `cs`, `ya` and `yb` at avss in power-down, and MTP (W 0.42 L 16, about 0.5 uA) pulls `cs` down beside the tail while st is high, so the pair's channel forms from avss. The model's equations are unchanged. It already clamps every state in power-down, and its hold time comes from the `hold_time` block.
+- Result, from `.ci/run` on a clean clone of b11b6f4 (the circuits of e9b8dec, drawn cells extracted, the other cells schematic), against `model_long` on 18491cd and `.ci/run` on 030e41a:
+
+| Figure | Before | After |
+|---|---|---|
+| Wake-up after 20 us of power-down, tt / slow / fast (us) | 3.05 / 3.78 / 2.79 | 2.78 / 3.59 / 2.98 |
+| Wake-up after 2 ms of power-down, tt / slow / fast (us) | 3.79 / 3.94 / 3.29 | 2.79 / 3.66 / 2.98 |
+| Last output after 20 us, tt / slow / fast | iptat / iptat / iptat | sinks / iptat / iptat |
+| `model_wake_agreement`, after 20 us (%) | 3.8 / 10.3 / 3.5 | 6.5 / 6.0 / 9.3 |
+| `model_wake_agreement_long`, after 2 ms (%) | 22.4 / 13.9 / 18.2 | 6.1 / 7.5 / 9.5 |
+| Wake-up at slow_res_low (us) | 3.51 | 3.63 |
+| First wake after a supply ramp, slow (us) | 4.49 | 3.77 |
+| Wake after an aborted wake, slow (us) | 3.71 | 3.53 |
+| Worst peak over the current before power-down, tt / slow / fast | 1.24 / 1.44 / 1.24 | 1.07 / 1.45 / 1.14 |
+| iptat's swing past its settled value, slow (%) | 1.02 | 0.57 |
+
+- After the hold `iptat` now starts from the replica's error and closes without a large swing. At tt it dips 1 % below its current and comes back, at slow it rises from 5 % below over about 1.5 us, and at fast it falls from 11 % above. The model's mirror node does not follow MTP, and the model's `iptat` still rises to 1.23 times its current at tt. A trial with MTP's current added to the model's tail while st is high moved the model's wake at slow the wrong way (3.38 to 3.04 us with 0.5 uA, the transistors at 3.59 us), so it was not kept.
+- The swing past the settled value at slow is now within 1 %, so `wake_ringing` is met. `wake_margin` reads 3.59 us at slow against its 3.5 us and stays on `signoff/pending`. This is its fourth recorded attempt after the three above.
+- The clamp on `yb` holds MCB's source at avss while `pptat` is at avdd. The `powerdown` bench at fast reads 0.34 nA for the PTAT core against 0.09 nA before (11.23 against 10.75 nA in all, `.ci/run` on b11b6f4 and 030e41a), and the model's `powerdown` block at fast reads 0.74 nA with that clamp and 0.55 nA without it.
