@@ -103,7 +103,7 @@ The reference, the start-up, the cascode bias cell and the sink bank are figures
 | Start-up, 10 us and 1 ms ramps, 20 samples (uA) | 0.6 to 1.6 | 0.704 least (slow) to 1.408 most (fast) | not modelled, the model wakes from power-down only |
 | Reference loop gain, peak (dB) | -3 | -8.52 to -8.46 | not modelled |
 | Sink change, 0.9 V to 0.25 V, at slow (%) | 1 | 0.47 (0.40 with low-resistance poly) | not modelled, the outputs do not depend on their voltage |
-| Source change, 0 V to avdd - 0.35 V, at slow (%) | 1 | 0.26 (0.17 with low-resistance poly), iptat included | not modelled |
+| Source change, 0 V to avdd - 0.35 V, at slow (%) | 1 | 0.26 (0.23 with low-resistance poly), iptat included | not modelled |
 | Sink pair mismatch, sigma of 30 samples (%) | 1 | 0.71 (sinks 0 and 1, the worst pair) | not modelled, the model takes the block's nominal currents |
 | Test-pin error (%) | 2 | 0.19 at most, iptat included | 0 by construction |
 | Power-down steps at atest, isnk0 and iptat (nA) | 5 | 0.17 to 0.21, and 0.017 to 0.019 | -0.005 / -0.003 / 0.020, and 0.015 / 0.011 / 0.009 |
@@ -115,7 +115,7 @@ The reference, the start-up, the cascode bias cell and the sink bank are figures
 | PTAT trim steps against the nominal step, 27 C | 0.5 to 1.5 | 0.958 to 1.005 | 1 by construction |
 | PTAT output after a sweep's solution at 43 C, over a fresh operating point, slow_res_low | 0.995 to 1.005 (project row) | 1.000 | not modelled |
 | PTAT settling after a trim write 31, 32, 31, to 0.1 % (us) | 10 (project row) | 1.10 / 1.31 / 0.97 | not modelled |
-| PTAT output change over 1.62 V to 1.98 V (%) | 0.5 | 0.018 / 0.020 / 0.043 | not modelled |
+| PTAT output change over 1.62 V to 1.98 V, read at the end of a 200 us ramp of avdd (%) | 0.5 | 0.018 / 0.020 / 0.043, while the loop still follows the ramp, so the settled change is larger | not modelled |
 | Output change over 1.62 V to 1.98 V (%) | 2 (stretch) | 0.42 / 0.82 / 0.21 | not modelled |
 | Load pair gm against tt, -20 C and 85 C (%) | 15 (stretch, missed) | 16.8 at fast, 85 C | not modelled |
 
@@ -171,7 +171,7 @@ The wake-up plot shows the transistors and the model at slow from an older desig
 
 ![Sink compliance](headroom.png)
 
-The sources, `iptat` among them, keep their current within 0.24 % from 0 V up to avdd - 0.35 V at slow (0.17 % with low-resistance poly), the `source_headroom` bench.
+The sources, `iptat` among them, keep their current within 0.26 % from 0 V up to avdd - 0.35 V at slow (0.23 % with low-resistance poly), the `source_headroom` bench.
 
 ## PTAT output
 
