@@ -70,7 +70,7 @@ The reference, the start-up, the cascode bias cell and the sink bank are drawn i
 | Largest current of an output during an aborted wake and the wake after it, over its settled current (`wake_history_peak_abort`) | at most 1.5 | 1.3752 |  | slow | 1 | 1.3752 | met | not modelled |
 | Wake-up time of the real-number model against the transistors after 2 ms of power-down (`model_wake_agreement_long`) | at most 15 | 9.487 | % | fast | 6.131 | 9.487 | met |  |
 
-The output spreads read 1.51 to 1.65 % at tt, 1.91 to 2.04 % at slow and 1.23 to 1.35 % at fast, one row for each output, because a statistic over samples needs one value a sample. They come from the reference's PMOS mirror, whose diode feeds every copy on `pref`, and from each output's own copy; the mirror and the source bank's copies are sized for them by the gm/ID script (`doc/design_notes.md`). The sink pairs are held one by one by the project rows `sink_pair_01` to `sink_pair_23` (sigma of 0.451 % to 0.707 % in the same 30 samples). The PTAT rows hold the output at the mid code, the trim search at 27 C with its error against 1.00 uA, the trimmed output against its law from -20 C to 85 C at tt, slow, slow_res_low and fast, and the spread of that law at 85 C over 30 samples, each trimmed on its own. The locked spread row reads 0.796 C here, against 0.749 C on 030e41a and 0.944 C before the wake hold, because every device added to the PTAT core changes the draw of samples. The project row `ptat_spread_margin` asks for 0.7 C on the same samples. Three recorded attempts with a larger ΔVBE did not reach it on more than one draw of samples, so it stays on `signoff/pending` with its best figure. The transconductance stretch row is out of reach by design. The constant-gm reference makes the load pair's gm follow 1/R of res_high_po, whose low corner is 14.8 % below nominal, so gm rises by about 17 % there whatever the temperature. It stays on `signoff/pending` too.
+The output spreads read 1.51 to 1.65 % at tt, 1.91 to 2.04 % at slow and 1.23 to 1.35 % at fast, one row for each output, because a statistic over samples needs one value a sample. They come from the reference's PMOS mirror, whose diode feeds every copy on `pref`, and from each output's own copy; the mirror and the source bank's copies are sized for them by the gm/ID script (`doc/design_notes.md`). The sink pairs are held one by one by the project rows `sink_pair_01` to `sink_pair_23` (sigma of 0.451 % to 0.707 % in the same 30 samples). The PTAT rows hold the output at the mid code, the trim search at 27 C with its error against 1.00 uA, the trimmed output against its law from -20 C to 85 C at tt, slow, slow_res_low and fast, and the spread of that law at 85 C over 30 samples, each trimmed on its own. The locked spread row reads 0.796 C here, against 0.749 C on 030e41a and 0.944 C before the wake hold, because every device added to the PTAT core changes the draw of samples. On 100 samples of another seed it reads 0.894 C, still under the locked 1 C. The project row `ptat_spread_margin` asks for 0.7 C on the same samples. Three recorded attempts with a larger ΔVBE did not reach it on more than one draw of samples, so it stays on `signoff/pending` with its best figure. The transconductance stretch row is out of reach by design. The constant-gm reference makes the load pair's gm follow 1/R of res_high_po, whose low corner is 14.8 % below nominal, so gm rises by about 17 % there whatever the temperature. It stays on `signoff/pending` too.
 
 The wake-up rows hold every output to 1.5 times its current during the wake (`wake_peak`, at tt, slow, slow_res_low and fast), and the first wake after a supply ramp in power-down and a wake aborted 1 us in to the specification's 5 us and the same peak (`wake_history` at slow). The sources peak at 1.45 times their current at slow, against six to seven times before the start-up's followers, and `iptat` at 1.01 to 1.14 times. The `model_long` bench runs the wake after 2 ms of power-down, the period of the datasheet's duty cycle, and holds the model to it as the `model` bench does after 20 us. The PTAT core clamps its input pair's nodes in power-down and gives the pair a second tail while its start-up signal is high, so the wake no longer depends on the length of the power-down (2.79 / 3.66 / 2.98 us after 2 ms against 2.78 / 3.59 / 2.98 us after 20 us at tt / slow / fast). The swing past the settled value once in the band is now within 1 % at slow (`wake_ringing`, 0.57 %). The project row `wake_margin` (every output in its 2 % band by 3.5 us at slow) is still missed by `iptat`, at 3.59 us, after four recorded attempts (`doc/design_notes.md`, "Wake-up without overshoot" and "A long power-down woke the PTAT core late"), and stays on `signoff/pending`. The locked wake-up row keeps 28 % of margin at slow.
 
@@ -89,7 +89,7 @@ The four cells take 5,210 um2 together. `startup` grew by 31 um2 for its followe
 
 ![The four drawn cells](doc/layout.png)
 
-The whole of `.ci/run` on b11b6f4 took 40.8 minutes (2449 s) on 8 cores, `make sim` at the end included, over the 30 minutes that continuous integration aims at. The main configuration's rows took 1405 s, against 714 s on 030e41a, because the `model_long` bench's 2.1 ms transistor decks (about 8 minutes at each corner) started last of all, and its six planted faults took 158 s. Its row now comes first among the project rows, so that its bench starts earlier. The faults are caught as follows: `swapped_test_select` by `test_pin_match` (100 %), `short_resistor_segments` by `output_current_typical` (1.1006 uA), `synchronous_clear` by `sequencer_bench_failures` (708), `short_ptat_segments`, the PTAT resistor as sixteen short segments whose heads carry no temperature coefficient, by `ptat_temperature_error` (2.174 C at fast, while the trim still reaches 1.00 uA), and `long_wake_hold`, the PTAT core's hold timer with a capacitor of sixteen times its area, by `wake_time` (9.21 us at slow). `weak_sink_feed`, a feed unit at a quarter width, is no longer caught by `wake_time`, because the start-up's follower now parks nbias on wake and the sinks wake in 3.88 us at slow; the quarter feed still puts the sinks at about 0.33 uA at tt. It stays in, on `signoff/pending`.
+The whole of `.ci/run` on b11b6f4 took 40.8 minutes (2449 s) on 8 cores, `make sim` at the end included, over the 30 minutes that continuous integration aims at. The main configuration's rows took 1405 s, against 714 s on 030e41a, because the `model_long` bench's 2.1 ms transistor decks (about 8 minutes at each corner) started last of all, and its six planted faults took 158 s. Its row now comes first among the project rows, and in `.ci/run` on 23a3273 its bench started right after the locked rows' benches, before the other project rows' benches. The faults are caught as follows: `swapped_test_select` by `test_pin_match` (100 %), `short_resistor_segments` by `output_current_typical` (1.1006 uA), `synchronous_clear` by `sequencer_bench_failures` (708), `short_ptat_segments`, the PTAT resistor as sixteen short segments whose heads carry no temperature coefficient, by `ptat_temperature_error` (2.174 C at fast, while the trim still reaches 1.00 uA), and `long_wake_hold`, the PTAT core's hold timer with a capacitor of sixteen times its area, by `wake_time` (9.21 us at slow). `weak_sink_feed`, a feed unit at a quarter width, is no longer caught by `wake_time`, because the start-up's follower now parks nbias on wake and the sinks wake in 3.88 us at slow; the quarter feed still puts the sinks at about 0.33 uA at tt. It stays in, on `signoff/pending`.
 
 ## Set-up
 
@@ -145,6 +145,6 @@ The tests and the whole sign-off, as continuous integration runs them:
 
 ## Open items
 
-`signoff/pending` holds four entries. The project row `ptat_spread_margin` asks for 0.7 C of PTAT spread at 85 C on the specification's 30 samples and reads 0.796 C, while the locked row's 1 C is met. Three attempts with a larger ΔVBE are recorded in `doc/design_notes.md`. The project row `wake_margin` asks for every output in its 2 % band by 3.5 us at slow and reads 3.59 us, `iptat` last, after four recorded attempts. The planted fault `weak_sink_feed` is no longer caught by `wake_time`, as described above. The transconductance stretch row stays at its best figure of 16.79 %. The constant-gm reference makes the load pair's gm follow 1/R, and res_high_po's low corner is 14.8 % below nominal, so it is out of reach. `doc/design_notes.md` records the analysis and three attempts. The row gates nothing.
+`signoff/pending` holds four entries. The project row `ptat_spread_margin` asks for 0.7 C of PTAT spread at 85 C on the specification's 30 samples and reads 0.796 C (0.894 C on 100 samples of another seed), while the locked row's 1 C is met. Three attempts with a larger ΔVBE are recorded in `doc/design_notes.md`. The project row `wake_margin` asks for every output in its 2 % band by 3.5 us at slow and reads 3.59 us, `iptat` last, after four recorded attempts. The planted fault `weak_sink_feed` is no longer caught by `wake_time`, as described above. The transconductance stretch row stays at its best figure of 16.79 %. The constant-gm reference makes the load pair's gm follow 1/R, and res_high_po's low corner is 14.8 % below nominal, so it is out of reach. `doc/design_notes.md` records the analysis and three attempts. The row gates nothing.
 
 The source bank, the test mux, the power-down cell and the PTAT core and trim are still schematics, with the top level's estimated wire loads between cells. Drawing them and the macro with its LEF is the next stage.

@@ -201,7 +201,7 @@ Production trims at 27 C: read `iptat` at the mid code, set code = 32 + round((1
 
 ![Trimmed iptat against temperature at tt, slow and fast](ptat.png)
 
-The plot is made by `make plots` on commit 6ef3894 (schematic of the PTAT cells, drawn cells extracted). In `.ci/run` on 030e41a the trimmed output leaves its law by at most 0.40 C at the four corners, and by 0.75 C sigma at 85 C over the specification's 30 samples (0.94 C on the same samples before the wake hold's devices changed the draw, and 0.78 C on 100 samples of another seed). The spread comes mostly from the units' mismatch, whose ratio errors change with temperature in weak inversion, and from the OTA's offset. A larger ΔVBE did not narrow it on more than one draw of samples (`doc/design_notes.md`).
+The plot is made by `make plots` on commit 6ef3894 (schematic of the PTAT cells, drawn cells extracted). In `.ci/run` on b11b6f4 the trimmed output leaves its law by at most 0.40 C at the four corners, and by 0.80 C sigma at 85 C over the specification's 30 samples (0.75 C on 030e41a and 0.94 C before the wake hold, whose devices each changed the draw), and by 0.89 C on 100 samples of another seed. The spread comes mostly from the units' mismatch, whose ratio errors change with temperature in weak inversion, and from the OTA's offset. A larger ΔVBE did not narrow it on more than one draw of samples (`doc/design_notes.md`).
 
 The core has one operating state. A DC sweep of temperature once settled 9 % low at slow_res_low, but a transient started from a sweep's solution at 43 C stays on the fresh operating point, and a state pushed 7 % low returns within 10 us (`ptat_single_state`). The trim code can be written while the loop runs. After a write from 31 to 32 or back, `iptat` is within 0.1 % of its new value 1.1, 1.3 and 1.0 us later at tt, slow and fast (`trim_write_settle`). Each write kicks `iptat` for a few nanoseconds, about 14 fC at tt, which a reading averaged over 100 us does not see.
 
