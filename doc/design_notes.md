@@ -323,7 +323,7 @@ The notes below were met while designing `ptat_core` and `ptat_trim`. Unless nam
 - Attempts, on scratch decks from the `wake` bench's run folders at tt, each after 20 us of power-down and from the DC state with pd high:
   1. `cs`, `ya`, `yb` and `vnc` clamped to avss in power-down: both wakes became the slow one (3.79 and 3.78 us).
   2. The clamps, with the pair's drains shorted to `cs` while `hd` is high, or with `vnc` pulled up while held: 4.8 us, because the cascodes then pulled `pptat` and `iptat` peaked at 1.6 to 1.9 times.
-  3. The clamps and a pull-down on `cs` while st is high, W 0.42 at L 1, 2, 4, 8 and 16: 3.6 to 3.7 us at L 1 to 4, 2.8 us at L 8 and 16 (the sinks last at L 16), the same after both histories. A clamp on `vnc` as well raised the sources' peak at slow from 1.453 to 1.483 times, so `vnc` is left unclamped.
+  3. The clamps and a pull-down on `cs` while st is high, W 0.42 at L 1, 2, 4, 8 and 16: 3.6 to 3.7 us at L 1 to 4, 2.8 us at L 8 and 16 (the sinks last at L 16), and within 0.1 us of that after both histories at L 1, 4 and 16, where both were run. A clamp on `vnc` as well raised the sources' peak at slow from 1.453 to 1.483 times, so `vnc` is left unclamped.
 - Fix: MYC, MYA and MYB hold `cs`, `ya` and `yb` at avss in power-down, and MTP (W 0.42 L 16, about 0.5 uA) pulls `cs` down beside the tail while st is high, so the pair's channel forms from avss. The model's equations are unchanged. It already clamps every state in power-down, and its hold time comes from the `hold_time` block.
 - Result, from `.ci/run` on a clean clone of b11b6f4 (the circuits of e9b8dec, drawn cells extracted, the other cells schematic), against `model_long` on 18491cd and `.ci/run` on 030e41a:
 
@@ -348,5 +348,5 @@ The notes below were met while designing `ptat_core` and `ptat_trim`. Unless nam
 ## The PTAT trim steps ran out of time
 
 - Seen: `.ci/run` on a clean clone of 23a3273 failed `ptat_trim_step`, because ngspice had not finished the `ptat_steps` deck after its 8 minutes (54 of its 64 operating points). The same deck took 326 s in `.ci/run` on b11b6f4.
-- Cause: each of the deck's 64 operating points goes through gmin stepping, so the deck took 68 % of its time limit on b11b6f4. In the run on 23a3273 every bench took about 1.6 times as long (`model` 303 s against 210 s, `model_long` 850 s against 496 s) on the same decks, and the deck overran.
+- Cause: each of the deck's 64 operating points goes through gmin stepping, so the deck took 68 % of its time limit on b11b6f4. In the run on 23a3273 the benches took 1.4 to 1.7 times as long on the same decks (`model` 303 s against 210 s, `model_long` 850 s against 496 s), and the deck overran. With the new limits, `.ci/run` on b5670c7 passed, with `ptat_steps` at 368 s and `model_long` at 642 to 717 s.
 - Fix: 15 minutes for `ptat_steps` and 30 for `model_long`, in the main configuration.
