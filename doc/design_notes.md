@@ -343,6 +343,7 @@ The notes below were met while designing `ptat_core` and `ptat_trim`. Unless nam
 - After the hold `iptat` now starts from the replica's error and closes without a large swing. At tt it dips 1 % below its current and comes back, at slow it rises from 5 % below over about 1.5 us, and at fast it falls from 11 % above. The model's mirror node does not follow MTP, and the model's `iptat` still rises to 1.23 times its current at tt. A trial with MTP's current added to the model's tail while st is high moved the model's wake at slow the wrong way (3.38 to 3.04 us with 0.5 uA, the transistors at 3.59 us), so it was not kept.
 - The swing past the settled value at slow is now within 1 %, so `wake_ringing` is met. `wake_margin` reads 3.59 us at slow against its 3.5 us and stays on `signoff/pending`. This is its fourth recorded attempt after the three above.
 - The clamp on `yb` holds MCB's source at avss while `pptat` is at avdd. The `powerdown` bench at fast reads 0.34 nA for the PTAT core against 0.09 nA before (11.23 against 10.75 nA in all, `.ci/run` on b11b6f4 and 030e41a), and the model's `powerdown` block at fast reads 0.74 nA with that clamp and 0.55 nA without it.
+- With the planted fault `weak_sink_feed` applied, the sinks wake in 3.86 us at slow (3.88 us before this change), so `wake_time` still does not catch it (`signoff sim signoff/housekeeping_bias.toml wake --corner slow,tt,fast -j 3` on a copy of a498a7b with the patch).
 - The new devices change the draw of mismatch samples. On the specification's 30 samples `ptat_temperature_mismatch` reads 0.796 C (`.ci/run` on b11b6f4) against 0.749 C on 030e41a, and on 100 samples of another seed 0.894 C (`signoff sim signoff/housekeeping_bias.toml ptat --corner tt --samples 100 --seed 7 -j 8` on 23a3273, the circuits of e9b8dec) against 0.782 C on 7961739, with the locked limit at 1 C. The new devices are off once the core is awake, so we read the change as another draw of the same spread. The output spreads and the sink pairs read the same as on 030e41a to three digits, so they were not rerun.
 
 ## The PTAT trim steps ran out of time
