@@ -89,7 +89,7 @@ The four cells take 5,210 um2 together. `startup` grew by 31 um2 for its followe
 
 ![The four drawn cells](doc/layout.png)
 
-The whole of `.ci/run` on b11b6f4 took 40.8 minutes (2449 s) on 8 cores, `make sim` at the end included, over the 30 minutes that continuous integration aims at. The main configuration's rows took 1405 s, against 714 s on 030e41a, because the `model_long` bench's 2.1 ms transistor decks (about 8 minutes at each corner) started last of all, and its six planted faults took 158 s. Its row now comes first among the project rows, and in `.ci/run` on 23a3273 its bench started right after the locked rows' benches, before the other project rows' benches. The last `.ci/run`, on a clean clone of b5670c7 (the same circuits and benches, with longer time limits for `ptat_steps` and `model_long`), ended with the same verdicts and took 54.1 minutes (3244 s), the main configuration's rows 1779 s and its faults 224 s. The `model` bench at tt took 307 s there against 210 s on b11b6f4 on the same deck, so part of the difference is the machine. Continuous integration now takes well over its aim of 30 minutes, most of it in the three 2 ms wake decks. The faults are caught as follows: `swapped_test_select` by `test_pin_match` (100 %), `short_resistor_segments` by `output_current_typical` (1.1006 uA), `synchronous_clear` by `sequencer_bench_failures` (708), `short_ptat_segments`, the PTAT resistor as sixteen short segments whose heads carry no temperature coefficient, by `ptat_temperature_error` (2.174 C at fast, while the trim still reaches 1.00 uA), and `long_wake_hold`, the PTAT core's hold timer with a capacitor of sixteen times its area, by `wake_time` (9.21 us at slow). `weak_sink_feed`, a feed unit at a quarter width, is no longer caught by `wake_time`, because the start-up's follower now parks nbias on wake and the sinks wake in 3.86 us at slow (`signoff sim ... wake` on a copy of a498a7b with the patch applied); the quarter feed still puts the sinks at about 0.33 uA at tt. It stays in, on `signoff/pending`.
+The whole of `.ci/run` on b11b6f4 took 40.8 minutes (2449 s) on 8 cores, `make sim` at the end included, over the 30 minutes that continuous integration aims at. The main configuration's rows took 1405 s, against 714 s on 030e41a, because the `model_long` bench's 2.1 ms transistor decks (about 8 minutes at each corner) started last of all, and its six planted faults took 158 s. Its row now comes first among the project rows, and in `.ci/run` on 23a3273 its bench started right after the locked rows' benches, before the other project rows' benches. `.ci/run` on a clean clone of b5670c7 (the same circuits and benches, with longer time limits for `ptat_steps` and `model_long`) ended with the same verdicts and took 54.1 minutes (3244 s), the main configuration's rows 1779 s and its faults 224 s. The `model` bench at tt took 307 s there against 210 s on b11b6f4 on the same deck, so part of the difference is the machine. On a clean clone of ca03660, where `make sim` also gives `ptat_steps` 15 minutes, it ended with the same verdicts in 59.5 minutes (3567 s): the main configuration's rows 2094 s, its faults 248 s, and `ptat_steps` 425 s in the main configuration and 369 s in `make sim`. Continuous integration now takes well over its aim of 30 minutes, most of it in the three 2 ms wake decks. The faults are caught as follows: `swapped_test_select` by `test_pin_match` (100 %), `short_resistor_segments` by `output_current_typical` (1.1006 uA), `synchronous_clear` by `sequencer_bench_failures` (708), `short_ptat_segments`, the PTAT resistor as sixteen short segments whose heads carry no temperature coefficient, by `ptat_temperature_error` (2.174 C at fast, while the trim still reaches 1.00 uA), and `long_wake_hold`, the PTAT core's hold timer with a capacitor of sixteen times its area, by `wake_time` (9.21 us at slow). `weak_sink_feed`, a feed unit at a quarter width, is no longer caught by `wake_time`, because the start-up's follower now parks nbias on wake and the sinks wake in 3.86 us at slow (`signoff sim ... wake` on a copy of a498a7b with the patch applied); the quarter feed still puts the sinks at about 0.33 uA at tt. It stays in, on `signoff/pending`.
 
 ## Set-up
 
