@@ -352,4 +352,4 @@ The notes below were met while designing `ptat_core` and `ptat_trim`. Unless nam
 - Cause: each of the deck's 64 operating points goes through gmin stepping, so the deck took 68 % of its time limit on b11b6f4. In the run on 23a3273 the benches took 1.4 to 1.7 times as long on the same decks (`model` 303 s against 210 s, `model_long` 850 s against 496 s), and the deck overran. With the new limits, `.ci/run` on b5670c7 passed, with `ptat_steps` at 368 s and `model_long` at 642 to 717 s.
 - Fix: 15 minutes for `ptat_steps` and 30 for `model_long`, in the main configuration.
 - Seen again: `make sim` at the end of the continuous integration of b2ac160 (3541 s in all) stopped the same deck after 8 minutes at slow, because `benches/sim.toml`, the configuration of `make sim`, kept the old limit. There the deck runs beside the other benches of `make sim`.
-- Fix: 15 minutes in `benches/sim.toml` as well. Tried first and dropped: a single DC sweep of the code, with the bits as ramps between codes, so that each point starts from the last; ngspice still went through gmin stepping at every point of the sweep, and took longer than the 64 operating points. Options for the operating point (`noopiter`, no gmin steps, `rshunt`, a smaller `gmin`) each left one operating point at 10 to 14 s, no faster than the deck as it is.
+- Fix: 15 minutes in `benches/sim.toml` as well. Tried first and dropped, on a scratch copy of the deck at tt: a single DC sweep of the code in steps of 0.05, with the bits as ramps between codes, so that each point starts from the last; ngspice still went through gmin stepping at every point, and was stopped after more than 10 minutes at 47 of its 1261 points, where the 64 operating points take about 6 minutes. Decks of one operating point, five run at once: the deck as it is took 10.0 s, and with `rshunt=1e15`, `gmin=1e-15` or `noopiter` with no gmin steps (which fell back to a transient operating point) 12.1 to 13.9 s.
